@@ -1,0 +1,1 @@
+"""aucal: post-processing for the aucal exposure channel's benches (see aucal.measure)."""

@@ -1,0 +1,252 @@
+* delay: clock-to-q of the comparator and output latch, and q glitches on repeated decisions (schematic)
+* clk_to_out_ns: from the clock pin (ckin, before aucal_clkbuf) crossing vdd/2 on its rising
+* edge to q crossing vdd/2, at codes 0, 64 and 127, overdrive +/-10 mV about that code's
+* own offset, previous decision opposite: one evaluation at the opposite overdrive, then col
+* steps (during reset) and settles for 70 ns (the clock held low), then the timed edge.
+* Vos(code) for this: a 10-step bisection over +/-160 mV (0.3 mV) of single decisions.
+* Printed per case: t_cCODE_pos_ns (q rises: col < vth + Vos) and t_cCODE_neg_ns (q falls).
+* q_glitch_pct: at code 64, the same decision repeated for 8 clocks at 0.1 mV and at
+* 10 uV overdrive of both signs (50 MHz clock); the largest excursion of q and of qb from
+* the held level over clocks 5..8, in % of vdd. Vos for this (offset_rep_c64_mV): a
+* 17-step bisection (2.4 uV) on the eighth of eight decisions at 50 MHz, so the kick
+* history is that of repeated clocks (it has settled to ~0.2% by then). A decision that
+* flips counts as a full excursion (~100%).
+* Inputs, bias, clock and lines as in benches/trim.sp (vth: 10 kohm + ~50 fF MIM; col: 25 kohm
+* + ~50 fF MIM, a bench source like the follower's output resistance; vbp from aucal_bias).
+.include $ROOT/cells/aucal_channel.spice
+
+Vdd vdd 0 {vdd}
+* bias and the column reset level (pass 1)
+Iba vdd iba 1u
+Rba vdd iba 100meg
+Xba vdd 0 iba vbp aucal_bias
+Xsa vdd 0 iba cola colsink
+Xnora pxr 0 0 0 0 vdd vdd rstba sky130_fd_sc_hd__nor3_1
+Rpxr vdd pxr 1k
+Rsela vdd sela 1k
+Xpa vdd 0 rstba sela cola pda pixel
+Vstep stepn 0 {step}
+Rstep stepn 0 1meg
+* threshold and column inputs
+Vths vths 0 dc 0.6
+Rth vths vth 10k
+Xcvth vth 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+Vcs cols 0 pwl(0 0.6 1 0.6)
+Rcol cols col 25k
+Xccol col 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* clock
+Vck ckr 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)
+Rck ckr ckin 100
+Xck vdd 0 ckin clk clkb aucal_clkbuf
+* cal = 0 (operation), trim code lines
+Vcal rcal 0 dc 0
+Xlc vdd 0 rcal cal calb aucal_line
+Vr6 r6 0 dc {vdd}
+Vr5 r5 0 dc 0
+Vr4 r4 0 dc 0
+Vr3 r3 0 dc 0
+Vr2 r2 0 dc 0
+Vr1 r1 0 dc 0
+Vr0 r0 0 dc 0
+Xl6 vdd 0 r6 trim6 trimb6 aucal_line
+Xl5 vdd 0 r5 trim5 trimb5 aucal_line
+Xl4 vdd 0 r4 trim4 trimb4 aucal_line
+Xl3 vdd 0 r3 trim3 trimb3 aucal_line
+Xl2 vdd 0 r2 trim2 trimb2 aucal_line
+Xl1 vdd 0 r1 trim1 trimb1 aucal_line
+Xl0 vdd 0 r0 trim0 trimb0 aucal_line
+* the block under test and its next stages
+Xcmp vdd 0 clk clkb vth col cal calb trim6 trim5 trim4 trim3 trim2 trim1 trim0
++ trimb6 trimb5 trimb4 trimb3 trimb2 trimb1 trimb0 vbp outp outn comparator
+Xol vdd 0 outp outn q qb outlatch
+* q's load in the channel: a NOR3 input and a few fF of wire
+Xnq q 0 0 0 0 vdd vdd nqo sky130_fd_sc_hd__nor3_1
+Xcq q 0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+.save v(q) v(qb) v(ckin) v(cola) v(stepn) v(vdd)
+
+.control
+set num_threads=1
+option klu
+op
+let vthv = v(cola) - v(stepn)
+alter vths dc = vthv
+let vdv = v(vdd)
+let half = vdv/2
+set halfs = "$&half"
+let ok = 1
+let codes = vector(3)
+let codes[0] = 0
+let codes[1] = 64
+let codes[2] = 127
+let tworst = 0
+let i = 0
+while i < 3
+  let c = codes[i]
+  let b = c
+  let bit = vector(7)
+  let k = 0
+  while k < 7
+    let bit[k] = b - 2*floor(b/2)
+    let b = floor(b/2)
+    let k = k + 1
+  end
+  let vv = bit[0]*vdv
+  alter vr0 dc = vv
+  let vv = bit[1]*vdv
+  alter vr1 dc = vv
+  let vv = bit[2]*vdv
+  alter vr2 dc = vv
+  let vv = bit[3]*vdv
+  alter vr3 dc = vv
+  let vv = bit[4]*vdv
+  alter vr4 dc = vv
+  let vv = bit[5]*vdv
+  alter vr5 dc = vv
+  let vv = bit[6]*vdv
+  alter vr6 dc = vv
+* this code's offset: single decisions at 5 ns from the operating point
+  alter @vck[pulse] = [ 0 $&vdv 5n 200p 200p 9.8n 20n ]
+  let lo = -0.16
+  let hi = 0.16
+  let n = 0
+  while n < 10
+    let mid = (lo + hi)/2
+    let vc = vthv + mid
+    alter @vcs[pwl] = [ 0 $&vc 1 $&vc ]
+    tran 0.1n 15.5n
+    meas tran qv find v(q) at=15n
+    set qs = "$&qv"
+    destroy
+    if $qs > half
+      let lo = mid
+    else
+      let hi = mid
+    end
+    let n = n + 1
+  end
+  if lo < -0.159
+    let ok = 0
+  end
+  if hi > 0.159
+    let ok = 0
+  end
+  let vosc = (lo + hi)/2
+* timed decisions: edge at 5 ns (opposite decision), col steps at 20 ns, edge at 85 ns
+  alter @vck[pulse] = [ 0 $&vdv 5n 200p 200p 9.8n 80n ]
+  let sgn = 1
+  while sgn > -2
+    let v1 = vthv + vosc + sgn*0.01
+    let v2 = vthv + vosc - sgn*0.01
+    alter @vcs[pwl] = [ 0 $&v1 20n $&v1 21n $&v2 ]
+    set sgns = "$&sgn"
+    tran 0.1n 95n
+    meas tran tck when v(ckin)=$halfs rise=2
+    meas tran qpre find v(q) at=80n
+    if $sgns > 0
+      meas tran tq when v(q)=$halfs rise=1 from=80n
+    else
+      meas tran tq when v(q)=$halfs fall=1 from=80n
+    end
+    set qps = "$&qpre"
+    let tdd = (tq - tck)*1e9
+    set tds = "$&tdd"
+    destroy
+    if sgn > 0
+      if $qps > half
+        let ok = 0
+      end
+    else
+      if $qps < half
+        let ok = 0
+      end
+    end
+    let td = $tds
+    if td > tworst
+      let tworst = td
+    end
+    set nm = "t_c$&c"
+    if sgn > 0
+      echo "{$nm}_pos_ns = $&td"
+    else
+      echo "{$nm}_neg_ns = $&td"
+    end
+    let sgn = sgn - 2
+  end
+  let i = i + 1
+end
+* --- glitch on repeated decisions at code 64
+alter vr0 dc = 0
+alter vr1 dc = 0
+alter vr2 dc = 0
+alter vr3 dc = 0
+alter vr4 dc = 0
+alter vr5 dc = 0
+alter vr6 dc = vdv
+alter @vck[pulse] = [ 0 $&vdv 5n 200p 200p 9.8n 20n ]
+let lo = -0.16
+let hi = 0.16
+let n = 0
+while n < 17
+  let mid = (lo + hi)/2
+  let vc = vthv + mid
+  alter @vcs[pwl] = [ 0 $&vc 1 $&vc ]
+  tran 0.1n 165n
+  meas tran qv find v(q) at=164.5n
+  set qs = "$&qv"
+  destroy
+  if $qs > half
+    let lo = mid
+  else
+    let hi = mid
+  end
+  let n = n + 1
+end
+let vosr = (lo + hi)/2
+let gworst = 0
+let ods = vector(2)
+let ods[0] = 1e-4
+let ods[1] = 1e-5
+let m = 0
+while m < 2
+  let od = ods[m]
+  let sgn = 1
+  while sgn > -2
+    let vc = vthv + vosr - sgn*od
+    alter @vcs[pwl] = [ 0 $&vc 1 $&vc ]
+    tran 0.1n 165n
+    meas tran qmin min v(q) from=85n to=165n
+    meas tran qmax max v(q) from=85n to=165n
+    meas tran qbmin min v(qb) from=85n to=165n
+    meas tran qbmax max v(qb) from=85n to=165n
+    set s1 = "$&qmin"
+    set s2 = "$&qmax"
+    set s3 = "$&qbmin"
+    set s4 = "$&qbmax"
+    destroy
+    if sgn > 0
+      let g1 = (vdv - $s1)/vdv*100
+      let g2 = $s4/vdv*100
+    else
+      let g1 = $s2/vdv*100
+      let g2 = (vdv - $s3)/vdv*100
+    end
+    if g2 > g1
+      let g1 = g2
+    end
+    if g1 > gworst
+      let gworst = g1
+    end
+    let sgn = sgn - 2
+  end
+  let m = m + 1
+end
+if ok = 1
+  echo "clk_to_out_ns = $&tworst"
+  echo "q_glitch_pct = $&gworst"
+  let vm = vosr*1000
+  echo "offset_rep_c64_mV = $&vm"
+else
+  echo "delay: an offset search hit its bound or q did not start opposite; no figure printed"
+end
+.endc
+.end

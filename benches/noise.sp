@@ -1,0 +1,136 @@
+* noise: input-referred noise of the comparator, an ESTIMATE from .noise (schematic)
+* ngspice has no periodic noise analysis and its devices are silent in a transient, so
+* the noise of this clocked circuit is estimated in three passes:
+* 1. op: the column reset level; vth = col_reset - step, both inputs at vth, code 64.
+* 2. transient (50 MHz clock, col 1 mV below vth): the integration time T_int, from clkb
+*    falling through vdd/2 to the first comparator output reaching 0.1 vdd (the latch
+*    takes over; the noise that counts is integrated before that).
+* 3. .noise about a frozen integration-phase operating point: clock held high (tail on),
+*    outputs held near 0 V through 1 kohm each, output v(outp,outn), input the col bench
+*    source. inoise_spectrum is the input-referred density, including the col and vth
+*    source resistors, the transmission gates (their kT/C on C_loc) and the latch's
+*    devices (pessimistic: during integration the loads are capacitors, not the held
+*    cross PMOS). An integration over T_int weights the density by sinc^2(pi f T_int):
+*    input_rms_mV = sqrt( integral from 1 kHz to 10 GHz of inoise^2 sinc^2(pi f T_int) df ).
+* Also printed: t_int_ns and the density at 100 MHz (in_100M_nV_rtHz).
+.include $ROOT/cells/aucal_channel.spice
+
+Vdd vdd 0 {vdd}
+* bias and the column reset level (pass 1)
+Iba vdd iba 1u
+Rba vdd iba 100meg
+Xba vdd 0 iba vbp aucal_bias
+Xsa vdd 0 iba cola colsink
+Xnora pxr 0 0 0 0 vdd vdd rstba sky130_fd_sc_hd__nor3_1
+Rpxr vdd pxr 1k
+Rsela vdd sela 1k
+Xpa vdd 0 rstba sela cola pda pixel
+Vstep stepn 0 {step}
+Rstep stepn 0 1meg
+* threshold and column inputs
+Vths vths 0 dc 0.6
+Rth vths vth 10k
+Xcvth vth 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+Vcs cols 0 dc 0.6 ac 1
+Rcol cols col 25k
+Xccol col 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* clock
+Vck ckr 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)
+* pass 3 holds the clock high (tail on) for the noise operating point
+Rck ckr ckin 100
+Xck vdd 0 ckin clk clkb aucal_clkbuf
+* cal = 0 (operation), trim code lines
+Vcal rcal 0 dc 0
+Xlc vdd 0 rcal cal calb aucal_line
+Vr6 r6 0 dc {vdd}
+Vr5 r5 0 dc 0
+Vr4 r4 0 dc 0
+Vr3 r3 0 dc 0
+Vr2 r2 0 dc 0
+Vr1 r1 0 dc 0
+Vr0 r0 0 dc 0
+Xl6 vdd 0 r6 trim6 trimb6 aucal_line
+Xl5 vdd 0 r5 trim5 trimb5 aucal_line
+Xl4 vdd 0 r4 trim4 trimb4 aucal_line
+Xl3 vdd 0 r3 trim3 trimb3 aucal_line
+Xl2 vdd 0 r2 trim2 trimb2 aucal_line
+Xl1 vdd 0 r1 trim1 trimb1 aucal_line
+Xl0 vdd 0 r0 trim0 trimb0 aucal_line
+* the block under test and its next stages
+Xcmp vdd 0 clk clkb vth col cal calb trim6 trim5 trim4 trim3 trim2 trim1 trim0
++ trimb6 trimb5 trimb4 trimb3 trimb2 trimb1 trimb0 vbp outp outn comparator
+Xol vdd 0 outp outn q qb outlatch
+* q's load in the channel: a NOR3 input and a few fF of wire
+Xnq q 0 0 0 0 vdd vdd nqo sky130_fd_sc_hd__nor3_1
+Xcq q 0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+* pass 3 only: the outputs held near 0 through 1 kohm each (the integration phase: the
+* cross PMOS conduct into outputs that have not risen yet); open (1 Tohm) in pass 2
+Rhp outp 0 1e12
+Rhn outn 0 1e12
+.save v(q) v(clkb) v(cola) v(stepn) v(vdd) v(outp) v(outn)
+
+.control
+set num_threads=1
+op
+let vthv = v(cola) - v(stepn)
+let vdv = v(vdd)
+let half = vdv/2
+set halfs = "$&half"
+let ten = 0.1*vdv
+set tens = "$&ten"
+alter vths dc = vthv
+let vc = vthv - 0.001
+alter vcs dc = vc
+tran 0.05n 45n
+meas tran t1 when v(clkb)=$halfs fall=2
+let omax = (v(outp) + v(outn) + abs(v(outp) - v(outn)))/2
+meas tran t2 when omax=$tens rise=2
+let tint = t2 - t1
+set tints = "$&tint"
+destroy
+let tint = $tints
+* pass 3: clock high, outputs held
+alter vck dc = vdv
+alter @vck[pulse] = [ $&vdv $&vdv 0 1n 1n 1 2 ]
+alter rhp = 1k
+alter rhn = 1k
+alter vcs dc = vthv
+save all
+noise v(outp,outn) vcs dec 20 1k 10g
+setplot noise1
+let tint = $tints
+let f = frequency
+let gv = onoise_spectrum/inoise_spectrum
+let k = 0
+while f[k] < 1e6
+  let k = k + 1
+end
+let glow = gv[k]
+let sn = onoise_spectrum/glow
+let npts = length(f)
+let acc = 0
+let i = 0
+while i < npts - 1
+  let fa = f[i]
+  let fb = f[i+1]
+  let xa = 3.14159265*fa*tint
+  let xb = 3.14159265*fb*tint
+  let wa = (sin(xa)/xa)^2
+  let wb = (sin(xb)/xb)^2
+  let ga = sn[i]^2*wa
+  let gb = sn[i+1]^2*wb
+  let acc = acc + 0.5*(ga + gb)*(fb - fa)
+  let i = i + 1
+end
+let rms = sqrt(acc)*1000
+let tns = tint*1e9
+let k = 0
+while f[k] < 1e8
+  let k = k + 1
+end
+let d100 = sn[k]*1e9
+echo "input_rms_mV = $&rms"
+echo "t_int_ns = $&tns"
+echo "in_100M_nV_rtHz = $&d100"
+.endc
+.end

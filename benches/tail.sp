@@ -1,0 +1,121 @@
+* tail: saturation margin of the comparator's tail current source while it evaluates (schematic)
+* sat_margin_mV: min over the integration window of (Vsd - Vdsat) of the tail source XMcs
+* (pfet_01v8, gate at vbp, source at vdd, drain at node nt), both inputs at the follower's
+* lowest output (vth - 50 mV, the locked row); sat_margin_vth_mV: both inputs at vth.
+* Vdsat is the model's own saturation voltage of the device (BSIM4 vdsat, taken from the
+* instance in the transient; schematic netlist only, as the instance path is the
+* schematic's). Window: the second evaluation, from clkb falling through 0.1 vdd (the
+* clocked switch conducts) until either comparator output reaches 0.65 vdd (the output
+* latch trips: the decision is taken). col sits 1 mV below vth (a defined decision, the slowest there is
+* short of a tie), code 64. vth: pass 1 sets vth = col_reset - step; the threshold pin and
+* col are then driven through 10 kohm and 25 kohm with their ~50 fF MIM capacitors.
+* Also printed: the tail's Vsd and Vdsat at the end of the window, for each case.
+.include $ROOT/cells/aucal_channel.spice
+
+Vdd vdd 0 {vdd}
+* bias and the column reset level (pass 1)
+Iba vdd iba 1u
+Rba vdd iba 100meg
+Xba vdd 0 iba vbp aucal_bias
+Xsa vdd 0 iba cola colsink
+Xnora pxr 0 0 0 0 vdd vdd rstba sky130_fd_sc_hd__nor3_1
+Rpxr vdd pxr 1k
+Rsela vdd sela 1k
+Xpa vdd 0 rstba sela cola pda pixel
+Vstep stepn 0 {step}
+Rstep stepn 0 1meg
+* threshold and column inputs
+Vths vths 0 dc 0.6
+Rth vths vth 10k
+Xcvth vth 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+Vcs cols 0 pwl(0 0.6 1 0.6)
+Rcol cols col 25k
+Xccol col 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* clock
+Vck ckr 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)
+Rck ckr ckin 100
+Xck vdd 0 ckin clk clkb aucal_clkbuf
+* cal = 0 (operation), trim code lines
+Vcal rcal 0 dc 0
+Xlc vdd 0 rcal cal calb aucal_line
+Vr6 r6 0 dc {vdd}
+Vr5 r5 0 dc 0
+Vr4 r4 0 dc 0
+Vr3 r3 0 dc 0
+Vr2 r2 0 dc 0
+Vr1 r1 0 dc 0
+Vr0 r0 0 dc 0
+Xl6 vdd 0 r6 trim6 trimb6 aucal_line
+Xl5 vdd 0 r5 trim5 trimb5 aucal_line
+Xl4 vdd 0 r4 trim4 trimb4 aucal_line
+Xl3 vdd 0 r3 trim3 trimb3 aucal_line
+Xl2 vdd 0 r2 trim2 trimb2 aucal_line
+Xl1 vdd 0 r1 trim1 trimb1 aucal_line
+Xl0 vdd 0 r0 trim0 trimb0 aucal_line
+* the block under test and its next stages
+Xcmp vdd 0 clk clkb vth col cal calb trim6 trim5 trim4 trim3 trim2 trim1 trim0
++ trimb6 trimb5 trimb4 trimb3 trimb2 trimb1 trimb0 vbp outp outn comparator
+Xol vdd 0 outp outn q qb outlatch
+* q's load in the channel: a NOR3 input and a few fF of wire
+Xnq q 0 0 0 0 vdd vdd nqo sky130_fd_sc_hd__nor3_1
+Xcq q 0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+.save v(q) v(clkb) v(cola) v(stepn) v(vdd) v(outp) v(outn) v(xcmp.nt) @m.xcmp.xmcs.msky130_fd_pr__pfet_01v8[vdsat]
+
+.control
+set num_threads=1
+option klu
+op
+let vthv = v(cola) - v(stepn)
+let vdv = v(vdd)
+let half = vdv/2
+set halfs = "$&half"
+let trip = 0.65*vdv
+set trips = "$&trip"
+let ten = 0.1*vdv
+set tens = "$&ten"
+let res = vector(2)
+let rvsd = vector(2)
+let rvds = vector(2)
+let m = 0
+while m < 2
+  let vin = vthv - 0.05
+  if m = 1
+    let vin = vthv
+  end
+  alter vths dc = vin
+  let vc = vin - 0.001
+  alter @vcs[pwl] = [ 0 $&vc 1 $&vc ]
+  tran 0.05n 45n
+  let omax = (v(outp) + v(outn) + abs(v(outp) - v(outn)))/2
+  meas tran tp when omax=$trips rise=2
+  meas tran t1 when v(clkb)=$tens fall=2
+  let t2 = tp
+  let marg = v(vdd) - v(xcmp.nt) - abs(@m.xcmp.xmcs.msky130_fd_pr__pfet_01v8[vdsat])
+  meas tran mmin min marg from=$&t1 to=$&t2
+  let vsdv = v(vdd) - v(xcmp.nt)
+  let vdsv = abs(@m.xcmp.xmcs.msky130_fd_pr__pfet_01v8[vdsat])
+  meas tran vsdw find vsdv at=$&t2
+  meas tran vdsw find vdsv at=$&t2
+  set s1 = "$&mmin"
+  set s2 = "$&vsdw"
+  set s3 = "$&vdsw"
+  destroy
+  let res[m] = $s1*1000
+  let rvsd[m] = $s2*1000
+  let rvds[m] = $s3*1000
+  let m = m + 1
+end
+let a = res[0]
+let b = res[1]
+let c = rvsd[0]
+let d = rvds[0]
+let e = rvsd[1]
+let f = rvds[1]
+echo "sat_margin_mV = $&a"
+echo "sat_margin_vth_mV = $&b"
+echo "tail_vsd_low_mV = $&c"
+echo "tail_vdsat_low_mV = $&d"
+echo "tail_vsd_vth_mV = $&e"
+echo "tail_vdsat_vth_mV = $&f"
+.endc
+.end

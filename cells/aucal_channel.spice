@@ -1,0 +1,96 @@
+* aucal-expo: the level above the four leaf blocks.
+*
+* aucal_clkbuf  the comparator's clock buffer: clk and its inverse clkb
+* aucal_channel one exposure channel: pixel, column sink, bias, comparator with its
+*               trim, output latch, pixel-reset NOR3, and the calibration FSM
+*               (SystemVerilog, co-simulated through d_cosim) with its bridges
+*
+* Benches .include this file; signoff supplies the leaf cells (pixel, colsink,
+* comparator, outlatch). The bench defines the FSM's model, built by `make cosim`:
+*   .model aucal_cal_model d_cosim simulation="$ROOT/build/cosim/aucal_cal_cosim.so"
+* Kit standard cells come from sky130_fd_sc_hd (the configuration includes their SPICE).
+
+.include aucal_bias.spice
+
+* ---------------------------------------------------------------------------------
+* Clock buffer. The bench clock (100 ohm, 200 ps edges) sees one kit clkbuf input.
+* clk drives the comparator's clocked tail switch side and the FSM's input bridge;
+* clkb drives the NMOS reset switches. clkbuf_4 keeps the edge under ~150 ps into
+* the comparator's clock load (tens of fF), since clk-to-out is 5 ns at most.
+.subckt aucal_clkbuf vdd vss clkin clk clkb
+Xbuf clkin vss vss vdd vdd clk sky130_fd_sc_hd__clkbuf_4
+Xinv clk vss vss vdd vdd clkb sky130_fd_sc_hd__clkinv_2
+.ends aucal_clkbuf
+
+* ---------------------------------------------------------------------------------
+* Digital-to-analog and analog-to-digital bridges of the FSM. Real edges: the
+* dac bridges drive only kit inverter inputs (never a switch gate), and the kit
+* inverters give the trim, cal and done lines their edges and their drive.
+.model aucal_dac dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
+.model aucal_adc adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p
+
+* One digital output bit: bridge level -> kit inverter (the complement line) ->
+* kit inverter (the true line). Both lines are driven by kit gates.
+.subckt aucal_line vdd vss raw t tb
+Xi1 raw vss vss vdd vdd tb sky130_fd_sc_hd__inv_1
+Xi2 tb vss vss vdd vdd t sky130_fd_sc_hd__inv_1
+.ends aucal_line
+
+* ---------------------------------------------------------------------------------
+* The channel. Pins:
+*   vdd vss      supply
+*   clk          50 MHz clock in (the bench's source impedance in front)
+*   vth          threshold in (the bench's 10 kohm in front; C_vth on chip)
+*   ibias        1 uA bias current in
+*   rst_n        FSM reset, active low; release starts the calibration
+*   cal_en       1: calibrate at start-up; 0: lock at once at mid code 64
+*   px_rst       pixel reset from the array's control (1 = hold in reset)
+*   sel          pixel row select
+*   pd           the photodiode node (benches put the photocurrent here)
+*   out          output latch q: 1 = the pixel crossed; resets the pixel
+*   done         observation: calibration locked
+*   trim6..trim0 observation: the trim code
+*   col          the column line (observation and test access: in an array it is
+*                the column bus that the selected pixel drives)
+.subckt aucal_channel vdd vss clk vth ibias rst_n cal_en px_rst sel pd out done
++ trim6 trim5 trim4 trim3 trim2 trim1 trim0 col
+
+* clock
+Xclk vdd vss clk clki clkbi aucal_clkbuf
+
+* bias: 1 uA reference into the column sink; vbp for the comparator's tail
+Xbias vdd vss ibias vbp aucal_bias
+
+* pixel and its column
+Xpix vdd vss rst_b sel col pd pixel
+Xsink vdd vss ibias col colsink
+* C_col: the column line's own capacitance (a 16-pixel column with its wire is
+* about 50 fF), drawn as a kit MIM capacitor so that the kick from the comparator
+* lands on a defined node; equal to C_vth (R1).
+Xccol col vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* C_vth: on-chip capacitor on the threshold line, the same as C_col (R1)
+Xcvth vth vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* comparator with its trim, and the output latch
+Xcmp vdd vss clki clkbi vth col cal calb trim6 trim5 trim4 trim3 trim2 trim1 trim0
++ trimb6 trimb5 trimb4 trimb3 trimb2 trimb1 trimb0 vbp outp outn comparator
+Xol vdd vss outp outn out qb outlatch
+
+* pixel reset: rst_b low while px_rst, cal or out is high (feedback auto-exposure)
+Xnor px_rst cal out vss vss vdd vdd rst_b sky130_fd_sc_hd__nor3_1
+
+* calibration FSM (aucal_cal_cosim: din = {clk, rst_n, cal_en, cmp},
+* dout = {trim[6:0], cal, done}; the first node of a vector is its MSB)
+Aadc [clki rst_n cal_en out] [d_clk d_rst d_calen d_cmp] aucal_adc
+Afsm [d_clk d_rst d_calen d_cmp] [d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_cal d_done] aucal_cal_model
+Adac [d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_cal d_done] [r6 r5 r4 r3 r2 r1 r0 rcal rdone] aucal_dac
+Xl6 vdd vss r6 trim6 trimb6 aucal_line
+Xl5 vdd vss r5 trim5 trimb5 aucal_line
+Xl4 vdd vss r4 trim4 trimb4 aucal_line
+Xl3 vdd vss r3 trim3 trimb3 aucal_line
+Xl2 vdd vss r2 trim2 trimb2 aucal_line
+Xl1 vdd vss r1 trim1 trimb1 aucal_line
+Xl0 vdd vss r0 trim0 trimb0 aucal_line
+Xlc vdd vss rcal cal calb aucal_line
+Xld vdd vss rdone done doneb aucal_line
+.ends aucal_channel

@@ -1,0 +1,39 @@
+# rtl/Makefile.inc: rules for the calibration logic, included by the top Makefile and run
+# from the project root.
+#
+#   make cosim   build build/cosim/aucal_cal_cosim.so (Verilator via ngspice vlnggen) for
+#                the d_cosim instance in the channel netlist
+#   make lint    verilator --lint-only -Wall, then yosys read_slang + synth; fails on error
+
+RTL_CAL_SRC   := rtl/aucal_cal.sv
+RTL_COSIM_SRC := rtl/aucal_cal.sv rtl/aucal_cal_cosim.sv
+COSIM_DIR     := build/cosim
+COSIM_SO      := $(COSIM_DIR)/aucal_cal_cosim.so
+
+.PHONY: cosim lint lint-verilator lint-yosys
+
+cosim: $(COSIM_SO)
+
+# vlnggen names its library after the last argument ending in ".v"; with .sv sources it
+# writes ".so" into the current folder, so it runs in a folder of its own and the result is
+# renamed. The folder is emptied first so that a failed build leaves no old library behind
+# (ngspice exits 0 even when the script quits on an error: the test -f catches it).
+$(COSIM_SO): rtl/aucal_cal.sv rtl/aucal_cal_cosim.sv
+	rm -rf $(COSIM_DIR)
+	mkdir -p $(COSIM_DIR)
+	cd $(COSIM_DIR) && ngspice vlnggen -- --top-module aucal_cal_cosim \
+	    $(abspath $(RTL_COSIM_SRC)) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	@test -f $(COSIM_DIR)/.so || { cat $(COSIM_DIR)/vlnggen.log; \
+	    echo "cosim: vlnggen produced no library"; exit 1; }
+	mv $(COSIM_DIR)/.so $@
+
+lint: lint-verilator lint-yosys
+
+lint-verilator:
+	verilator --lint-only -Wall --top-module aucal_cal $(RTL_CAL_SRC)
+	verilator --lint-only -Wall --top-module aucal_cal_cosim $(RTL_COSIM_SRC)
+
+# abc hangs when TERM is unset or dumb and TMPDIR is long.
+lint-yosys:
+	TMPDIR=/tmp TERM=xterm yosys -q -p "read_slang $(RTL_CAL_SRC); synth -top aucal_cal; \
+	    check -assert; tee -o /dev/stdout stat"
