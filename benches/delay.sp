@@ -3,12 +3,12 @@
 * edge to q crossing vdd/2, at codes 0, 64 and 127, overdrive +/-10 mV about that code's
 * own offset, previous decision opposite: one evaluation at the opposite overdrive, then col
 * steps (during reset) and settles for 70 ns (the clock held low), then the timed edge.
-* Vos(code) for this: a 10-step bisection over +/-160 mV (0.3 mV) of single decisions.
+* Vos(code) for this: a 10-step bisection over +/-250 mV (0.5 mV) of single decisions.
 * Printed per case: t_cCODE_pos_ns (q rises: col < vth + Vos) and t_cCODE_neg_ns (q falls).
 * q_glitch_pct: at code 64, the same decision repeated for 8 clocks at 0.1 mV and at
 * 10 uV overdrive of both signs (50 MHz clock); the largest excursion of q and of qb from
 * the held level over clocks 5..8, in % of vdd. Vos for this (offset_rep_c64_mV): a
-* 17-step bisection (2.4 uV) on the eighth of eight decisions at 50 MHz, so the kick
+* 18-step bisection (1.9 uV) on the eighth of eight decisions at 50 MHz, so the kick
 * history is that of repeated clocks (it has settled to ~0.2% by then). A decision that
 * flips counts as a full excursion (~100%).
 * Inputs, bias, clock and lines as in benches/trim.sp (vth: 10 kohm + ~50 fF MIM; col: 25 kohm
@@ -106,8 +106,8 @@ while i < 3
   alter vr6 dc = vv
 * this code's offset: single decisions at 5 ns from the operating point
   alter @vck[pulse] = [ 0 $&vdv 5n 200p 200p 9.8n 20n ]
-  let lo = -0.16
-  let hi = 0.16
+  let lo = -0.25
+  let hi = 0.25
   let n = 0
   while n < 10
     let mid = (lo + hi)/2
@@ -124,10 +124,10 @@ while i < 3
     end
     let n = n + 1
   end
-  if lo < -0.159
+  if lo < -0.249
     let ok = 0
   end
-  if hi > 0.159
+  if hi > 0.249
     let ok = 0
   end
   let vosc = (lo + hi)/2
@@ -183,10 +183,10 @@ alter vr4 dc = 0
 alter vr5 dc = 0
 alter vr6 dc = vdv
 alter @vck[pulse] = [ 0 $&vdv 5n 200p 200p 9.8n 20n ]
-let lo = -0.16
-let hi = 0.16
+let lo = -0.25
+let hi = 0.25
 let n = 0
-while n < 17
+while n < 18
   let mid = (lo + hi)/2
   let vc = vthv + mid
   alter @vcs[pwl] = [ 0 $&vc 1 $&vc ]

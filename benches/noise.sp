@@ -7,11 +7,13 @@
 *    takes over; the noise that counts is integrated before that).
 * 3. .noise about a frozen integration-phase operating point: clock held high (tail on),
 *    outputs held near 0 V through 1 kohm each, output v(outp,outn), input the col bench
-*    source. inoise_spectrum is the input-referred density, including the col and vth
-*    source resistors, the transmission gates (their kT/C on C_loc) and the latch's
-*    devices (pessimistic: during integration the loads are capacitors, not the held
-*    cross PMOS). An integration over T_int weights the density by sinc^2(pi f T_int):
-*    input_rms_mV = sqrt( integral from 1 kHz to 10 GHz of inoise^2 sinc^2(pi f T_int) df ).
+*    source. The equivalent input density S_eq is the output density divided by the gain
+*    at 1 MHz (below the corner of the source resistors with C_loc, so noise made behind
+*    that RC is not blown up by it): it holds the col and vth source resistors and the
+*    transmission gates (their noise shaped by C_loc, as it reaches the pair), the pair,
+*    and the latch's devices (pessimistic: while integrating the loads are capacitors, not
+*    the held cross PMOS). Integrating over T_int weights the density by sinc^2(pi f T_int):
+*    input_rms_mV = sqrt( integral from 1 kHz to 10 GHz of S_eq(f) sinc^2(pi f T_int) df ).
 * Also printed: t_int_ns and the density at 100 MHz (in_100M_nV_rtHz).
 .include $ROOT/cells/aucal_channel.spice
 

@@ -1,6 +1,6 @@
 * trim: comparator offset against the trim code (schematic)
 * Vos(c) = the col - vth at which the decision flips (q = 1 when col < vth + Vos), found
-* by a 12-step bisection over +/-160 mV (resolution 0.08 mV) at each measured code. Each
+* by a 13-step bisection over +/-250 mV (resolution 0.06 mV) at each measured code. Each
 * trial is a transient of two clock periods from the operating point (inputs settled);
 * the second decision is read at the output latch's q.
 * Codes measured: 0, 15, 16, 31, 32 (col side: the carries of load 48->47 and 32->31),
@@ -117,10 +117,10 @@ while i < 14
   alter vr5 dc = vv
   let vv = bit[6]*vdv
   alter vr6 dc = vv
-  let lo = -0.16
-  let hi = 0.16
+  let lo = -0.25
+  let hi = 0.25
   let n = 0
-  while n < 12
+  while n < 13
     let mid = (lo + hi)/2
     let vc = vthv + mid
     alter vcs dc = vc
@@ -136,10 +136,10 @@ while i < 14
     let n = n + 1
   end
   let vos[i] = 500*(lo + hi)
-  if lo < -0.159
+  if lo < -0.249
     let ok = 0
   end
-  if hi > 0.159
+  if hi > 0.249
     let ok = 0
   end
   let i = i + 1
@@ -205,7 +205,7 @@ if ok = 1
     let i = i + 1
   end
 else
-  echo "trim: an offset reached the +/-160 mV search bound; no figure printed"
+  echo "trim: an offset reached the +/-250 mV search bound; no figure printed"
 end
 .endc
 .end

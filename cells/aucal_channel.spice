@@ -14,9 +14,10 @@
 
 * ---------------------------------------------------------------------------------
 * Clock buffer. The bench clock (100 ohm, 200 ps edges) sees one kit clkbuf input.
-* clk drives the comparator's clocked tail switch side and the FSM's input bridge;
-* clkb drives the NMOS reset switches. clkbuf_4 keeps the edge under ~150 ps into
-* the comparator's clock load (tens of fF), since clk-to-out is 5 ns at most.
+* clkb drives the comparator's clocked tail switch and its NMOS reset switches
+* (about 40 fF); clk drives the FSM's input bridge and is the comparator's clk port.
+* clkbuf_4 and clkinv_2 keep the edges short into that load, since clk-to-out is
+* 5 ns at most.
 .subckt aucal_clkbuf vdd vss clkin clk clkb
 Xbuf clkin vss vss vdd vdd clk sky130_fd_sc_hd__clkbuf_4
 Xinv clk vss vss vdd vdd clkb sky130_fd_sc_hd__clkinv_2

@@ -44,3 +44,42 @@ misses (the post scripts still cannot read a record cut off that early).
 ## A comment read as a Verilator pragma (rtl)
 Seen: `make lint`: BADVLTPRAGMA. Cause: a `//` comment starting with the word Verilator.
 Fix: no comment starts with that word.
+
+## Comparator first cut (comparator, outlatch): headroom, binning, trim loads, tail order
+- A pfet_01v8 input pair and cross PMOS (|Vt| 1.0 to 1.2 V) left no headroom at the
+  0.4 to 0.75 V common mode; the outputs barely moved. Fix: pfet_01v8_lvt.
+- pfet_01v8_lvt at L = 0.15 gave "could not find a valid modelname": the lvt PMOS is
+  binned from L = 0.35. Fix: L >= 0.35.
+- The same switch order on both trim arrays: a unit whose switch at the node is on and
+  whose second switch is off still loads the node with about 1.25 fF; that gave an 8 to
+  9 mV jump at codes 63/64 (trim bench, tt). Fix: mirrored switch order per bit, so the
+  partly-on loads cancel in the differential.
+- One 40 um tail finger carried about 12 uA instead of 20 uA: the models are binned by
+  finger width. Fix: fingers of W = 2.
+- Tail switch above the current source: the tail node dipped at the clock edge and the
+  pair started about 2 ns late. Fix: current source on top, switch below.
+- Bench control language: a `let` after a `tran` lands in that plot and is lost with it,
+  so bisections and later passes silently used nothing (trim bench; the lead's channel
+  and cal benches too: "no such variable"). Fix: scalars that must outlive a plot are
+  passed through `set` variables.
+- Noise referred to the col bench source blew up above the RC corner (3.5 V rms). Fix:
+  divide the output noise by the gain at 1 MHz.
+
+## Simulation time of the channel benches (review R6)
+Seen: the power bench at tt took 80 s for 2.2 us, 36 s a simulated us. Cause: `tran
+0.1n` makes 0.1 ns the largest step (ngspice's default), so every clock period took at
+least 200 points though the circuit needed about 90. Fix: `tran 1n` (largest step
+1 ns) and KLU: 15 s a simulated us, about 2.4x faster, same figure to 0.1 uW.
+
+## Channel offset dominated by kickback memory (comparator first cut in the channel; R1)
+Seen: cal bench at tt, nominal (signoff sim --samples 0), schematic: offset before
+calibration 66.9 mV, after 66.9 mV (the calibration ended at code 64), with the inputs
+driven alike 30.0 mV, cal_vs_op 36.9 mV. The column dips about 60 mV and vth about 40 mV
+at every falling clock edge (the StrongARM's reset pulls its integration nodes from near
+vdd to ground through the input pair's gate-drain capacitance) and they recover over
+the 10 ns to the next evaluating edge; the column, behind the follower and about 340 fF
+of C_loc and gate, recovers more slowly than vth. The calibration, with both inputs on
+vth, never sees the difference (R1 as the review foresaw it). The same effect made the
+bench's own level stops fire early on a dip. Fix of the bench: levels and rates are read
+on the settled column just before a falling edge. Fix of the circuit: see the next
+attempts below.
