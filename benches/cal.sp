@@ -60,8 +60,7 @@ set vthset = $&vthv
 echo "col_reset_V = $&colr"
 alter vth dc = vthv
 
-* Each pass stops in steps (the FSM's outputs are 0 before its first clock edge, so
-* nothing is read before lock). The comparator's reset kicks the column down for a few
+* Each pass stops in steps; nothing is read before lock. The comparator's reset kicks the column down for a few
 * ns after each falling clock edge, so levels and the fall rate are read on the settled
 * column, 0.3 ns before a falling edge: a coarse stop at vth + 0.25 V (a kick can only
 * bring it early), two settled reads 200 ns apart give the fall rate at 10 nA, the pass

@@ -1,0 +1,53 @@
+"""Bench cost table (review R6) from a signoff run's folders.
+
+Usage: python3 tools/bench_cost.py build/signoff/channel/spec
+
+For each bench and run (corner or mismatch sample): wall seconds from the run folder's
+first file (the cells netlist signoff writes) to its last, the simulated time of the
+waveform records the deck wrote (the last time of each ngspice wrdata file, summed;
+benches that write none show '-'), and wall seconds per simulated microsecond. Wall
+time, not CPU time: signoff runs up to one ngspice process a core side by side, so a
+figure includes the sharing of the machine. Prints a Markdown table.
+"""
+
+import glob
+import os
+import sys
+
+
+def last_time(path):
+    last = None
+    with open(path) as fh:
+        fh.readline()  # header of vector names
+        for line in fh:
+            if line.strip():
+                last = line
+    if last is None:
+        raise ValueError(f"{path}: no data rows")
+    return float(last.split()[0])
+
+
+def main(spec_dir):
+    if not os.path.isdir(spec_dir):
+        raise SystemExit(f"no run folder {spec_dir}")
+    print("| bench | run | wall s | simulated us | wall s per simulated us |")
+    print("|---|---|---|---|---|")
+    for bench in sorted(os.listdir(spec_dir)):
+        bdir = os.path.join(spec_dir, bench)
+        if not os.path.isdir(bdir):
+            continue
+        for run in sorted(os.listdir(bdir)):
+            rdir = os.path.join(bdir, run)
+            files = glob.glob(os.path.join(rdir, "*"))
+            start = os.path.getmtime(os.path.join(rdir, "cells.spice"))
+            wall = max(os.path.getmtime(f) for f in files) - start
+            sim = sum(last_time(f) for f in glob.glob(os.path.join(rdir, "*.txt")))
+            per = f"{wall / (sim * 1e6):.1f}" if sim > 0 else "-"
+            simtxt = f"{sim * 1e6:.1f}" if sim > 0 else "-"
+            print(f"| {bench} | {run} | {wall:.0f} | {simtxt} | {per} |")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        raise SystemExit("usage: python3 tools/bench_cost.py build/signoff/channel/spec")
+    main(sys.argv[1])

@@ -26,11 +26,15 @@ the 1 pA end (the model's range row) needs the same.
 
 ## Co-simulated FSM outputs zero until the first falling clock edge (channel benches)
 Seen: a throw-away d_cosim deck: trim, cal and done read 0 until the first falling clock
-edge. Cause: Verilator starts every register at 0 and the FSM's synchronised reset is
-already low at t = 0, so no reset edge occurs before the first clock. It is an artefact
-of the simulation, not of the logic in silicon. Fix (benches): rst_n is held low over
-several falling edges, and every bench waits for done before it reads anything; the
-stop steps in benches/channel.sp and benches/cal.sp start with `stop when v(done) > 0.9`.
+edge; later, one of ten mismatch samples of the cal bench (signoff run, tt, sample 3)
+stopped with "Timestep too small" at 19 ns, during the first evaluation with those
+start-up values (pixel out of reset, trim code 0); the same deck run again alone passed.
+Cause: Verilator starts every register at 0 and the FSM's synchronised reset is already
+low at t = 0, so no reset edge occurs before the first clock. Fix, in the logic: the
+state is held in registers whose reset value is all zeros (trim ^ 64, ~cal, bit index ^
+6), so a register file at zero already shows the reset outputs (trim 64, cal 1, done 0);
+an Icarus comparison against the previous encoding over 400 random searches showed no
+difference in the outputs. The benches still wait for done before they read anything.
 
 ## Bench records cut off before the decision could be read (channel and cal decks)
 Seen: tests/test_posts.py, on records shaped as the first decks wrote them. Cause: the
