@@ -17,7 +17,7 @@ from aucal import measure
 TRIM = ["v(t6)", "v(t5)", "v(t4)", "v(t3)", "v(t2)", "v(t1)", "v(t0)"]
 CLOCK_PERIOD = 20e-9
 SHORT_PULSE = 10e-9  # half a clock: a real out pulse lasts about one clock
-SETTLE_READ = 0.3e-9  # read the settled column this long before a falling clock edge
+READ_AHEAD = 0.3e-9  # read the lines this long before the deciding (rising) edge
 
 
 def trim_code(data, vdd, at_index=-1):
@@ -47,26 +47,20 @@ def lock_of(data, vdd, release_name):
 def offset_after_lock(data, vdd, t_done):
     """Offset (V) at the deciding edge of the first decision after lock.
 
-    The comparator's reset kicks both of its input lines for a few ns after each
-    falling clock edge, so the signal is read where the lines have settled: the
-    column just before the falling edge that precedes each evaluating (rising) edge,
-    against the threshold source behind its 10 kohm (v(vths), which no kick reaches).
-    The read comes 10.3 ns (0.515 clock) before the deciding edge; on a falling ramp
-    it raises the figure by 0.515 of a ramp step: about 0.26 mV at 0.5 mV a clock
-    (before calibration) and 0.04 mV at 0.08 mV a clock (after calibration). It
-    cancels in cal_vs_op, where both ramps are alike.
-    An edge fired when out is high 9 ns after it (the latch sets within 5 ns, the
-    next reset is 10 ns on).
+    For each evaluating (rising) clock edge after lock, diff = the column pin minus
+    the threshold source behind its 10 kohm (v(vths), which no kick reaches), both
+    read READ_AHEAD (0.3 ns) before the edge: what the comparator's col input line
+    carries at the moment it decides, kick residue included (that residue is the
+    comparator's own doing, so it belongs to its offset), against the threshold the
+    user sets. Reading 0.3 ns early shifts the figure by 0.015 of a ramp step
+    (under 0.01 mV). An edge fired when out is high 9 ns after it (the latch sets
+    within 5 ns, the next reset is 10 ns on).
     """
     t = data["time"]
     rise = measure.edges(t, data["v(clk)"], vdd / 2, "rise")
-    fall = measure.edges(t, data["v(clk)"], vdd / 2, "fall")
     rise = rise[rise > t_done + CLOCK_PERIOD]
     rise = rise[rise + 9e-9 < t[-1]]
-    before = np.searchsorted(fall, rise) - 1
-    keep = before >= 0
-    rise, before = rise[keep], before[keep]
-    t_read = fall[before] - SETTLE_READ
+    t_read = rise - READ_AHEAD
     diff = np.interp(t_read, t, data["v(col)"]) - np.interp(t_read, t, data["v(vths)"])
     fired = np.interp(rise + 9e-9, t, data["v(out)"]) > vdd / 2
     if not fired.any():

@@ -60,11 +60,11 @@ set vthset = $&vthv
 echo "col_reset_V = $&colr"
 alter vth dc = vthv
 
-* Each pass stops in steps; nothing is read before lock. The comparator's reset kicks the column down for a few
-* ns after each falling clock edge, so levels and the fall rate are read on the settled
-* column, 0.3 ns before a falling edge: a coarse stop at vth + 0.25 V (a kick can only
-* bring it early), two settled reads 200 ns apart give the fall rate at 10 nA, the pass
-* then runs on to where the settled column reaches the start of the slow ramp, and the
+* Each pass stops in steps; nothing is read before lock. The comparator kicks its input
+* lines at each clock edge, so levels and the fall rate are read where the comparator
+* reads them, 0.3 ns before an evaluating (rising) edge: a coarse stop at vth + 0.25 V (a
+* kick can only bring it early), two reads 200 ns apart give the fall rate at 10 nA, the
+* pass then runs on to where the column reaches the start of the slow ramp, and the
 * photocurrent is lowered to give the slow ramp's rate; then the decision (out high)
 * and the end of its out pulse.
 * pass 2: before calibration (mid code), ramp 0.5 mV a clock over the last 60 mV
@@ -79,7 +79,7 @@ stop when v(col) < $lvcs
 resume
 delete all
 let ta = time[length(time) - 1]
-let tr1 = 20e-9 * (floor(ta / 20e-9) + 1) + 19.7e-9
+let tr1 = 20e-9 * (floor(ta / 20e-9) + 1) + 9.7e-9
 let tr2 = tr1 + 200e-9
 set tr2s = $&tr2
 stop when time > $tr2s
@@ -116,7 +116,7 @@ stop when v(col) < $lvcs
 resume
 delete all
 let ta = time[length(time) - 1]
-let tr1 = 20e-9 * (floor(ta / 20e-9) + 1) + 19.7e-9
+let tr1 = 20e-9 * (floor(ta / 20e-9) + 1) + 9.7e-9
 let tr2 = tr1 + 200e-9
 set tr2s = $&tr2
 stop when time > $tr2s

@@ -9,8 +9,10 @@
 * 10 uV overdrive of both signs (50 MHz clock); the largest excursion of q and of qb from
 * the held level over clocks 5..8, in % of vdd. Vos for this (offset_rep_c64_mV): a
 * 18-step bisection (1.9 uV) on the eighth of eight decisions at 50 MHz, so the kick
-* history is that of repeated clocks (it has settled to ~0.2% by then). A decision that
-* flips counts as a full excursion (~100%).
+* history is that of repeated clocks (it has settled to ~0.2% by then). Only cycles whose
+* decision equals the previous one are glitch cycles (R5: q or qb moving while the decision
+* stays); a decision that genuinely flips at 10 uV is not a glitch. q_glitch_cycles counts
+* them; with none, q_glitch_pct is not printed (the row fails).
 * Inputs, bias, clock and lines as in benches/trim.sp (vth: 10 kohm + ~50 fF MIM; col: 25 kohm
 * + ~50 fF MIM, a bench source like the follower's output resistance; vbp from aucal_bias).
 .include $ROOT/cells/aucal_channel.spice
@@ -203,6 +205,7 @@ while n < 18
 end
 let vosr = (lo + hi)/2
 let gworst = 0
+let ncyc = 0
 let ods = vector(2)
 let ods[0] = 1e-4
 let ods[1] = 1e-5
@@ -214,35 +217,143 @@ while m < 2
     let vc = vthv + vosr - sgn*od
     alter @vcs[pwl] = [ 0 $&vc 1 $&vc ]
     tran 0.1n 165n
-    meas tran qmin min v(q) from=85n to=165n
-    meas tran qmax max v(q) from=85n to=165n
-    meas tran qbmin min v(qb) from=85n to=165n
-    meas tran qbmax max v(qb) from=85n to=165n
-    set s1 = "$&qmin"
-    set s2 = "$&qmax"
-    set s3 = "$&qbmin"
-    set s4 = "$&qbmax"
+* clocks 5..8 (edges at 85, 105, 125, 145 ns): a cycle counts when its decision (q 0.5 ns
+* before the next edge) equals the previous one (q 0.2 ns before its own edge); the levels
+* go to strings before the plot is destroyed, as above
+    meas tran qp0 find v(q) at=84.8n
+    meas tran qd0 find v(q) at=104.5n
+    meas tran qn0 min v(q) from=85n to=104.5n
+    meas tran qx0 max v(q) from=85n to=104.5n
+    meas tran bn0 min v(qb) from=85n to=104.5n
+    meas tran bx0 max v(qb) from=85n to=104.5n
+    set sqp0 = "$&qp0"
+    set sqd0 = "$&qd0"
+    set sqn0 = "$&qn0"
+    set sqx0 = "$&qx0"
+    set sbn0 = "$&bn0"
+    set sbx0 = "$&bx0"
+    meas tran qp1 find v(q) at=104.8n
+    meas tran qd1 find v(q) at=124.5n
+    meas tran qn1 min v(q) from=105n to=124.5n
+    meas tran qx1 max v(q) from=105n to=124.5n
+    meas tran bn1 min v(qb) from=105n to=124.5n
+    meas tran bx1 max v(qb) from=105n to=124.5n
+    set sqp1 = "$&qp1"
+    set sqd1 = "$&qd1"
+    set sqn1 = "$&qn1"
+    set sqx1 = "$&qx1"
+    set sbn1 = "$&bn1"
+    set sbx1 = "$&bx1"
+    meas tran qp2 find v(q) at=124.8n
+    meas tran qd2 find v(q) at=144.5n
+    meas tran qn2 min v(q) from=125n to=144.5n
+    meas tran qx2 max v(q) from=125n to=144.5n
+    meas tran bn2 min v(qb) from=125n to=144.5n
+    meas tran bx2 max v(qb) from=125n to=144.5n
+    set sqp2 = "$&qp2"
+    set sqd2 = "$&qd2"
+    set sqn2 = "$&qn2"
+    set sqx2 = "$&qx2"
+    set sbn2 = "$&bn2"
+    set sbx2 = "$&bx2"
+    meas tran qp3 find v(q) at=144.8n
+    meas tran qd3 find v(q) at=164.5n
+    meas tran qn3 min v(q) from=145n to=164.5n
+    meas tran qx3 max v(q) from=145n to=164.5n
+    meas tran bn3 min v(qb) from=145n to=164.5n
+    meas tran bx3 max v(qb) from=145n to=164.5n
+    set sqp3 = "$&qp3"
+    set sqd3 = "$&qd3"
+    set sqn3 = "$&qn3"
+    set sqx3 = "$&qx3"
+    set sbn3 = "$&bn3"
+    set sbx3 = "$&bx3"
     destroy
-    if sgn > 0
-      let g1 = (vdv - $s1)/vdv*100
-      let g2 = $s4/vdv*100
-    else
-      let g1 = $s2/vdv*100
-      let g2 = (vdv - $s3)/vdv*100
+    let dp = $sqp0 - half
+    let dd = $sqd0 - half
+    if dp*dd > 0
+      let ncyc = ncyc + 1
+      if dp > 0
+        let g1 = (vdv - $sqn0)/vdv*100
+        let g2 = $sbx0/vdv*100
+      else
+        let g1 = $sqx0/vdv*100
+        let g2 = (vdv - $sbn0)/vdv*100
+      end
+      if g2 > g1
+        let g1 = g2
+      end
+      if g1 > gworst
+        let gworst = g1
+      end
     end
-    if g2 > g1
-      let g1 = g2
+    let dp = $sqp1 - half
+    let dd = $sqd1 - half
+    if dp*dd > 0
+      let ncyc = ncyc + 1
+      if dp > 0
+        let g1 = (vdv - $sqn1)/vdv*100
+        let g2 = $sbx1/vdv*100
+      else
+        let g1 = $sqx1/vdv*100
+        let g2 = (vdv - $sbn1)/vdv*100
+      end
+      if g2 > g1
+        let g1 = g2
+      end
+      if g1 > gworst
+        let gworst = g1
+      end
     end
-    if g1 > gworst
-      let gworst = g1
+    let dp = $sqp2 - half
+    let dd = $sqd2 - half
+    if dp*dd > 0
+      let ncyc = ncyc + 1
+      if dp > 0
+        let g1 = (vdv - $sqn2)/vdv*100
+        let g2 = $sbx2/vdv*100
+      else
+        let g1 = $sqx2/vdv*100
+        let g2 = (vdv - $sbn2)/vdv*100
+      end
+      if g2 > g1
+        let g1 = g2
+      end
+      if g1 > gworst
+        let gworst = g1
+      end
+    end
+    let dp = $sqp3 - half
+    let dd = $sqd3 - half
+    if dp*dd > 0
+      let ncyc = ncyc + 1
+      if dp > 0
+        let g1 = (vdv - $sqn3)/vdv*100
+        let g2 = $sbx3/vdv*100
+      else
+        let g1 = $sqx3/vdv*100
+        let g2 = (vdv - $sbn3)/vdv*100
+      end
+      if g2 > g1
+        let g1 = g2
+      end
+      if g1 > gworst
+        let gworst = g1
+      end
     end
     let sgn = sgn - 2
   end
   let m = m + 1
 end
+echo "q_glitch_cycles = $&ncyc"
+if ncyc < 1
+  echo "delay: no repeated decision among the glitch cycles; q_glitch_pct not printed"
+end
 if ok = 1
   echo "clk_to_out_ns = $&tworst"
-  echo "q_glitch_pct = $&gworst"
+  if ncyc > 0
+    echo "q_glitch_pct = $&gworst"
+  end
   let vm = vosr*1000
   echo "offset_rep_c64_mV = $&vm"
 else

@@ -30,15 +30,15 @@ XMc vss c vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0 as=0 pd=0 ps=0 $ mi
 + trimb6 trimb5 trimb4 trimb3 trimb2 trimb1 trimb0 vbp outp outn
 * --- input network (R1): series TG col->inp while cal = 0, shunt TG vth->inp while cal = 1,
 * an always-on dummy TG vth->inn and an always-off dummy TG on inn (each side: one on, one off)
-XTsn col calb inp vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ series TG n: narrow and 0.5 um long, R_TG ~10..20 kohm so R_TG*C_loc >= 2 ns
-XTsp col cal inp vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ series TG p
-XThn vth cal inp vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ shunt TG n, equal to the series TG
-XThp vth calb inp vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ shunt TG p
-XTdn vth vdd inn vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy TG n, always on: matches the TG that is on at inp
-XTdp vth vss inn vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy TG p, always on
-XTon vth vss inn vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy TG n, always off: matches the TG that is off at inp
-XTop vth vdd inn vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy TG p, always off
-XClp inp vss sky130_fd_pr__cap_mim_m3_1 W=12 L=12 $ C_loc ~290 fF: >> the pair's gate, so the kick divides down, and R_TG*C_loc >= 2 ns
+XTsn col calb inp vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ series TG n: narrow, 4 um long: R_TG ~100 kohm >> the lines' own sources (follower ~26 kohm, vth 10 kohm), so both inputs see alike impedance and R_TG*C_loc (~30 ns) holds the kick on C_loc (R1)
+XTsp col cal inp vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ series TG p
+XThn vth cal inp vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ shunt TG n, equal to the series TG (4 um long)
+XThp vth calb inp vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ shunt TG p
+XTdn vth vdd inn vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy TG n, always on: matches the TG that is on at inp
+XTdp vth vss inn vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy TG p, always on
+XTon vth vss inn vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy TG n, always off: matches the TG that is off at inp
+XTop vth vdd inn vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy TG p, always off
+XClp inp vss sky130_fd_pr__cap_mim_m3_1 W=12 L=12 $ C_loc ~290 fF: >> the pair's gate, so the kick divides down; with R_TG ~100 kohm it low-passes the kick current into the lines (R1)
 XCln inn vss sky130_fd_pr__cap_mim_m3_1 W=12 L=12 $ C_loc on inn, equal
 * --- tail: current source at vbp on top, clocked switch below (no current while clk low)
 XMcs nt vbp vdd vdd sky130_fd_pr__pfet_01v8 W=80 L=1 nf=40 ad=11.6 as=11.6 pd=91.6 ps=91.6 $ 40 fingers of W=2 as the bias reference: ~40 uA while evaluating
@@ -46,6 +46,14 @@ XMsw s clkb nt vdd sky130_fd_pr__pfet_01v8 W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=23
 * --- input pair: lvt for headroom at the 0.4 V common mode of slow_cold, body at its source
 XM1 dip inp s s sky130_fd_pr__pfet_01v8_lvt W=24 L=0.35 nf=4 ad=3.48 as=5.22 pd=26.3 ps=39.5 $ pair: wide for weak inversion (low I_D/gm: trim gain per unit load)
 XM2 din inn s s sky130_fd_pr__pfet_01v8_lvt W=24 L=0.35 nf=4 ad=3.48 as=5.22 pd=26.3 ps=39.5 $ pair
+* --- kick cancellation (R1): per input a small dummy of the pair with drain, source and
+* body on clkb. Its channel forms when clkb rises (reset) and vanishes when clkb falls, the
+* opposite of the pair's, so part of each edge's charge into the input is returned by a
+* device of the same type and threshold. A quarter of the pair: a full-size dummy
+* overcompensates (its swing is rail to rail and all at the edge), a quarter nulls the
+* input lines' shift at the deciding edge (schematic, tt).
+XMk1 clkb inp clkb clkb sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ a quarter of XM1 (W=24): nulls the kick at the deciding edge
+XMk2 clkb inn clkb clkb sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ a quarter of XM2, equal to XMk1
 * --- latch
 XM3 outp outn dip vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cross PMOS: lvt so it opens at a low integration-node level
 XM4 outn outp din vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cross PMOS

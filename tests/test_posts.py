@@ -5,7 +5,8 @@ clock rising at 10 ns + k x 20 ns with 200 ps edges, reset released at 100 ns, t
 FSM's outputs changing 300 ps after a falling clock edge) and written as ngspice wrdata
 files (wr_singlescale, wr_vecnames) in tmp_path. Each file's time grid holds every
 breakpoint, so every edge and ramp is known exactly. The answers (lock counts, codes,
-crossing times, bracket midpoints of the settled reads) are written out by hand from
+crossing times, bracket midpoints of the reads 0.3 ns before the deciding edges) are
+written out by hand from
 that construction (the cal records' kicks and threshold nodes: cal_data), tight
 enough to catch a factor of 2, a swapped edge, a swapped sign or a swapped file; a figure
 that picks a first or a worst is fed unequal values in both orders; missing or garbled
@@ -229,21 +230,24 @@ def clock_falls(t_end):
             if (20.1 + 20.0 * k) * NS <= t_end]
 
 
-def kick_points(t_end, a):
+def kick_points(t_end, a, r=0.0):
     """The comparator reset's kick on an input line: after each falling clock edge (mid
-    level tf) 0 at tf - 0.1 ns, `a` at tf + 0.1 ns, a/3 at tf + 3 ns, a/10 still at the
-    next rising edge (tf + 10 ns), gone at tf + 10.3 ns; 0 at every settled read
-    (0.3 ns before a falling edge)."""
+    level tf) 0 at tf - 0.1 ns, `a` at tf + 0.1 ns, a/3 at tf + 3 ns, and from
+    tf + 8 ns the residue `r`, held across the read (tf + 9.7 ns, 0.3 ns before the next
+    rising edge at tf + 10 ns) to tf + 10.1 ns (the edge's end) and gone at
+    tf + 10.4 ns. With r = 0 the kick is gone 1.7 ns before the read; the line is
+    at `a` or a/3 (not at r) at and just after the falling edge, and at 0 at the
+    falling edge's old read, 0.3 ns before it."""
     pts = [(0.0, 0.0)]
     for tf in clock_falls(t_end):
         pts += [(tf - 0.1 * NS, 0.0), (tf + 0.1 * NS, a), (tf + 3 * NS, a / 3),
-                (tf + 10 * NS, a / 10), (tf + 10.3 * NS, 0.0)]
+                (tf + 8 * NS, r), (tf + 10.1 * NS, r), (tf + 10.4 * NS, 0.0)]
     return pts
 
 
 def cal_data(*, vdd=VDD, lock=31, code=77, vth=0.8, d0=2 * MV, step=0.08 * MV,
              j_fire=32, fire=True, stop=False, out_at_done=True, vth_shift=0.0,
-             vths_slope=0.0, kick=None):
+             vths_slope=0.0, kick=None, residue=None):
     """One cal pass: reset release at 100 ns, lock after `lock` rising edges, then the
     column falls fast to vths + d0, reached at the falling clock edge 10 ns before the
     rising edge e0 = edge(lock + 4) and held to e0, and from e0 on ramps down by `step`
@@ -251,15 +255,18 @@ def cal_data(*, vdd=VDD, lock=31, code=77, vth=0.8, d0=2 * MV, step=0.08 * MV,
     `vths_slope` a clock, the column riding on it); v(vth), the comparator's input
     behind the 10 kohm, is v(vths) + vth_shift (a test device: settled, the two are
     equal), so that a post reading v(vth) is off by -vth_shift.
-    The post reads diff = col - vths 0.3 ns before the falling clock edge that precedes
-    each rising edge, 10.3 ns = 0.515 clock before it: for edge e0 + j clocks (j >= 1)
-    diff = d0 - (j - 0.515) x step, so the bracket (j_fire - 1, j_fire) has its midpoint
-    at d0 - (j_fire - 1.015) x step (at the rising edges themselves, d0 - j x step).
+    The post reads diff = col - vths 0.3 ns (0.015 clock) before each rising edge: for
+    edge e0 + j clocks (j >= 1) diff = d0 - (j - 0.015) x step, so the bracket
+    (j_fire - 1, j_fire) has its midpoint at d0 - (j_fire - 0.515) x step (at the
+    rising edges themselves, d0 - j x step; at the old read, 0.3 ns before the falling
+    edge that precedes each rising edge, d0 - (j - 0.515) x step, half a step higher).
     out is set 3 ns after edge j = j_fire and stays high; the record ends 15 ns after
     that edge. out_at_done: out high across done (the last calibration decision),
     falling 3 ns after the first rising edge after done.
     kick = (a_col, a_vth): the comparator's reset kicks col by a_col and vth by a_vth
-    after each falling clock edge (kick_points); v(vths) is never kicked."""
+    after each falling clock edge (kick_points), gone before the read; residue =
+    (r_col, r_vth): what is left of the kick on col and on vth across the read
+    (kick_points' r), which the offset of col includes. v(vths) is never kicked."""
     td0 = done_start(lock)
     n0 = lock + 4
     e0 = edge(n0)
@@ -277,6 +284,7 @@ def cal_data(*, vdd=VDD, lock=31, code=77, vth=0.8, d0=2 * MV, step=0.08 * MV,
     j_end = (t_end - e0) / (20 * NS) + 1
     t_ramp_end = e0 + j_end * 20 * NS
     a_col, a_vth = kick if kick is not None else (0.0, 0.0)
+    r_col, r_vth = residue if residue is not None else (0.0, 0.0)
     # built as parts on one grid, summed below: every part is piecewise linear on it
     signals = {
         "v(rst_n)": levels(0.0, [(100 * NS, vdd)]),
@@ -286,8 +294,8 @@ def cal_data(*, vdd=VDD, lock=31, code=77, vth=0.8, d0=2 * MV, step=0.08 * MV,
         "v(clk)": clock(t_end, vdd),
         "diff": [(0.0, COL_RESET - vth), (td0 + 1 * NS, COL_RESET - vth),
                  (e0 - 10 * NS, d0), (e0, d0), (t_ramp_end, d0 - j_end * step)],
-        "kick col": kick_points(t_end, a_col),
-        "kick vth": kick_points(t_end, a_vth),
+        "kick col": kick_points(t_end, a_col, r_col),
+        "kick vth": kick_points(t_end, a_vth, r_vth),
     }
     signals.update(trim_points(code, td0 - 40 * NS, vdd, mid_code=96,
                                t_mid=td0 - 300 * NS))
@@ -298,19 +306,22 @@ def cal_data(*, vdd=VDD, lock=31, code=77, vth=0.8, d0=2 * MV, step=0.08 * MV,
     return truncate_at_stop(data) if stop else data
 
 
-# diff read 10.3 ns (0.515 clock) before each rising edge: midpoint d0 - (j - 1.015) step
+# diff read 0.3 ns (0.015 clock) before each rising edge: midpoint d0 - (j - 0.515) step
 # before: cal_en = 0, lock 3 at code 64, 0.5 mV a clock from +10 mV, fires at j = 16:
-#   settled bracket (2.7575, 2.2575) mV -> +2.5075 mV (a comparator of +2.3 mV offset:
-#   at the rising edges the bracket is (2.5, 2.0); the settled reads are 0.2575 mV higher)
-# after: 0.08 mV a clock from +2 mV, fires at j = 32: bracket (-0.4388, -0.5188)
-#   -> -0.4788 mV
-# shorted: the same from +2 mV, fires at j = 21: bracket (0.4412, 0.3612) -> +0.4012 mV
+#   bracket (2.5075, 2.0075) mV -> +2.2575 mV (a comparator of +2.3 mV offset: at the
+#   rising edges the bracket is (2.5, 2.0); the reads are 0.0075 mV higher. The old
+#   read, 0.3 ns before the preceding falling edge, gave +2.5075)
+# after: 0.08 mV a clock from +2 mV, fires at j = 32: bracket (-0.4788, -0.5588)
+#   -> -0.5188 mV (old read: -0.4788)
+# shorted: the same from +2 mV, fires at j = 21: bracket (0.4012, 0.3212) -> +0.3612 mV
+#   (old read: +0.4012); cal_vs_op |-0.5188 - 0.3612| = 0.88 mV either way
 CAL_OK = {
     "before": dict(lock=3, code=64, vth=0.80, d0=10 * MV, step=0.5 * MV, j_fire=16),
     "after": dict(lock=31, code=77, vth=0.80, d0=2 * MV, step=0.08 * MV, j_fire=32),
     "shorted": dict(lock=30, code=77, vth=0.75, d0=2 * MV, step=0.08 * MV, j_fire=21),
 }
 KICK = (-60 * MV, -40 * MV)     # the reset's kick on col and on vth (kick_points)
+RESIDUE = (0.7 * MV, 0.7 * MV)  # left of it on col and on vth across the read
 
 
 def write_cal(d, **over):
@@ -458,26 +469,28 @@ def test_lock_of_clock_stopping_before_done_raises():
 # =========================================================================== offset_after_lock
 
 @pytest.mark.parametrize("d0, step, j_fire, want, vos", [
-    (10 * MV, 0.5 * MV, 16, 2.5075 * MV, 2.3 * MV),     # fires with col above vth: +
-    (2 * MV, 0.08 * MV, 47, -1.6788 * MV, -1.7 * MV),   # fires with col below vth: -
-    (2 * MV, 0.08 * MV, 3, 1.8412 * MV, 1.79 * MV),
+    (10 * MV, 0.5 * MV, 16, 2.2575 * MV, 2.3 * MV),     # fires with col above vth: +
+    (2 * MV, 0.08 * MV, 47, -1.7188 * MV, -1.7 * MV),   # fires with col below vth: -
+    (2 * MV, 0.08 * MV, 3, 1.8012 * MV, 1.79 * MV),
 ])
 def test_offset_after_lock_known(d0, step, j_fire, want, vos):
-    # want = d0 - (j_fire - 1.015) step: the bracket of the settled reads (cal_data)
+    # want = d0 - (j_fire - 0.515) step: the bracket of the reads 0.3 ns before the
+    # rising edges (cal_data); the old read, 0.3 ns before the preceding falling edge,
+    # gives half a step more, the rising edges themselves 0.015 step less
     data = cal_data(d0=d0, step=step, j_fire=j_fire)
     got = posts.offset_after_lock(data, VDD, t_done_of(31))
     assert got == pytest.approx(want, abs=1e-4 * step)
     # the comparator's own offset is bracketed by the diffs at the rising edges, where it
-    # decides; the settled reads come 10.3 ns (0.515 clock) earlier on the falling ramp
-    assert abs(got - 0.515 * step - vos) < step / 2
+    # decides; the reads come 0.3 ns (0.015 clock) earlier on the falling ramp
+    assert abs(got - 0.015 * step - vos) < step / 2
     assert np.sign(got) == np.sign(vos)
 
 
 @pytest.mark.parametrize("vth, vth_shift, vths_slope", [
     (0.80, 0.0, 0.0),
     (0.65, 0.0, 0.0),
-    (0.80, 1.3 * MV, 0.0),          # v(vth) above v(vths): reading v(vth) gives -1.7788
-    (0.80, -1.3 * MV, 0.0),         # and below: +0.8212
+    (0.80, 1.3 * MV, 0.0),          # v(vth) above v(vths): reading v(vth) gives -1.8188
+    (0.80, -1.3 * MV, 0.0),         # and below: +0.7812
     (0.65, 0.9 * MV, 0.5 * MV),     # the source drifting: col and vths read together
 ])
 def test_offset_after_lock_uses_col_minus_vths(vth, vth_shift, vths_slope):
@@ -485,7 +498,7 @@ def test_offset_after_lock_uses_col_minus_vths(vth, vth_shift, vths_slope):
     # or the source drifting, gives the same offset
     data = cal_data(vth=vth, vth_shift=vth_shift, vths_slope=vths_slope)
     got = posts.offset_after_lock(data, VDD, t_done_of(31))
-    assert got == pytest.approx(-0.4788 * MV, abs=1e-8)
+    assert got == pytest.approx(-0.5188 * MV, abs=1e-8)
 
 
 def test_offset_after_lock_needs_vths():
@@ -497,27 +510,57 @@ def test_offset_after_lock_needs_vths():
 
 @pytest.mark.parametrize("kick", [KICK, (60 * MV, 40 * MV)])
 @pytest.mark.parametrize("d0, step, j_fire, want", [
-    (10 * MV, 0.5 * MV, 16, 2.5075 * MV),
-    (2 * MV, 0.08 * MV, 32, -0.4788 * MV),
+    (10 * MV, 0.5 * MV, 16, 2.2575 * MV),
+    (2 * MV, 0.08 * MV, 32, -0.5188 * MV),
 ])
-def test_offset_after_lock_reads_the_settled_lines(kick, d0, step, j_fire, want):
-    # the reset kicks col and vth after each falling edge; the figure is the kick-free one
+def test_offset_after_lock_reads_before_the_rising_edge(kick, d0, step, j_fire, want):
+    # the reset kicks col and vth after each falling edge and is gone 1.7 ns before the
+    # read: the figure is the kick-free one; a read at or after the falling edge sees
+    # the kick, the old read 0.3 ns before the falling edge is half a step high
     data = cal_data(d0=d0, step=step, j_fire=j_fire, kick=kick)
     got = posts.offset_after_lock(data, VDD, t_done_of(31))
     assert got == pytest.approx(want, abs=1e-4 * step)
     clean = posts.offset_after_lock(cal_data(d0=d0, step=step, j_fire=j_fire), VDD,
                                     t_done_of(31))
     assert got == pytest.approx(clean, abs=1e-9)
-    # the construction: the kick is on the lines at the rising edge (a tenth of it) and
-    # just after the falling edge (most of it), not 0.3 ns before the falling edge
+    # the construction: the kick is on the lines at and just after the falling edge
+    # (most of it), gone 0.3 ns before the rising edge and at the old read
     t = data["time"]
     e = edge(31 + 4 + j_fire)
     col_minus_vths = data["v(col)"] - data["v(vths)"]
     at = {name: np.interp(x, t, col_minus_vths) for name, x in
-          (("rise", e), ("after fall", e - 10 * NS + 0.3 * NS), ("settled", e - 10.3 * NS))}
-    assert at["settled"] == pytest.approx(d0 - (j_fire - 0.515) * step, abs=1e-9)
-    assert at["rise"] - (d0 - j_fire * step) == pytest.approx(kick[0] / 10, abs=1e-9)
-    assert abs(at["after fall"] - at["settled"]) > 0.9 * abs(kick[0])
+          (("read", e - 0.3 * NS), ("at fall", e - 10 * NS),
+           ("after fall", e - 10 * NS + 0.3 * NS), ("old read", e - 10.3 * NS))}
+    assert at["read"] == pytest.approx(d0 - (j_fire - 0.015) * step, abs=1e-9)
+    assert at["old read"] == pytest.approx(d0 - (j_fire - 0.515) * step, abs=1e-9)
+    assert abs(at["at fall"] - at["old read"]) > 0.4 * abs(kick[0])
+    assert abs(at["after fall"] - at["old read"]) > 0.9 * abs(kick[0])
+
+
+@pytest.mark.parametrize("residue", [RESIDUE, (-0.7 * MV, -0.7 * MV), (0.7 * MV, 0.0)])
+@pytest.mark.parametrize("d0, step, j_fire, want", [
+    (10 * MV, 0.5 * MV, 16, 2.2575 * MV),
+    (2 * MV, 0.08 * MV, 32, -0.5188 * MV),
+])
+def test_offset_after_lock_includes_the_kick_residue(residue, d0, step, j_fire, want):
+    # a residue of the kick still on col (and on vth) across the read, 0.3 ns before
+    # each rising edge: the comparator's own doing, so part of its offset: want + r_col.
+    # Reading col - vth cancels it where vth carries the same residue; the old read
+    # (0.3 ns before the falling edge) sees none of it and half a step more ramp
+    data = cal_data(d0=d0, step=step, j_fire=j_fire, kick=KICK, residue=residue)
+    got = posts.offset_after_lock(data, VDD, t_done_of(31))
+    assert got == pytest.approx(want + residue[0], abs=1e-4 * step)
+    # the construction: the residue is on the lines at the read, not at the old read
+    t = data["time"]
+    e = edge(31 + 4 + j_fire)
+    col_minus_vths = data["v(col)"] - data["v(vths)"]
+    read = np.interp(e - 0.3 * NS, t, col_minus_vths)
+    old = np.interp(e - 10.3 * NS, t, col_minus_vths)
+    assert read == pytest.approx(d0 - (j_fire - 0.015) * step + residue[0], abs=1e-9)
+    assert old == pytest.approx(d0 - (j_fire - 0.515) * step, abs=1e-9)
+    vth_minus_vths = data["v(vth)"] - data["v(vths)"]
+    assert np.interp(e - 0.3 * NS, t, vth_minus_vths) == pytest.approx(residue[1],
+                                                                      abs=1e-12)
 
 
 def test_offset_after_lock_ignores_out_high_at_done():
@@ -526,7 +569,7 @@ def test_offset_after_lock_ignores_out_high_at_done():
     a = posts.offset_after_lock(cal_data(out_at_done=True), VDD, t_done_of(31))
     b = posts.offset_after_lock(cal_data(out_at_done=False), VDD, t_done_of(31))
     assert a == pytest.approx(b, abs=1e-9)
-    assert a == pytest.approx(-0.4788 * MV, abs=1e-8)
+    assert a == pytest.approx(-0.5188 * MV, abs=1e-8)
 
 
 def test_offset_after_lock_never_fires_raises():
@@ -713,11 +756,11 @@ def test_cal_known(tmp_path, capsys, shorted_lock):
     write_cal(str(tmp_path), shorted={"lock": shorted_lock})
     posts.cal(str(tmp_path), VDD)
     f = figures(capsys, CAL_FIGURES)
-    assert f["offset_before_mV"] == pytest.approx(2.5075, abs=1.5e-3)
-    assert f["offset_after_mV"] == pytest.approx(0.4788, abs=1.5e-3)      # |-0.4788|
-    assert f["offset_after_signed_mV"] == pytest.approx(-0.4788, abs=1.5e-3)
-    assert f["offset_shorted_mV"] == pytest.approx(0.4012, abs=1.5e-3)
-    assert f["cal_vs_op_mV"] == pytest.approx(0.88, abs=1.5e-3)       # |-0.4788 - 0.4012|
+    assert f["offset_before_mV"] == pytest.approx(2.2575, abs=1.5e-3)
+    assert f["offset_after_mV"] == pytest.approx(0.5188, abs=1.5e-3)      # |-0.5188|
+    assert f["offset_after_signed_mV"] == pytest.approx(-0.5188, abs=1.5e-3)
+    assert f["offset_shorted_mV"] == pytest.approx(0.3612, abs=1.5e-3)
+    assert f["cal_vs_op_mV"] == pytest.approx(0.88, abs=1.5e-3)       # |-0.5188 - 0.3612|
     assert f["lock_cycles"] == 31        # the after run's, whether shorted's is lower or higher
     assert f["trim_code"] == 77
 
@@ -727,34 +770,58 @@ def test_cal_known(tmp_path, capsys, shorted_lock):
     (-1.0 * MV, 0.7 * MV, -0.45 * MV),
 ])
 def test_cal_known_on_kicked_lines(tmp_path, capsys, shifts):
-    # the reset kicks col and vth after each falling edge, and v(vth) sits off the source
-    # v(vths): the figures are those of the settled col - vths, as in test_cal_known
+    # the reset kicks col and vth after each falling edge (gone before the read), and
+    # v(vth) sits off the source v(vths): the figures are those of col - vths 0.3 ns
+    # before the rising edges, as in test_cal_known
     over = {tag: {"kick": KICK, "vth_shift": sh}
             for tag, sh in zip(("before", "after", "shorted"), shifts)}
     write_cal(str(tmp_path), **over)
     posts.cal(str(tmp_path), VDD)
     f = figures(capsys, CAL_FIGURES)
-    assert f["offset_before_mV"] == pytest.approx(2.5075, abs=1.5e-3)
-    assert f["offset_after_mV"] == pytest.approx(0.4788, abs=1.5e-3)
-    assert f["offset_after_signed_mV"] == pytest.approx(-0.4788, abs=1.5e-3)
-    assert f["offset_shorted_mV"] == pytest.approx(0.4012, abs=1.5e-3)
+    assert f["offset_before_mV"] == pytest.approx(2.2575, abs=1.5e-3)
+    assert f["offset_after_mV"] == pytest.approx(0.5188, abs=1.5e-3)
+    assert f["offset_after_signed_mV"] == pytest.approx(-0.5188, abs=1.5e-3)
+    assert f["offset_shorted_mV"] == pytest.approx(0.3612, abs=1.5e-3)
     assert f["cal_vs_op_mV"] == pytest.approx(0.88, abs=1.5e-3)
     assert f["lock_cycles"] == 31
     assert f["trim_code"] == 77
 
 
+@pytest.mark.parametrize("r_after, r_shorted, after, shorted", [
+    (0.7 * MV, 0.0, -0.5188 + 0.7, 0.3612),          # +0.1812, +0.3612: cal_vs_op 0.18
+    (0.0, 0.7 * MV, -0.5188, 0.3612 + 0.7),          # -0.5188, +1.0612: cal_vs_op 1.58
+    (-0.7 * MV, 0.7 * MV, -0.5188 - 0.7, 0.3612 + 0.7),
+])
+def test_cal_includes_the_kick_residue(tmp_path, capsys, r_after, r_shorted, after,
+                                       shorted):
+    # a known residue of the kick on col and vth at the read, 0.3 ns before each rising
+    # edge, in the after or shorted record or both (unequal, both orders): it is part of
+    # the offset (col - vth would cancel it, the old read would not see it)
+    write_cal(str(tmp_path),
+              after={"kick": KICK, "residue": (r_after, r_after)},
+              shorted={"kick": KICK, "residue": (r_shorted, r_shorted)})
+    posts.cal(str(tmp_path), VDD)
+    f = figures(capsys, CAL_FIGURES)
+    assert f["offset_before_mV"] == pytest.approx(2.2575, abs=1.5e-3)
+    assert f["offset_after_signed_mV"] == pytest.approx(after, abs=1.5e-3)
+    assert f["offset_after_mV"] == pytest.approx(abs(after), abs=1.5e-3)
+    assert f["offset_shorted_mV"] == pytest.approx(abs(shorted), abs=1.5e-3)
+    assert f["cal_vs_op_mV"] == pytest.approx(abs(after - shorted), abs=1.5e-3)
+
+
 def test_cal_signs_swapped(tmp_path, capsys):
-    # before fires below vth (j = 26: -2.4925 mV), after above (j = 20: +0.4812 mV),
-    # shorted below (j = 30: -0.3188 mV); settled reads, d0 - (j - 1.015) step
+    # before fires below vth (j = 26: -2.7425 mV), after above (j = 20: +0.4412 mV),
+    # shorted below (j = 30: -0.3588 mV); reads 0.3 ns before the rising edges,
+    # d0 - (j - 0.515) step
     write_cal(str(tmp_path), before={"j_fire": 26}, after={"j_fire": 20, "lock": 33},
               shorted={"j_fire": 30, "code": 77})
     posts.cal(str(tmp_path), VDD)
     f = figures(capsys, CAL_FIGURES)
-    assert f["offset_before_mV"] == pytest.approx(-2.4925, abs=1.5e-3)
-    assert f["offset_after_mV"] == pytest.approx(0.4812, abs=1.5e-3)
-    assert f["offset_after_signed_mV"] == pytest.approx(0.4812, abs=1.5e-3)
-    assert f["offset_shorted_mV"] == pytest.approx(0.3188, abs=1.5e-3)
-    assert f["cal_vs_op_mV"] == pytest.approx(0.80, abs=1.5e-3)       # |0.4812 + 0.3188|
+    assert f["offset_before_mV"] == pytest.approx(-2.7425, abs=1.5e-3)
+    assert f["offset_after_mV"] == pytest.approx(0.4412, abs=1.5e-3)
+    assert f["offset_after_signed_mV"] == pytest.approx(0.4412, abs=1.5e-3)
+    assert f["offset_shorted_mV"] == pytest.approx(0.3588, abs=1.5e-3)
+    assert f["cal_vs_op_mV"] == pytest.approx(0.80, abs=1.5e-3)       # |0.4412 + 0.3588|
     assert f["lock_cycles"] == 33
 
 
@@ -765,7 +832,7 @@ def test_cal_vdd_1v62(tmp_path, capsys):
                      CAL_NAMES)
     posts.cal(d, 1.62)
     f = figures(capsys, CAL_FIGURES)
-    assert f["offset_after_signed_mV"] == pytest.approx(-0.4788, abs=1.5e-3)
+    assert f["offset_after_signed_mV"] == pytest.approx(-0.5188, abs=1.5e-3)
     assert f["trim_code"] == 77
 
 
@@ -786,9 +853,9 @@ def test_cal_record_ended_by_the_bench_stop(tmp_path, capsys):
         assert "never fires" in str(exc), f"fails for another reason: {exc}"
         raise
     f = figures(capsys, CAL_FIGURES)
-    assert f["offset_before_mV"] == pytest.approx(2.5075, abs=1.5e-3)
-    assert f["offset_after_signed_mV"] == pytest.approx(-0.4788, abs=1.5e-3)
-    assert f["offset_shorted_mV"] == pytest.approx(0.4012, abs=1.5e-3)
+    assert f["offset_before_mV"] == pytest.approx(2.2575, abs=1.5e-3)
+    assert f["offset_after_signed_mV"] == pytest.approx(-0.5188, abs=1.5e-3)
+    assert f["offset_shorted_mV"] == pytest.approx(0.3612, abs=1.5e-3)
 
 
 @pytest.mark.parametrize("code", [65, 63, 0, 127])
@@ -882,7 +949,7 @@ def test_main_runs_the_bench(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     posts.main(["posts", "cal"])
-    assert figures(capsys, CAL_FIGURES)["offset_shorted_mV"] == pytest.approx(0.4012,
+    assert figures(capsys, CAL_FIGURES)["offset_shorted_mV"] == pytest.approx(0.3612,
                                                                       abs=1.5e-3)
 
 

@@ -87,3 +87,35 @@ vth, never sees the difference (R1 as the review foresaw it). The same effect ma
 bench's own level stops fire early on a dip. Fix of the bench: levels and rates are read
 on the settled column just before a falling edge. Fix of the circuit: see the next
 attempts below.
+
+## Kickback memory, second attempt (comparator; R1)
+Attempts, each judged with the cal bench at tt, nominal (signoff sim --samples 0), and
+the comparator helper's own quick deck (schematic):
+1. Input TGs lengthened from L = 0.5 to L = 8 (R_TG about 200 kohm, far above the
+   lines' own source impedances): the input network (about 60 ns) became too slow; the
+   comparator never fired after lock in the cal bench. Reverted.
+2. A full-size dummy of the input pair on each input, drain, source and body on clkb,
+   to return the pair's edge charge: overcompensated (+21.5 mV at the deciding edge).
+3. Kept: TGs at L = 4 (about 100 kohm, R_TG * C_loc about 30 ns) and quarter-size clkb
+   dummies. Offset in operation 66.9 -> 11.4 mV, with the inputs driven alike 30.0 ->
+   6.1 mV, cal_vs_op 36.9 -> 5.3 mV (cal, tt, nominal). Still above the limits (3, 1.15,
+   1.0 mV): the evaluation phase's kick (the pair's drains rising to vdd) remains.
+Next: a smaller pair (it is wide today for the trim's small step), isolating the
+integration nodes from the pair's drains, or a sampled input (TGs open during the
+decision).
+
+## Offset read at the wrong instant (cal post script)
+Seen: the comparator helper's quick deck: at 0.3 ns before a falling edge (the end of
+evaluation), where the cal post first read the lines, the vth line sat 21 mV off by the
+evaluation's kick, against 6 mV at the deciding edge (first-cut comparator). Cause:
+reading "settled" lines at the end of the high phase, which is the most disturbed
+instant. Fix: the offset is read 0.3 ns before the deciding (rising) edge, the column
+pin against the threshold source, v(vths), which no kick reaches; the kick residue at
+that instant counts as the comparator's own offset.
+
+## Delay bench counted real decisions as glitches (delay bench, R5)
+Seen: q_glitch_pct about 104% at every corner (delay bench, first cut). Cause: at 0.1 mV
+and 10 uV the decision may really flip from clock to clock; the bench counted a flip as
+a glitch. Fix: only cycles whose decision repeats are counted (q_glitch_cycles printed;
+no counted cycle = no figure = a failed row); q_glitch_pct is now 0.3 to 1.1%.
+An ngspice trap met on the way: in .control, `let a = x > y` redirects output to a file.
