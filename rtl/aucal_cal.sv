@@ -47,13 +47,7 @@ module aucal_cal (
 
   assign run_n = rst_sync[1];
 
-  // Search state. The state is held in registers whose reset value is all zeros
-  // (trim_q = trim ^ MidCode, cal_nq = ~cal, bit_q = bit_idx ^ 6), so that a register
-  // file that starts at zero, as in co-simulation before the first clock edge, already
-  // shows the reset outputs: trim = 64, cal = 1, done = 0.
-  logic [6:0] trim_q;
-  logic       cal_nq;
-  logic [2:0] bit_q;
+  // Search state.
   logic [2:0] bit_idx;   // trial bit, 6 down to 0
   logic [1:0] phase;     // 0 settle, 1..3 decisions
   logic [1:0] votes;     // first and second decision of the current bit
@@ -62,31 +56,27 @@ module aucal_cal (
 
   assign maj = (votes[0] & votes[1]) | (cmp & (votes[0] | votes[1]));
 
-  assign trim    = trim_q ^ MidCode;
-  assign cal     = ~cal_nq;
-  assign bit_idx = bit_q ^ 3'd6;
-
   always_ff @(negedge clk or negedge run_n) begin
     if (!run_n) begin
-      trim_q   <= 7'd0;
-      cal_nq   <= 1'b0;
+      trim     <= MidCode;
+      cal      <= 1'b1;
       done     <= 1'b0;
-      bit_q    <= 3'd0;
+      bit_idx  <= 3'd6;
       phase    <= 2'd0;
       votes    <= 2'b00;
       handover <= 1'b0;
     end else if (!done) begin
       if (handover) begin
         // Final code has been applied for a full cycle; hand over to operation.
-        cal_nq <= 1'b1;
-        done   <= 1'b1;
+        cal  <= 1'b0;
+        done <= 1'b1;
       end else begin
         unique case (phase)
           2'd0: begin
             if (bit_idx == 3'd6 && !cal_en) begin
               // Offset-before-calibration mode: keep mid code, lock now.
-              cal_nq <= 1'b1;
-              done   <= 1'b1;
+              cal  <= 1'b0;
+              done <= 1'b1;
             end else begin
               phase <= 2'd1;
             end
@@ -100,14 +90,14 @@ module aucal_cal (
             phase    <= 2'd3;
           end
           2'd3: begin
-            trim_q[bit_idx] <= ~maj ^ MidCode[bit_idx];  // majority "too high": clear the trial bit
+            trim[bit_idx] <= ~maj;  // majority "too high": clear the trial bit
             votes         <= 2'b00;
             phase         <= 2'd0;
             if (bit_idx == 3'd0) begin
               handover <= 1'b1;
             end else begin
-              trim_q[bit_idx - 3'd1] <= ~MidCode[bit_idx - 3'd1];  // next trial bit = 1
-              bit_q                  <= (bit_idx - 3'd1) ^ 3'd6;
+              trim[bit_idx - 3'd1] <= 1'b1;  // next trial bit
+              bit_idx              <= bit_idx - 3'd1;
             end
           end
           default: phase <= 2'd0;

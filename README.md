@@ -28,6 +28,16 @@ pixel. 1/t_sat is proportional to the photocurrent.
 
 RESULTS_TABLE
 
+What stands: the whole channel (transistors, with its calibration logic co-simulated)
+locks in 30 clocks and gives one crossing for each of 1, 3 and 10 nA at all three
+corners, 1/t_sat within 1.5% of its line, 10 nA above 1.4 us, the column sink's
+compliance, the trim span and the comparator's tail saturation. What does not stand
+yet, each on `signoff/pending` with its figure and reason: the offset after calibration
+(kickback, review R1), clock-to-output, trim LSB and monotonicity, and power. The model,
+the logic's bench, reset test and flow, the drawn comparator and the planted faults are
+not built yet (also on the pending list). `doc/review.md` follows each review finding to
+the run that guards it; `doc/failures.md` keeps each design failure with cause and fix.
+
 Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. `SIGNOFF OPEN` means
 every failure is on the pending list, `signoff/pending`, which `make test` prints.
 

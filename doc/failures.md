@@ -26,15 +26,21 @@ the 1 pA end (the model's range row) needs the same.
 
 ## Co-simulated FSM outputs zero until the first falling clock edge (channel benches)
 Seen: a throw-away d_cosim deck: trim, cal and done read 0 until the first falling clock
-edge; later, one of ten mismatch samples of the cal bench (signoff run, tt, sample 3)
-stopped with "Timestep too small" at 19 ns, during the first evaluation with those
-start-up values (pixel out of reset, trim code 0); the same deck run again alone passed.
-Cause: Verilator starts every register at 0 and the FSM's synchronised reset is already
-low at t = 0, so no reset edge occurs before the first clock. Fix, in the logic: the
-state is held in registers whose reset value is all zeros (trim ^ 64, ~cal, bit index ^
-6), so a register file at zero already shows the reset outputs (trim 64, cal 1, done 0);
-an Icarus comparison against the previous encoding over 400 random searches showed no
-difference in the outputs. The benches still wait for done before they read anything.
+edge; one of ten mismatch samples of the cal bench (signoff run, tt, sample 3) stopped
+with "Timestep too small" at 19 ns, during the first evaluation with those start-up
+values; the same deck run again alone passed. Cause: Verilator starts every register at
+0 and the FSM's synchronised reset is already low at t = 0, so no reset edge occurs
+before the first clock. It is an artefact of the co-simulation, not of the logic.
+Attempt: hold the state in registers whose reset value is all zeros (trim ^ 64, ~cal,
+bit index ^ 6), so that zero registers already show the reset outputs. Equal to the
+first encoding in Icarus (400 random searches), but it broke every bench pass after the
+first in the same ngspice run: d_cosim gives its outputs as events, each new transient
+starts their nodes at 0 again, and an output that the logic never changes (trim 64 in
+reset, bit 6 kept at 1) then never reaches the circuit (cal bench: "before" code 0,
+calibrated code 63; channel bench: no crossing; signoff run on a clean clone). Reverted
+to the first encoding, whose outputs change at the first falling edge of every pass.
+The benches wait for done before they read anything; the rare start-up time-step
+failure stays a known risk of the cal bench, listed on signoff/pending when it occurs.
 
 ## Bench records cut off before the decision could be read (channel and cal decks)
 Seen: tests/test_posts.py, on records shaped as the first decks wrote them. Cause: the
