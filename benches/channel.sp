@@ -74,9 +74,9 @@ stop when v(out) < 0.9
 resume
 delete all
 meas tran tdone when v(done)=0.9 rise=1
-meas tran tint when v(xch.rst_b)=0.9 rise=last
 meas tran tout when v(out)=0.9 rise=last
-let t10 = tout - tint
+* lock to crossing: the integration time plus at most a clock (an upper estimate)
+let t10 = tout - tdone
 set t10s = $&t10
 wrdata ch_10n.txt v(rst_n) v(xch.rst_b) v(out) v(done) v(col) v(vth) v(clk) v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
 * pass 3: 3 nA
