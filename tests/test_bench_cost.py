@@ -37,6 +37,9 @@ def test_known_costs(tmp_path, capsys):
     make_run(tmp_path, "cal", "tt_sample_1", 1000, 1400, [("a.txt", 2e-6), ("b.txt", 8e-6)])
     make_run(tmp_path, "channel", "tt", 1000, 1050, [("c.txt", 5e-6)])
     make_run(tmp_path, "trim", "tt", 1000, 1090, [])
+    table_file = tmp_path / "trim" / "tt" / "vos.txt"  # a bench's own table, not a record
+    table_file.write_text("code vos\n64 0.5\n")
+    os.utime(table_file, (1090, 1090))
     rows = table(capsys, tmp_path)
     assert rows[("cal", "tt_sample_1")].endswith("| 400 | 10.0 | 40.0 |")
     assert rows[("channel", "tt")].endswith("| 50 | 5.0 | 10.0 |")

@@ -4,7 +4,8 @@ Usage: python3 tools/bench_cost.py build/signoff/channel/spec
 
 For each bench and run (corner or mismatch sample): wall seconds from the run folder's
 first file (the cells netlist signoff writes) to its last, the simulated time of the
-waveform records the deck wrote (the last time of each ngspice wrdata file, summed;
+waveform records the deck wrote (the last time of each ngspice wrdata file, whose
+header starts with 'time', summed; other text files are a bench's own tables;
 benches that write none show '-'), and wall seconds per simulated microsecond. Wall
 time, not CPU time: signoff runs up to one ngspice process a core side by side, so a
 figure includes the sharing of the machine. Prints a Markdown table.
@@ -18,7 +19,9 @@ import sys
 def last_time(path):
     last = None
     with open(path) as fh:
-        fh.readline()  # header of vector names
+        header = fh.readline().split()
+        if not header or header[0] != "time":
+            return 0.0  # not a waveform record (a bench's own table)
         for line in fh:
             if line.strip():
                 last = line
