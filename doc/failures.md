@@ -125,3 +125,12 @@ and 10 uV the decision may really flip from clock to clock; the bench counted a 
 a glitch. Fix: only cycles whose decision repeats are counted (q_glitch_cycles printed;
 no counted cycle = no figure = a failed row); q_glitch_pct is now 0.3 to 1.1%.
 An ngspice trap met on the way: in .control, `let a = x > y` redirects output to a file.
+
+## Channel bench cap from the wrong edge (channel bench, fast_hot)
+Seen: clean-clone CI run, channel at fast_hot: "3n: no crossing after lock". Cause: the
+3 and 1 nA passes are capped from the 10 nA pass's lock-to-crossing time, taken as the
+last crossing of out minus the last rise of the pixel's rst_b; once each pass ran on to
+the end of its out pulse, the last rst_b rise at fast_hot came after the crossing (the
+pixel leaving its reset), so the time came out negative and the 3 nA cap fell short.
+Fix: lock (done) to crossing, an upper estimate; the next CI run met channel_works at
+all three corners.
