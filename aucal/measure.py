@@ -19,7 +19,7 @@ __all__ = [
     "crossing_times",
     "inv_tsat_fit",
     "inv_tsat_nonlin_pct",
-    "offset_at_deciding_edge",
+    "offset_from_ramp",
     "lock_cycles",
     "short_pulses",
 ]
@@ -208,19 +208,11 @@ def inv_tsat_nonlin_pct(currents, tsat):
 
 # --------------------------------------------------------------------------- offset
 
-def offset_at_deciding_edge(diff_at_edges, fired):
-    """Comparator offset from a slow falling ramp.
-
-    diff_at_edges[i] = col - vth at the i-th evaluating (rising) clock edge; fired[i] = the
-    decision at that edge (out set). The comparator fires when col < vth + Vos, so Vos lies
-    between the diff at the first firing edge and at the edge before it: returns their
-    midpoint, in the unit of diff. Raises if it never fires, fires at the first edge (no
-    bracket), or diff does not fall across the bracket.
-    """
-    d = _vector(diff_at_edges, "diff_at_edges", 2)
+def _fired(fired, n):
+    """Decisions as a boolean array of n entries (booleans or 0/1)."""
     f = np.asarray(fired)
-    if f.ndim != 1 or f.size != d.size:
-        raise ValueError(f"fired must be 1-D with {d.size} entries, got shape {f.shape}")
+    if f.ndim != 1 or f.size != n:
+        raise ValueError(f"fired must be 1-D with {n} entries, got shape {f.shape}")
     if f.dtype != bool:
         try:
             fv = f.astype(float)
@@ -229,16 +221,43 @@ def offset_at_deciding_edge(diff_at_edges, fired):
         if not np.all((fv == 0) | (fv == 1)):
             raise ValueError("fired must hold booleans or 0/1")
         f = fv == 1
+    return f
+
+
+def offset_from_ramp(diff_at_edges, fired, fit_edges=16, min_edges=4):
+    """Comparator offset from a slow falling ramp, read through a line fit.
+
+    diff_at_edges[i] = col - vth read at the i-th evaluating (rising) clock edge;
+    fired[i] = the decision at that edge (out set). The comparator fires when
+    col < vth + Vos, so Vos lies between the ramp's values at the first firing edge k
+    and at the edge before it. The reads carry a small memory of earlier kicks that can
+    put two successive reads out of order, so the ramp is the least-squares line
+    through the last fit_edges reads before k (at least min_edges of them), and the
+    offset is that line's value halfway between edges k - 1 and k.
+
+    Returns (offset, fall): fall = the line's drop per edge (positive), in the unit of
+    diff. Raises if it never fires, has fewer than min_edges reads before k, or the
+    fitted line does not fall.
+    """
+    d = _vector(diff_at_edges, "diff_at_edges", 2)
+    f = _fired(fired, d.size)
+    n_fit = int(fit_edges)
+    n_min = int(min_edges)
+    if n_min < 2 or n_fit < n_min:
+        raise ValueError(f"need 2 <= min_edges <= fit_edges, got {n_min}, {n_fit}")
     hits = np.nonzero(f)[0]
     if hits.size == 0:
         raise ValueError("comparator never fired: offset not bracketed")
     k = int(hits[0])
-    if k == 0:
-        raise ValueError("comparator fired at the first edge: offset not bracketed")
-    if not d[k] < d[k - 1]:
-        raise ValueError(f"diff does not fall across the bracket ({d[k - 1]} -> {d[k]}): "
-                         "the ramp must approach the threshold from above")
-    return float(0.5 * (d[k] + d[k - 1]))
+    if k < n_min:
+        raise ValueError(f"comparator fired at edge {k}: fewer than {n_min} reads of the "
+                         "ramp before it")
+    j = np.arange(max(0, k - n_fit), k)
+    slope, intercept = np.polyfit(j, d[j], 1)
+    if not slope < 0:
+        raise ValueError(f"the reads before the decision do not fall (slope {slope} a "
+                         "clock): the ramp must approach the threshold from above")
+    return float(intercept + slope * (k - 0.5)), float(-slope)
 
 
 # --------------------------------------------------------------------------- logic

@@ -15,9 +15,11 @@ import numpy as np
 from aucal import measure
 
 TRIM = ["v(t6)", "v(t5)", "v(t4)", "v(t3)", "v(t2)", "v(t1)", "v(t0)"]
-CLOCK_PERIOD = 20e-9
+CAL_NAMES = ["v(rst_n)", "v(xch.rst_b)", "v(out)", "v(done)", "v(col)", "v(vths)", "v(clk)",
+             "v(ph)"] + TRIM
 SHORT_PULSE = 10e-9  # half a clock: a real out pulse lasts about one clock
 READ_AHEAD = 0.3e-9  # read the lines this long before the deciding (rising) edge
+FIRE_CHECK = 19.5e-9  # a decision is read from out this long after its edge
 
 
 def trim_code(data, vdd, at_index=-1):
@@ -42,31 +44,6 @@ def lock_of(data, vdd, release_name):
         raise ValueError("calibration never locks (done stays low)")
     clk = measure.edges(t, data["v(clk)"], vdd / 2, "rise")
     return measure.lock_cycles(clk, release[0], done[0]), done[0]
-
-
-def offset_after_lock(data, vdd, t_done):
-    """Offset (V) at the deciding edge of the first decision after lock.
-
-    For each evaluating (rising) clock edge after lock, diff = the column pin minus
-    the threshold source behind its 10 kohm (v(vths), which no kick reaches), both
-    read READ_AHEAD (0.3 ns) before the edge: what the comparator's col input line
-    carries at the moment it decides, kick residue included (that residue is the
-    comparator's own doing, so it belongs to its offset), against the threshold the
-    user sets. Reading 0.3 ns early shifts the figure by 0.015 of a ramp step
-    (under 0.01 mV). An edge fired when out is high 9 ns after it (the latch sets
-    within 5 ns, the next reset is 10 ns on).
-    """
-    t = data["time"]
-    rise = measure.edges(t, data["v(clk)"], vdd / 2, "rise")
-    rise = rise[rise > t_done + CLOCK_PERIOD]
-    rise = rise[rise + 9e-9 < t[-1]]
-    t_read = rise - READ_AHEAD
-    diff = np.interp(t_read, t, data["v(col)"]) - np.interp(t_read, t, data["v(vths)"])
-    fired = np.interp(rise + 9e-9, t, data["v(out)"]) > vdd / 2
-    if not fired.any():
-        raise ValueError("the comparator never fires after lock")
-    first = int(np.argmax(fired))
-    return measure.offset_at_deciding_edge(diff[: first + 1], fired[: first + 1])
 
 
 def run_dir():
@@ -119,25 +96,87 @@ def channel(d, vdd):
     print(f"short_pulses = {shorts}")
 
 
+def phase_spans(data, phases):
+    """(start, end) time of each marker value in `phases`, from v(ph): each must be one
+    stretch, the stretches in the given order."""
+    t, ph = data["time"], data["v(ph)"]
+    mark = np.rint(ph)
+    if np.any(np.abs(ph - mark) > 0.01):
+        raise ValueError("the phase marker v(ph) holds a value between phases")
+    spans = []
+    for p in phases:
+        idx = np.nonzero(mark == p)[0]
+        if idx.size == 0:
+            raise ValueError(f"phase {p} is missing: the bench stopped before it")
+        if np.any(np.diff(idx) != 1):
+            raise ValueError(f"phase {p} is not one stretch")
+        spans.append((t[idx[0]], t[idx[-1]]))
+    for (_, end), (start, _) in zip(spans, spans[1:]):
+        if start < end:
+            raise ValueError("the phases are out of order")
+    return spans
+
+
+def ramp_offset(data, vdd, span):
+    """Offset (V) at the first decision of a slow falling ramp inside `span`.
+
+    At each evaluating (rising) clock edge in the span, diff = the column pin minus the
+    threshold source behind its 10 kohm (v(vths), which no kick reaches), both read
+    READ_AHEAD (0.3 ns) before the edge: what the comparator's col input line carries
+    as it decides, kick residue included (the comparator's own doing, so part of its
+    offset). An edge fired when out is high FIRE_CHECK (19.5 ns) after it, just
+    before the next evaluating edge: the output latch holds a decision through the
+    reset phase, and a decision at a fraction of a mV can take most of the high phase
+    (9 ns and more at fast_hot, review R7). Returns measure.offset_from_ramp's
+    (offset, fall a clock), in V.
+    """
+    t = data["time"]
+    t0, t1 = span
+    rise = measure.edges(t, data["v(clk)"], vdd / 2, "rise")
+    rise = rise[(rise - READ_AHEAD > t0) & (rise + FIRE_CHECK <= t1)]
+    if rise.size < 2:
+        raise ValueError("fewer than two evaluating edges in the ramp")
+    t_read = rise - READ_AHEAD
+    diff = np.interp(t_read, t, data["v(col)"]) - np.interp(t_read, t, data["v(vths)"])
+    fired = np.interp(rise + FIRE_CHECK, t, data["v(out)"]) > vdd / 2
+    return measure.offset_from_ramp(diff, fired)
+
+
+def code_at(data, vdd, when):
+    return trim_code(data, vdd, int(np.searchsorted(data["time"], when, side="right")) - 1)
+
+
 def cal(d, vdd):
-    names = ["v(rst_n)", "v(out)", "v(done)", "v(col)", "v(vth)", "v(vths)", "v(clk)"] + TRIM
-    res = {}
-    for tag in ("before", "after", "shorted"):
-        data = measure.read_wrdata(os.path.join(d, f"cal_{tag}.txt"), names)
-        cycles, t_done = lock_of(data, vdd, "v(rst_n)")
-        res[tag] = (offset_after_lock(data, vdd, t_done), cycles, trim_code(data, vdd))
-    before, after, shorted = res["before"], res["after"], res["shorted"]
-    if before[2] != 64:
-        raise ValueError(f"cal_en = 0 did not lock at mid code (code {before[2]})")
-    if after[2] != shorted[2]:
-        raise ValueError(f"the two calibrations ended at codes {after[2]} and {shorted[2]}")
-    print(f"offset_before_mV = {before[0] * 1e3:.3f}")
-    print(f"offset_after_mV = {abs(after[0]) * 1e3:.3f}")
-    print(f"offset_after_signed_mV = {after[0] * 1e3:.3f}")
-    print(f"offset_shorted_mV = {abs(shorted[0]) * 1e3:.3f}")
-    print(f"cal_vs_op_mV = {abs(after[0] - shorted[0]) * 1e3:.3f}")
-    print(f"lock_cycles = {after[1]}")
-    print(f"trim_code = {after[2]}")
+    """The cal bench's one record, cal.txt, phases marked by v(ph) (benches/cal.sp)."""
+    data = measure.read_wrdata(os.path.join(d, "cal.txt"), CAL_NAMES)
+    t = data["time"]
+    spans = phase_spans(data, range(8))
+    cycles, t_done = lock_of(data, vdd, "v(rst_n)")
+    t_rel = measure.edges(t, data["v(rst_n)"], vdd / 2, "rise")[0]
+    if t_done > spans[0][1]:
+        raise ValueError("calibration locked after the operation phases began")
+    during = (t > t_rel) & (t < t_done - 1e-9)
+    if not np.all(data["v(xch.rst_b)"][during] < vdd / 2):
+        raise ValueError("the pixel was not held in reset during calibration: the cal "
+                         "line did not reach the circuit (review R12)")
+    code = code_at(data, vdd, spans[3][1])
+    if code_at(data, vdd, spans[5][1]) != code:
+        raise ValueError("the trim code moved after lock")
+    if code_at(data, vdd, spans[7][1]) != 64:
+        raise ValueError("cal_en = 0 did not lock at mid code")
+    after, fall_after = ramp_offset(data, vdd, spans[3])
+    shorted, fall_shorted = ramp_offset(data, vdd, spans[5])
+    before, _ = ramp_offset(data, vdd, spans[7])
+    print(f"offset_before_mV = {before * 1e3:.3f}")
+    print(f"offset_after_mV = {abs(after) * 1e3:.3f}")
+    print(f"offset_after_signed_mV = {after * 1e3:.3f}")
+    print(f"offset_shorted_mV = {abs(shorted) * 1e3:.3f}")
+    print(f"offset_shorted_signed_mV = {shorted * 1e3:.3f}")
+    print(f"cal_vs_op_mV = {abs(after - shorted) * 1e3:.3f}")
+    print(f"lock_cycles = {cycles}")
+    print(f"trim_code = {code}")
+    print(f"ramp_after_mV_per_clock = {fall_after * 1e3:.4f}")
+    print(f"ramp_shorted_mV_per_clock = {fall_shorted * 1e3:.4f}")
 
 
 def main(argv):

@@ -1,21 +1,27 @@
-aucal-expo cal bench: offset before and after start-up calibration, in operation and with the inputs driven alike
-* The whole channel (transistors, calibration FSM in d_cosim), one mismatch sample a run.
-* Pass 1: column reset level (pixel held in reset); vth = reset level - step.
-* Pass 2, offset before calibration: cal_en = 0 locks at mid code 64. The pixel falls at
-*   10 nA to vth + 60 mV, then the bench lowers the photocurrent so that col ramps at
-*   0.5 mV a clock; the offset is read at the deciding edge.
-* Pass 3, offset after calibration, in operation: cal_en = 1; after lock the pixel falls
-*   at 10 nA to vth + 20 mV, then ramps at 0.08 mV a clock (<= 0.1, review R6) through
-*   the follower to the deciding edge. Gives lock_cycles and trim_code too.
-* Pass 4, offset with the inputs driven alike ("shorted"): the same calibration (same
-*   sample, same code), then the pixel is deselected and the column pin is driven from a
-*   10 kohm source like the threshold's, ramping at 0.08 mV a clock from vth + 10 mV. Both
-*   comparator inputs then sit behind equal source impedances, as during calibration,
-*   so this offset is the calibration's own residual (quantisation and DNL), and
-*   cal_vs_op = |pass 3 - pass 4| is the difference that operation adds (review R1).
-* Each slow ramp's photocurrent comes from the fall rate measured just before it.
+aucal-expo cal bench: offset before and after start-up calibration
+* The whole channel (transistors, calibration FSM in d_cosim), one mismatch sample and
+* ONE transient a run (review R12). v(ph) marks the phases for the post script:
+*  0  pixel held in reset by px_rst; col reset level read at 100 ns, vth = it - step;
+*     reset release at 185 ns (mid clock-low), cal_en = 1: calibration, lock
+*  1  in operation, through pixel and follower: 100 nA to vth + 150 mV, 20 nA to
+*     vth + 35 mV, then a coarse ramp of 1 mV a clock to the decision (the pixel
+*     resets itself)
+*  2  the same approach to 45 mV above the coarse decision, then 1 mV a clock to 6 mV
+*     above it
+*  3  fine ramp 0.08 mV a clock (<= 0.1, review R6) to the decision: offset_after
+*  4  inputs driven alike: pixel deselected, col from a 10 kohm source like vth's,
+*     coarse ramp 1 mV a clock from about vth + 12 mV
+*  5  fine ramp 0.08 mV a clock from 3.5 mV above the coarse decision: offset_shorted
+*  6  FSM reset again with cal_en = 0 (lock at mid code 64), inputs driven alike, col
+*     held at vth + 60 mV, then a coarse ramp of 2 mV a clock
+*  7  ramp 0.25 mV a clock from 9 mV above that decision: offset_before
+* Each slow stretch is long enough for the column to settle from the faster one before
+* it (the follower's and the input network's lag grow with the rate). Levels are read
+* as the comparator reads them, 0.3 ns before a rising clock edge, once a clock; the
+* photocurrents for the ramps come from the column's fall at 100 nA. The source ramps
+* are a bench B-source whose start, rate and start time are altered.
 * The post script (python3 -m aucal.posts cal) prints offset_before_mV, offset_after_mV,
-* offset_shorted_mV, cal_vs_op_mV, lock_cycles and trim_code.
+* offset_shorted_mV, cal_vs_op_mV, lock_cycles, trim_code and the fine ramps' rates.
 .include $ROOT/cells/aucal_channel.spice
 .model aucal_cal_model d_cosim simulation="$ROOT/build/cosim/aucal_cal_cosim.so" delay=100p
 
@@ -26,145 +32,256 @@ Vth vths 0 dc 0.8
 Rth vths vth 10k
 Iib vdd ibias dc 1u
 Rib vdd ibias 100Meg
-Vrst rsts 0 pwl(0 0 100n 0 100.2n {vdd})
+* control pins: 1 kohm drivers; rst_n and px_rst stepped by the control block
+Vrst rsts 0 dc 0
 Rrst rsts rst_n 1k
-Vcalen calens 0 dc 0
+Crst rst_n 0 100f
+Vcalen calens 0 dc {vdd}
 Rcalen calens cal_en 1k
-Vpx pxs 0 dc 0
+Vpx pxs 0 dc {vdd}
 Rpx pxs px_rst 1k
 Vsel sels 0 dc {vdd}
 Rsel sels sel 1k
-Iph pd 0 dc 10n
+Iph pd 0 dc 100n
 Cout out 0 5f
-* pass 4's column source: 10 kohm like vth's; 1 Tohm (off) in the other passes
-Vcols cols 0 dc 0.8
+* column source of phases 4-7: ramp = start - rate (mV a clock) x (time - t0 in us),
+* through 10 kohm like vth's; 1 Tohm (off) before
+Vra ra 0 dc 0.8
+Vrr rr 0 dc 0
+Vrt rt 0 dc 0
+Bcol cols 0 V = v(ra) - v(rr) * 5e4 * max(time - v(rt) * 1e-6, 0)
 Rcols cols col 1e12
 Xch vdd 0 clk vth ibias rst_n cal_en px_rst sel pd out done t6 t5 t4 t3 t2 t1 t0 col
 + aucal_channel
+* bench probes: the step, and the phase marker
 Vstepref nstep 0 {step}
+Vph ph 0 dc 0
 .option klu
-.save v(vdd) v(out) v(done) v(col) v(vth) v(vths) v(clk) v(rst_n) v(nstep)
-+ v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
+.save v(vdd) v(out) v(done) v(col) v(vth) v(vths) v(cols) v(clk) v(rst_n) v(xch.rst_b) v(ph)
++ v(nstep) v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* pass 1
-tran 0.1n 90n
-meas tran colr find v(col) at=85n
-let stepv = v(nstep)[0]
-let vthv = colr - stepv
-* vectors belong to their plot: keep the threshold as a variable for the later passes
-set vthset = $&vthv
+* One transient; each stretch ends at a stop, a read loop or an out edge. Levels are
+* read 0.3 ns before a rising clock edge (mid level at 10.1 ns + k x 20 ns).
+* phase 0: reset level, threshold, release, calibration
+stop when time > 100n
+tran 1n 9u
+delete all
+meas tran colr find v(col) at=99n
+let vthv = colr - v(nstep)[0]
+let vddv = v(vdd)[0]
+* logic levels judged at vdd / 2, as the post script judges them
+let vhalf = vddv / 2
+set vh = $&vhalf
 echo "col_reset_V = $&colr"
 alter vth dc = vthv
+stop when time > 185n
+resume
+delete all
+alter vrst dc = vddv
+alter vpx dc = 0
+stop when v(done) > $vh
+resume
+delete all
 
-* Each pass stops in steps; nothing is read before lock. The comparator kicks its input
-* lines at each clock edge, so levels and the fall rate are read where the comparator
-* reads them, 0.3 ns before an evaluating (rising) edge: a coarse stop at vth + 0.25 V (a
-* kick can only bring it early), two reads 200 ns apart give the fall rate at 10 nA, the
-* pass then runs on to where the column reaches the start of the slow ramp, and the
-* photocurrent is lowered to give the slow ramp's rate; then the decision (out high)
-* and the end of its out pulse.
-* pass 2: before calibration (mid code), ramp 0.5 mV a clock over the last 60 mV
-alter vcalen dc = 0
-alter iph dc = 10n
-let lvc = $vthset + 0.25
-set lvcs = $&lvc
-stop when v(done) > 0.9
-tran 1n 8u
-delete all
-stop when v(col) < $lvcs
+* phase 1: in operation, 100 nA to vth + 150 mV (the last two reads give the column's
+* fall per ampere), 20 nA to vth + 35 mV, then 1 mV a clock to the decision
+alter vph dc = 1
+let tr = 20e-9 * (floor((time[length(time) - 1] - 10.1e-9) / 20e-9) + 1) + 9.8e-9
+let lvl = vthv + 0.15
+let cprev = 10
+while 1
+  set trs = $&tr
+  stop when time > $trs
+  resume
+  delete all
+  meas tran cr find v(col) at=$&tr
+  let tr = tr + 20e-9
+  if cr < lvl
+    break
+  end
+  let cprev = cr
+end
+let kcol = (cprev - cr) / 20e-9 / 100e-9
+let icoarse = 1e-3 / 20e-9 / kcol
+let ifine = 0.08e-3 / 20e-9 / kcol
+alter iph dc = 20n
+let lvl = vthv + 0.035
+while 1
+  set trs = $&tr
+  stop when time > $trs
+  resume
+  delete all
+  meas tran cr find v(col) at=$&tr
+  let tr = tr + 20e-9
+  if cr < lvl
+    break
+  end
+end
+alter iph dc = icoarse
+stop when v(out) > $vh
 resume
 delete all
-let ta = time[length(time) - 1]
-let tr1 = 20e-9 * (floor(ta / 20e-9) + 1) + 9.7e-9
-let tr2 = tr1 + 200e-9
-set tr2s = $&tr2
-stop when time > $tr2s
+* the deciding edge: the last rising edge before out rose
+let te = 20e-9 * floor((time[length(time) - 1] - 10.1e-9) / 20e-9) + 9.8e-9
+meas tran dco find v(col) at=$&te
+let dfire = dco - vthv
+stop when v(out) < $vh
 resume
 delete all
-meas tran c1 find v(col) at=$&tr1
-meas tran c2 find v(col) at=$&tr2
-let slope = (c1 - c2) / 200e-9
-let tnext = tr2 + (c2 - ($vthset + 0.06)) / slope
-set tns = $&tnext
-stop when time > $tns
-resume
-delete all
-let islow = 10e-9 * (0.5e-3 / 20e-9) / slope
-alter iph dc = islow
-stop when v(out) > 0.9
-resume
-delete all
-stop when v(out) < 0.9
-resume
-delete all
-wrdata cal_before.txt v(rst_n) v(out) v(done) v(col) v(vth) v(vths) v(clk) v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
 
-* pass 3: after calibration, in operation: 0.08 mV a clock over the last 20 mV
-let vddv = v(vdd)[0]
-alter vcalen dc = vddv
-alter iph dc = 10n
-let lvc = $vthset + 0.25
-set lvcs = $&lvc
-stop when v(done) > 0.9
-tran 1n 12u
-delete all
-stop when v(col) < $lvcs
-resume
-delete all
-let ta = time[length(time) - 1]
-let tr1 = 20e-9 * (floor(ta / 20e-9) + 1) + 9.7e-9
-let tr2 = tr1 + 200e-9
-set tr2s = $&tr2
-stop when time > $tr2s
-resume
-delete all
-meas tran c1 find v(col) at=$&tr1
-meas tran c2 find v(col) at=$&tr2
-let slope = (c1 - c2) / 200e-9
-let tnext = tr2 + (c2 - ($vthset + 0.02)) / slope
-set tns = $&tnext
-stop when time > $tns
-resume
-delete all
-let islow = 10e-9 * (0.08e-3 / 20e-9) / slope
-alter iph dc = islow
-stop when v(out) > 0.9
-resume
-delete all
-stop when v(out) < 0.9
-resume
-delete all
-wrdata cal_after.txt v(rst_n) v(out) v(done) v(col) v(vth) v(vths) v(clk) v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
+* phase 2: the pixel restarts from reset: the same approach to 45 mV above the coarse
+* decision (20 nA may overshoot by a 13 mV step, and its lag then settles over the
+* coarse stretch), then 1 mV a clock to 6 mV above it (the coarse decision reads low by
+* the lag of the column and the input network at 1 mV a clock, 2 to 3 mV at tt)
+alter vph dc = 2
+alter iph dc = 100n
+let tr = 20e-9 * (floor((time[length(time) - 1] - 10.1e-9) / 20e-9) + 1) + 9.8e-9
+let lvl = vthv + 0.15
+while 1
+  set trs = $&tr
+  stop when time > $trs
+  resume
+  delete all
+  meas tran cr find v(col) at=$&tr
+  let tr = tr + 20e-9
+  if cr < lvl
+    break
+  end
+end
+alter iph dc = 20n
+let lvl = vthv + dfire + 0.045
+while 1
+  set trs = $&tr
+  stop when time > $trs
+  resume
+  delete all
+  meas tran cr find v(col) at=$&tr
+  let tr = tr + 20e-9
+  if cr < lvl
+    break
+  end
+end
+alter iph dc = icoarse
+let lvl = vthv + dfire + 6e-3
+while 1
+  set trs = $&tr
+  stop when time > $trs
+  resume
+  delete all
+  meas tran cr find v(col) at=$&tr
+  let tr = tr + 20e-9
+  if cr < lvl
+    break
+  end
+end
 
-* pass 4: the same calibration, then the column from a 10 kohm source, ramping
-* 0.08 mV a clock from vth + 10 mV (the source starts at vth + 30 mV; the sink drops
-* 20 mV across the 10 kohm) from 0.9 us on, after lock. The column stays low after the
-* decision, so the pass stops at the second clock edge after out rises.
+* phase 3: fine ramp to the decision and the end of its out pulse
+alter vph dc = 3
+alter iph dc = ifine
+stop when v(out) > $vh
+resume
+delete all
+stop when v(out) < $vh
+resume
+delete all
+
+* phase 4: inputs driven alike, 1 mV a clock from about vth + 12 mV (the sink drops
+* about 20 mV across the 10 kohm)
+alter vph dc = 4
 alter vsel dc = 0
 alter iph dc = 0
+let tnow = time[length(time) - 1]
+let vstart = vthv + 0.032
+alter vra dc = vstart
+alter vrr dc = 1
+alter vrt dc = tnow * 1e6
 alter rcols r = 10k
-let vhi = $vthset + 0.03
-let vlo = $vthset - 0.05
-alter @vcols[pulse] = [ $&vhi $&vlo 0.9u 20u 1n 1u 50u ]
-stop when v(done) > 0.9
-tran 1n 8u
-delete all
-stop when v(out) < 0.9
+stop when v(out) > $vh
 resume
 delete all
-stop when v(out) > 0.9
+let te = 20e-9 * floor((time[length(time) - 1] - 10.1e-9) / 20e-9) + 9.8e-9
+meas tran dco find v(col) at=$&te
+meas tran sco find v(cols) at=$&te
+let drop = sco - dco
+
+* phase 5: the source steps to 3.5 mV above the coarse decision; once out has cleared,
+* 0.08 mV a clock to one clock past the decision
+let vstart = sco + 3.5e-3
+alter vra dc = vstart
+alter vrr dc = 0
+stop when v(out) < $vh
 resume
 delete all
-stop when v(clk) < 0.5
+alter vph dc = 5
+let tnow = time[length(time) - 1]
+alter vrr dc = 0.08
+alter vrt dc = tnow * 1e6
+stop when v(out) > $vh
 resume
 delete all
-stop when v(clk) > 0.9
+stop when v(clk) < $vh
 resume
 delete all
-wrdata cal_shorted.txt v(rst_n) v(out) v(done) v(col) v(vth) v(vths) v(clk) v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
+stop when v(clk) > $vh
+resume
+delete all
+
+* phase 6: before calibration: the FSM reset with cal_en = 0 (locks at mid code), col
+* held at vth + 60 mV to six clocks past done (the inputs settle), then 2 mV a clock
+alter vph dc = 6
+alter vcalen dc = 0
+alter vrst dc = 0
+let vstart = vthv + 0.06 + drop
+alter vra dc = vstart
+alter vrr dc = 0
+let trel = 20e-9 * floor((time[length(time) - 1] - 10.1e-9) / 20e-9) + 10.1e-9 + 35e-9
+set trels = $&trel
+stop when time > $trels
+resume
+delete all
+alter vrst dc = vddv
+stop when v(done) > $vh
+resume
+delete all
+let thold = time[length(time) - 1] + 120e-9
+set tholds = $&thold
+stop when time > $tholds
+resume
+delete all
+let tnow = time[length(time) - 1]
+alter vrr dc = 2
+alter vrt dc = tnow * 1e6
+stop when v(out) > $vh
+resume
+delete all
+let te = 20e-9 * floor((time[length(time) - 1] - 10.1e-9) / 20e-9) + 9.8e-9
+meas tran sco find v(cols) at=$&te
+
+* phase 7: the source steps to 9 mV above that decision; once out has cleared,
+* 0.25 mV a clock to one clock past the decision
+let vstart = sco + 9e-3
+alter vra dc = vstart
+alter vrr dc = 0
+stop when v(out) < $vh
+resume
+delete all
+alter vph dc = 7
+let tnow = time[length(time) - 1]
+alter vrr dc = 0.25
+alter vrt dc = tnow * 1e6
+stop when v(out) > $vh
+resume
+delete all
+stop when v(clk) < $vh
+resume
+delete all
+stop when v(clk) > $vh
+resume
+delete all
+wrdata cal.txt v(rst_n) v(xch.rst_b) v(out) v(done) v(col) v(vth) v(vths) v(clk) v(ph) v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
 .endc
 .end

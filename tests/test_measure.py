@@ -243,49 +243,121 @@ def test_inv_tsat_bad_input_raises(i, tsat):
 
 # --------------------------------------------------------------------------- offset
 
-def ramp_and_decisions(vos, steps):
-    """diff falling by the given steps from +10 mV; fired where diff < vos."""
-    diff = 10e-3 - np.concatenate([[0.0], np.cumsum(steps)])
-    return diff, diff < vos
+MV = 1e-3
 
 
-def test_offset_positive_and_negative():
-    steps = [1e-3] * 8 + [0.2e-3] * 20 + [1e-3] * 20       # fine steps from +2 mV down
-    diff, fired = ramp_and_decisions(+1.1e-3, steps)       # first fire at 1.0 mV, prev 1.2
-    assert m.offset_at_deciding_edge(diff, fired) == pytest.approx(1.1e-3, rel=1e-9)
-    diff, fired = ramp_and_decisions(-3.5e-3, steps)       # fine region ends at -2 mV
-    # bracket (-3 mV, -4 mV) in the coarse region
-    assert m.offset_at_deciding_edge(diff, fired) == pytest.approx(-3.5e-3, rel=1e-9)
+def ramp(d0, fall, n, vos, noise=None):
+    """n reads falling from d0 by `fall` an edge (plus `noise`, one value a read, if
+    given); fired where the noiseless ramp is below vos."""
+    j = np.arange(n)
+    line = d0 - fall * j
+    reads = line + (np.asarray(noise, dtype=float) if noise is not None else 0.0)
+    return reads, line < vos
 
 
-def test_offset_midpoint_of_unequal_bracket():
-    diff = np.array([5.0, 3.0, 2.0, -4.0, -6.0])
-    assert m.offset_at_deciding_edge(diff, [0, 0, 0, 1, 1]) == pytest.approx(-1.0)
-    assert m.offset_at_deciding_edge(diff, [0, 0, 1, 1, 1]) == pytest.approx(2.5)
+def test_ramp_offset_known_both_signs():
+    # 0.08 mV an edge from +2 mV: below +0.5 mV first at edge 19 (0.48 mV, 0.56 before):
+    # midpoint 0.52 mV; below -1.03 mV first at edge 38 (-1.04, -0.96 before): -1.00 mV
+    diff, fired = ramp(2 * MV, 0.08 * MV, 60, 0.5 * MV)
+    off, fall = m.offset_from_ramp(diff, fired)
+    assert off == pytest.approx(0.52 * MV, abs=1e-9)
+    assert fall == pytest.approx(0.08 * MV, rel=1e-9)
+    diff, fired = ramp(2 * MV, 0.08 * MV, 60, -1.03 * MV)
+    off, fall = m.offset_from_ramp(diff, fired)
+    assert off == pytest.approx(-1.00 * MV, abs=1e-9)
 
 
-def test_offset_first_firing_edge_counts():
+def test_ramp_offset_twice_the_rate():
+    # 0.16 mV an edge from +2 mV: below +0.5 mV first at edge 10 (0.40, 0.56 before):
+    # midpoint 0.48 mV, fall 0.16 mV
+    diff, fired = ramp(2 * MV, 0.16 * MV, 30, 0.5 * MV)
+    off, fall = m.offset_from_ramp(diff, fired)
+    assert off == pytest.approx(0.48 * MV, abs=1e-9)
+    assert fall == pytest.approx(0.16 * MV, rel=1e-9)
+
+
+def test_ramp_offset_reads_out_of_order():
+    # kick memory of +-0.1 mV on 0.08 mV steps: the last two reads before the decision
+    # rise (-0.68 + 0.1 -> ... ), which a bare bracket cannot read; the noise pattern
+    # over the last 8 reads has zero mean and zero correlation with the edge index,
+    # so the fitted line is the noiseless ramp: 0.52 mV as in the known case
+    pattern = [+1, -1, -1, +1, +1, -1, -1, +1]
+    noise = np.zeros(60)
+    noise[11:19] = 0.1 * MV * np.array(pattern)
+    diff, fired = ramp(2 * MV, 0.08 * MV, 60, 0.5 * MV, noise)
+    assert diff[18] > diff[17]                     # out of order just before edge 19
+    off, fall = m.offset_from_ramp(diff, fired)
+    assert off == pytest.approx(0.52 * MV, abs=1e-9)
+    assert fall == pytest.approx(0.08 * MV, rel=1e-9)
+
+
+def test_ramp_offset_fits_only_the_last_reads():
+    # a fast approach (1 mV an edge, 10 edges) then 0.08 mV an edge: only the slow
+    # ramp's last 16 reads count; fires first below +0.3 mV
+    diff = np.concatenate([12 * MV - 1 * MV * np.arange(10),
+                           2 * MV - 0.08 * MV * np.arange(30)])
+    fired = diff < 0.3 * MV          # first at 0.24 mV (index 32), 0.32 before
+    off, fall = m.offset_from_ramp(diff, fired)
+    assert off == pytest.approx(0.28 * MV, abs=1e-9)
+    assert fall == pytest.approx(0.08 * MV, rel=1e-9)
+    # with fewer reads fitted than the slow ramp has, the same answer
+    assert m.offset_from_ramp(diff, fired, fit_edges=4)[0] == pytest.approx(0.28 * MV,
+                                                                             abs=1e-9)
+
+
+def test_ramp_offset_memory_bump_before_the_decision():
+    # reads of a driven-alike ramp at fast_hot (cal bench, sample 9, schematic): the
+    # comparator's kick memory lifts the last two reads before the decision by 0.6 and
+    # 0.9 mV. Least squares over the last 16 reads: slope -0.04035 mV an edge, value at
+    # k - 0.5 = 0.39977 mV; over 8 reads the line rises and the read is refused
+    diff = np.array([1.244, 1.185, 1.114, 1.041, 0.963, 0.885, 0.807, 0.729, 0.651, 0.573,
+                     0.496, 0.418, 0.339, 0.262, 0.190, 0.793, 1.115, 0.651]) * MV
+    fired = [0] * 17 + [1]
+    off, fall = m.offset_from_ramp(diff, fired)
+    assert off == pytest.approx(0.39977 * MV, abs=1e-8)
+    assert fall == pytest.approx(0.040349 * MV, rel=1e-4)
+    with pytest.raises(ValueError, match="do not fall"):
+        m.offset_from_ramp(diff, fired, fit_edges=8)
+
+
+def test_ramp_offset_first_firing_edge_counts():
+    diff = np.array([5.0, 4.0, 3.0, 2.0, 1.0, 0.0, -1.0, -2.0])
+    # noisy decisions: fires at 4, misses at 5, fires again: edge 4 counts (1.5)
+    assert m.offset_from_ramp(diff, [0, 0, 0, 0, 1, 0, 1, 1])[0] == pytest.approx(1.5)
+    # and the other way round: first at 6 (-0.5)
+    assert m.offset_from_ramp(diff, [0, 0, 0, 0, 0, 0, 1, 0])[0] == pytest.approx(-0.5)
+
+
+def test_ramp_offset_needs_min_edges():
     diff = np.array([5.0, 4.0, 3.0, 2.0, 1.0, 0.0])
-    # noisy decision: fires at 3, misses at 2, fires again: the first firing edge counts
-    assert m.offset_at_deciding_edge(diff, [False, False, True, False, True, True]) \
-        == pytest.approx(3.5)
-    assert m.offset_at_deciding_edge(diff, [False, False, False, False, True, False]) \
-        == pytest.approx(1.5)
+    assert m.offset_from_ramp(diff, [0, 0, 0, 0, 1, 1])[0] == pytest.approx(1.5)
+    with pytest.raises(ValueError, match="fewer than 4"):
+        m.offset_from_ramp(diff, [0, 0, 0, 1, 1, 1])
+    assert m.offset_from_ramp(diff, [0, 0, 0, 1, 1, 1], min_edges=3)[0] == \
+        pytest.approx(2.5)
 
 
 @pytest.mark.parametrize("diff, fired", [
-    ([5.0, 4.0, 3.0], [0, 0, 0]),           # never fires
-    ([5.0, 4.0, 3.0], [1, 1, 1]),           # fires at the first edge
-    ([5.0, 4.0, 3.0], [1, 0, 0]),
-    ([3.0, 4.0, 5.0], [0, 1, 1]),           # ramp rising: wrong direction
-    ([5.0, 4.0, 3.0], [0, 1]),              # length mismatch
-    ([5.0, 4.0, 3.0], [0, 2, 1]),           # not a decision
-    ([5.0, float("nan"), 3.0], [0, 1, 1]),
+    ([5.0, 4.0, 3.0, 2.0, 1.0], [0, 0, 0, 0, 0]),          # never fires
+    ([5.0, 4.0, 3.0, 2.0, 1.0], [1, 1, 1, 1, 1]),          # fires at the first edge
+    ([1.0, 2.0, 3.0, 4.0, 5.0], [0, 0, 0, 0, 1]),          # ramp rising: wrong direction
+    ([3.0, 3.0, 3.0, 3.0, 3.0], [0, 0, 0, 0, 1]),          # flat
+    ([5.0, 4.0, 3.0, 2.0, 1.0], [0, 0, 0, 1]),             # length mismatch
+    ([5.0, 4.0, 3.0, 2.0, 1.0], [0, 0, 0, 0, 2]),          # not a decision
+    ([5.0, float("nan"), 3.0, 2.0, 1.0], [0, 0, 0, 0, 1]),
+    (["5", "x", "3", "2", "1"], [0, 0, 0, 0, 1]),          # garbled
     ([], []),
 ])
-def test_offset_bad_input_raises(diff, fired):
+def test_ramp_offset_bad_input_raises(diff, fired):
     with pytest.raises(ValueError):
-        m.offset_at_deciding_edge(diff, fired)
+        m.offset_from_ramp(diff, fired)
+
+
+@pytest.mark.parametrize("fit_edges, min_edges", [(3, 4), (8, 1)])
+def test_ramp_offset_bad_counts_raise(fit_edges, min_edges):
+    diff, fired = ramp(2 * MV, 0.08 * MV, 60, 0.5 * MV)
+    with pytest.raises(ValueError):
+        m.offset_from_ramp(diff, fired, fit_edges=fit_edges, min_edges=min_edges)
 
 
 # --------------------------------------------------------------------------- lock_cycles

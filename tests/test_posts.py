@@ -34,13 +34,15 @@ COL_RESET = 1.2          # column level with the pixel in reset
 TRIM = ["v(t6)", "v(t5)", "v(t4)", "v(t3)", "v(t2)", "v(t1)", "v(t0)"]
 CH_NAMES = ["v(rst_n)", "v(xch.rst_b)", "v(out)", "v(done)", "v(col)", "v(vth)",
             "v(clk)"] + TRIM
-CAL_NAMES = ["v(rst_n)", "v(out)", "v(done)", "v(col)", "v(vth)", "v(vths)",
-             "v(clk)"] + TRIM
+CAL_NAMES = ["v(rst_n)", "v(xch.rst_b)", "v(out)", "v(done)", "v(col)", "v(vth)",
+             "v(vths)", "v(clk)", "v(ph)"] + TRIM
 CH_FIGURES = {"works", "t_cross_1nA_us", "t_cross_3nA_us", "t_cross_10nA_us",
               "inv_tsat_nonlin_pct", "lock_cycles", "trim_code", "trim_code_spread",
               "col_min_V", "short_pulses"}
 CAL_FIGURES = {"offset_before_mV", "offset_after_mV", "offset_after_signed_mV",
-               "offset_shorted_mV", "cal_vs_op_mV", "lock_cycles", "trim_code"}
+               "offset_shorted_mV", "offset_shorted_signed_mV", "cal_vs_op_mV",
+               "lock_cycles", "trim_code", "ramp_after_mV_per_clock",
+               "ramp_shorted_mV_per_clock"}
 
 
 # --------------------------------------------------------------------------- time base
@@ -230,106 +232,148 @@ def clock_falls(t_end):
             if (20.1 + 20.0 * k) * NS <= t_end]
 
 
-def kick_points(t_end, a, r=0.0):
+def kick_points(t_end, a, r=lambda tf: 0.0):
     """The comparator reset's kick on an input line: after each falling clock edge (mid
     level tf) 0 at tf - 0.1 ns, `a` at tf + 0.1 ns, a/3 at tf + 3 ns, and from
-    tf + 8 ns the residue `r`, held across the read (tf + 9.7 ns, 0.3 ns before the next
-    rising edge at tf + 10 ns) to tf + 10.1 ns (the edge's end) and gone at
+    tf + 8 ns the residue r(tf), held across the read (tf + 9.7 ns, 0.3 ns before the
+    next rising edge at tf + 10 ns) to tf + 10.1 ns (the edge's end) and gone at
     tf + 10.4 ns. With r = 0 the kick is gone 1.7 ns before the read; the line is
     at `a` or a/3 (not at r) at and just after the falling edge, and at 0 at the
     falling edge's old read, 0.3 ns before it."""
     pts = [(0.0, 0.0)]
     for tf in clock_falls(t_end):
         pts += [(tf - 0.1 * NS, 0.0), (tf + 0.1 * NS, a), (tf + 3 * NS, a / 3),
-                (tf + 8 * NS, r), (tf + 10.1 * NS, r), (tf + 10.4 * NS, 0.0)]
+                (tf + 8 * NS, r(tf)), (tf + 10.1 * NS, r(tf)), (tf + 10.4 * NS, 0.0)]
     return pts
 
 
-def cal_data(*, vdd=VDD, lock=31, code=77, vth=0.8, d0=2 * MV, step=0.08 * MV,
-             j_fire=32, fire=True, stop=False, out_at_done=True, vth_shift=0.0,
-             vths_slope=0.0, kick=None, residue=None):
-    """One cal pass: reset release at 100 ns, lock after `lock` rising edges, then the
-    column falls fast to vths + d0, reached at the falling clock edge 10 ns before the
-    rising edge e0 = edge(lock + 4) and held to e0, and from e0 on ramps down by `step`
-    a clock. v(vths), the threshold source, is at vth (from e0 on drifting by
-    `vths_slope` a clock, the column riding on it); v(vth), the comparator's input
-    behind the 10 kohm, is v(vths) + vth_shift (a test device: settled, the two are
-    equal), so that a post reading v(vth) is off by -vth_shift.
-    The post reads diff = col - vths 0.3 ns (0.015 clock) before each rising edge: for
-    edge e0 + j clocks (j >= 1) diff = d0 - (j - 0.015) x step, so the bracket
-    (j_fire - 1, j_fire) has its midpoint at d0 - (j_fire - 0.515) x step (at the
-    rising edges themselves, d0 - j x step; at the old read, 0.3 ns before the falling
-    edge that precedes each rising edge, d0 - (j - 0.515) x step, half a step higher).
-    out is set 3 ns after edge j = j_fire and stays high; the record ends 15 ns after
-    that edge. out_at_done: out high across done (the last calibration decision),
-    falling 3 ns after the first rising edge after done.
-    kick = (a_col, a_vth): the comparator's reset kicks col by a_col and vth by a_vth
-    after each falling clock edge (kick_points), gone before the read; residue =
-    (r_col, r_vth): what is left of the kick on col and on vth across the read
-    (kick_points' r), which the offset of col includes. v(vths) is never kicked."""
-    td0 = done_start(lock)
-    n0 = lock + 4
-    e0 = edge(n0)
-    n_fire = n0 + j_fire
-    pulses = []
-    if lock > 8:
-        pulses += [(edge(3) + 3 * NS, edge(4) + 3 * NS), (edge(6) + 3 * NS, edge(8) + 3 * NS)]
-    if out_at_done:
-        pulses.append((edge(lock) + 3 * NS, edge(lock + 1) + 3 * NS))
-    if fire:
-        pulses.append((edge(n_fire) + 3 * NS, None))
-        t_end = edge(n_fire) + 15 * NS
-    else:
-        t_end = edge(n_fire + 5) + 15 * NS
-    j_end = (t_end - e0) / (20 * NS) + 1
-    t_ramp_end = e0 + j_end * 20 * NS
-    a_col, a_vth = kick if kick is not None else (0.0, 0.0)
-    r_col, r_vth = residue if residue is not None else (0.0, 0.0)
-    # built as parts on one grid, summed below: every part is piecewise linear on it
-    signals = {
-        "v(rst_n)": levels(0.0, [(100 * NS, vdd)]),
-        "v(out)": pulses_points(pulses, vdd),
-        "v(done)": levels(0.0, [(td0, vdd)]),
-        "v(vths)": [(0.0, vth), (e0, vth), (t_ramp_end, vth + j_end * vths_slope)],
-        "v(clk)": clock(t_end, vdd),
-        "diff": [(0.0, COL_RESET - vth), (td0 + 1 * NS, COL_RESET - vth),
-                 (e0 - 10 * NS, d0), (e0, d0), (t_ramp_end, d0 - j_end * step)],
-        "kick col": kick_points(t_end, a_col, r_col),
-        "kick vth": kick_points(t_end, a_vth, r_vth),
-    }
-    signals.update(trim_points(code, td0 - 40 * NS, vdd, mid_code=96,
-                               t_mid=td0 - 300 * NS))
-    data = sample(signals, t_end, extra=fine(edge(n_fire) + 3 * NS, EDGE) if stop else ())
-    diff, kick_col, kick_vth = data.pop("diff"), data.pop("kick col"), data.pop("kick vth")
-    data["v(col)"] = data["v(vths)"] + diff + kick_col
-    data["v(vth)"] = data["v(vths)"] + vth_shift + kick_vth
-    return truncate_at_stop(data) if stop else data
-
-
-# diff read 0.3 ns (0.015 clock) before each rising edge: midpoint d0 - (j - 0.515) step
-# before: cal_en = 0, lock 3 at code 64, 0.5 mV a clock from +10 mV, fires at j = 16:
-#   bracket (2.5075, 2.0075) mV -> +2.2575 mV (a comparator of +2.3 mV offset: at the
-#   rising edges the bracket is (2.5, 2.0); the reads are 0.0075 mV higher. The old
-#   read, 0.3 ns before the preceding falling edge, gave +2.5075)
-# after: 0.08 mV a clock from +2 mV, fires at j = 32: bracket (-0.4788, -0.5588)
-#   -> -0.5188 mV (old read: -0.4788)
-# shorted: the same from +2 mV, fires at j = 21: bracket (0.4012, 0.3212) -> +0.3612 mV
-#   (old read: +0.4012); cal_vs_op |-0.5188 - 0.3612| = 0.88 mV either way
-CAL_OK = {
-    "before": dict(lock=3, code=64, vth=0.80, d0=10 * MV, step=0.5 * MV, j_fire=16),
-    "after": dict(lock=31, code=77, vth=0.80, d0=2 * MV, step=0.08 * MV, j_fire=32),
-    "shorted": dict(lock=30, code=77, vth=0.75, d0=2 * MV, step=0.08 * MV, j_fire=21),
-}
+# The three ramps of the cal record: (d0, step a clock, edge of the first decision).
+# The post reads diff = col - vths 0.3 ns (0.015 clock) before each rising edge, on a
+# line through d0 at the ramp's first edge: d0 - (j - 0.015) step at edge j, so the
+# fitted midpoint of edges j_fire - 1 and j_fire is d0 - (j_fire - 0.515) step.
+# after (phase 3): 0.08 mV a clock from +2 mV, fires at j = 32 -> -0.5188 mV
+# shorted (phase 5): the same, fires at j = 21 -> +0.3612 mV; cal_vs_op 0.88 mV
+# before (phase 7): 0.5 mV a clock from +10 mV, fires at j = 16 -> +2.2575 mV (a
+#   comparator of +2.3 mV: at the rising edges themselves the bracket is (2.5, 2.0))
+RAMPS = {3: (2 * MV, 0.08 * MV, 32), 5: (2 * MV, 0.08 * MV, 21), 7: (10 * MV, 0.5 * MV, 16)}
 KICK = (-60 * MV, -40 * MV)     # the reset's kick on col and on vth (kick_points)
-RESIDUE = (0.7 * MV, 0.7 * MV)  # left of it on col and on vth across the read
 
 
-def write_cal(d, **over):
-    """cal_before, cal_after, cal_shorted from CAL_OK, with per-file overrides
-    (over = {"after": {...}})."""
-    for tag, base in CAL_OK.items():
-        args = dict(base, **over.get(tag, {}))
-        write_wrdata(os.path.join(d, f"cal_{tag}.txt"), cal_data(**args), CAL_NAMES)
+def cal_record(*, vdd=VDD, lock=31, code=77, vth=0.8, ramps=None, fire=(3, 5, 7),
+               kick=(0.0, 0.0), residue=None, noise=None, vth_shift=0.0, held=True,
+               moved_code=None, before_code=64, phases=tuple(range(8)), cut=False,
+               out_delay=3 * NS):
+    """The cal bench's one record (benches/cal.sp), phases marked by v(ph):
+    0 reset released at 100 ns, calibration, done after `lock` rising edges (the pixel
+      held in reset: rst_b low, unless held=False: high for two clocks mid-way);
+    1 a coarse decision in operation (an out pulse of two clocks); 2 an approach;
+    3 the fine ramp in operation, out high from 3 ns after its first decision to 3 ns
+      after the next edge; 4 a coarse decision with the inputs driven alike;
+    5 that fine ramp, out high from the decision to the record's end of the phase;
+    6 rst_n low, done low and the code at before_code, rst_n high 25 ns after the
+      next rising edge, done after three more edges, a coarse decision;
+    7 the before ramp, to one clock past its decision.
+    ramps: RAMPS with overrides {phase: (d0, step, j_fire)}; a phase not in `fire`
+    never decides. kick = (a_col, a_vth) after every falling edge (kick_points);
+    residue = {phase: (r_col, r_vth)} left across the reads of that phase's ramp;
+    noise = {phase: [per-read offsets of col, last reads before the decision]}.
+    moved_code: the code from phase 4 on. phases: the marker values in turn (to drop
+    or swap one). cut: the record ends 4 ns after the before ramp's decision.
+    out_delay: from a ramp's deciding edge to out's rise (3 ns; a slow decision more).
+    v(vths) is the threshold source at vth; v(vth) = v(vths) + vth_shift + its kick."""
+    rp = {**RAMPS, **(ramps or {})}
+    e = edge
+    td0 = done_start(lock)
+    starts, pulses, diff = {}, [], [(0.0, COL_RESET - vth), (td0 + 1 * NS, COL_RESET - vth)]
+    ramp_edges = {}
+
+    def ramp(p, n_s):
+        d0, step, jf = rp[p]
+        if p not in fire:
+            jf = 40
+        ramp_edges[p] = [e(n_s + j) for j in range(jf + 1)]
+        diff.extend([(e(n_s - 1), d0 + step), (e(n_s + jf + 1), d0 - (jf + 1) * step)])
+        return jf
+
+    starts[1] = td0 + 1 * NS
+    pulses.append((e(lock + 5) + 3 * NS, e(lock + 6) + 3 * NS))
+    diff += [(e(lock + 2), 40 * MV), (e(lock + 6), 0.0)]
+    starts[2] = e(lock + 6) + 3.2 * NS
+    diff += [(e(lock + 7), COL_RESET - vth), (e(lock + 8), 30 * MV)]
+    n3 = lock + 10
+    starts[3] = e(n3) - 5 * NS
+    jf = ramp(3, n3)
+    if 3 in fire:
+        pulses.append((e(n3 + jf) + out_delay, e(n3 + jf + 1) + 3 * NS))
+    n4 = n3 + jf + 2
+    starts[4] = e(n3 + jf + 1) + 3.2 * NS
+    pulses.append((e(n4 + 3) + 3 * NS, e(n4 + 5) + 3 * NS))
+    diff += [(e(n4), 12 * MV), (e(n4 + 4), 8 * MV)]
+    n5 = n4 + 6
+    starts[5] = e(n4 + 5) + 3.2 * NS
+    jf5 = ramp(5, n5)
+    n6 = n5 + jf5 + 1
+    starts[6] = e(n6) + 0.2 * NS
+    if 5 in fire:
+        pulses.append((e(n5 + jf5) + out_delay, e(n6 + 1) + 3 * NS))
+    pulses.append((e(n6 + 8) + 3 * NS, e(n6 + 10) + 3 * NS))
+    diff += [(e(n6 + 1), 60 * MV), (e(n6 + 9), 30 * MV)]
+    td1 = e(n6 + 4) + 10.2 * NS
+    n7 = n6 + 11
+    starts[7] = e(n6 + 10) + 3.2 * NS
+    jf7 = ramp(7, n7)
+    if 7 in fire:
+        pulses.append((e(n7 + jf7) + out_delay, None))
+    t_end = e(n7 + jf7) + 4 * NS if cut else e(n7 + jf7 + 1) + 1 * NS
+
+    res = residue or {}
+    nz = {}
+    for p, values in (noise or {}).items():
+        reads = ramp_edges[p][:-1]
+        for tr, v in zip(reads[len(reads) - len(values):], values):
+            nz[round((tr - 10 * NS) / NS, 1)] = v
+
+    def residue_at(tf, side):
+        for p, edges_p in ramp_edges.items():
+            if any(abs(tf + 10 * NS - x) < 1 * NS for x in edges_p):
+                base = res.get(p, (0.0, 0.0))[side]
+                return base + (nz.get(round(tf / NS, 1), 0.0) if side == 0 else 0.0)
+        return 0.0
+
+    rstb = [(td0 + 0.3 * NS, vdd)]
+    if not held:
+        rstb = [(e(10), vdd), (e(12), 0.0)] + rstb
+    tcode = trim_points(code, td0 - 40 * NS, vdd, mid_code=96, t_mid=td0 - 300 * NS)
+    for k, name in enumerate(TRIM):
+        bit = 6 - k
+        if moved_code is not None:
+            tcode[name] += [(starts[4], tcode[name][-1][1]),
+                            (starts[4] + EDGE, vdd if (moved_code >> bit) & 1 else 0.0)]
+        tcode[name] += [(starts[6] + 0.8 * NS, tcode[name][-1][1]),
+                        (starts[6] + 0.8 * NS + EDGE, vdd if (before_code >> bit) & 1 else 0.0)]
+    signals = {
+        "v(rst_n)": levels(0.0, [(100 * NS, vdd), (starts[6] + 0.5 * NS, 0.0),
+                                 (e(n6 + 1) + 25 * NS, vdd)]),
+        "v(xch.rst_b)": levels(0.0, rstb),
+        "v(out)": pulses_points(pulses, vdd),
+        "v(done)": levels(0.0, [(td0, vdd), (starts[6] + 0.8 * NS, 0.0), (td1, vdd)]),
+        "v(vths)": [(0.0, vth), (t_end, vth)],
+        "v(clk)": clock(t_end, vdd),
+        "v(ph)": levels(0.0, [(starts[p], v) for p, v in zip(range(1, 8), phases[1:])]),
+        "diff": sorted(diff),
+        "kick col": kick_points(t_end, kick[0], lambda tf: residue_at(tf, 0)),
+        "kick vth": kick_points(t_end, kick[1], lambda tf: residue_at(tf, 1)),
+    }
+    signals.update(tcode)
+    data = sample(signals, t_end)
+    d, kick_col, kick_vth = data.pop("diff"), data.pop("kick col"), data.pop("kick vth")
+    data["v(col)"] = data["v(vths)"] + d + kick_col
+    data["v(vth)"] = data["v(vths)"] + vth_shift + kick_vth
+    return data
+
+
+def write_cal(d, **kw):
+    return write_wrdata(os.path.join(d, "cal.txt"), cal_record(**kw), CAL_NAMES)
 
 
 # --------------------------------------------------------------------------- output
@@ -466,125 +510,136 @@ def test_lock_of_clock_stopping_before_done_raises():
         posts.lock_of(data, VDD, "v(rst_n)")
 
 
-# =========================================================================== offset_after_lock
+# =========================================================================== ramp_offset
+
+def ramp_of(data, p):
+    return posts.ramp_offset(data, VDD, posts.phase_spans(data, range(8))[p])
+
 
 @pytest.mark.parametrize("d0, step, j_fire, want, vos", [
     (10 * MV, 0.5 * MV, 16, 2.2575 * MV, 2.3 * MV),     # fires with col above vth: +
     (2 * MV, 0.08 * MV, 47, -1.7188 * MV, -1.7 * MV),   # fires with col below vth: -
-    (2 * MV, 0.08 * MV, 3, 1.8012 * MV, 1.79 * MV),
+    (2 * MV, 0.08 * MV, 4, 1.7212 * MV, 1.71 * MV),     # four reads before it
 ])
-def test_offset_after_lock_known(d0, step, j_fire, want, vos):
-    # want = d0 - (j_fire - 0.515) step: the bracket of the reads 0.3 ns before the
-    # rising edges (cal_data); the old read, 0.3 ns before the preceding falling edge,
-    # gives half a step more, the rising edges themselves 0.015 step less
-    data = cal_data(d0=d0, step=step, j_fire=j_fire)
-    got = posts.offset_after_lock(data, VDD, t_done_of(31))
+def test_ramp_offset_known(d0, step, j_fire, want, vos):
+    # want = d0 - (j_fire - 0.515) step: the fitted reads 0.3 ns before the rising
+    # edges (cal_record); the rising edges themselves are 0.015 step lower
+    data = cal_record(ramps={3: (d0, step, j_fire)})
+    got, fall = ramp_of(data, 3)
     assert got == pytest.approx(want, abs=1e-4 * step)
+    assert fall == pytest.approx(step, rel=1e-6)
     # the comparator's own offset is bracketed by the diffs at the rising edges, where it
     # decides; the reads come 0.3 ns (0.015 clock) earlier on the falling ramp
     assert abs(got - 0.015 * step - vos) < step / 2
     assert np.sign(got) == np.sign(vos)
 
 
-@pytest.mark.parametrize("vth, vth_shift, vths_slope", [
-    (0.80, 0.0, 0.0),
-    (0.65, 0.0, 0.0),
-    (0.80, 1.3 * MV, 0.0),          # v(vth) above v(vths): reading v(vth) gives -1.8188
-    (0.80, -1.3 * MV, 0.0),         # and below: +0.7812
-    (0.65, 0.9 * MV, 0.5 * MV),     # the source drifting: col and vths read together
+@pytest.mark.parametrize("vth, vth_shift", [
+    (0.80, 0.0),
+    (0.65, 0.0),
+    (0.80, 1.3 * MV),          # v(vth) above v(vths): reading v(vth) would be off
+    (0.80, -1.3 * MV),
 ])
-def test_offset_after_lock_uses_col_minus_vths(vth, vth_shift, vths_slope):
-    # the same diff col - vths on another threshold level, with v(vth) off the source
-    # or the source drifting, gives the same offset
-    data = cal_data(vth=vth, vth_shift=vth_shift, vths_slope=vths_slope)
-    got = posts.offset_after_lock(data, VDD, t_done_of(31))
-    assert got == pytest.approx(-0.5188 * MV, abs=1e-8)
+def test_ramp_offset_uses_col_minus_vths(vth, vth_shift):
+    data = cal_record(vth=vth, vth_shift=vth_shift)
+    assert ramp_of(data, 3)[0] == pytest.approx(-0.5188 * MV, abs=1e-8)
 
 
-def test_offset_after_lock_needs_vths():
-    data = cal_data()
+def test_ramp_offset_needs_vths():
+    data = cal_record()
     del data["v(vths)"]
     with pytest.raises(KeyError):
-        posts.offset_after_lock(data, VDD, t_done_of(31))
+        ramp_of(data, 3)
 
 
 @pytest.mark.parametrize("kick", [KICK, (60 * MV, 40 * MV)])
-@pytest.mark.parametrize("d0, step, j_fire, want", [
-    (10 * MV, 0.5 * MV, 16, 2.2575 * MV),
-    (2 * MV, 0.08 * MV, 32, -0.5188 * MV),
-])
-def test_offset_after_lock_reads_before_the_rising_edge(kick, d0, step, j_fire, want):
-    # the reset kicks col and vth after each falling edge and is gone 1.7 ns before the
-    # read: the figure is the kick-free one; a read at or after the falling edge sees
-    # the kick, the old read 0.3 ns before the falling edge is half a step high
-    data = cal_data(d0=d0, step=step, j_fire=j_fire, kick=kick)
-    got = posts.offset_after_lock(data, VDD, t_done_of(31))
-    assert got == pytest.approx(want, abs=1e-4 * step)
-    clean = posts.offset_after_lock(cal_data(d0=d0, step=step, j_fire=j_fire), VDD,
-                                    t_done_of(31))
-    assert got == pytest.approx(clean, abs=1e-9)
+def test_ramp_offset_reads_before_the_rising_edge(kick):
+    # the reset kicks col and vth after each falling edge, gone 1.7 ns before the read:
+    # the figure is the kick-free one; a read at or after the falling edge sees the kick
+    data = cal_record(kick=kick)
+    got = ramp_of(data, 3)[0]
+    assert got == pytest.approx(ramp_of(cal_record(), 3)[0], abs=1e-9)
+    assert got == pytest.approx(-0.5188 * MV, abs=1e-8)
     # the construction: the kick is on the lines at and just after the falling edge
-    # (most of it), gone 0.3 ns before the rising edge and at the old read
     t = data["time"]
-    e = edge(31 + 4 + j_fire)
+    e = ramp_edge(data, 3, 32)
     col_minus_vths = data["v(col)"] - data["v(vths)"]
     at = {name: np.interp(x, t, col_minus_vths) for name, x in
-          (("read", e - 0.3 * NS), ("at fall", e - 10 * NS),
-           ("after fall", e - 10 * NS + 0.3 * NS), ("old read", e - 10.3 * NS))}
-    assert at["read"] == pytest.approx(d0 - (j_fire - 0.015) * step, abs=1e-9)
-    assert at["old read"] == pytest.approx(d0 - (j_fire - 0.515) * step, abs=1e-9)
-    assert abs(at["at fall"] - at["old read"]) > 0.4 * abs(kick[0])
-    assert abs(at["after fall"] - at["old read"]) > 0.9 * abs(kick[0])
+          (("read", e - 0.3 * NS), ("after fall", e - 10 * NS + 0.3 * NS),
+           ("before fall", e - 10.3 * NS))}
+    assert at["read"] == pytest.approx(2 * MV - (32 - 0.015) * 0.08 * MV, abs=1e-9)
+    assert abs(at["after fall"] - at["before fall"]) > 0.9 * abs(kick[0])
 
 
-@pytest.mark.parametrize("residue", [RESIDUE, (-0.7 * MV, -0.7 * MV), (0.7 * MV, 0.0)])
-@pytest.mark.parametrize("d0, step, j_fire, want", [
-    (10 * MV, 0.5 * MV, 16, 2.2575 * MV),
-    (2 * MV, 0.08 * MV, 32, -0.5188 * MV),
-])
-def test_offset_after_lock_includes_the_kick_residue(residue, d0, step, j_fire, want):
-    # a residue of the kick still on col (and on vth) across the read, 0.3 ns before
-    # each rising edge: the comparator's own doing, so part of its offset: want + r_col.
-    # Reading col - vth cancels it where vth carries the same residue; the old read
-    # (0.3 ns before the falling edge) sees none of it and half a step more ramp
-    data = cal_data(d0=d0, step=step, j_fire=j_fire, kick=KICK, residue=residue)
-    got = posts.offset_after_lock(data, VDD, t_done_of(31))
-    assert got == pytest.approx(want + residue[0], abs=1e-4 * step)
-    # the construction: the residue is on the lines at the read, not at the old read
+def ramp_edge(data, p, j):
+    """Time of the j-th rising clock edge of phase p's ramp."""
+    t0, _ = posts.phase_spans(data, range(8))[p]
+    rise = [x for x in posts.measure.edges(data["time"], data["v(clk)"], VDD / 2, "rise")
+            if x - 0.3 * NS > t0]
+    return rise[j]
+
+
+@pytest.mark.parametrize("residue", [(0.7 * MV, 0.7 * MV), (-0.7 * MV, -0.7 * MV),
+                                     (0.7 * MV, 0.0)])
+def test_ramp_offset_includes_the_kick_residue(residue):
+    # a residue of the kick still on col (and on vth) across the read: the comparator's
+    # own doing, so part of its offset: want + r_col (col - vth would cancel it)
+    data = cal_record(kick=KICK, residue={3: residue})
+    assert ramp_of(data, 3)[0] == pytest.approx(-0.5188 * MV + residue[0], abs=1e-8)
     t = data["time"]
-    e = edge(31 + 4 + j_fire)
-    col_minus_vths = data["v(col)"] - data["v(vths)"]
-    read = np.interp(e - 0.3 * NS, t, col_minus_vths)
-    old = np.interp(e - 10.3 * NS, t, col_minus_vths)
-    assert read == pytest.approx(d0 - (j_fire - 0.015) * step + residue[0], abs=1e-9)
-    assert old == pytest.approx(d0 - (j_fire - 0.515) * step, abs=1e-9)
-    vth_minus_vths = data["v(vth)"] - data["v(vths)"]
-    assert np.interp(e - 0.3 * NS, t, vth_minus_vths) == pytest.approx(residue[1],
-                                                                      abs=1e-12)
+    e = ramp_edge(data, 3, 32)
+    read = np.interp(e - 0.3 * NS, t, data["v(col)"] - data["v(vths)"])
+    assert read == pytest.approx(2 * MV - (32 - 0.015) * 0.08 * MV + residue[0], abs=1e-9)
+    assert np.interp(e - 0.3 * NS, t, data["v(vth)"] - data["v(vths)"]) == \
+        pytest.approx(residue[1], abs=1e-12)
 
 
-def test_offset_after_lock_ignores_out_high_at_done():
-    # out is high across done (last calibration decision) in every cal_data record;
-    # without it the answer is the same
-    a = posts.offset_after_lock(cal_data(out_at_done=True), VDD, t_done_of(31))
-    b = posts.offset_after_lock(cal_data(out_at_done=False), VDD, t_done_of(31))
+def test_ramp_offset_reads_out_of_order():
+    # first cut's second failure: reads at successive edges out of order by about
+    # 0.1 mV of kick memory. +-0.1 mV on the last 8 reads before the decision, a
+    # pattern of zero mean and no trend: the two reads before the decision rise, and
+    # the fitted line is the noiseless ramp
+    pattern = [+1, -1, -1, +1, +1, -1, -1, +1]
+    data = cal_record(noise={3: [0.1 * MV * x for x in pattern]})
+    t = data["time"]
+    reads = [np.interp(ramp_edge(data, 3, j) - 0.3 * NS, t,
+                       data["v(col)"] - data["v(vths)"]) for j in (30, 31)]
+    assert reads[1] > reads[0]
+    got, fall = ramp_of(data, 3)
+    assert got == pytest.approx(-0.5188 * MV, abs=1e-8)
+    assert fall == pytest.approx(0.08 * MV, rel=1e-6)
+
+
+def test_ramp_offset_confined_to_its_phase():
+    # each phase's out pulses and levels are its own: the shorted ramp (phase 5) reads
+    # the same whatever phase 3 does, and the other way round
+    a = ramp_of(cal_record(ramps={3: (2 * MV, 0.08 * MV, 10)}), 5)[0]
+    b = ramp_of(cal_record(ramps={3: (2 * MV, 0.08 * MV, 40)}), 5)[0]
     assert a == pytest.approx(b, abs=1e-9)
-    assert a == pytest.approx(-0.5188 * MV, abs=1e-8)
+    assert a == pytest.approx(0.3612 * MV, abs=1e-8)
+    c = ramp_of(cal_record(ramps={5: (2 * MV, 0.08 * MV, 5)}), 3)[0]
+    assert c == pytest.approx(-0.5188 * MV, abs=1e-8)
 
 
-def test_offset_after_lock_never_fires_raises():
-    data = cal_data(fire=False)
-    with pytest.raises(ValueError, match="never fires"):
-        posts.offset_after_lock(data, VDD, t_done_of(31))
+@pytest.mark.parametrize("delay", [0.5 * NS, 9.5 * NS, 18 * NS])
+def test_ramp_offset_slow_decision(delay):
+    # out rising late after its edge (a decision at a fraction of a mV at fast_hot took
+    # 9.1 ns): still that edge's decision, as the latch holds it to the next edge
+    for p, want in ((3, -0.5188), (5, 0.3612), (7, 2.2575)):
+        assert ramp_of(cal_record(out_delay=delay), p)[0] == pytest.approx(want * MV,
+                                                                          abs=1e-8)
 
 
-def test_offset_after_lock_fires_at_first_edge_raises():
-    # out high from the first edge considered on: no bracket
-    data = cal_data()
-    t = data["time"]
-    data["v(out)"] = np.where(t > t_done_of(31) + 12 * NS, VDD, data["v(out)"])
-    with pytest.raises(ValueError, match="first edge|at least 2 samples"):
-        posts.offset_after_lock(data, VDD, t_done_of(31))
+def test_ramp_offset_never_fires_raises():
+    data = cal_record(fire=(5, 7))
+    with pytest.raises(ValueError, match="never fired"):
+        ramp_of(data, 3)
+
+
+def test_ramp_offset_fires_too_early_raises():
+    data = cal_record(ramps={3: (2 * MV, 0.08 * MV, 3)})
+    with pytest.raises(ValueError, match="fewer than 4"):
+        ramp_of(data, 3)
 
 
 # =========================================================================== channel
@@ -736,55 +791,69 @@ def test_channel_missing_column_raises(tmp_path, missing):
         posts.channel(d, VDD)
 
 
+def garble(path, line):
+    """Spoil one number of a wrdata file: 'e-' -> 'x-' on the given line."""
+    with open(path) as fh:
+        lines = fh.readlines()
+    lines[line] = lines[line].replace("e-", "x-", 1)
+    with open(path, "w") as fh:
+        fh.writelines(lines)
+
+
 def test_channel_garbled_file_raises(tmp_path):
     d = str(tmp_path)
     write_channel(d, T_LINEAR)
-    path = os.path.join(d, "ch_10n.txt")
-    with open(path) as fh:
-        lines = fh.readlines()
-    lines[40] = lines[40].replace("e-", "x-", 1)
-    with open(path, "w") as fh:
-        fh.writelines(lines)
+    garble(os.path.join(d, "ch_10n.txt"), 40)
     with pytest.raises(ValueError, match="non-numeric"):
         posts.channel(d, VDD)
 
 
 # =========================================================================== cal
 
-@pytest.mark.parametrize("shorted_lock", [30, 34])
-def test_cal_known(tmp_path, capsys, shorted_lock):
-    write_cal(str(tmp_path), shorted={"lock": shorted_lock})
-    posts.cal(str(tmp_path), VDD)
-    f = figures(capsys, CAL_FIGURES)
+def run_cal(tmp_path, capsys, vdd=VDD, **kw):
+    write_cal(str(tmp_path), vdd=vdd, **kw)
+    posts.cal(str(tmp_path), vdd)
+    return figures(capsys, CAL_FIGURES)
+
+
+def test_cal_known(tmp_path, capsys):
+    f = run_cal(tmp_path, capsys)
     assert f["offset_before_mV"] == pytest.approx(2.2575, abs=1.5e-3)
     assert f["offset_after_mV"] == pytest.approx(0.5188, abs=1.5e-3)      # |-0.5188|
     assert f["offset_after_signed_mV"] == pytest.approx(-0.5188, abs=1.5e-3)
     assert f["offset_shorted_mV"] == pytest.approx(0.3612, abs=1.5e-3)
+    assert f["offset_shorted_signed_mV"] == pytest.approx(0.3612, abs=1.5e-3)
     assert f["cal_vs_op_mV"] == pytest.approx(0.88, abs=1.5e-3)       # |-0.5188 - 0.3612|
-    assert f["lock_cycles"] == 31        # the after run's, whether shorted's is lower or higher
+    assert f["lock_cycles"] == 31        # the first release's, not the cal_en = 0 lock's
     assert f["trim_code"] == 77
+    assert f["ramp_after_mV_per_clock"] == pytest.approx(0.08, abs=1e-4)
+    assert f["ramp_shorted_mV_per_clock"] == pytest.approx(0.08, abs=1e-4)
 
 
-@pytest.mark.parametrize("shifts", [
-    (1.0 * MV, -0.7 * MV, 0.45 * MV),     # v(vth) - v(vths) in before, after, shorted
-    (-1.0 * MV, 0.7 * MV, -0.45 * MV),
-])
-def test_cal_known_on_kicked_lines(tmp_path, capsys, shifts):
-    # the reset kicks col and vth after each falling edge (gone before the read), and
-    # v(vth) sits off the source v(vths): the figures are those of col - vths 0.3 ns
-    # before the rising edges, as in test_cal_known
-    over = {tag: {"kick": KICK, "vth_shift": sh}
-            for tag, sh in zip(("before", "after", "shorted"), shifts)}
-    write_cal(str(tmp_path), **over)
-    posts.cal(str(tmp_path), VDD)
-    f = figures(capsys, CAL_FIGURES)
-    assert f["offset_before_mV"] == pytest.approx(2.2575, abs=1.5e-3)
-    assert f["offset_after_mV"] == pytest.approx(0.5188, abs=1.5e-3)
+def test_cal_one_calibration_feeds_both_offsets(tmp_path, capsys):
+    # first cut's first failure: two calibrations in one run ended at different codes
+    # and the seed gave no value. One calibration a run: the operation and
+    # driven-alike ramps share its code, and both offsets come out of one record
+    f = run_cal(tmp_path, capsys, code=13, lock=29)
+    assert f["trim_code"] == 13
+    assert f["lock_cycles"] == 29
     assert f["offset_after_signed_mV"] == pytest.approx(-0.5188, abs=1.5e-3)
-    assert f["offset_shorted_mV"] == pytest.approx(0.3612, abs=1.5e-3)
+    assert f["offset_shorted_signed_mV"] == pytest.approx(0.3612, abs=1.5e-3)
+
+
+@pytest.mark.parametrize("moved", [76, 78, 64])
+def test_cal_code_moved_after_lock_raises(tmp_path, moved):
+    write_cal(str(tmp_path), moved_code=moved)
+    with pytest.raises(ValueError, match="moved after lock"):
+        posts.cal(str(tmp_path), VDD)
+
+
+def test_cal_known_on_kicked_lines(tmp_path, capsys):
+    f = run_cal(tmp_path, capsys, kick=KICK, vth_shift=1.0 * MV)
+    assert f["offset_before_mV"] == pytest.approx(2.2575, abs=1.5e-3)
+    assert f["offset_after_signed_mV"] == pytest.approx(-0.5188, abs=1.5e-3)
+    assert f["offset_shorted_signed_mV"] == pytest.approx(0.3612, abs=1.5e-3)
     assert f["cal_vs_op_mV"] == pytest.approx(0.88, abs=1.5e-3)
-    assert f["lock_cycles"] == 31
-    assert f["trim_code"] == 77
 
 
 @pytest.mark.parametrize("r_after, r_shorted, after, shorted", [
@@ -794,14 +863,9 @@ def test_cal_known_on_kicked_lines(tmp_path, capsys, shifts):
 ])
 def test_cal_includes_the_kick_residue(tmp_path, capsys, r_after, r_shorted, after,
                                        shorted):
-    # a known residue of the kick on col and vth at the read, 0.3 ns before each rising
-    # edge, in the after or shorted record or both (unequal, both orders): it is part of
-    # the offset (col - vth would cancel it, the old read would not see it)
-    write_cal(str(tmp_path),
-              after={"kick": KICK, "residue": (r_after, r_after)},
-              shorted={"kick": KICK, "residue": (r_shorted, r_shorted)})
-    posts.cal(str(tmp_path), VDD)
-    f = figures(capsys, CAL_FIGURES)
+    # a known residue on col at the reads of one ramp or the other (unequal, both orders)
+    f = run_cal(tmp_path, capsys, kick=KICK,
+                residue={3: (r_after, r_after), 5: (r_shorted, r_shorted)})
     assert f["offset_before_mV"] == pytest.approx(2.2575, abs=1.5e-3)
     assert f["offset_after_signed_mV"] == pytest.approx(after, abs=1.5e-3)
     assert f["offset_after_mV"] == pytest.approx(abs(after), abs=1.5e-3)
@@ -811,98 +875,111 @@ def test_cal_includes_the_kick_residue(tmp_path, capsys, r_after, r_shorted, aft
 
 def test_cal_signs_swapped(tmp_path, capsys):
     # before fires below vth (j = 26: -2.7425 mV), after above (j = 20: +0.4412 mV),
-    # shorted below (j = 30: -0.3588 mV); reads 0.3 ns before the rising edges,
-    # d0 - (j - 0.515) step
-    write_cal(str(tmp_path), before={"j_fire": 26}, after={"j_fire": 20, "lock": 33},
-              shorted={"j_fire": 30, "code": 77})
-    posts.cal(str(tmp_path), VDD)
-    f = figures(capsys, CAL_FIGURES)
+    # shorted below (j = 30: -0.3588 mV)
+    f = run_cal(tmp_path, capsys, lock=33,
+                ramps={7: (10 * MV, 0.5 * MV, 26), 3: (2 * MV, 0.08 * MV, 20),
+                       5: (2 * MV, 0.08 * MV, 30)})
     assert f["offset_before_mV"] == pytest.approx(-2.7425, abs=1.5e-3)
     assert f["offset_after_mV"] == pytest.approx(0.4412, abs=1.5e-3)
     assert f["offset_after_signed_mV"] == pytest.approx(0.4412, abs=1.5e-3)
     assert f["offset_shorted_mV"] == pytest.approx(0.3588, abs=1.5e-3)
+    assert f["offset_shorted_signed_mV"] == pytest.approx(-0.3588, abs=1.5e-3)
     assert f["cal_vs_op_mV"] == pytest.approx(0.80, abs=1.5e-3)       # |0.4412 + 0.3588|
     assert f["lock_cycles"] == 33
 
 
+def test_cal_ramp_rate_printed(tmp_path, capsys):
+    # the fine ramps' fall a clock as fitted: 0.1 and 0.05 mV (not swapped)
+    f = run_cal(tmp_path, capsys, ramps={3: (2 * MV, 0.1 * MV, 20),
+                                         5: (2 * MV, 0.05 * MV, 30)})
+    assert f["ramp_after_mV_per_clock"] == pytest.approx(0.1, abs=1e-4)
+    assert f["ramp_shorted_mV_per_clock"] == pytest.approx(0.05, abs=1e-4)
+    assert f["offset_after_signed_mV"] == pytest.approx(2 - 19.485 * 0.1, abs=1.5e-3)
+    assert f["offset_shorted_signed_mV"] == pytest.approx(2 - 29.485 * 0.05, abs=1.5e-3)
+
+
 def test_cal_vdd_1v62(tmp_path, capsys):
-    d = str(tmp_path)
-    for tag, base in CAL_OK.items():
-        write_wrdata(os.path.join(d, f"cal_{tag}.txt"), cal_data(vdd=1.62, **base),
-                     CAL_NAMES)
-    posts.cal(d, 1.62)
-    f = figures(capsys, CAL_FIGURES)
+    f = run_cal(tmp_path, capsys, vdd=1.62)
     assert f["offset_after_signed_mV"] == pytest.approx(-0.5188, abs=1.5e-3)
     assert f["trim_code"] == 77
 
 
 @pytest.mark.xfail(strict=True, raises=ValueError, reason=(
-    "listed miss: offset_after_lock counts an edge as fired only if out is high 9 ns "
-    "after it, so it cannot measure a record cut off a few ns after the deciding edge "
-    "(as the first cal deck's stop at v(done)*v(out) > 0.9 did). Fixed at the deck: "
-    "benches/cal.sp now runs each record past the end of the out pulse"))
+    "listed miss: ramp_offset counts an edge as fired only if out is high 9 ns after "
+    "it, so it cannot read a record cut off a few ns after the deciding edge (as the "
+    "first cal deck's stop at v(done)*v(out) > 0.9 left it). Fixed at the deck: "
+    "benches/cal.sp runs each ramp to one clock past its decision"))
 def test_cal_record_ended_by_the_bench_stop(tmp_path, capsys):
-    d = str(tmp_path)
-    for tag, base in CAL_OK.items():
-        write_wrdata(os.path.join(d, f"cal_{tag}.txt"),
-                     cal_data(stop=True, out_at_done=False, **base), CAL_NAMES)
+    write_cal(str(tmp_path), cut=True)
     try:
-        posts.cal(d, VDD)
+        posts.cal(str(tmp_path), VDD)
     except ValueError as exc:
         # the listed miss, not another ValueError (a missing column, say)
-        assert "never fires" in str(exc), f"fails for another reason: {exc}"
+        assert "never fired" in str(exc), f"fails for another reason: {exc}"
         raise
     f = figures(capsys, CAL_FIGURES)
     assert f["offset_before_mV"] == pytest.approx(2.2575, abs=1.5e-3)
-    assert f["offset_after_signed_mV"] == pytest.approx(-0.5188, abs=1.5e-3)
-    assert f["offset_shorted_mV"] == pytest.approx(0.3612, abs=1.5e-3)
+
+
+def test_cal_pixel_not_held_raises(tmp_path):
+    # review R12: the cal line never reached the pixel
+    write_cal(str(tmp_path), held=False)
+    with pytest.raises(ValueError, match="not held in reset"):
+        posts.cal(str(tmp_path), VDD)
 
 
 @pytest.mark.parametrize("code", [65, 63, 0, 127])
 def test_cal_before_not_mid_code_raises(tmp_path, code):
-    write_cal(str(tmp_path), before={"code": code})
+    write_cal(str(tmp_path), before_code=code)
     with pytest.raises(ValueError, match="mid code"):
         posts.cal(str(tmp_path), VDD)
 
 
-@pytest.mark.parametrize("after, shorted", [(77, 76), (76, 77), (77, 13)])
-def test_cal_codes_differ_raises(tmp_path, after, shorted):
-    write_cal(str(tmp_path), after={"code": after}, shorted={"code": shorted})
-    with pytest.raises(ValueError, match="codes"):
+@pytest.mark.parametrize("p", [3, 5, 7])
+def test_cal_never_fires_raises(tmp_path, p):
+    write_cal(str(tmp_path), fire=tuple(x for x in (3, 5, 7) if x != p))
+    with pytest.raises(ValueError, match="never fired"):
         posts.cal(str(tmp_path), VDD)
 
 
-@pytest.mark.parametrize("tag", ["before", "after", "shorted"])
-def test_cal_never_fires_raises(tmp_path, tag):
-    write_cal(str(tmp_path), **{tag: {"fire": False}})
-    with pytest.raises(ValueError, match="never fires"):
+@pytest.mark.parametrize("phases, match", [
+    ((0, 1, 2, 3, 4, 4, 6, 7), "phase 5 is missing"),
+    ((0, 1, 2, 3, 4, 5, 6, 6), "phase 7 is missing"),
+    ((0, 1, 2, 5, 4, 3, 6, 7), "out of order"),
+    ((0, 1, 2, 3, 4, 5, 6, 2), "not one stretch"),
+    ((0, 1, 2, 3, 4, 5.5, 6, 7), "between phases"),
+])
+def test_cal_phase_marker_raises(tmp_path, phases, match):
+    write_cal(str(tmp_path), phases=phases)
+    with pytest.raises(ValueError, match=match):
         posts.cal(str(tmp_path), VDD)
 
 
-@pytest.mark.parametrize("tag", ["before", "after", "shorted"])
-def test_cal_missing_file_raises(tmp_path, tag):
-    write_cal(str(tmp_path))
-    os.remove(os.path.join(str(tmp_path), f"cal_{tag}.txt"))
+def test_cal_missing_file_raises(tmp_path):
     with pytest.raises(FileNotFoundError):
         posts.cal(str(tmp_path), VDD)
 
 
-@pytest.mark.parametrize("missing", ["v(vth)", "v(vths)", "v(clk)", "v(t6)"])
+@pytest.mark.parametrize("missing", ["v(vths)", "v(clk)", "v(t6)", "v(ph)", "v(xch.rst_b)"])
 def test_cal_missing_column_raises(tmp_path, missing):
     d = str(tmp_path)
-    write_cal(d)
     names = [n for n in CAL_NAMES if n != missing]
-    write_wrdata(os.path.join(d, "cal_shorted.txt"), cal_data(**CAL_OK["shorted"]), names)
+    write_wrdata(os.path.join(d, "cal.txt"), cal_record(), names)
     with pytest.raises(ValueError, match="no column"):
         posts.cal(d, VDD)
 
 
 def test_cal_empty_file_raises(tmp_path):
     d = str(tmp_path)
-    write_cal(d)
-    open(os.path.join(d, "cal_after.txt"), "w").close()
+    open(os.path.join(d, "cal.txt"), "w").close()
     with pytest.raises(ValueError, match="empty"):
         posts.cal(d, VDD)
+
+
+def test_cal_garbled_file_raises(tmp_path):
+    garble(write_cal(str(tmp_path)), 60)
+    with pytest.raises(ValueError, match="non-numeric"):
+        posts.cal(str(tmp_path), VDD)
 
 
 # =========================================================================== main
@@ -978,5 +1055,5 @@ def test_module_fails_without_run_folder(tmp_path, env):
 def test_module_fails_on_a_missing_file(tmp_path):
     r = _module(tmp_path, "cal", {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8"})
     assert r.returncode != 0
-    assert "cal_before.txt" in r.stderr
+    assert "cal.txt" in r.stderr
     assert r.stdout == ""

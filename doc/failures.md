@@ -134,3 +134,49 @@ the end of its out pulse, the last rst_b rise at fast_hot came after the crossin
 pixel leaving its reset), so the time came out negative and the 3 nA cap fell short.
 Fix: lock (done) to crossing, an upper estimate; the next CI run met channel_works at
 all three corners.
+
+## Cal bench seeds with no value (cal bench, first cut)
+Seen: CI run of 2026-12-22 23:51, cal at tt: 4 of 10 seeds printed nothing, so
+`offset_after_cal` and `lock_cycles` had no value there. Cause: (1) the bench calibrated
+twice in one ngspice run (operation, then inputs driven alike), and the second
+calibration, with the co-simulated logic and the comparator's kick memory carried over
+from the first pass, ended one code away in 2 seeds; (2) in 2 seeds the reads at the two
+edges around the decision were out of order by about 0.1 mV of kick memory, and the
+bracket read refused them. Fix: one calibration and one transient a run, its phases
+marked by a bench probe v(ph) (review R12); the offset is the midpoint of a line fitted
+through the last 16 reads before the decision (`measure.offset_from_ramp`). Both cases
+are kept in tests/test_posts.py.
+
+## Fast approach left the column falling (cal bench, one-transient rewrite)
+Seen: the new cal deck's first try (`signoff sim ... cal --corner tt --samples 0`,
+schematic): after a 100 nA approach (2.2 mV/ns at the column) switched straight to a
+1 mV a clock ramp, the column went on falling 14, 7.5, 5.5, 4 mV a clock, about 35 mV in
+all, and the fine ramp decided at its third edge. Cause: at that rate part of the sink's
+2 uA charges C_col and, through the 100 kohm series TG, C_loc, so the follower runs at
+less current and a smaller Vgs; when the rate drops, its Vgs comes back over about
+100 ns (the input network's time constant, review R9). A level stop (`stop when v(col) <
+level`) also tripped early on the ±6 mV kicks at the column pin. Fix: a stepped
+approach, 100 nA, 20 nA, 1 mV a clock, 0.08 mV a clock, each slower stretch long enough
+for the column to settle from the faster one; levels read once a clock, 0.3 ns before a
+rising edge, in a control loop. The coarse decision reads 2 to 3 mV low (the lag at 1 mV
+a clock), so the fine ramp starts 6 mV above it in operation and 3.5 mV above it with
+the inputs driven alike.
+
+## Slow decisions and fixed stop levels at fast_hot (cal bench, one-transient rewrite)
+Seen: `signoff sim signoff/channel.toml cal --samples 10` (schematic, 30 runs): 3 of the
+10 fast_hot seeds gave no value. In two, out rose 9.1 ns after the deciding edge (a
+decision at a fraction of a mV, review R7), and the post read a decision from out 9 ns
+after its edge, so the ramp "never fired". In one, the deck stopped at done > 0.9 V,
+below vdd/2 at 1.98 V, so the phase marker moved before done crossed the post's level
+and the post saw the lock after the operation phases began. Fix: a decision is read
+from out 19.5 ns after its edge, just before the next evaluating edge (the output latch
+holds it through the reset phase); the deck's stops use vdd/2, the post's level.
+
+A second `--corner fast_hot --samples 10` run showed two more bench faults. Sample 10:
+the 20 nA stage overshot its level by one 13 mV step, so the coarse stretch was too short
+to settle and the fine ramp decided at its seventh edge while the column still fell
+0.4 mV a clock. Fix: the 20 nA stage ends 45 mV above the coarse decision. Sample 9: the
+comparator's kick memory lifted the last two reads before the decision by 0.6 and
+0.9 mV (a decision near the threshold kicks the input differently; review R9), and a
+line through 8 reads rose. Fix: the line is fitted through the last 16 reads; the case
+is a test of `measure.offset_from_ramp`.
