@@ -27,9 +27,14 @@ def make_run(base, bench, run, t0, t1, records):
 
 
 def table(capsys, base):
+    """The run table's rows by (bench, run), and the sums table's by bench."""
     bench_cost.main(str(base))
-    rows = [line for line in capsys.readouterr().out.splitlines()[2:]]
-    return {tuple(c.strip() for c in r.strip("|").split("|")[:2]): r for r in rows}
+    text = capsys.readouterr().out
+    runs, sums = text.split("\n\n")
+    def rows(part):
+        return {tuple(c.strip() for c in r.strip("|").split("|")[:2]): r
+                for r in part.strip().splitlines()[2:]}
+    return rows(runs), {k[0]: v for k, v in rows(sums).items()}
 
 
 def test_known_costs(tmp_path, capsys):
@@ -40,10 +45,29 @@ def test_known_costs(tmp_path, capsys):
     table_file = tmp_path / "trim" / "tt" / "vos.txt"  # a bench's own table, not a record
     table_file.write_text("code vos\n64 0.5\n")
     os.utime(table_file, (1090, 1090))
-    rows = table(capsys, tmp_path)
+    rows, sums = table(capsys, tmp_path)
     assert rows[("cal", "tt_sample_1")].endswith("| 400 | 10.0 | 40.0 |")
     assert rows[("channel", "tt")].endswith("| 50 | 5.0 | 10.0 |")
     assert rows[("trim", "tt")].endswith("| 90 | - | - |")
+    assert sums["cal"] == "| cal | 1 | 400 | 6.7 |"
+    assert sums["all"] == "| all | 3 | 540 | 9.0 |"
+
+
+def test_sums_add_runs_of_a_bench(tmp_path, capsys):
+    # 300 s and 120 s of cal, 60 s of delay: cal 2 runs 420 s (7.0 min), all 480 s (8.0)
+    make_run(tmp_path, "cal", "tt_sample_1", 1000, 1300, [("cal.txt", 5e-6)])
+    make_run(tmp_path, "cal", "tt_sample_2", 2000, 2120, [("cal.txt", 4e-6)])
+    make_run(tmp_path, "delay", "tt", 1000, 1060, [])
+    _, sums = table(capsys, tmp_path)
+    assert sums["cal"] == "| cal | 2 | 420 | 7.0 |"
+    assert sums["delay"] == "| delay | 1 | 60 | 1.0 |"
+    assert sums["all"] == "| all | 3 | 480 | 8.0 |"
+
+
+def test_no_runs_fails(tmp_path):
+    (tmp_path / "table.md").write_text("x\n")
+    with pytest.raises(SystemExit):
+        bench_cost.main(str(tmp_path))
 
 
 def test_empty_record_fails(tmp_path):

@@ -8,7 +8,8 @@ waveform records the deck wrote (the last time of each ngspice wrdata file, whos
 header starts with 'time', summed; other text files are a bench's own tables;
 benches that write none show '-'), and wall seconds per simulated microsecond. Wall
 time, not CPU time: signoff runs up to one ngspice process a core side by side, so a
-figure includes the sharing of the machine. Prints a Markdown table.
+figure includes the sharing of the machine. Prints a Markdown table, then each bench's
+runs and wall seconds summed, and the sum of all runs in run-minutes.
 """
 
 import glob
@@ -35,6 +36,7 @@ def main(spec_dir):
         raise SystemExit(f"no run folder {spec_dir}")
     print("| bench | run | wall s | simulated us | wall s per simulated us |")
     print("|---|---|---|---|---|")
+    per_bench = {}
     for bench in sorted(os.listdir(spec_dir)):
         bdir = os.path.join(spec_dir, bench)
         if not os.path.isdir(bdir):
@@ -48,6 +50,18 @@ def main(spec_dir):
             per = f"{wall / (sim * 1e6):.1f}" if sim > 0 else "-"
             simtxt = f"{sim * 1e6:.1f}" if sim > 0 else "-"
             print(f"| {bench} | {run} | {wall:.0f} | {simtxt} | {per} |")
+            runs, total = per_bench.get(bench, (0, 0.0))
+            per_bench[bench] = (runs + 1, total + wall)
+    if not per_bench:
+        raise SystemExit(f"no bench runs in {spec_dir}")
+    print()
+    print("| bench | runs | wall s | run-minutes |")
+    print("|---|---|---|---|")
+    for bench, (runs, total) in per_bench.items():
+        print(f"| {bench} | {runs} | {total:.0f} | {total / 60:.1f} |")
+    runs = sum(r for r, _ in per_bench.values())
+    total = sum(t for _, t in per_bench.values())
+    print(f"| all | {runs} | {total:.0f} | {total / 60:.1f} |")
 
 
 if __name__ == "__main__":
