@@ -26,8 +26,9 @@ pixel. 1/t_sat is proportional to the photocurrent.
 
 ## Results
 
-All figures are **schematic** (no layout drawn yet), from the CI run of 2026-12-22 23:51 UTC (`make test` via `.ci/run` on a clean clone; `signoff run signoff/channel.toml`, last line SIGNOFF OPEN); spec/values.csv of
-that run. Mismatch rows: 10 fixed seeds at tt.
+All figures are **schematic** (no layout drawn yet), from the CI run of 2026-12-23 04:07 UTC (`make test` via `.ci/run` on a clean clone; `signoff run signoff/channel.toml`, last line SIGNOFF OPEN); spec/values.csv of that
+run. Mismatch rows: 10 fixed seeds at each of the three corners; a range is the least to
+the greatest over the seeds.
 
 | row (limit) | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|
@@ -35,10 +36,12 @@ that run. Mismatch rows: 10 fixed seeds at tt.
 | crossing time at 10 nA (>= 1 us) | 1.776 us | 1.935 us | 1.477 us | met |
 | crossing time at 3 / 1 nA (printed) | 5.80 / 17.28 us | 6.33 / 18.90 us | 4.80 / 14.22 us | printed |
 | 1/t_sat nonlinearity over 1, 3, 10 nA (<= 3%) | 1.92% | 1.62% | 2.22% | met |
-| calibration lock (<= 48 cycles) | 30 (6 of 10 seeds gave a value) | | | open |
-| offset after calibration (<= 3 mV) | 2.5 to 3.5 mV (6 of 10 seeds) | | | open |
-| R1 cal_vs_op (<= 1.0 mV, own row) | 1.6 to 2.1 mV (6 seeds) | | | open |
-| C1 offset, inputs driven alike (<= 1.15 mV, own row) | 0.4 to 1.6 mV (6 seeds) | | | open |
+| calibration lock (<= 48 cycles) | 31 | 31 | 31 | met |
+| offset after calibration, in operation (<= 3 mV) | 1.49 to 5.41 mV | 2.12 to 4.57 mV | 1.13 to 5.74 mV | open |
+| R1 cal_vs_op (<= 1.0 mV, own row) | 1.80 to 2.28 mV | 1.50 to 1.86 mV | 1.59 to 2.58 mV | open |
+| C1 offset, inputs driven alike (<= 1.15 mV, own row) | 0.47 to 3.13 mV | 0.62 to 2.77 mV | 0.40 to 3.31 mV | open |
+| offset before calibration, inputs driven alike at mid code (printed) | -13.5 to 4.4 mV | -12.3 to 5.2 mV | -14.0 to 4.2 mV | printed |
+| calibrated trim code (printed) | 61 to 68 | 60 to 69 | 61 to 68 | printed |
 | clock to output at 10 mV (<= 5 ns) | 7.34 ns | 6.19 ns | 9.23 ns | open |
 | analog power at tt (<= 32 uW) | 47.7 uW | | | open |
 | trim span + / - (>= 40 mV) | 139.8 / 146.5 mV | 97.8 / 103.3 mV | 163.6 / 172.5 mV | met |
@@ -53,14 +56,25 @@ that run. Mismatch rows: 10 fixed seeds at tt.
 | model, logic bench, reset test, flow | | | | not built yet |
 
 What stands: the whole channel (transistors, with its calibration logic co-simulated)
-locks in 30 clocks and gives one crossing for each of 1, 3 and 10 nA at all three
+locks in 31 clocks and gives one crossing for each of 1, 3 and 10 nA at all three
 corners, 1/t_sat within 2.3% of its line, 10 nA above 1.4 us, the column sink's
-compliance, the trim span and the comparator's tail saturation. What does not stand
-yet, each on `signoff/pending` with its figure and reason: the offset after calibration
-(kickback, review R1), clock-to-output, trim LSB and monotonicity, and power. The model,
-the logic's bench, reset test and flow, the drawn comparator and the planted faults are
-not built yet (also on the pending list). `doc/review.md` follows each review finding to
-the run that guards it; `doc/failures.md` keeps each design failure with cause and fix.
+compliance, the trim span and the comparator's tail saturation. The cal bench gives a
+value at every one of its 30 seeds. What does not stand yet, each on `signoff/pending`
+with its figure and reason: the offset after calibration (operation reads 1.5 to 2.6 mV
+off calibration at every seed, review R1 and R9, on top of a trim LSB of up to 2.7 mV,
+R10), clock-to-output, trim LSB and monotonicity, and power. The model, the logic's
+bench, reset test and flow, the drawn comparator and the planted faults are not built
+yet (also on the pending list). `doc/review.md` follows each review finding to the run
+that guards it; `doc/failures.md` keeps each design failure with cause and fix.
+
+How the cal bench reads an offset (benches/cal.sp): one calibration and one transient a
+seed; the pixel approaches the threshold in steps (100 nA, 20 nA, 1 mV a clock) and then
+ramps at about 0.08 mV a clock to the first decision; the column is read 0.3 ns before
+each evaluating edge, and the offset is the midpoint, between the deciding edge and the
+one before, of a line fitted through the last 16 reads (`aucal/measure.py`). The same
+is done with the pixel deselected and the column driven from a 10 kohm source like the
+threshold's (inputs driven alike), and, after a second reset with `cal_en` = 0, at mid
+code (offset before calibration, 0.25 mV a clock).
 
 Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. `SIGNOFF OPEN` means
 every failure is on the pending list, `signoff/pending`, which `make test` prints.
@@ -87,46 +101,34 @@ check of its own for what signoff checks.
 | cells/ | one subcircuit a file: pixel, colsink, comparator, outlatch (the leaf blocks), aucal_bias, and aucal_channel.spice (the level above: clock buffer, NOR3, bridges, the FSM's d_cosim instance) |
 | rtl/ | aucal_cal.sv (the calibration FSM), aucal_cal_cosim.sv (its d_cosim wrapper), Makefile.inc |
 | benches/ | one plain ngspice deck a row group |
-| aucal/ | measurement code of the benches' post scripts (crossing times, 1/t fit, offset at the deciding edge, lock cycles) |
+| aucal/ | measurement code of the benches' post scripts (crossing times, 1/t fit, offset from a fitted ramp, lock cycles) |
 | tests/ | pytest tests of the measurement code; tests/cases/ its own inputs |
 | signoff/ | channel.toml (configuration), channel.limits.toml (the locked limits, a copy), pending |
 | doc/ | review.md (review findings and their guarding runs), design_review.rst (second review's cases), failures.md, levels.md (DC levels and the step) |
 
 ## Bench cost (review R6)
 
-Made by `python3 tools/bench_cost.py build/signoff/channel/spec` from the CI run of 2026-12-22 23:51 UTC (`make test` via `.ci/run` on a clean clone; `signoff run signoff/channel.toml`, last line SIGNOFF OPEN):
-wall seconds of each run with up to eight ngspice runs side by side on the 8 cores (so
-the figures include the sharing), and wall seconds per simulated microsecond for the
-benches that write waveform records. The whole spec check took 917 s (about 15
-minutes); `.ci/run` as a whole about 18 minutes. The slow_cold channel run (1 nA, about
-19 us) is the critical path.
+Made by `python3 tools/bench_cost.py build/signoff/channel/spec` from the CI run of 2026-12-23 04:07 UTC (`make test` via `.ci/run` on a clean clone; `signoff run signoff/channel.toml`, last line SIGNOFF OPEN): wall seconds of
+each run with up to eight ngspice runs side by side on the 8 cores (so the figures
+include the sharing), summed per bench. The whole spec check took 1061 s (about 18
+minutes); `.ci/run` as a whole 18 minutes. The slow_cold channel run (1 nA, about 19 us)
+is the critical path. Wall seconds per simulated microsecond: 22 to 33 for the cal runs,
+27 to 29 for the channel runs.
 
-| bench | run | wall s | simulated us | wall s per simulated us |
-|---|---|---|---|---|
-| cal | tt_sample_1 | 394 | 15.1 | 26.2 |
-| cal | tt_sample_10 | 305 | 13.1 | 23.3 |
-| cal | tt_sample_2 | 392 | 14.9 | 26.3 |
-| cal | tt_sample_3 | 379 | 14.4 | 26.4 |
-| cal | tt_sample_4 | 400 | 15.4 | 25.9 |
-| cal | tt_sample_5 | 383 | 15.0 | 25.6 |
-| cal | tt_sample_6 | 363 | 15.1 | 24.0 |
-| cal | tt_sample_7 | 344 | 15.0 | 22.9 |
-| cal | tt_sample_8 | 352 | 15.9 | 22.1 |
-| cal | tt_sample_9 | 347 | 14.8 | 23.4 |
-| channel | fast_hot | 578 | 22.7 | 25.5 |
-| channel | slow_cold | 755 | 29.3 | 25.8 |
-| channel | tt | 675 | 27.0 | 25.0 |
-| delay | fast_hot | 153 | - | - |
-| delay | slow_cold | 151 | - | - |
-| delay | tt | 156 | - | - |
-| noise | fast_hot | 4 | - | - |
-| noise | slow_cold | 4 | - | - |
-| noise | tt | 4 | - | - |
-| power | tt | 46 | - | - |
-| sink | fast_hot | 1 | - | - |
-| sink | slow_cold | 1 | - | - |
-| sink | tt | 1 | - | - |
-| tail | slow_cold | 6 | - | - |
-| trim | fast_hot | 171 | - | - |
-| trim | slow_cold | 175 | - | - |
-| trim | tt | 173 | - | - |
+| bench | runs | wall s | run-minutes |
+|---|---|---|---|
+| cal | 30 | 4183 | 69.7 |
+| channel | 3 | 2231 | 37.2 |
+| delay | 3 | 644 | 10.7 |
+| noise | 3 | 15 | 0.3 |
+| power | 1 | 76 | 1.3 |
+| sink | 3 | 6 | 0.1 |
+| tail | 1 | 8 | 0.1 |
+| trim | 3 | 645 | 10.8 |
+| all | 47 | 7808 | 130.1 |
+
+The sum, 130 run-minutes, is over the budget of 60 (a later machine may have 2 cores and
+run ngspice three times slower, and CI stops at 120 minutes). The cal bench now simulates
+about 5 us a seed instead of 15 us, but runs 30 seeds instead of 10; every simulated
+microsecond costs what the first-cut comparator's ~400 devices cost. The lighter
+comparator of the next issue is what brings the sum within budget.
