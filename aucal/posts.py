@@ -34,7 +34,8 @@ def trim_code(data, vdd, at_index=-1):
 
 
 def lock_of(data, vdd, release_name):
-    """Rising clock edges from reset release to done, and the time of done."""
+    """Rising clock edges from the first reset release to the first done, and the times
+    of that release and that done."""
     t = data["time"]
     release = measure.edges(t, data[release_name], vdd / 2, "rise")
     done = measure.edges(t, data["v(done)"], vdd / 2, "rise")
@@ -43,7 +44,7 @@ def lock_of(data, vdd, release_name):
     if len(done) == 0:
         raise ValueError("calibration never locks (done stays low)")
     clk = measure.edges(t, data["v(clk)"], vdd / 2, "rise")
-    return measure.lock_cycles(clk, release[0], done[0]), done[0]
+    return measure.lock_cycles(clk, release[0], done[0]), release[0], done[0]
 
 
 def run_dir():
@@ -68,7 +69,7 @@ def channel(d, vdd):
     for amps, tag in ((10e-9, "10n"), (3e-9, "3n"), (1e-9, "1n")):
         data = measure.read_wrdata(os.path.join(d, f"ch_{tag}.txt"), names)
         t = data["time"]
-        cycles, t_done = lock_of(data, vdd, "v(rst_n)")
+        cycles, _, t_done = lock_of(data, vdd, "v(rst_n)")
         locks.append(cycles)
         codes.append(trim_code(data, vdd))
         after = t > t_done
@@ -151,8 +152,7 @@ def cal(d, vdd):
     data = measure.read_wrdata(os.path.join(d, "cal.txt"), CAL_NAMES)
     t = data["time"]
     spans = phase_spans(data, range(8))
-    cycles, t_done = lock_of(data, vdd, "v(rst_n)")
-    t_rel = measure.edges(t, data["v(rst_n)"], vdd / 2, "rise")[0]
+    cycles, t_rel, t_done = lock_of(data, vdd, "v(rst_n)")
     if t_done > spans[0][1]:
         raise ValueError("calibration locked after the operation phases began")
     during = (t > t_rel) & (t < t_done - 1e-9)

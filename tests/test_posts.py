@@ -458,8 +458,9 @@ def lock_record(rst_n_changes, done_changes, t_end, vdd=VDD):
 @pytest.mark.parametrize("lock", [31, 3, 48])
 def test_lock_of_counts_rising_edges(lock):
     data = lock_record([(100 * NS, VDD)], [(done_start(lock), VDD)], t_done_of(lock) + 50 * NS)
-    cycles, t_done = posts.lock_of(data, VDD, "v(rst_n)")
+    cycles, t_rel, t_done = posts.lock_of(data, VDD, "v(rst_n)")
     assert cycles == lock
+    assert t_rel == pytest.approx(100.1 * NS, abs=1e-12)
     assert t_done == pytest.approx(t_done_of(lock), abs=1e-12)
 
 
@@ -482,8 +483,9 @@ def test_lock_of_first_release_to_first_done(first, second):
     data = lock_record([(100 * NS, VDD), (t_rst2, 0.0), (t_rel2, VDD)],
                        [(done_start(first), VDD), (t_rst2, 0.0), (done2, VDD)],
                        done2 + 50 * NS)
-    cycles, t_done = posts.lock_of(data, VDD, "v(rst_n)")
+    cycles, t_rel, t_done = posts.lock_of(data, VDD, "v(rst_n)")
     assert cycles == first
+    assert t_rel == pytest.approx(100.1 * NS, abs=1e-12)        # the first release
     assert t_done == pytest.approx(t_done_of(first), abs=1e-12)
     # the construction: from the second release to the second done it is `second`
     later = {k: v[data["time"] > t_rst2 + 10 * NS] for k, v in data.items()}
