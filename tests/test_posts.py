@@ -96,18 +96,19 @@ def pulses_points(pulses, vdd, high_at_end=None):
     return levels(0.0, changes)
 
 
-def trim_points(code, t_change, vdd, start=64, mid_code=None, t_mid=None):
+def trim_points(code, t_change, vdd, start=64, mid_code=None, t_mid=None, later=()):
     """The trim pins: `start` from t = 0, optionally `mid_code` at t_mid, `code` at
-    t_change."""
+    t_change, then each (time, code) of `later`."""
     out = {}
     for k, name in enumerate(TRIM):
         bit = 6 - k
         v0 = vdd if (start >> bit) & 1 else 0.0
         ch = []
         if mid_code is not None and t_mid is not None and t_mid > 0:
-            ch.append((t_mid, vdd if (mid_code >> bit) & 1 else 0.0))
-        ch.append((t_change, vdd if (code >> bit) & 1 else 0.0))
-        out[name] = levels(v0, ch)
+            ch.append((t_mid, mid_code))
+        ch.append((t_change, code))
+        ch.extend(later)
+        out[name] = levels(v0, [(t, vdd if (c >> bit) & 1 else 0.0) for t, c in ch])
     return out
 
 
@@ -269,7 +270,7 @@ def cal_record(*, vdd=VDD, lock=31, code=77, vth=0.8, ramps=None, fire=(3, 5, 7)
     1 a coarse decision in operation (an out pulse of two clocks); 2 an approach;
     3 the fine ramp in operation, out high from 3 ns after its first decision to 3 ns
       after the next edge; 4 a coarse decision with the inputs driven alike;
-    5 that fine ramp, out high from the decision to the record's end of the phase;
+    5 that fine ramp, out high from its decision to 3 ns after phase 6's first edge;
     6 rst_n low, done low and the code at before_code, rst_n high 25 ns after the
       next rising edge, done after three more edges, a coarse decision;
     7 the before ramp, to one clock past its decision.
@@ -343,14 +344,10 @@ def cal_record(*, vdd=VDD, lock=31, code=77, vth=0.8, ramps=None, fire=(3, 5, 7)
     rstb = [(td0 + 0.3 * NS, vdd)]
     if not held:
         rstb = [(e(10), vdd), (e(12), 0.0)] + rstb
-    tcode = trim_points(code, td0 - 40 * NS, vdd, mid_code=96, t_mid=td0 - 300 * NS)
-    for k, name in enumerate(TRIM):
-        bit = 6 - k
-        if moved_code is not None:
-            tcode[name] += [(starts[4], tcode[name][-1][1]),
-                            (starts[4] + EDGE, vdd if (moved_code >> bit) & 1 else 0.0)]
-        tcode[name] += [(starts[6] + 0.8 * NS, tcode[name][-1][1]),
-                        (starts[6] + 0.8 * NS + EDGE, vdd if (before_code >> bit) & 1 else 0.0)]
+    later = [(starts[4], moved_code)] if moved_code is not None else []
+    later.append((starts[6] + 0.8 * NS, before_code))
+    tcode = trim_points(code, td0 - 40 * NS, vdd, mid_code=96, t_mid=td0 - 300 * NS,
+                        later=later)
     signals = {
         "v(rst_n)": levels(0.0, [(100 * NS, vdd), (starts[6] + 0.5 * NS, 0.0),
                                  (e(n6 + 1) + 25 * NS, vdd)]),
@@ -907,10 +904,11 @@ def test_cal_vdd_1v62(tmp_path, capsys):
 
 
 @pytest.mark.xfail(strict=True, raises=ValueError, reason=(
-    "listed miss: ramp_offset counts an edge as fired only if out is high 9 ns after "
-    "it, so it cannot read a record cut off a few ns after the deciding edge (as the "
-    "first cal deck's stop at v(done)*v(out) > 0.9 left it). Fixed at the deck: "
-    "benches/cal.sp runs each ramp to one clock past its decision"))
+    "listed miss: ramp_offset counts an edge as fired only if out is high 19.5 ns "
+    "after it (just before the next edge), so it cannot read a record cut off a few ns "
+    "after the deciding edge (as the first cal deck's stop at v(done)*v(out) > 0.9 left "
+    "it). Fixed at the deck: benches/cal.sp runs each ramp to one clock past its "
+    "decision"))
 def test_cal_record_ended_by_the_bench_stop(tmp_path, capsys):
     write_cal(str(tmp_path), cut=True)
     try:
