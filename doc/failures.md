@@ -69,7 +69,7 @@ Fix: no comment starts with that word.
 - Tail switch above the current source: the tail node dipped at the clock edge and the
   pair started about 2 ns late. Fix: current source on top, switch below.
 - Bench control language: a `let` after a `tran` lands in that plot and is lost with it,
-  so bisections and later passes silently used nothing (trim bench; the lead's channel
+  so bisections and later passes silently used nothing (trim bench; the channel
   and cal benches too: "no such variable"). Fix: scalars that must outlive a plot are
   passed through `set` variables.
 - Noise referred to the col bench source blew up above the RC corner (3.5 V rms). Fix:
@@ -96,7 +96,7 @@ attempts below.
 
 ## Kickback memory, second attempt (comparator; R1)
 Attempts, each judged with the cal bench at tt, nominal (signoff sim --samples 0), and
-the comparator helper's own quick deck (schematic):
+a quick comparator deck (schematic):
 1. Input TGs lengthened from L = 0.5 to L = 8 (R_TG about 200 kohm, far above the
    lines' own source impedances): the input network (about 60 ns) became too slow; the
    comparator never fired after lock in the cal bench. Reverted.
@@ -111,7 +111,7 @@ integration nodes from the pair's drains, or a sampled input (TGs open during th
 decision).
 
 ## Offset read at the wrong instant (cal post script)
-Seen: the comparator helper's quick deck: at 0.3 ns before a falling edge (the end of
+Seen: a quick comparator deck: at 0.3 ns before a falling edge (the end of
 evaluation), where the cal post first read the lines, the vth line sat 21 mV off by the
 evaluation's kick, against 6 mV at the deciding edge (first-cut comparator). Cause:
 reading "settled" lines at the end of the high phase, which is the most disturbed
