@@ -16,8 +16,10 @@ import numpy as np
 __all__ = [
     "read_wrdata",
     "edges",
+    "integrations",
     "crossing_times",
     "inv_tsat_fit",
+    "tsat_latency_fit",
     "inv_tsat_nonlin_pct",
     "offset_from_ramp",
     "lock_cycles",
@@ -148,29 +150,36 @@ def edges(t, v, level, direction):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
-def crossing_times(t, rst_b, out, vdd):
-    """t_sat of each integration: from a rising edge of rst_b (pixel reset released) to the
-    next rising edge of out, both at vdd/2.
+def integrations(t, rst_b, out, vdd):
+    """(start, end) of each integration: from a rising edge of rst_b (pixel reset
+    released) to the next rising edge of out, both at vdd/2.
 
-    An rst_b rise with no out rise after it (the run ended) is not a crossing; nor is one
-    followed by another rst_b rise before any out rise (an interrupted integration: the
-    later release starts the integration that out ends). Out rises before the first rst_b
-    rise are ignored. Returns an array, possibly empty.
+    An rst_b rise with no out rise after it (the run ended) is not an integration; nor is
+    one followed by another rst_b rise before any out rise (an interrupted integration:
+    the later release starts the integration that out ends). Out rises before the first
+    rst_b rise are ignored. Returns an (n, 2) array, possibly with n = 0.
     """
     t, rst_b = _waveform(t, rst_b, "t", "rst_b")
     _, out = _waveform(t, out, "t", "out")
     vdd = _scalar(vdd, "vdd", positive=True)
     starts = edges(t, rst_b, vdd / 2, "rise")
     ends = edges(t, out, vdd / 2, "rise")
-    tsat = []
+    spans = []
     for k, r in enumerate(starts):
         nxt = ends[ends > r]
         if nxt.size == 0:
             break
         if k + 1 < starts.size and starts[k + 1] <= nxt[0]:
             continue
-        tsat.append(nxt[0] - r)
-    return np.array(tsat, dtype=float)
+        spans.append((r, nxt[0]))
+    return np.array(spans, dtype=float).reshape(-1, 2)
+
+
+def crossing_times(t, rst_b, out, vdd):
+    """t_sat of each integration (see integrations): out's rise minus rst_b's rise.
+    Returns an array, possibly empty."""
+    spans = integrations(t, rst_b, out, vdd)
+    return spans[:, 1] - spans[:, 0]
 
 
 # --------------------------------------------------------------------------- linearity
@@ -195,6 +204,28 @@ def inv_tsat_fit(currents, tsat):
     a = np.column_stack([i, np.ones_like(i)])
     (slope, intercept), *_ = np.linalg.lstsq(a, y, rcond=None)
     return float(slope), float(intercept)
+
+
+def tsat_latency_fit(currents, tsat):
+    """Least-squares fit t_sat = Q / I + t_d (a charge to remove, then a fixed latency:
+    the input network's lag, clock quantisation, the comparator's delay; review R13).
+    Needs >= 3 points, positive currents and times, at least two currents. Returns
+    (Q, t_d) in the units of tsat x currents and of tsat."""
+    i = _vector(currents, "currents", 3)
+    ts = _vector(tsat, "tsat", 3)
+    if i.size != ts.size:
+        raise ValueError(f"currents and tsat differ in length ({i.size} vs {ts.size})")
+    if np.any(i <= 0):
+        raise ValueError("currents must be positive")
+    if np.any(ts <= 0):
+        raise ValueError("tsat must be positive")
+    if np.unique(i).size < 2:
+        raise ValueError("currents must not all be equal")
+    x = 1.0 / i
+    scale = np.max(x)
+    a = np.column_stack([x / scale, np.ones_like(x)])
+    (q, t_d), *_ = np.linalg.lstsq(a, ts, rcond=None)
+    return float(q / scale), float(t_d)
 
 
 def inv_tsat_nonlin_pct(currents, tsat):

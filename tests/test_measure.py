@@ -439,3 +439,58 @@ def test_short_pulses_bad_input_raises(vdd, width):
     t, out = out_train()
     with pytest.raises(ValueError):
         m.short_pulses(t, out, vdd, width)
+
+
+# --------------------------------------------------------------------------- latency fit
+
+def test_integrations_known():
+    t, rst_b, out = channel_waveforms()
+    spans = m.integrations(t, rst_b, out, VDD)
+    assert spans == pytest.approx(np.array([[105, 1105], [1205, 1505], [1805, 2305]]) * NS,
+                                  rel=1e-9)
+
+
+def test_integrations_none():
+    t = grid(500 * NS)
+    rst_b = pwl([(0, 0), (100 * NS, 0), (101 * NS, VDD), (500 * NS, VDD)], t)
+    assert m.integrations(t, rst_b, np.zeros_like(t), VDD).shape == (0, 2)
+
+
+# t = Q / I + t_d at 1, 3, 10 nA with Q = 15 fC: 15, 5, 1.5 us plus t_d
+LAT_I = np.array([1, 3, 10]) * NA
+
+
+@pytest.mark.parametrize("q, t_d", [(15e-15, 63 * NS), (15e-15, -40 * NS),
+                                    (30e-15, 126 * NS), (7.5e-15, 0.0)])
+@pytest.mark.parametrize("order", [[0, 1, 2], [2, 1, 0], [1, 2, 0]])
+def test_tsat_latency_fit_known(q, t_d, order):
+    tsat = q / LAT_I + t_d
+    got_q, got_td = m.tsat_latency_fit(LAT_I[order], tsat[order])
+    assert got_q == pytest.approx(q, rel=1e-9)
+    assert got_td == pytest.approx(t_d, abs=1e-15)
+
+
+def test_tsat_latency_fit_residual_is_least_squares():
+    # (7/30, -0.9, 2/3) at 1, 3, 10 nA is orthogonal to (1, 1, 1) and to 1/I: the fit
+    # ignores it; a fit of 1/t against I, or of t against I, would not
+    r = np.array([7 / 30, -0.9, 2 / 3]) * 30 * NS
+    tsat = 15e-15 / LAT_I + 63 * NS + r
+    q, t_d = m.tsat_latency_fit(LAT_I, tsat)
+    assert q == pytest.approx(15e-15, rel=1e-9)
+    assert t_d == pytest.approx(63 * NS, abs=1e-15)
+
+
+@pytest.mark.parametrize("i, tsat", [
+    ([1 * NA, 2 * NA], [2 * US, 1 * US]),                        # two points
+    ([1 * NA, 2 * NA, 0.0], [3 * US, 2 * US, 1 * US]),           # zero current
+    ([1 * NA, 2 * NA, -3 * NA], [3 * US, 2 * US, 1 * US]),       # negative current
+    ([1 * NA, 2 * NA, 3 * NA], [3 * US, -2 * US, 1 * US]),       # negative time
+    ([1 * NA, 2 * NA, 3 * NA], [3 * US, 2 * US]),                # length mismatch
+    ([2 * NA, 2 * NA, 2 * NA], [3 * US, 2 * US, 1 * US]),        # one current only
+    ([1 * NA, 2 * NA, 3 * NA], [3 * US, float("nan"), 1 * US]),  # NaN
+    ([1 * NA, 2 * NA, 3 * NA], ["3u", 2 * US, 1 * US]),          # not a number
+    ([], []),
+])
+def test_tsat_latency_fit_bad_input_raises(i, tsat):
+    with pytest.raises(ValueError):
+        m.tsat_latency_fit(i, tsat)
