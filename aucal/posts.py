@@ -61,39 +61,65 @@ def vdd_of():
     return float(v)
 
 
+CH_NAMES = ["v(rst_n)", "v(xch.rst_b)", "v(out)", "v(done)", "v(col)", "v(vth)", "v(clk)",
+            "v(iph)"] + TRIM
+CH_CURRENTS_NA = (10.0, 3.0, 1.0)  # the channel bench's integrations, in turn
+LOCK_EDGE = 1e-9  # rst_b follows done's rise by the cal line's gate delays
+
+
 def channel(d, vdd):
-    names = ["v(rst_n)", "v(xch.rst_b)", "v(out)", "v(done)", "v(col)", "v(vth)",
-             "v(clk)"] + TRIM
-    tsat = {}
-    locks, codes, col_min, shorts = [], [], [], 0
-    for amps, tag in ((10e-9, "10n"), (3e-9, "3n"), (1e-9, "1n")):
-        data = measure.read_wrdata(os.path.join(d, f"ch_{tag}.txt"), names)
-        t = data["time"]
-        cycles, _, t_done = lock_of(data, vdd, "v(rst_n)")
-        locks.append(cycles)
-        codes.append(trim_code(data, vdd))
-        after = t > t_done
-        cross = measure.crossing_times(t[after], data["v(xch.rst_b)"][after],
-                                       data["v(out)"][after], vdd)
-        if len(cross) == 0:
-            raise ValueError(f"{tag}: no crossing after lock")
-        tsat[amps] = cross[0]
-        integrating = after & (data["v(xch.rst_b)"] > vdd / 2)
-        col_min.append(float(np.min(data["v(col)"][integrating])))
-        shorts += measure.short_pulses(t[after], data["v(out)"][after], vdd, SHORT_PULSE)
+    """The channel bench's one record, ch.txt (benches/channel.sp): one calibration,
+    then integrations at 10, 3 and 1 nA in turn, v(iph) the photocurrent in nA."""
+    data = measure.read_wrdata(os.path.join(d, "ch.txt"), CH_NAMES)
+    t, rst_b, iph = data["time"], data["v(xch.rst_b)"], data["v(iph)"]
+    cycles, t_rel, t_done = lock_of(data, vdd, "v(rst_n)")
+    during = (t > t_rel) & (t < t_done - LOCK_EDGE)
+    if not np.all(rst_b[during] < vdd / 2):
+        raise ValueError("the pixel was not held in reset during calibration: the cal "
+                         "line did not reach the circuit (review R12)")
+    code = code_at(data, vdd, t_done)
+    if code in (0, 127):
+        raise ValueError(f"calibration locked at the rail code {code} (review R12)")
+    after = t >= t_done - LOCK_EDGE
+    spans = measure.integrations(t[after], rst_b[after], data["v(out)"][after], vdd)
+    if len(spans) < len(CH_CURRENTS_NA):
+        raise ValueError(f"no crossing at {CH_CURRENTS_NA[len(spans)]:g} nA after lock")
+    if len(spans) > len(CH_CURRENTS_NA):
+        raise ValueError(f"{len(spans)} integrations after lock, not "
+                         f"{len(CH_CURRENTS_NA)}: the bench runs one a current")
+    for i in np.nonzero(np.diff(iph))[0]:
+        if not (rst_b[i] < vdd / 2 and rst_b[i + 1] < vdd / 2):
+            raise ValueError(f"the photocurrent changed at {t[i + 1] * 1e6:.4f} us "
+                             "while the pixel was not in reset")
+    for (start, end), amps in zip(spans, CH_CURRENTS_NA):
+        seen = iph[(t >= start) & (t <= end)]
+        if seen.size == 0 or np.any(np.abs(seen - amps) > 0.01 * amps):
+            raise ValueError(f"the integration from {start * 1e6:.4f} us ran at "
+                             f"{seen.min():g} to {seen.max():g} nA, not {amps:g}: the "
+                             "crossings are out of the bench's order")
+        if code_at(data, vdd, end) != code:
+            raise ValueError("the trim code moved after lock")
+    if code_at(data, vdd, t[-1]) != code:
+        raise ValueError("the trim code moved after lock")
+    tsat = dict(zip(CH_CURRENTS_NA, spans[:, 1] - spans[:, 0]))
+    integrating = after & (rst_b > vdd / 2)
+    col_min = float(np.min(data["v(col)"][integrating]))
+    shorts = measure.short_pulses(t[after], data["v(out)"][after], vdd, SHORT_PULSE)
     currents = sorted(tsat)
-    ordered = tsat[10e-9] < tsat[3e-9] < tsat[1e-9]
-    works = 1 if ordered else 0
-    print(f"works = {works}")
-    print(f"t_cross_1nA_us = {tsat[1e-9] * 1e6:.4f}")
-    print(f"t_cross_3nA_us = {tsat[3e-9] * 1e6:.4f}")
-    print(f"t_cross_10nA_us = {tsat[10e-9] * 1e6:.4f}")
-    nonlin = measure.inv_tsat_nonlin_pct(currents, [tsat[i] for i in currents])
+    ordered = tsat[10.0] < tsat[3.0] < tsat[1.0]
+    amps = [i * 1e-9 for i in currents]
+    times = [tsat[i] for i in currents]
+    nonlin = measure.inv_tsat_nonlin_pct(amps, times)
+    _, latency = measure.tsat_latency_fit(amps, times)
+    print(f"works = {1 if ordered else 0}")
+    print(f"t_cross_1nA_us = {tsat[1.0] * 1e6:.4f}")
+    print(f"t_cross_3nA_us = {tsat[3.0] * 1e6:.4f}")
+    print(f"t_cross_10nA_us = {tsat[10.0] * 1e6:.4f}")
     print(f"inv_tsat_nonlin_pct = {nonlin:.3f}")
-    print(f"lock_cycles = {max(locks)}")
-    print(f"trim_code = {codes[0]}")
-    print(f"trim_code_spread = {max(codes) - min(codes)}")
-    print(f"col_min_V = {min(col_min):.4f}")
+    print(f"latency_ns = {latency * 1e9:.2f}")
+    print(f"lock_cycles = {cycles}")
+    print(f"trim_code = {code}")
+    print(f"col_min_V = {col_min:.4f}")
     print(f"short_pulses = {shorts}")
 
 

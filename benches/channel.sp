@@ -1,14 +1,12 @@
 aucal-expo channel bench: calibration lock, then one crossing each at 10, 3 and 1 nA
-* The whole channel as transistors with its calibration logic in d_cosim.
-* Pass 1 measures the column reset level (the FSM held in reset keeps the pixel in
-* reset); the threshold is then set to reset level - step (step from aucal_bias.spice).
-* Passes 2-4: reset release, calibration, then the pixel integrates at 10, 3 and 1 nA;
-* each pass stops once the first out pulse after lock has ended, capped at 1.5x the
-* bench's own estimate of the crossing (10 nA: 45 fF over step/0.75 at the pd node; 3 and 1 nA:
-* the 10 nA crossing scaled by the current).
-* The deck prints col_reset_V; the post script (python3 -m aucal.posts channel) reads
-* the waveforms this deck writes and prints works, t_cross_*_us, inv_tsat_nonlin_pct,
-* lock_cycles, trim_code, col_min_V and short_pulses.
+* The whole channel (transistors, calibration FSM in d_cosim) in ONE transient (R12):
+* FSM in reset (cal holds the pixel in reset) until col has settled, vth = col - step,
+* release mid clock-low, one calibration; then integrations at 10, 3 and 1 nA, each
+* ended by out resetting the pixel (feedback, as in use); the current steps while
+* rst_b is low. Ends with the 1 nA out pulse. Caps by count: 50 reads, lock 1 us, 10 nA
+* 1.5 x (45 fF x step/0.75 / 10 nA), 3 and 1 nA 1.5 x the 10 nA lock-to-crossing time
+* scaled, reset and pulse end 3 clocks. v(iph): the photocurrent in nA. One record,
+* ch.txt, for the post script (python3 -m aucal.posts channel).
 .include $ROOT/cells/aucal_channel.spice
 .model aucal_cal_model d_cosim simulation="$ROOT/build/cosim/aucal_cal_cosim.so" delay=100p
 
@@ -16,100 +14,165 @@ Vdd vdd 0 {vdd}
 * clock: 50 MHz, 200 ps edges, 100 ohm source
 Vclk clks 0 pulse(0 {vdd} 10n 200p 200p 9.8n 20n)
 Rclk clks clk 100
-* threshold: a 10 kohm source; its value is set after pass 1
+* threshold: a 10 kohm source; its value is set at 100 ns
 Vth vths 0 dc 0.8
 Rth vths vth 10k
 * bias reference: 1 uA with 100 Mohm of output resistance, from the supply
 Iib vdd ibias dc 1u
 Rib vdd ibias 100Meg
-* control pins from the array's drivers (1 kohm); reset released at 100 ns
-Vrst rsts 0 pwl(0 0 100n 0 100.2n {vdd})
+* control pins from the array's drivers (1 kohm); rst_n stepped by the control block
+Vrst rsts 0 dc 0
 Rrst rsts rst_n 1k
+Crst rst_n 0 100f
 Vcalen calens 0 dc {vdd}
 Rcalen calens cal_en 1k
 Vpx pxs 0 dc 0
 Rpx pxs px_rst 1k
 Vsel sels 0 dc {vdd}
 Rsel sels sel 1k
-* photocurrent, pd to ground (the junction's own current is in the pixel)
-Iph pd 0 dc 10n
+* photocurrent, pd to ground, v(iph) nA (the junction's own current is in the pixel)
+Viph iph 0 dc 10
+Bph pd 0 I = v(iph) * 1e-9
 * out drives the array's readout: a gate and its wire
 Cout out 0 5f
 Xch vdd 0 clk vth ibias rst_n cal_en px_rst sel pd out done t6 t5 t4 t3 t2 t1 t0 col
 + aucal_channel
-* bench probes (measurement only, they drive nothing of the IP)
-Vstepref nstep 0 {step}
+* the step, for the control section
+.csparam stepv = {step}
 .option klu
-.save v(rst_n) v(out) v(done) v(col) v(vth) v(clk) v(xch.rst_b) v(nstep)
+.save v(vdd) v(rst_n) v(out) v(done) v(col) v(vth) v(clk) v(xch.rst_b) v(iph)
 + v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* pass 1: the column reset level
-tran 0.1n 90n
-meas tran colr find v(col) at=85n
-let stepv = v(nstep)[0]
-let vthv = colr - stepv
-echo "col_reset_V = $&colr"
-alter vth dc = vthv
-* passes 2-4: each stops in steps: lock (done), integration start (rst_b high),
-* the crossing (out high), and the end of the out pulse (out low again at the next
-* evaluation), so the record holds the whole out pulse; capped at tcap.
-* pass 2: 10 nA
-alter iph dc = 10n
-let est = 45e-15 * (stepv / 0.75) / 10e-9
-let tcap = 1.0e-6 + 1.5 * est
-stop when v(done) > 0.9
-tran 1n $&tcap
+* estimates; tstop only bounds the sum of the caps
+let est10 = 45e-15 * (stepv / 0.75) / 10e-9
+let tstop = 1.2e-6 + 1e-6 + 1.5 * 1.5 * est10 * (1 + 10 / 3 + 10) + 1e-6
+set tstops = $&tstop
+* reset level: col read once a clock, 0.3 ns before a rising edge, until it moves
+* less than 0.1 mV a clock (at most 50 reads); then vth, and the release 95 ns after
+* the read (mid clock-low, as cal.sp: 89.8 ns -> 185 ns)
+let tr = 89.8e-9
+set trs = $&tr
+stop when time > $trs
+tran 1n $tstops
 delete all
-stop when v(xch.rst_b) > 0.9
-resume
-delete all
-stop when v(out) > 0.9
-resume
-delete all
-stop when v(out) < 0.9
-resume
-delete all
-meas tran tdone when v(done)=0.9 rise=1
-meas tran tout when v(out)=0.9 rise=last
-* lock to crossing: the integration time plus at most a clock (an upper estimate)
-let t10 = tout - tdone
-set t10s = $&t10
-wrdata ch_10n.txt v(rst_n) v(xch.rst_b) v(out) v(done) v(col) v(vth) v(clk) v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
-* pass 3: 3 nA
-alter iph dc = 3n
-let tcap = 1.0e-6 + 1.5 * $t10s * 10 / 3
-stop when v(done) > 0.9
-tran 1n $&tcap
-delete all
-stop when v(xch.rst_b) > 0.9
-resume
-delete all
-stop when v(out) > 0.9
-resume
-delete all
-stop when v(out) < 0.9
-resume
-delete all
-wrdata ch_3n.txt v(rst_n) v(xch.rst_b) v(out) v(done) v(col) v(vth) v(clk) v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
-* pass 4: 1 nA
-alter iph dc = 1n
-let tcap = 1.0e-6 + 1.5 * $t10s * 10
-stop when v(done) > 0.9
-tran 1n $&tcap
-delete all
-stop when v(xch.rst_b) > 0.9
-resume
-delete all
-stop when v(out) > 0.9
-resume
-delete all
-stop when v(out) < 0.9
-resume
-delete all
-wrdata ch_1n.txt v(rst_n) v(xch.rst_b) v(out) v(done) v(col) v(vth) v(clk) v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
+meas tran cprev find v(col) at=$&tr
+let vddv = v(vdd)[0]
+let vhalf = vddv / 2
+set vh = $&vhalf
+let going = 0
+let nread = 0
+while nread < 50
+  let tr = tr + 20e-9
+  set trs = $&tr
+  stop when time > $trs
+  resume
+  delete all
+  meas tran colr find v(col) at=$&tr
+  if abs(colr - cprev) < 0.1e-3
+    let going = 1
+    break
+  end
+  let cprev = colr
+  let nread = nread + 1
+end
+if going
+  echo "col_reset_V = $&colr"
+  let vthv = colr - stepv
+  alter vth dc = vthv
+  let trel = tr + 95.2e-9
+  set trels = $&trel
+  stop when time > $trels
+  resume
+  delete all
+  alter vrst dc = vddv
+else
+  echo "channel bench: the column reset level did not settle"
+end
+* lock capped 1 us after the release
+if going
+  let tcap = trel + 1e-6
+  set tcaps = $&tcap
+  stop when v(done) > $vh
+  stop when time > $tcaps
+  resume
+  delete all
+  let n = length(time) - 1
+  if v(done)[n] < vhalf
+    echo "channel bench: no lock by the cap"
+    let going = 0
+  end
+  let tdone = time[n]
+  let tprev = time[n]
+end
+* each integration: the crossing (out high), the pixel in reset (rst_b low: the
+* current steps there), the end of the out pulse (out low)
+let iseq = vector(4)
+let iseq[0] = 10
+let iseq[1] = 3
+let iseq[2] = 1
+let iseq[3] = 0
+let k = 0
+let t10 = 0
+while k < 3
+  let icur = iseq[k]
+  let inext = iseq[k + 1]
+  if going
+    if k eq 0
+      let tcap = tprev + 1.5 * est10
+    else
+      let tcap = tprev + 1.5 * t10 * 10 / icur
+    end
+    set tcaps = $&tcap
+    stop when v(out) > $vh
+    stop when time > $tcaps
+    resume
+    delete all
+    let n = length(time) - 1
+    if v(out)[n] < vhalf
+      echo "channel bench: no crossing by the cap"
+      let going = 0
+    end
+    if k eq 0
+      let t10 = time[n] - tdone
+    end
+  end
+  if going
+    let tcap = time[length(time) - 1] + 60e-9
+    set tcaps = $&tcap
+    stop when v(xch.rst_b) < $vh
+    stop when time > $tcaps
+    resume
+    delete all
+    let n = length(time) - 1
+    if v(xch.rst_b)[n] > vhalf
+      echo "channel bench: the pixel did not enter reset"
+      let going = 0
+    end
+  end
+  if going
+    if inext > 0
+      alter viph dc = inext
+    end
+    stop when v(out) < $vh
+    stop when time > $tcaps
+    resume
+    delete all
+    let n = length(time) - 1
+    if v(out)[n] > vhalf
+      echo "channel bench: the out pulse did not end"
+      let going = 0
+    end
+    let tprev = time[n]
+  end
+  if time[length(time) - 1] >= tstop
+    let going = 0
+  end
+  let k = k + 1
+end
+wrdata ch.txt v(rst_n) v(xch.rst_b) v(out) v(done) v(col) v(vth) v(clk) v(iph) v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
 .endc
 .end

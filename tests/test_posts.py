@@ -1,8 +1,8 @@
 """Tests of aucal.posts (the channel and cal benches' post scripts) on synthetic waveforms.
 
 The waveforms are built here as piecewise-linear signals on the bench's time base (50 MHz
-clock rising at 10 ns + k x 20 ns with 200 ps edges, reset released at 100 ns, the
-FSM's outputs changing 300 ps after a falling clock edge) and written as ngspice wrdata
+clock rising at 10 ns + k x 20 ns with 200 ps edges, reset released at 100 ns (185 ns,
+mid clock-low, in the channel record), the FSM's outputs changing 300 ps after a falling clock edge) and written as ngspice wrdata
 files (wr_singlescale, wr_vecnames) in tmp_path. Each file's time grid holds every
 breakpoint, so every edge and ramp is known exactly. The answers (lock counts, codes,
 crossing times, bracket midpoints of the reads 0.3 ns before the deciding edges) are
@@ -33,11 +33,11 @@ EDGE = 0.2 * NS          # every synthetic edge: 200 ps, like the bench clock
 COL_RESET = 1.2          # column level with the pixel in reset
 TRIM = ["v(t6)", "v(t5)", "v(t4)", "v(t3)", "v(t2)", "v(t1)", "v(t0)"]
 CH_NAMES = ["v(rst_n)", "v(xch.rst_b)", "v(out)", "v(done)", "v(col)", "v(vth)",
-            "v(clk)"] + TRIM
+            "v(clk)", "v(iph)"] + TRIM
 CAL_NAMES = ["v(rst_n)", "v(xch.rst_b)", "v(out)", "v(done)", "v(col)", "v(vth)",
              "v(vths)", "v(clk)", "v(ph)"] + TRIM
 CH_FIGURES = {"works", "t_cross_1nA_us", "t_cross_3nA_us", "t_cross_10nA_us",
-              "inv_tsat_nonlin_pct", "lock_cycles", "trim_code", "trim_code_spread",
+              "inv_tsat_nonlin_pct", "latency_ns", "lock_cycles", "trim_code",
               "col_min_V", "short_pulses"}
 CAL_FIGURES = {"offset_before_mV", "offset_after_mV", "offset_after_signed_mV",
                "offset_shorted_mV", "offset_shorted_signed_mV", "cal_vs_op_mV",
@@ -154,74 +154,104 @@ def fine(t0, span, step=0.01 * NS):
 
 # --------------------------------------------------------------------------- channel run
 
-def channel_data(*, vdd=VDD, lock=31, code=77, tsat=1 * US, col_end=0.45, vth=0.8,
-                 rstb_delay=0.3 * NS, post=(), released=True, locks=True, stop=False,
-                 kick=False):
-    """One channel pass: reset release at 100 ns, calibration (out decision pulses, a
-    2 ns glitch, the column dipping to 0.1 V before the release, the trim moving),
-    lock after `lock` rising edges, the pixel released (rst_b) `rstb_delay` after done
-    starts, out rising tsat after rst_b (mid levels), the column falling linearly to
-    col_end at that moment. `post`: widths of further out pulses after the crossing
-    (out then falls after 20 ns and each pulse starts 50 ns after the previous one
-    fell); without them out stays high and the record ends 5 ns after out's rise.
-    kick: the column kicked 0.2 V below col_end 1 ns after out's rise, with rst_b
-    already low (the pixel in reset, not integrating)."""
-    td0 = done_start(lock)
-    t_rb0 = td0 + rstb_delay                      # rst_b starts to rise
-    t_rb = t_rb0 + EDGE / 2                       # its mid level
-    t_out0 = t_rb + tsat - EDGE / 2               # out's mid level at t_rb + tsat
-    # out during calibration: two decisions (20 and 40 ns) and a 2 ns glitch
-    pulses = []
-    for r, f in ((edge(4) + 3 * NS, edge(5) + 3 * NS),
-                 (edge(9) + 3 * NS, edge(11) + 3 * NS),
-                 (edge(14) + 12 * NS, edge(14) + 14 * NS)):
-        if f < td0 - 10 * NS:
-            pulses.append((r, f))
-    if post:
-        main_fall = t_out0 + 20 * NS
-        pulses.append((t_out0, main_fall))
-        t = main_fall
-        for w in post:
-            pulses.append((t + 50 * NS, t + 50 * NS + w))
-            t = t + 50 * NS + w
-        t_end = t + 30 * NS
-    else:
-        pulses.append((t_out0, None))
-        t_end = t_out0 + 5 * NS
-    # rst_b = nor(cal, out): high from the release, low 0.3 ns after out rises
-    rb = [(t_rb0, vdd)]
-    for r, f in pulses:
-        if r > t_rb0:
-            rb.append((r + 0.3 * NS, 0.0))
-            if f is not None:
-                rb.append((f + 0.3 * NS, vdd))
-    col = [(0.0, COL_RESET), (40 * NS, COL_RESET), (50 * NS, 0.1), (60 * NS, COL_RESET),
-           (t_rb, COL_RESET), (t_out0 + EDGE / 2, col_end), (t_out0 + 0.5 * NS, col_end)]
-    if kick:
-        col += [(t_out0 + 1 * NS, col_end - 0.2), (t_out0 + 1.5 * NS, col_end)]
-    col += [(t_out0 + 5 * NS, COL_RESET)]
+CH_RELEASE = 185 * NS    # the channel bench releases reset mid clock-low, as the cal bench
+
+
+def ch_edge(n):
+    """Mid-level time of the n-th rising clock edge after the channel record's release
+    at 185 ns (190.1 ns is the first)."""
+    return (170.1 + 20.0 * n) * NS
+
+
+def ch_done_start(lock):
+    """done starts to rise 300 ps after the falling clock edge that follows edge `lock`
+    (mid level 100 ps later)."""
+    return ch_edge(lock) + 10.2 * NS
+
+
+def channel_record(*, vdd=VDD, lock=31, code=77, tsat=None, col_end=0.45, vth=0.8,
+                   widths=20 * NS, currents=(10.0, 3.0, 1.0), change=0.6 * NS,
+                   released=True, locks=True, held=True, moved_code=None, stop=False,
+                   kick=False, cut=None):
+    """The channel bench's one record (benches/channel.sp): reset released at 185 ns,
+    calibration (two out decisions, a 2 ns glitch, the column dipping to 0.1 V, the
+    trim moving, rst_b held low by cal unless held=False), lock after `lock` rising
+    edges (done), then one integration a current in `currents` (v(iph), nA): rst_b
+    rises 0.3 ns after done starts (and 0.3 ns after each out pulse starts to fall),
+    out rises tsat[k] after rst_b (mid levels) for widths[k], rst_b falls 0.3 ns after
+    out starts to rise; the column falls linearly from its reset level to col_end[k]
+    at out's rise and is back 5 ns later (or as the next release comes). The current
+    steps to the next one `change` after out starts to rise (rst_b low from 0.5 ns; a
+    negative or large `change` lands while the pixel integrates). The record ends
+    just after the last out pulse falls through vdd/2, as the bench stops it.
+    tsat, col_end, widths: a value or one a current. kick: the column kicked 0.2 V
+    below col_end 1 ns after out starts to rise (rst_b low). moved_code: the code
+    from 50 ns before the last out rise on. stop: the record ends at the first sample
+    where done x out exceeds 0.9 V (the first channel deck's stop). cut: the number of
+    crossings the record holds; the next integration runs to the bench's cap (1.5 x
+    its tsat) without one. None: all."""
+    n = len(currents)
+
+    def each(x):
+        return tuple(x) if isinstance(x, (tuple, list)) else (x,) * n
+
+    tsat, col_end, widths = each(tsat if tsat is not None else 1 * US), each(col_end), \
+        each(widths)
+    e = ch_edge
+    td0 = ch_done_start(lock)
+    pulses = [(r, f) for r, f in ((e(4) + 3 * NS, e(5) + 3 * NS),
+                                  (e(9) + 3 * NS, e(11) + 3 * NS),
+                                  (e(14) + 12 * NS, e(14) + 14 * NS)) if f < td0 - 10 * NS]
+    rb = [] if held else [(e(10), vdd), (e(12), 0.0)]
+    col = [(0.0, COL_RESET), (40 * NS, COL_RESET), (50 * NS, 0.1), (60 * NS, COL_RESET)]
+    iph = [(0.0, currents[0])]
+    t_rb0 = td0 + 0.3 * NS                      # rst_b starts to rise
+    outs, t_end = [], None
+    for k in range(n):
+        t_rb = t_rb0 + EDGE / 2
+        rb.append((t_rb0, vdd))
+        if k == cut:
+            # the bench's cap: 1.5 x the integration time, and no crossing
+            t_end = t_rb + 1.5 * tsat[k]
+            break
+        t_out0 = t_rb + tsat[k] - EDGE / 2
+        outs.append(t_out0)
+        t_fall = t_out0 + widths[k]
+        pulses.append((t_out0, t_fall))
+        rb.append((t_out0 + 0.3 * NS, 0.0))
+        t_back = min(t_out0 + 5 * NS, t_fall + 0.2 * NS)
+        col += [(t_rb, COL_RESET), (t_out0 + EDGE / 2, col_end[k]),
+                (t_out0 + 0.5 * NS, col_end[k])]
+        if kick:
+            col += [(t_out0 + 1 * NS, col_end[k] - 0.2), (t_out0 + 1.5 * NS, col_end[k])]
+        col.append((t_back, COL_RESET))
+        if k + 1 < n:
+            tc = t_out0 + change
+            iph += [(tc, currents[k]), (tc + 0.01 * NS, currents[k + 1])]
+        t_rb0 = t_fall + 0.3 * NS
+        t_end = t_fall + EDGE / 2 + 0.02 * NS
+    iph.append((t_end, iph[-1][1]))
+    col.append((max(t_end, col[-1][0]), COL_RESET))
+    later = [(outs[-1] - 50 * NS, moved_code)] if moved_code is not None else []
     signals = {
-        "v(rst_n)": levels(0.0, [(100 * NS, vdd)] if released else []),
+        "v(rst_n)": levels(0.0, [(CH_RELEASE, vdd)] if released else []),
         "v(xch.rst_b)": levels(0.0, rb),
         "v(out)": pulses_points(pulses, vdd),
         "v(done)": levels(0.0, [(td0, vdd)] if locks else []),
         "v(col)": col,
         "v(vth)": [(0.0, vth), (t_end, vth)],
         "v(clk)": clock(t_end, vdd),
+        "v(iph)": iph,
     }
     signals.update(trim_points(code, td0 - 40 * NS, vdd, mid_code=96,
-                               t_mid=td0 - 300 * NS))
-    data = sample(signals, t_end, extra=fine(t_out0, EDGE) if stop else ())
+                               t_mid=td0 - 300 * NS, later=later))
+    data = sample(signals, t_end, extra=fine(outs[0], EDGE) if stop else ())
     return truncate_at_stop(data) if stop else data
 
 
-def write_channel(d, tsat, **kw):
-    """ch_10n, ch_3n, ch_1n; tsat = (t10, t3, t1); any keyword may be a 3-tuple, one
-    value a file in the same order."""
-    for k, tag in enumerate(("10n", "3n", "1n")):
-        args = {key: (val[k] if isinstance(val, tuple) else val) for key, val in kw.items()}
-        data = channel_data(tsat=tsat[k], **args)
-        write_wrdata(os.path.join(d, f"ch_{tag}.txt"), data, CH_NAMES)
+def write_channel(d, tsat=None, **kw):
+    return write_wrdata(os.path.join(d, "ch.txt"), channel_record(tsat=tsat, **kw),
+                        CH_NAMES)
 
 
 # --------------------------------------------------------------------------- cal run
@@ -654,10 +684,25 @@ T_DEV_1N = (1 / 2.104 * US, 1 / 0.682 * US, 1 / 0.314 * US)
 T_DEV_3N = (1 / 2.01 * US, 1 / 1.255 * US, 1 / 1.135 * US)
 
 
+def t_latency(q_fc, t_d_ns, residual_ns=0.0):
+    """t_sat = Q / I + t_d at 10, 3, 1 nA, plus residual_ns x (2/3, -0.9, 7/30): that
+    vector is orthogonal to (1, 1, 1) and to 1/I = (1/10, 1/3, 1), so it is the fit's
+    whole residual and the fit still gives Q and t_d."""
+    r = (2 / 3, -0.9, 7 / 30)
+    return tuple((q_fc * 1e-15 / (i * 1e-9) + (t_d_ns + residual_ns * rk) * NS)
+                 for i, rk in zip((10, 3, 1), r))
+
+
 def run_channel(tmp_path, capsys, tsat=T_LINEAR, vdd=VDD, **kw):
     write_channel(str(tmp_path), tsat, vdd=vdd, **kw)
     posts.channel(str(tmp_path), vdd)
     return figures(capsys, CH_FIGURES)
+
+
+def channel_raises(tmp_path, match, tsat=T_LINEAR, **kw):
+    write_channel(str(tmp_path), tsat, **kw)
+    with pytest.raises(ValueError, match=match):
+        posts.channel(str(tmp_path), VDD)
 
 
 def test_channel_linear_times(tmp_path, capsys):
@@ -667,9 +712,8 @@ def test_channel_linear_times(tmp_path, capsys):
     assert f["t_cross_3nA_us"] == pytest.approx(1.4286, abs=1e-4)
     assert f["t_cross_1nA_us"] == pytest.approx(3.3333, abs=1e-4)
     assert f["inv_tsat_nonlin_pct"] == pytest.approx(0.0, abs=1e-3)
-    assert f["lock_cycles"] == 31
+    assert f["lock_cycles"] == 31       # released mid clock-low at 185 ns, as cal
     assert f["trim_code"] == 77
-    assert f["trim_code_spread"] == 0
     assert f["col_min_V"] == pytest.approx(0.45, abs=1e-4)
     assert f["short_pulses"] == 0       # the 2 ns glitch during calibration is no miss
 
@@ -684,51 +728,110 @@ def test_channel_nonlinearity_known(tmp_path, capsys, tsat, want):
     assert f["t_cross_1nA_us"] == pytest.approx(tsat[2] / US, abs=1e-4)
 
 
+@pytest.mark.parametrize("q_fc, t_d_ns, residual_ns", [
+    (15.0, 63.0, 0.0),          # review R13's size: 1.563, 5.063, 15.063 us
+    (15.0, -40.0, 0.0),         # a negative intercept keeps its sign
+    (15.0, 63.0, 30.0),         # residuals (20, -27, 7) ns leave the fit alone
+    (30.0, 126.0, -30.0),       # twice the charge and the latency
+])
+def test_channel_latency_known(tmp_path, capsys, q_fc, t_d_ns, residual_ns):
+    tsat = t_latency(q_fc, t_d_ns, residual_ns)
+    f = run_channel(tmp_path, capsys, tsat=tsat)
+    assert f["latency_ns"] == pytest.approx(t_d_ns, abs=0.02)
+    assert f["t_cross_10nA_us"] == pytest.approx(tsat[0] / US, abs=1e-4)
+    assert f["t_cross_1nA_us"] == pytest.approx(tsat[2] / US, abs=1e-4)
+
+
+def test_channel_latency_is_measured_from_rst_b(tmp_path, capsys):
+    # t_sat runs from rst_b's rise, 0.4 ns after done's mid level, not from done; and
+    # the out pulses' widths (here unequal) do not enter it
+    f = run_channel(tmp_path, capsys, tsat=t_latency(15.0, 63.0),
+                    widths=(20 * NS, 40 * NS, 60 * NS))
+    assert f["latency_ns"] == pytest.approx(63.0, abs=0.02)
+    assert f["t_cross_10nA_us"] == pytest.approx(1.563, abs=1e-4)
+
+
 @pytest.mark.parametrize("tsat", [
     (1.5 * US, 0.5 * US, 3.0 * US),      # 10 nA slower than 3 nA
     (0.5 * US, 3.0 * US, 1.5 * US),      # 3 nA slower than 1 nA
     (3.0 * US, 1.5 * US, 0.5 * US),      # reversed
 ])
 def test_channel_out_of_order_does_not_work(tmp_path, capsys, tsat):
+    # the bench's order held (10, 3, 1 nA in turn), the crossing times did not
     f = run_channel(tmp_path, capsys, tsat=tsat)
     assert f["works"] == 0
     assert f["t_cross_10nA_us"] == pytest.approx(tsat[0] / US, abs=1e-4)
     assert f["t_cross_1nA_us"] == pytest.approx(tsat[2] / US, abs=1e-4)
 
 
-@pytest.mark.parametrize("locks, codes, want_code, spread", [
-    ((31, 29, 30), (89, 86, 91), 89, 5),
-    ((29, 30, 31), (91, 86, 89), 91, 5),
-    ((30, 31, 29), (64, 64, 63), 64, 1),
-])
-def test_channel_lock_is_worst_code_is_the_10nA_run(tmp_path, capsys, locks, codes,
-                                                    want_code, spread):
-    f = run_channel(tmp_path, capsys, lock=locks, code=codes)
-    assert f["lock_cycles"] == 31
-    assert f["trim_code"] == want_code
-    assert f["trim_code_spread"] == spread
+@pytest.mark.parametrize("lock, code", [(31, 89), (29, 13), (33, 126), (30, 1)])
+def test_channel_lock_and_code(tmp_path, capsys, lock, code):
+    f = run_channel(tmp_path, capsys, lock=lock, code=code)
+    assert f["lock_cycles"] == lock
+    assert f["trim_code"] == code
+
+
+@pytest.mark.parametrize("code", [0, 127])
+def test_channel_lock_at_a_rail_raises(tmp_path, code):
+    # review R12: the search kept every trial bit (or none) and ended at a rail
+    channel_raises(tmp_path, "rail code", code=code)
+
+
+@pytest.mark.parametrize("moved", [76, 78, 64])
+def test_channel_code_moved_after_lock_raises(tmp_path, moved):
+    channel_raises(tmp_path, "moved after lock", moved_code=moved)
+
+
+def test_channel_pixel_not_held_raises(tmp_path):
+    # review R12: the cal line never reached the pixel
+    channel_raises(tmp_path, "not held in reset", held=False)
+
+
+@pytest.mark.parametrize("change", [-50 * NS, -0.5 * NS, 21 * NS, 300 * NS])
+def test_channel_current_change_while_integrating_raises(tmp_path, change):
+    # before out rose (the pixel still integrating), or after the 20 ns out pulse
+    # ended and rst_b rose again
+    channel_raises(tmp_path, "not in reset", change=change)
+
+
+@pytest.mark.parametrize("change", [0.6 * NS, 19 * NS])
+def test_channel_current_change_in_reset(tmp_path, capsys, change):
+    f = run_channel(tmp_path, capsys, change=change)
+    assert f["t_cross_3nA_us"] == pytest.approx(1.4286, abs=1e-4)
+
+
+@pytest.mark.parametrize("currents", [(10.0, 1.0, 3.0), (3.0, 10.0, 1.0),
+                                      (10.0, 3.0, 3.0), (10.0, 3.3, 1.0)])
+def test_channel_currents_out_of_order_raise(tmp_path, currents):
+    channel_raises(tmp_path, "out of the bench's order", currents=currents)
+
+
+def test_channel_extra_integration_raises(tmp_path):
+    channel_raises(tmp_path, "4 integrations", currents=(10.0, 3.0, 1.0, 1.0),
+                   tsat=T_LINEAR + (3 * US,))
 
 
 @pytest.mark.parametrize("col_end, want", [((0.42, 0.35, 0.50), 0.35),
                                             ((0.35, 0.50, 0.42), 0.35),
                                             ((0.50, 0.42, 0.61), 0.42)])
 def test_channel_col_min_while_integrating(tmp_path, capsys, col_end, want):
-    # every record dips to 0.1 V before the release and is kicked 0.2 V below col_end
-    # at the crossing, both with the pixel in reset
+    # the record dips to 0.1 V before the release and is kicked 0.2 V below col_end
+    # at each crossing, both with the pixel in reset
     f = run_channel(tmp_path, capsys, col_end=col_end, kick=True)
     assert f["col_min_V"] == pytest.approx(want, abs=1e-4)
 
 
-@pytest.mark.parametrize("post, want", [
-    (((), (), (2 * NS,)), 1),                        # one 2 ns glitch after lock
-    (((2 * NS,), (), (2 * NS, 8 * NS)), 3),          # summed over the runs
-    (((12 * NS, 20 * NS), (40 * NS,), ()), 0),       # longer than half a clock
+@pytest.mark.parametrize("widths, want", [
+    ((20 * NS, 20 * NS, 2 * NS), 1),             # one 2 ns out pulse after lock
+    ((2 * NS, 20 * NS, 8 * NS), 2),              # counted over the record
+    ((12 * NS, 20 * NS, 40 * NS), 0),            # longer than half a clock
 ])
-def test_channel_short_pulses_after_lock(tmp_path, capsys, post, want):
-    f = run_channel(tmp_path, capsys, post=post)
+def test_channel_short_pulses_after_lock(tmp_path, capsys, widths, want):
+    f = run_channel(tmp_path, capsys, widths=widths)
     assert f["short_pulses"] == want
-    # the crossing is still the first out rise after the pixel's release
+    # the crossing is still out's rise after the pixel's release
     assert f["t_cross_3nA_us"] == pytest.approx(1.4286, abs=1e-4)
+    assert f["t_cross_1nA_us"] == pytest.approx(3.3333, abs=1e-4)
 
 
 def test_channel_vdd_1v62(tmp_path, capsys):
@@ -741,8 +844,8 @@ def test_channel_vdd_1v62(tmp_path, capsys):
 @pytest.mark.xfail(strict=True, raises=ValueError, reason=(
     "listed miss: posts.channel times out's rise at vdd/2 and cannot measure a record "
     "cut off before out reaches vdd/2 (as the first channel deck's stop at "
-    "v(done)*v(out) > 0.9 did). Fixed at the deck: benches/channel.sp now runs each "
-    "record to the end of the out pulse; the post script itself still raises here"))
+    "v(done)*v(out) > 0.9 did). Fixed at the deck: benches/channel.sp runs its one "
+    "record to the end of the 1 nA out pulse; the post script itself still raises here"))
 def test_channel_record_ended_by_the_bench_stop(tmp_path, capsys):
     f = run_channel(tmp_path, capsys, stop=True)
     assert f["works"] == 1
@@ -750,42 +853,38 @@ def test_channel_record_ended_by_the_bench_stop(tmp_path, capsys):
     assert f["t_cross_1nA_us"] == pytest.approx(3.3333, abs=1e-3)
 
 
-def test_channel_no_crossing_raises(tmp_path):
-    d = str(tmp_path)
-    write_channel(d, T_LINEAR)
-    data = channel_data(tsat=T_LINEAR[1])
-    data["v(out)"] = np.where(data["time"] > t_done_of(31), 0.0, data["v(out)"])
-    write_wrdata(os.path.join(d, "ch_3n.txt"), data, CH_NAMES)
-    with pytest.raises(ValueError, match="no crossing"):
-        posts.channel(d, VDD)
+@pytest.mark.parametrize("cut, amps", [(0, "10"), (1, "3"), (2, "1")])
+def test_channel_no_crossing_raises(tmp_path, cut, amps):
+    # the bench capped that integration's wait
+    channel_raises(tmp_path, f"no crossing at {amps} nA", cut=cut)
 
 
 @pytest.mark.parametrize("kw, match", [({"locks": False}, "never locks"),
                                        ({"released": False}, "never released")])
 def test_channel_no_lock_or_release_raises(tmp_path, kw, match):
-    d = str(tmp_path)
-    write_channel(d, T_LINEAR)
-    write_wrdata(os.path.join(d, "ch_1n.txt"), channel_data(tsat=T_LINEAR[2], **kw),
-                 CH_NAMES)
-    with pytest.raises(ValueError, match=match):
-        posts.channel(d, VDD)
+    channel_raises(tmp_path, match, **kw)
 
 
-@pytest.mark.parametrize("tag", ["10n", "3n", "1n"])
-def test_channel_missing_file_raises(tmp_path, tag):
+def test_channel_missing_file_raises(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        posts.channel(str(tmp_path), VDD)
+
+
+def test_channel_old_records_are_not_read(tmp_path):
+    # the four-pass deck's files are not the one record
     d = str(tmp_path)
-    write_channel(d, T_LINEAR)
-    os.remove(os.path.join(d, f"ch_{tag}.txt"))
+    for tag in ("10n", "3n", "1n"):
+        write_wrdata(os.path.join(d, f"ch_{tag}.txt"), channel_record(tsat=T_LINEAR),
+                     CH_NAMES)
     with pytest.raises(FileNotFoundError):
         posts.channel(d, VDD)
 
 
-@pytest.mark.parametrize("missing", ["v(xch.rst_b)", "v(done)", "v(t0)"])
+@pytest.mark.parametrize("missing", ["v(xch.rst_b)", "v(done)", "v(t0)", "v(iph)"])
 def test_channel_missing_column_raises(tmp_path, missing):
     d = str(tmp_path)
-    write_channel(d, T_LINEAR)
     names = [n for n in CH_NAMES if n != missing]
-    write_wrdata(os.path.join(d, "ch_3n.txt"), channel_data(tsat=T_LINEAR[1]), names)
+    write_wrdata(os.path.join(d, "ch.txt"), channel_record(tsat=T_LINEAR), names)
     with pytest.raises(ValueError, match="no column"):
         posts.channel(d, VDD)
 
@@ -800,11 +899,15 @@ def garble(path, line):
 
 
 def test_channel_garbled_file_raises(tmp_path):
-    d = str(tmp_path)
-    write_channel(d, T_LINEAR)
-    garble(os.path.join(d, "ch_10n.txt"), 40)
+    garble(write_channel(str(tmp_path), T_LINEAR), 40)
     with pytest.raises(ValueError, match="non-numeric"):
-        posts.channel(d, VDD)
+        posts.channel(str(tmp_path), VDD)
+
+
+def test_channel_empty_file_raises(tmp_path):
+    open(os.path.join(str(tmp_path), "ch.txt"), "w").close()
+    with pytest.raises(ValueError, match="empty"):
+        posts.channel(str(tmp_path), VDD)
 
 
 # =========================================================================== cal
