@@ -76,6 +76,17 @@ is done with the pixel deselected and the column driven from a 10 kohm source li
 threshold's (inputs driven alike), and, after a second reset with `cal_en` = 0, at mid
 code (offset before calibration, 0.25 mV a clock).
 
+How the channel bench runs (benches/channel.sp): one calibration and one transient a
+run (review R12). The FSM is held in reset (its cal line holds the pixel in reset) until
+the column has settled; vth is set to that level minus the step, and reset is released
+mid clock-low. After lock the pixel integrates at 10 nA; each out pulse resets it, as in
+use, and the photocurrent steps to 3, then 1 nA while rst_b is low. t_sat runs from the
+rise of rst_b to the rise of out; `latency_ns` is t_d of the least-squares fit
+t_sat = Q/I + t_d over the three currents (review R13). The post script fails the run on
+no lock, a lock at code 0 or 127, the pixel out of reset during calibration, a missing
+crossing, integrations out of the bench's order, a current step outside the pixel's
+reset, or a code that moves after lock.
+
 Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. `SIGNOFF OPEN` means
 every failure is on the pending list, `signoff/pending`, which `make test` prints.
 

@@ -180,3 +180,17 @@ comparator's kick memory lifted the last two reads before the decision by 0.6 an
 0.9 mV (a decision near the threshold kicks the input differently; review R9), and a
 line through 8 reads rose. Fix: the line is fitted through the last 16 reads; the case
 is a test of `measure.offset_from_ramp`.
+
+## Column reset level read before it settled (channel bench, one-transient rewrite)
+Seen: the first one-transient channel deck (`signoff sim signoff/channel.toml channel
+--corner tt`, schematic) read the column at 99 ns, as the four-pass deck read it at
+85 ns: 1.0465 V, while the column settled at 1.0595 V by about 390 ns (levels bench:
+1.060 V). vth came out 13 mV low, a step of 0.413 V instead of 0.4 V: every crossing
+about 3% late (10 nA 1.775 us against 1.715 us with the settled level), in the
+direction that helps `t_cross_10nA`. Cause: the run starts with the pixel out of reset
+(the FSM's outputs are 0 until the first falling clock edge) and pd below ground; at tt
+the column's last approach to its reset level takes a few hundred ns. Fix: the deck
+reads the column once a clock, 0.3 ns before a rising edge, until it moves less than
+0.1 mV a clock (at most 50 reads), sets vth, and releases reset 95 ns later, mid
+clock-low: tt 1.0593 V at 309.8 ns, slow_cold 0.8336 V at 109.8 ns. benches/cal.sp
+still reads at 99 ns (open).

@@ -22,5 +22,5 @@ signoff/channel.toml`), whose spec/table.md and values.csv hold every figure by 
 | R9 | The input network carries each kick into the next decision | cal bench `cal.cal_vs_op_mV <= 1.0` at every corner and seed (own row) | 1.50 to 2.58 mV over the 30 seeds (CI run of 2026-12-23 04:07, schematic) | open: on signoff/pending (next issue: sampled inputs or a short input time constant) |
 | R10 | The trim step is too large, corner-dependent and not monotonic at mid code | trim bench (`trim.lsb_mV <= 1.3`, `trim.monotonic = 1`, own rows; spans locked) at every corner; `trim.dnl_lsb <= 0.5` comes with the redesign | LSB 1.64 / 2.33 / 2.74 mV, monotonic 1 / 0 / 0 at slow_cold / tt / fast_hot (CI run of 2026-12-23 04:07, schematic) | open: on signoff/pending (next issue) |
 | R11 | Decision noise can defeat the majority vote | noise bench at every corner (stretch row `comparator_noise`); the model's residual with noise comes with the model | 0.45 / 0.59 / 0.80 mV rms at slow_cold / tt / fast_hot, an estimate from .noise (CI run of 2026-12-23 04:07, schematic) | open: stretch row missed at tt and fast_hot; the model is not built yet |
-| R12 | A later pass of a multi-pass deck can run without the co-simulated cal line | cal bench: one transient a run, its phases marked by v(ph); its post script fails the run when the pixel was not held in reset during calibration, and prints the trim code; channel bench: still three transients | cal: pixel held in reset and a value at all 30 seeds, codes 60 to 69 (CI run of 2026-12-23 04:07, schematic) | open: fixed in the cal bench; the channel bench as one transient comes with the next issue |
-| R13 | The channel's latency is long and fixed | channel bench latency_ns and the model's t_d (not built yet) | not printed yet | open (next issues) |
+| R12 | A later pass of a multi-pass deck can run without the co-simulated cal line | cal and channel benches: one transient a run; their post scripts fail the run when the pixel was not held in reset during calibration, and print the trim code; the channel post also fails a lock at code 0 or 127, a missing crossing, integrations out of the bench's order (v(iph)) and a current step outside the pixel's reset | cal: pixel held in reset and a value at all 30 seeds, codes 60 to 69 (CI run of 2026-12-23 04:07, schematic); channel: one lock in 31 cycles at code 64 and three crossings at tt, slow_cold and fast_hot (`signoff sim ... channel --corner C`, 2026-12-23, schematic) | met on the schematic: both benches are one transient |
+| R13 | The channel's latency is long and fixed | channel bench `latency_ns`: t_d of the least-squares fit t_sat = Q/I + t_d over 1, 3 and 10 nA (printed, no row); the model's t_d (not built yet) | 64.6 / 44.2 / 61.6 ns at tt / slow_cold / fast_hot (`signoff sim ... channel --corner C`, 2026-12-23, schematic) | open: printed; the model and R9's short input time constant come with the next issues |
