@@ -66,19 +66,44 @@ set wr_singlescale
 set wr_vecnames
 * One transient; each stretch ends at a stop, a read loop or an out edge. Levels are
 * read 0.3 ns before a rising clock edge (mid level at 10.1 ns + k x 20 ns).
-* phase 0: reset level, threshold, release, calibration
-stop when time > 100n
-tran 1n 9u
+* phase 0: reset level (col read once a clock until it moves less than 0.1 mV a clock,
+* at most 50 reads), threshold, release 95.2 ns after that read (mid clock-low), calibration
+let tr = 89.8e-9
+set trs = $&tr
+stop when time > $trs
+tran 1n 12u
 delete all
-meas tran colr find v(col) at=99n
-let vthv = colr - v(nstep)[0]
+meas tran cprev find v(col) at=$&tr
 let vddv = v(vdd)[0]
 * logic levels judged at vdd / 2, as the post script judges them
 let vhalf = vddv / 2
 set vh = $&vhalf
+let going = 0
+let nread = 0
+while nread < 50
+  let tr = tr + 20e-9
+  set trs = $&tr
+  stop when time > $trs
+  resume
+  delete all
+  meas tran colr find v(col) at=$&tr
+  if abs(colr - cprev) < 0.1e-3
+    let going = 1
+    break
+  end
+  let cprev = colr
+  let nread = nread + 1
+end
+if going = 0
+  echo "cal bench: the column reset level did not settle in 50 clocks; no record"
+end
+if going
+let vthv = colr - v(nstep)[0]
 echo "col_reset_V = $&colr"
 alter vth dc = vthv
-stop when time > 185n
+let trel = tr + 95.2e-9
+set trels = $&trel
+stop when time > $trels
 resume
 delete all
 alter vrst dc = vddv
@@ -283,5 +308,6 @@ stop when v(clk) > $vh
 resume
 delete all
 wrdata cal.txt v(rst_n) v(xch.rst_b) v(out) v(done) v(col) v(vth) v(vths) v(clk) v(ph) v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
+end
 .endc
 .end

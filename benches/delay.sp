@@ -3,12 +3,15 @@
 * edge to q crossing vdd/2, at codes 0, 64 and 127, overdrive +/-10 mV about that code's
 * own offset, previous decision opposite: one evaluation at the opposite overdrive, then col
 * steps (during reset) and settles for 70 ns (the clock held low), then the timed edge.
-* Vos(code) for this: a 10-step bisection over +/-250 mV (0.5 mV) of single decisions.
-* Printed per case: t_cCODE_pos_ns (q rises: col < vth + Vos) and t_cCODE_neg_ns (q falls).
+* clk_to_out_1mV_ns: the same at +/-1 mV (R7). Vos(code): a 10-step bisection over +/-250 mV
+* of single decisions, then for each history an 8-step bisection (0.04 mV) of the timed
+* edge itself, since the offset moves with the previous decision by up to ~2 mV. Printed
+* per case: t_cCODE_pos_ns, t_cCODE_neg_ns (10 mV), t1mV_cCODE_pos_ns, t1mV_cCODE_neg_ns
+* (1 mV); pos: q rises.
 * q_glitch_pct: at code 64, the same decision repeated for 8 clocks at 0.1 mV and at
 * 10 uV overdrive of both signs (50 MHz clock); the largest excursion of q and of qb from
 * the held level over clocks 5..8, in % of vdd. Vos for this (offset_rep_c64_mV): a
-* 18-step bisection (1.9 uV) on the eighth of eight decisions at 50 MHz, so the kick
+* 12-step bisection (2.4 uV) over +/-5 mV on the eighth of eight decisions at 50 MHz, so the kick
 * history is that of repeated clocks (it has settled to ~0.2% by then). Only cycles whose
 * decision equals the previous one are glitch cycles (R5: q or qb moving while the decision
 * stays); a decision that genuinely flips at 10 uV is not a glitch. q_glitch_cycles counts
@@ -40,26 +43,40 @@ Xccol col 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 Vck ckr 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)
 Rck ckr ckin 100
 Xck vdd 0 ckin clk clkb aucal_clkbuf
-* cal = 0 (operation), trim code lines
+* cal = 0 (operation); trim buses as the logic decodes them (aucal_line drivers)
 Vcal rcal 0 dc 0
 Xlc vdd 0 rcal cal calb aucal_line
-Vr6 r6 0 dc {vdd}
-Vr5 r5 0 dc 0
-Vr4 r4 0 dc 0
-Vr3 r3 0 dc 0
-Vr2 r2 0 dc 0
-Vr1 r1 0 dc 0
-Vr0 r0 0 dc 0
-Xl6 vdd 0 r6 trim6 trimb6 aucal_line
-Xl5 vdd 0 r5 trim5 trimb5 aucal_line
-Xl4 vdd 0 r4 trim4 trimb4 aucal_line
-Xl3 vdd 0 r3 trim3 trimb3 aucal_line
-Xl2 vdd 0 r2 trim2 trimb2 aucal_line
-Xl1 vdd 0 r1 trim1 trimb1 aucal_line
-Xl0 vdd 0 r0 trim0 trimb0 aucal_line
+Vhl rhl 0 dc 0
+Xlh vdd 0 rhl hl hlb aucal_line
+Vrs rs 0 dc 0
+Vrp5 rp5 0 dc 0
+Vrp4 rp4 0 dc 0
+Vrp3 rp3 0 dc 0
+Vrp2 rp2 0 dc 0
+Vrp1 rp1 0 dc 0
+Vrp0 rp0 0 dc 0
+Vrn5 rn5 0 dc 0
+Vrn4 rn4 0 dc 0
+Vrn3 rn3 0 dc 0
+Vrn2 rn2 0 dc 0
+Vrn1 rn1 0 dc 0
+Vrn0 rn0 0 dc 0
+Xls vdd 0 rs ts tsb aucal_line
+Xlp5 vdd 0 rp5 tp5 tpb5 aucal_line16
+Xlp4 vdd 0 rp4 tp4 tpb4 aucal_line8
+Xlp3 vdd 0 rp3 tp3 tpb3 aucal_line4
+Xlp2 vdd 0 rp2 tp2 tpb2 aucal_line2
+Xlp1 vdd 0 rp1 tp1 tpb1 aucal_line
+Xlp0 vdd 0 rp0 tp0 tpb0 aucal_line
+Xln5 vdd 0 rn5 tn5 tnb5 aucal_line16
+Xln4 vdd 0 rn4 tn4 tnb4 aucal_line8
+Xln3 vdd 0 rn3 tn3 tnb3 aucal_line4
+Xln2 vdd 0 rn2 tn2 tnb2 aucal_line2
+Xln1 vdd 0 rn1 tn1 tnb1 aucal_line
+Xln0 vdd 0 rn0 tn0 tnb0 aucal_line
 * the block under test and its next stages
-Xcmp vdd 0 clk clkb vth col cal calb trim6 trim5 trim4 trim3 trim2 trim1 trim0
-+ trimb6 trimb5 trimb4 trimb3 trimb2 trimb1 trimb0 vbp outp outn comparator
+Xcmp vdd 0 clk clkb clkb vth col cal calb hl ts tp5 tp4 tp3 tp2 tp1 tp0 tn5 tn4 tn3 tn2 tn1 tn0
++ vbp outp outn comparator
 Xol vdd 0 outp outn q qb outlatch
 * q's load in the channel: a NOR3 input and a few fF of wire
 Xnq q 0 0 0 0 vdd vdd nqo sky130_fd_sc_hd__nor3_1
@@ -81,32 +98,50 @@ let codes[0] = 0
 let codes[1] = 64
 let codes[2] = 127
 let tworst = 0
+let tworst1 = 0
+let vosm = 0
 let i = 0
 while i < 3
   let c = codes[i]
-  let b = c
-  let bit = vector(7)
+  let b = c - 64
+  let sc = 0
+  if c < 64
+    let b = 63 - c
+    let sc = vdv
+  end
+  let bit = vector(6)
   let k = 0
-  while k < 7
+  while k < 6
     let bit[k] = b - 2*floor(b/2)
     let b = floor(b/2)
     let k = k + 1
   end
-  let vv = bit[0]*vdv
-  alter vr0 dc = vv
-  let vv = bit[1]*vdv
-  alter vr1 dc = vv
-  let vv = bit[2]*vdv
-  alter vr2 dc = vv
-  let vv = bit[3]*vdv
-  alter vr3 dc = vv
-  let vv = bit[4]*vdv
-  alter vr4 dc = vv
-  let vv = bit[5]*vdv
-  alter vr5 dc = vv
-  let vv = bit[6]*vdv
-  alter vr6 dc = vv
-* this code's offset: single decisions at 5 ns from the operating point
+  alter vrs dc = sc
+  let vv = bit[0]*sc
+  alter vrp0 dc = vv
+  let vv = bit[1]*sc
+  alter vrp1 dc = vv
+  let vv = bit[2]*sc
+  alter vrp2 dc = vv
+  let vv = bit[3]*sc
+  alter vrp3 dc = vv
+  let vv = bit[4]*sc
+  alter vrp4 dc = vv
+  let vv = bit[5]*sc
+  alter vrp5 dc = vv
+  let vv = bit[0]*(vdv - sc)
+  alter vrn0 dc = vv
+  let vv = bit[1]*(vdv - sc)
+  alter vrn1 dc = vv
+  let vv = bit[2]*(vdv - sc)
+  alter vrn2 dc = vv
+  let vv = bit[3]*(vdv - sc)
+  alter vrn3 dc = vv
+  let vv = bit[4]*(vdv - sc)
+  alter vrn4 dc = vv
+  let vv = bit[5]*(vdv - sc)
+  alter vrn5 dc = vv
+* this code's offset, coarse: single decisions at 5 ns from the operating point (0.5 mV)
   alter @vck[pulse] = [ 0 $&vdv 5n 200p 200p 9.8n 20n ]
   let lo = -0.25
   let hi = 0.25
@@ -133,62 +168,122 @@ while i < 3
     let ok = 0
   end
   let vosc = (lo + hi)/2
-* timed decisions: edge at 5 ns (opposite decision), col steps at 20 ns, edge at 85 ns
+  if c = 64
+    let vosm = vosc
+  end
+* timed decisions: edge at 5 ns at 10 mV the other way, col steps at 20 ns, timed edge
+* at 85 ns. The offset for this history (0.04 mV): an 8-step bisection of the timed
+* edge's decision over vosc +/- 5 mV; then the timed edges at 10 mV and at 1 mV.
   alter @vck[pulse] = [ 0 $&vdv 5n 200p 200p 9.8n 80n ]
   let sgn = 1
   while sgn > -2
-    let v1 = vthv + vosc + sgn*0.01
-    let v2 = vthv + vosc - sgn*0.01
-    alter @vcs[pwl] = [ 0 $&v1 20n $&v1 21n $&v2 ]
     set sgns = "$&sgn"
-    tran 0.1n 95n
-    meas tran tck when v(ckin)=$halfs rise=2
-    meas tran qpre find v(q) at=80n
-    if $sgns > 0
-      meas tran tq when v(q)=$halfs rise=1 from=80n
-    else
-      meas tran tq when v(q)=$halfs fall=1 from=80n
-    end
-    set qps = "$&qpre"
-    let tdd = (tq - tck)*1e9
-    set tds = "$&tdd"
-    destroy
-    if sgn > 0
-      if $qps > half
-        let ok = 0
+    let v1 = vthv + vosc + sgn*0.01
+    let lo = vosc - 0.005
+    let hi = vosc + 0.005
+    let n = 0
+    while n < 8
+      let mid = (lo + hi)/2
+      let v2 = vthv + mid
+      alter @vcs[pwl] = [ 0 $&v1 20n $&v1 21n $&v2 ]
+      tran 0.1n 95n
+      meas tran qv find v(q) at=94n
+      set qs = "$&qv"
+      destroy
+      if $qs > half
+        let lo = mid
+      else
+        let hi = mid
       end
-    else
-      if $qps < half
-        let ok = 0
+      let n = n + 1
+    end
+    if lo < vosc - 0.0049
+      let ok = 0
+    end
+    if hi > vosc + 0.0049
+      let ok = 0
+    end
+    let vost = (lo + hi)/2
+    let odv = vector(2)
+    let odv[0] = 0.01
+    let odv[1] = 0.001
+    let m = 0
+    while m < 2
+      let od = odv[m]
+      let v2 = vthv + vost - sgn*od
+      alter @vcs[pwl] = [ 0 $&v1 20n $&v1 21n $&v2 ]
+      tran 0.1n 95n
+      meas tran tck when v(ckin)=$halfs rise=2
+      meas tran qpre find v(q) at=80n
+      if $sgns > 0
+        meas tran tq when v(q)=$halfs rise=1 from=80n
+      else
+        meas tran tq when v(q)=$halfs fall=1 from=80n
       end
-    end
-    let td = $tds
-    if td > tworst
-      let tworst = td
-    end
-    set nm = "t_c$&c"
-    if sgn > 0
-      echo "{$nm}_pos_ns = $&td"
-    else
-      echo "{$nm}_neg_ns = $&td"
+      meas tran qpost find v(q) at=94n
+      set qps = "$&qpre"
+      set qqs = "$&qpost"
+      let tdd = (tq - tck)*1e9
+      set tds = "$&tdd"
+      destroy
+* q must start opposite and end as decided, or tq is not this edge's
+      if sgn > 0
+        if $qps > half
+          let ok = 0
+        end
+        if $qqs < half
+          let ok = 0
+        end
+      else
+        if $qps < half
+          let ok = 0
+        end
+        if $qqs > half
+          let ok = 0
+        end
+      end
+      let td = $tds
+      if m = 0
+        if td > tworst
+          let tworst = td
+        end
+        set nm = "t_c$&c"
+      else
+        if td > tworst1
+          let tworst1 = td
+        end
+        set nm = "t1mV_c$&c"
+      end
+      if sgn > 0
+        echo "{$nm}_pos_ns = $&td"
+      else
+        echo "{$nm}_neg_ns = $&td"
+      end
+      let m = m + 1
     end
     let sgn = sgn - 2
   end
   let i = i + 1
 end
 * --- glitch on repeated decisions at code 64
-alter vr0 dc = 0
-alter vr1 dc = 0
-alter vr2 dc = 0
-alter vr3 dc = 0
-alter vr4 dc = 0
-alter vr5 dc = 0
-alter vr6 dc = vdv
+alter vrs dc = 0
+alter vrp0 dc = 0
+alter vrp1 dc = 0
+alter vrp2 dc = 0
+alter vrp3 dc = 0
+alter vrp4 dc = 0
+alter vrp5 dc = 0
+alter vrn0 dc = 0
+alter vrn1 dc = 0
+alter vrn2 dc = 0
+alter vrn3 dc = 0
+alter vrn4 dc = 0
+alter vrn5 dc = 0
 alter @vck[pulse] = [ 0 $&vdv 5n 200p 200p 9.8n 20n ]
-let lo = -0.25
-let hi = 0.25
+let lo = vosm - 0.005
+let hi = vosm + 0.005
 let n = 0
-while n < 18
+while n < 12
   let mid = (lo + hi)/2
   let vc = vthv + mid
   alter @vcs[pwl] = [ 0 $&vc 1 $&vc ]
@@ -202,6 +297,12 @@ while n < 18
     let hi = mid
   end
   let n = n + 1
+end
+if lo < vosm - 0.0049
+  let ok = 0
+end
+if hi > vosm + 0.0049
+  let ok = 0
 end
 let vosr = (lo + hi)/2
 let gworst = 0
@@ -351,6 +452,7 @@ if ncyc < 1
 end
 if ok = 1
   echo "clk_to_out_ns = $&tworst"
+  echo "clk_to_out_1mV_ns = $&tworst1"
   if ncyc > 0
     echo "q_glitch_pct = $&gworst"
   end

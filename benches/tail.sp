@@ -35,26 +35,40 @@ Xccol col 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 Vck ckr 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)
 Rck ckr ckin 100
 Xck vdd 0 ckin clk clkb aucal_clkbuf
-* cal = 0 (operation), trim code lines
+* cal = 0 (operation); trim buses as the logic decodes them (aucal_line drivers)
 Vcal rcal 0 dc 0
 Xlc vdd 0 rcal cal calb aucal_line
-Vr6 r6 0 dc {vdd}
-Vr5 r5 0 dc 0
-Vr4 r4 0 dc 0
-Vr3 r3 0 dc 0
-Vr2 r2 0 dc 0
-Vr1 r1 0 dc 0
-Vr0 r0 0 dc 0
-Xl6 vdd 0 r6 trim6 trimb6 aucal_line
-Xl5 vdd 0 r5 trim5 trimb5 aucal_line
-Xl4 vdd 0 r4 trim4 trimb4 aucal_line
-Xl3 vdd 0 r3 trim3 trimb3 aucal_line
-Xl2 vdd 0 r2 trim2 trimb2 aucal_line
-Xl1 vdd 0 r1 trim1 trimb1 aucal_line
-Xl0 vdd 0 r0 trim0 trimb0 aucal_line
+Vhl rhl 0 dc 0
+Xlh vdd 0 rhl hl hlb aucal_line
+Vrs rs 0 dc 0
+Vrp5 rp5 0 dc 0
+Vrp4 rp4 0 dc 0
+Vrp3 rp3 0 dc 0
+Vrp2 rp2 0 dc 0
+Vrp1 rp1 0 dc 0
+Vrp0 rp0 0 dc 0
+Vrn5 rn5 0 dc 0
+Vrn4 rn4 0 dc 0
+Vrn3 rn3 0 dc 0
+Vrn2 rn2 0 dc 0
+Vrn1 rn1 0 dc 0
+Vrn0 rn0 0 dc 0
+Xls vdd 0 rs ts tsb aucal_line
+Xlp5 vdd 0 rp5 tp5 tpb5 aucal_line16
+Xlp4 vdd 0 rp4 tp4 tpb4 aucal_line8
+Xlp3 vdd 0 rp3 tp3 tpb3 aucal_line4
+Xlp2 vdd 0 rp2 tp2 tpb2 aucal_line2
+Xlp1 vdd 0 rp1 tp1 tpb1 aucal_line
+Xlp0 vdd 0 rp0 tp0 tpb0 aucal_line
+Xln5 vdd 0 rn5 tn5 tnb5 aucal_line16
+Xln4 vdd 0 rn4 tn4 tnb4 aucal_line8
+Xln3 vdd 0 rn3 tn3 tnb3 aucal_line4
+Xln2 vdd 0 rn2 tn2 tnb2 aucal_line2
+Xln1 vdd 0 rn1 tn1 tnb1 aucal_line
+Xln0 vdd 0 rn0 tn0 tnb0 aucal_line
 * the block under test and its next stages
-Xcmp vdd 0 clk clkb vth col cal calb trim6 trim5 trim4 trim3 trim2 trim1 trim0
-+ trimb6 trimb5 trimb4 trimb3 trimb2 trimb1 trimb0 vbp outp outn comparator
+Xcmp vdd 0 clk clkb clkb vth col cal calb hl ts tp5 tp4 tp3 tp2 tp1 tp0 tn5 tn4 tn3 tn2 tn1 tn0
++ vbp outp outn comparator
 Xol vdd 0 outp outn q qb outlatch
 * q's load in the channel: a NOR3 input and a few fF of wire
 Xnq q 0 0 0 0 vdd vdd nqo sky130_fd_sc_hd__nor3_1

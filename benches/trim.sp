@@ -1,21 +1,15 @@
 * trim: comparator offset against the trim code (schematic)
 * Vos(c) = the col - vth at which the decision flips (q = 1 when col < vth + Vos), found
-* by a 13-step bisection over +/-250 mV (resolution 0.06 mV) at each measured code. Each
-* trial is a transient of two clock periods from the operating point (inputs settled);
-* the second decision is read at the output latch's q.
-* Codes measured: 0, 15, 16, 31, 32 (col side: the carries of load 48->47 and 32->31),
-* 62, 63, 64, 65 (centre), 95, 96, 111, 112 (vth side: loads 31->32, 47->48), 127.
-* span_pos_mV = Vos(127) - Vos(64); span_neg_mV = Vos(64) - Vos(0) (magnitude);
-* lsb_mV = max(span_pos, span_neg) / 63; monotonic = 1 when Vos rises at every step
-* between measured codes (63 -> 64, both zero loads, may be flat within 0.2 mV);
-* dnl_max_lsb = largest |step / LSB - 1| over the adjacent measured pairs, their own
-* side's LSB, 63 -> 64 excluded (both codes load nothing by design); step_63_64_mV is printed.
-* Threshold: pass 1 measures the column reset level of a pixel in reset on its sink and
-* sets vth = col_reset - step. vth reaches the pin through 10 kohm with a kit MIM of
-* ~50 fF at the pin. col: a bench source through 25 kohm (the follower's output
-* resistance, 22..29 kohm in doc/levels.md) with C_col (kit MIM ~50 fF) at the pin.
-* vbp from aucal_bias (1 uA, 100 Mohm). Clock: 100 ohm, 200 ps edges, into aucal_clkbuf.
-* Trim and cal lines: aucal_line (two kit inverters) as in the channel.
+* by a 13-step bisection over +/-250 mV (0.06 mV) at each measured code. Each trial is a
+* transient of two clock periods from the operating point; the second decision is read at q.
+* Codes: 0, 15, 16, 31, 32, 62, 63, 64, 65, 95, 96, 111, 112, 127 (the carries of both
+* arrays and the sign step 63 -> 64). span_pos_mV = Vos(127) - Vos(64), span_neg_mV =
+* Vos(64) - Vos(0); lsb_mV = max(span_pos/63, span_neg/64); monotonic = 1 when Vos rises at
+* every measured step; dnl_lsb = largest |step/LSB - 1| over the adjacent pairs;
+* half_lsb = the half unit's shift at code 64 (hl = 1) over the 63 -> 64 step.
+* vth: col reset level (a pixel in reset on its sink) - step, through 10 kohm with ~50 fF;
+* col: a bench source through 25 kohm (the follower's output resistance) with ~50 fF.
+* vbp from aucal_bias; clock 100 ohm, 200 ps edges, into aucal_clkbuf; lines by aucal_line.
 .include $ROOT/cells/aucal_channel.spice
 
 Vdd vdd 0 {vdd}
@@ -41,26 +35,40 @@ Xccol col 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 Vck ckr 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)
 Rck ckr ckin 100
 Xck vdd 0 ckin clk clkb aucal_clkbuf
-* cal = 0 (operation), trim code lines
+* cal = 0 (operation); trim buses as the logic decodes them (aucal_line drivers)
 Vcal rcal 0 dc 0
 Xlc vdd 0 rcal cal calb aucal_line
-Vr6 r6 0 dc {vdd}
-Vr5 r5 0 dc 0
-Vr4 r4 0 dc 0
-Vr3 r3 0 dc 0
-Vr2 r2 0 dc 0
-Vr1 r1 0 dc 0
-Vr0 r0 0 dc 0
-Xl6 vdd 0 r6 trim6 trimb6 aucal_line
-Xl5 vdd 0 r5 trim5 trimb5 aucal_line
-Xl4 vdd 0 r4 trim4 trimb4 aucal_line
-Xl3 vdd 0 r3 trim3 trimb3 aucal_line
-Xl2 vdd 0 r2 trim2 trimb2 aucal_line
-Xl1 vdd 0 r1 trim1 trimb1 aucal_line
-Xl0 vdd 0 r0 trim0 trimb0 aucal_line
+Vhl rhl 0 dc 0
+Xlh vdd 0 rhl hl hlb aucal_line
+Vrs rs 0 dc 0
+Vrp5 rp5 0 dc 0
+Vrp4 rp4 0 dc 0
+Vrp3 rp3 0 dc 0
+Vrp2 rp2 0 dc 0
+Vrp1 rp1 0 dc 0
+Vrp0 rp0 0 dc 0
+Vrn5 rn5 0 dc 0
+Vrn4 rn4 0 dc 0
+Vrn3 rn3 0 dc 0
+Vrn2 rn2 0 dc 0
+Vrn1 rn1 0 dc 0
+Vrn0 rn0 0 dc 0
+Xls vdd 0 rs ts tsb aucal_line
+Xlp5 vdd 0 rp5 tp5 tpb5 aucal_line16
+Xlp4 vdd 0 rp4 tp4 tpb4 aucal_line8
+Xlp3 vdd 0 rp3 tp3 tpb3 aucal_line4
+Xlp2 vdd 0 rp2 tp2 tpb2 aucal_line2
+Xlp1 vdd 0 rp1 tp1 tpb1 aucal_line
+Xlp0 vdd 0 rp0 tp0 tpb0 aucal_line
+Xln5 vdd 0 rn5 tn5 tnb5 aucal_line16
+Xln4 vdd 0 rn4 tn4 tnb4 aucal_line8
+Xln3 vdd 0 rn3 tn3 tnb3 aucal_line4
+Xln2 vdd 0 rn2 tn2 tnb2 aucal_line2
+Xln1 vdd 0 rn1 tn1 tnb1 aucal_line
+Xln0 vdd 0 rn0 tn0 tnb0 aucal_line
 * the block under test and its next stages
-Xcmp vdd 0 clk clkb vth col cal calb trim6 trim5 trim4 trim3 trim2 trim1 trim0
-+ trimb6 trimb5 trimb4 trimb3 trimb2 trimb1 trimb0 vbp outp outn comparator
+Xcmp vdd 0 clk clkb clkb vth col cal calb hl ts tp5 tp4 tp3 tp2 tp1 tp0 tn5 tn4 tn3 tn2 tn1 tn0
++ vbp outp outn comparator
 Xol vdd 0 outp outn q qb outlatch
 * q's load in the channel: a NOR3 input and a few fF of wire
 Xnq q 0 0 0 0 vdd vdd nqo sky130_fd_sc_hd__nor3_1
@@ -95,28 +103,44 @@ let ok = 1
 let i = 0
 while i < 14
   let c = codes[i]
-  let b = c
-  let bit = vector(7)
+  let b = c - 64
+  let sc = 0
+  if c < 64
+    let b = 63 - c
+    let sc = vdv
+  end
+  let bit = vector(6)
   let k = 0
-  while k < 7
+  while k < 6
     let bit[k] = b - 2*floor(b/2)
     let b = floor(b/2)
     let k = k + 1
   end
-  let vv = bit[0]*vdv
-  alter vr0 dc = vv
-  let vv = bit[1]*vdv
-  alter vr1 dc = vv
-  let vv = bit[2]*vdv
-  alter vr2 dc = vv
-  let vv = bit[3]*vdv
-  alter vr3 dc = vv
-  let vv = bit[4]*vdv
-  alter vr4 dc = vv
-  let vv = bit[5]*vdv
-  alter vr5 dc = vv
-  let vv = bit[6]*vdv
-  alter vr6 dc = vv
+  alter vrs dc = sc
+  let vv = bit[0]*sc
+  alter vrp0 dc = vv
+  let vv = bit[1]*sc
+  alter vrp1 dc = vv
+  let vv = bit[2]*sc
+  alter vrp2 dc = vv
+  let vv = bit[3]*sc
+  alter vrp3 dc = vv
+  let vv = bit[4]*sc
+  alter vrp4 dc = vv
+  let vv = bit[5]*sc
+  alter vrp5 dc = vv
+  let vv = bit[0]*(vdv - sc)
+  alter vrn0 dc = vv
+  let vv = bit[1]*(vdv - sc)
+  alter vrn1 dc = vv
+  let vv = bit[2]*(vdv - sc)
+  alter vrn2 dc = vv
+  let vv = bit[3]*(vdv - sc)
+  alter vrn3 dc = vv
+  let vv = bit[4]*(vdv - sc)
+  alter vrn4 dc = vv
+  let vv = bit[5]*(vdv - sc)
+  alter vrn5 dc = vv
   let lo = -0.25
   let hi = 0.25
   let n = 0
@@ -144,10 +168,47 @@ while i < 14
   end
   let i = i + 1
 end
+* half unit (hl = 1, cal's load) at code 64, against the 63 -> 64 step
+alter vrs dc = 0
+alter vrp0 dc = 0
+alter vrp1 dc = 0
+alter vrp2 dc = 0
+alter vrp3 dc = 0
+alter vrp4 dc = 0
+alter vrp5 dc = 0
+alter vrn0 dc = 0
+alter vrn1 dc = 0
+alter vrn2 dc = 0
+alter vrn3 dc = 0
+alter vrn4 dc = 0
+alter vrn5 dc = 0
+alter vhl dc = vdv
+let lo = -0.25
+let hi = 0.25
+let n = 0
+while n < 13
+  let mid = (lo + hi)/2
+  let vc = vthv + mid
+  alter vcs dc = vc
+  tran 0.2n 45n
+  meas tran qv find v(q) at=44.5n
+  set qs = "$&qv"
+  destroy
+  if $qs > half
+    let lo = mid
+  else
+    let hi = mid
+  end
+  let n = n + 1
+end
+alter vhl dc = 0
+let vos_hl = 500*(lo + hi)
+let half_lsb = (vos[7] - vos_hl)/(vos[7] - vos[6])
 let span_pos = vos[13] - vos[7]
 let span_neg = vos[7] - vos[0]
 let lsbp = span_pos/63
-let lsbn = span_neg/63
+let lsbn = span_neg/64
+let lsbm = (span_pos + span_neg)/127
 let lsb = lsbp
 if lsbn > lsbp
   let lsb = lsbn
@@ -156,20 +217,24 @@ let mono = 1
 let j = 1
 while j < 14
   let st = vos[j] - vos[j-1]
-  if j = 7
-    if st < -0.2
-      let mono = 0
-    end
-  else
-    if st <= 0
-      let mono = 0
-    end
+  if st <= 0
+    let mono = 0
   end
   let j = j + 1
 end
-* DNL over adjacent measured pairs: 15-16, 62-63 (col side), 64-65, 95-96, 111-112 (vth side)
+* DNL over the adjacent measured pairs, each on its own side's LSB: 15-16, 31-32 (the
+* col side's largest carry), 62-63, 63-64 (sign unit against the first vth-side unit, on
+* the mean LSB), 64-65, 95-96 (the vth side's largest carry), 111-112
 let dnl = abs((vos[2]-vos[1])/lsbn - 1)
+let d2 = abs((vos[4]-vos[3])/lsbn - 1)
+if d2 > dnl
+  let dnl = d2
+end
 let d2 = abs((vos[6]-vos[5])/lsbn - 1)
+if d2 > dnl
+  let dnl = d2
+end
+let d2 = abs((vos[7]-vos[6])/lsbm - 1)
 if d2 > dnl
   let dnl = d2
 end
@@ -194,8 +259,9 @@ if ok = 1
   echo "lsb_mV = $&lsb"
   echo "monotonic = $&mono"
   echo "offset_mid_mV = $&vmid"
-  echo "dnl_max_lsb = $&dnl"
+  echo "dnl_lsb = $&dnl"
   echo "step_63_64_mV = $&st6364"
+  echo "half_lsb = $&half_lsb"
   let i = 0
   while i < 14
     let c = codes[i]

@@ -14,13 +14,12 @@
 
 * ---------------------------------------------------------------------------------
 * Clock buffer. The bench clock (100 ohm, 200 ps edges) sees one kit clkbuf input.
-* clkb drives the comparator's clocked tail switch and its NMOS reset switches
-* (about 40 fF); clk drives the FSM's input bridge and is the comparator's clk port.
-* clkbuf_4 and clkinv_2 keep the edges short into that load, since clk-to-out is
-* 5 ns at most.
+* clkb drives the comparator's tail switch, resets and sampling NMOS (about 10 fF); clk
+* drives the sampling PMOS and the FSM's input bridge. The smallest kit clock cells:
+* every fF switched a cycle costs 0.16 uW (R8).
 .subckt aucal_clkbuf vdd vss clkin clk clkb
-Xbuf clkin vss vss vdd vdd clk sky130_fd_sc_hd__clkbuf_4
-Xinv clk vss vss vdd vdd clkb sky130_fd_sc_hd__clkinv_2
+Xbuf clkin vss vss vdd vdd clk sky130_fd_sc_hd__clkbuf_1
+Xinv clk vss vss vdd vdd clkb sky130_fd_sc_hd__clkinv_1
 .ends aucal_clkbuf
 
 * ---------------------------------------------------------------------------------
@@ -36,6 +35,25 @@ Xinv clk vss vss vdd vdd clkb sky130_fd_sc_hd__clkinv_2
 Xi1 raw vss vss vdd vdd tb sky130_fd_sc_hd__inv_1
 Xi2 tb vss vss vdd vdd t sky130_fd_sc_hd__inv_1
 .ends aucal_line
+* Trim bus lines: the true line's inverter grows with the bit's unit count (2 units per
+* inv_1 of drive), so each line's bounce under its units' channel current is the same
+* share of its weight (R10: one inv_1 on 32 units made the 31 -> 32 step negative).
+.subckt aucal_line2 vdd vss raw t tb
+Xi1 raw vss vss vdd vdd tb sky130_fd_sc_hd__inv_1
+Xi2 tb vss vss vdd vdd t sky130_fd_sc_hd__inv_2
+.ends aucal_line2
+.subckt aucal_line4 vdd vss raw t tb
+Xi1 raw vss vss vdd vdd tb sky130_fd_sc_hd__inv_1
+Xi2 tb vss vss vdd vdd t sky130_fd_sc_hd__inv_4
+.ends aucal_line4
+.subckt aucal_line8 vdd vss raw t tb
+Xi1 raw vss vss vdd vdd tb sky130_fd_sc_hd__inv_1
+Xi2 tb vss vss vdd vdd t sky130_fd_sc_hd__inv_8
+.ends aucal_line8
+.subckt aucal_line16 vdd vss raw t tb
+Xi1 raw vss vss vdd vdd tb sky130_fd_sc_hd__inv_1
+Xi2 tb vss vss vdd vdd t sky130_fd_sc_hd__inv_16
+.ends aucal_line16
 
 * ---------------------------------------------------------------------------------
 * The channel. Pins:
@@ -73,18 +91,22 @@ Xccol col vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 Xcvth vth vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * comparator with its trim, and the output latch
-Xcmp vdd vss clki clkbi vth col cal calb trim6 trim5 trim4 trim3 trim2 trim1 trim0
-+ trimb6 trimb5 trimb4 trimb3 trimb2 trimb1 trimb0 vbp outp outn comparator
+Xcmp vdd vss clki clkbi clkbi vth col cal calb cal ts tp5 tp4 tp3 tp2 tp1 tp0 tn5 tn4 tn3 tn2 tn1 tn0
++ vbp outp outn comparator
 Xol vdd vss outp outn out qb outlatch
 
 * pixel reset: rst_b low while px_rst, cal or out is high (feedback auto-exposure)
 Xnor px_rst cal out vss vss vdd vdd rst_b sky130_fd_sc_hd__nor3_1
 
 * calibration FSM (aucal_cal_cosim: din = {clk, rst_n, cal_en, cmp},
-* dout = {trim[6:0], cal, done}; the first node of a vector is its MSB)
+* dout = {trim[6:0], ts, tp[5:0], tn[5:0], cal, done}; the first node of a vector is its MSB)
 Aadc [clki rst_n cal_en out] [d_clk d_rst d_calen d_cmp] aucal_adc
-Afsm [d_clk d_rst d_calen d_cmp] [d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_cal d_done] aucal_cal_model
-Adac [d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_cal d_done] [r6 r5 r4 r3 r2 r1 r0 rcal rdone] aucal_dac
+Afsm [d_clk d_rst d_calen d_cmp] [d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_ts d_p5 d_p4 d_p3
++ d_p2 d_p1 d_p0 d_n5 d_n4 d_n3 d_n2 d_n1 d_n0 d_cal d_done] aucal_cal_model
+Adac [d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_ts d_p5 d_p4 d_p3 d_p2 d_p1 d_p0 d_n5 d_n4 d_n3
++ d_n2 d_n1 d_n0 d_cal d_done] [r6 r5 r4 r3 r2 r1 r0 rts rp5 rp4 rp3 rp2 rp1 rp0 rn5 rn4
++ rn3 rn2 rn1 rn0 rcal rdone] aucal_dac
+* trim code: observation only
 Xl6 vdd vss r6 trim6 trimb6 aucal_line
 Xl5 vdd vss r5 trim5 trimb5 aucal_line
 Xl4 vdd vss r4 trim4 trimb4 aucal_line
@@ -92,6 +114,20 @@ Xl3 vdd vss r3 trim3 trimb3 aucal_line
 Xl2 vdd vss r2 trim2 trimb2 aucal_line
 Xl1 vdd vss r1 trim1 trimb1 aucal_line
 Xl0 vdd vss r0 trim0 trimb0 aucal_line
+* trim buses to the comparator
+Xls vdd vss rts ts tsb aucal_line
+Xlp5 vdd vss rp5 tp5 tpb5 aucal_line16
+Xlp4 vdd vss rp4 tp4 tpb4 aucal_line8
+Xlp3 vdd vss rp3 tp3 tpb3 aucal_line4
+Xlp2 vdd vss rp2 tp2 tpb2 aucal_line2
+Xlp1 vdd vss rp1 tp1 tpb1 aucal_line
+Xlp0 vdd vss rp0 tp0 tpb0 aucal_line
+Xln5 vdd vss rn5 tn5 tnb5 aucal_line16
+Xln4 vdd vss rn4 tn4 tnb4 aucal_line8
+Xln3 vdd vss rn3 tn3 tnb3 aucal_line4
+Xln2 vdd vss rn2 tn2 tnb2 aucal_line2
+Xln1 vdd vss rn1 tn1 tnb1 aucal_line
+Xln0 vdd vss rn0 tn0 tnb0 aucal_line
 Xlc vdd vss rcal cal calb aucal_line
 Xld vdd vss rdone done doneb aucal_line
 .ends aucal_channel

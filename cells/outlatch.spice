@@ -1,14 +1,14 @@
 * outlatch: NAND SR output latch behind skewed input inverters.
 * q = 1 set by outp high, q = 0 by outn high, holds while both are low (comparator reset).
-* The input inverters trip at >= 0.65 vdd at every corner (0.65 slow_cold, 0.77 tt,
-* 0.87 fast_hot, schematic DC), so the common rise of both StrongARM outputs before they
-* resolve does not reach the latch (R5): only a resolved output acts.
+* The input inverters trip at 0.585 vdd slow_cold, 0.66 tt, 0.72 fast_hot (DC, schematic),
+* above the common rise of both StrongARM outputs before they resolve (R5, guarded by the
+* delay bench's q_glitch_pct); 0.65 at slow_cold needed 2.3x the gate load (R8).
 .subckt outlatch vdd vss outp outn q qb
 * skewed input inverters: strong lvt PMOS, weak long NMOS
-XIpp sb outp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong pull-up: lvt, W/L 11
-XIpn sb outp vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-down, W/L 0.1: trip >= 0.65 vdd at slow_cold
-XInp rb outn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as on outp: equal load on both comparator outputs
-XInn rb outn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on outp
+XIpp sb outp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong pull-up: lvt, W/L 2.9
+XIpn sb outp vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-down, W/L 0.21: trip 0.585 vdd at slow_cold
+XInp rb outn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as on outp: equal load on both comparator outputs
+XInn rb outn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on outp
 * NAND2: q = NAND(sb, qb)
 XQp1 q sb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND pull-up: drives the NOR3, a bridge and wire (~10 fF) in < 0.3 ns
 XQp2 q qb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND pull-up
@@ -19,4 +19,9 @@ XBp1 qb rb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps
 XBp2 qb q vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to the q side
 XBn1 qb rb qbm vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to the q side
 XBn2 qbm q vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to the q side
+* wire estimates (about 0.1 fF/um of the expected route)
+Cw_sb sb vss 0.5f $ wire estimate: inverter to NAND, ~5 um
+Cw_rb rb vss 0.5f $ wire estimate: inverter to NAND, ~5 um
+Cw_qm qm vss 0.1f $ wire estimate: stack middle, ~1 um
+Cw_qbm qbm vss 0.1f $ wire estimate: stack middle, ~1 um
 .ends outlatch

@@ -10,4 +10,7 @@ Xpd vss pd sky130_fd_pr__model__parasitic__diode_pd2nw area=100 perim=40  $ phot
 Xcadd pd vss sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3  $ C_add: MIM ~10.6 fF (2 fF/um2), linear; with the junction, 10 nA takes >= 1.3 us to cross at fast_hot
 Xsf vdd pd s vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ follower: lvt for headroom, body at vss; W/L 2 sets Vgs so that the select keeps overdrive at slow_cold
 Xsel s sel col vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ select: lvt, W/L 53 so it stays in triode at 2 uA over the whole swing (Vds 6 mV at reset, slow_cold)
+* wire estimates (about 0.1 fF/um of the expected route)
+Cw_pd pd vss 1f $ wire estimate: photodiode to follower gate, ~10 um
+Cw_s s vss 0.3f $ wire estimate: follower to select, ~3 um
 .ends pixel

@@ -19,8 +19,10 @@
 // Lock cycle count, from reset release to done = 1 (rising edges, release with clk low):
 // 2 (synchroniser) + 7 x 4 (search) + 1 (hand-over) = 31; with cal_en = 0: 3.
 //
-// Conventions: the offset rises monotonically with the code (64..127 load the vth-side
-// node); reset code 64 is mid scale (ones' complement: 63 and 64 both load nothing).
+// Conventions: the offset rises by one unit a code over all 128 codes. The code is
+// decoded here into the comparator's one-sided buses, registered with it: code c >= 64
+// loads the vth-side node with tn = c - 64 units; c <= 63 loads the col-side node with
+// tp = 63 - c units plus the sign unit ts. Reset code 64 loads nothing (mid scale).
 // cal_en is a static configuration pin, read once, at the first edge after the
 // synchroniser releases the FSM.
 
@@ -29,7 +31,10 @@ module aucal_cal (
   input  logic       rst_n,   // asynchronous reset, active low
   input  logic       cal_en,  // 1: calibrate after reset; 0: lock at mid code at once
   input  logic       cmp,     // output latch q: 1 = comparator said col < vth
-  output logic [6:0] trim,    // trim code to the comparator
+  output logic [6:0] trim,    // trim code (observation)
+  output logic       ts,      // col-side sign unit: code <= 63
+  output logic [5:0] tp,      // col-side units: 63 - code for code <= 63
+  output logic [5:0] tn,      // vth-side units: code - 64 for code >= 64
   output logic       cal,     // 1 while calibrating (shunt TG on, half-LSB load on)
   output logic       done     // 1 once locked; code frozen until the next rst_n
 );
@@ -56,9 +61,24 @@ module aucal_cal (
 
   assign maj = (votes[0] & votes[1]) | (cmp & (votes[0] | votes[1]));
 
+  // Next code: at a bit's third decision, clear it on a majority "too high" and set the
+  // next lower trial bit.
+  logic [6:0] trim_d;
+
+  always_comb begin
+    trim_d = trim;
+    if (run_n && !done && !handover && phase == 2'd3) begin
+      trim_d[bit_idx] = ~maj;
+      if (bit_idx != 3'd0) trim_d[bit_idx - 3'd1] = 1'b1;
+    end
+  end
+
   always_ff @(negedge clk or negedge run_n) begin
     if (!run_n) begin
       trim     <= MidCode;
+      ts       <= 1'b0;
+      tp       <= 6'd0;
+      tn       <= 6'd0;
       cal      <= 1'b1;
       done     <= 1'b0;
       bit_idx  <= 3'd6;
@@ -90,15 +110,14 @@ module aucal_cal (
             phase    <= 2'd3;
           end
           2'd3: begin
-            trim[bit_idx] <= ~maj;  // majority "too high": clear the trial bit
-            votes         <= 2'b00;
-            phase         <= 2'd0;
-            if (bit_idx == 3'd0) begin
-              handover <= 1'b1;
-            end else begin
-              trim[bit_idx - 3'd1] <= 1'b1;  // next trial bit
-              bit_idx              <= bit_idx - 3'd1;
-            end
+            trim  <= trim_d;
+            ts    <= ~trim_d[6];
+            tp    <= trim_d[6] ? 6'd0 : ~trim_d[5:0];
+            tn    <= trim_d[6] ? trim_d[5:0] : 6'd0;
+            votes <= 2'b00;
+            phase <= 2'd0;
+            if (bit_idx == 3'd0) handover <= 1'b1;
+            else                 bit_idx  <= bit_idx - 3'd1;
           end
           default: phase <= 2'd0;
         endcase
