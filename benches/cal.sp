@@ -1,20 +1,20 @@
 aucal-expo cal bench: offset before and after start-up calibration
 * The whole channel (transistors, calibration FSM in d_cosim), one mismatch sample and
 * ONE transient a run (review R12). v(ph) marks the phases for the post script:
-*  0  pixel held in reset by px_rst; col reset level read at 100 ns, vth = it - step;
-*     reset release at 185 ns (mid clock-low), cal_en = 1: calibration, lock
+*  0  pixel held in reset by px_rst; col read once a clock until it settles, vth = it -
+*     step; reset release 95 ns later (mid clock-low), cal_en = 1: calibration, lock
 *  1  in operation, through pixel and follower: 100 nA to vth + 150 mV, 20 nA to
-*     vth + 35 mV, then a coarse ramp of 1 mV a clock to the decision (the pixel
+*     vth + 20 mV, then a coarse ramp of 1 mV a clock to the decision (the pixel
 *     resets itself)
-*  2  the same approach to 45 mV above the coarse decision, then 1 mV a clock to 6 mV
+*  2  the same approach to 20 mV above the coarse decision, then 1 mV a clock to 3 mV
 *     above it
 *  3  fine ramp 0.08 mV a clock (<= 0.1, review R6) to the decision: offset_after
 *  4  inputs driven alike: pixel deselected, col from a 10 kohm source like vth's,
-*     coarse ramp 1 mV a clock from about vth + 12 mV
-*  5  fine ramp 0.08 mV a clock from 3.5 mV above the coarse decision: offset_shorted
+*     coarse ramp 1 mV a clock from about vth + 7 mV
+*  5  fine ramp 0.08 mV a clock from 2.5 mV above the coarse decision: offset_shorted
 *  6  FSM reset again with cal_en = 0 (lock at mid code 64), inputs driven alike, col
-*     held at vth + 60 mV, then a coarse ramp of 2 mV a clock
-*  7  ramp 0.25 mV a clock from 9 mV above that decision: offset_before
+*     held at vth + 30 mV, then a coarse ramp of 2 mV a clock
+*  7  ramp 0.25 mV a clock from 5 mV above that decision: offset_before
 * Each slow stretch is long enough for the column to settle from the faster one before
 * it (the follower's and the input network's lag grow with the rate). Levels are read
 * as the comparator reads them, 0.3 ns before a rising clock edge, once a clock; the
@@ -134,7 +134,7 @@ let kcol = (cprev - cr) / 20e-9 / 100e-9
 let icoarse = 1e-3 / 20e-9 / kcol
 let ifine = 0.08e-3 / 20e-9 / kcol
 alter iph dc = 20n
-let lvl = vthv + 0.035
+let lvl = vthv + 0.02
 while 1
   set trs = $&tr
   stop when time > $trs
@@ -158,10 +158,8 @@ stop when v(out) < $vh
 resume
 delete all
 
-* phase 2: the pixel restarts from reset: the same approach to 45 mV above the coarse
-* decision (20 nA may overshoot by a 13 mV step, and its lag then settles over the
-* coarse stretch), then 1 mV a clock to 6 mV above it (the coarse decision reads low by
-* the lag of the column and the input network at 1 mV a clock, 2 to 3 mV at tt)
+* phase 2: the pixel restarts from reset: the same approach to 20 mV above the coarse
+* decision (20 nA falls about 9 mV a clock), then 1 mV a clock to 3 mV above it
 alter vph dc = 2
 alter iph dc = 100n
 let tr = 20e-9 * (floor((time[length(time) - 1] - 10.1e-9) / 20e-9) + 1) + 9.8e-9
@@ -178,7 +176,7 @@ while 1
   end
 end
 alter iph dc = 20n
-let lvl = vthv + dfire + 0.045
+let lvl = vthv + dfire + 0.02
 while 1
   set trs = $&tr
   stop when time > $trs
@@ -191,7 +189,7 @@ while 1
   end
 end
 alter iph dc = icoarse
-let lvl = vthv + dfire + 6e-3
+let lvl = vthv + dfire + 3e-3
 while 1
   set trs = $&tr
   stop when time > $trs
@@ -214,13 +212,13 @@ stop when v(out) < $vh
 resume
 delete all
 
-* phase 4: inputs driven alike, 1 mV a clock from about vth + 12 mV (the sink drops
+* phase 4: inputs driven alike, 1 mV a clock from about vth + 7 mV (the sink drops
 * about 20 mV across the 10 kohm)
 alter vph dc = 4
 alter vsel dc = 0
 alter iph dc = 0
 let tnow = time[length(time) - 1]
-let vstart = vthv + 0.032
+let vstart = vthv + 0.027
 alter vra dc = vstart
 alter vrr dc = 1
 alter vrt dc = tnow * 1e6
@@ -233,9 +231,9 @@ meas tran dco find v(col) at=$&te
 meas tran sco find v(cols) at=$&te
 let drop = sco - dco
 
-* phase 5: the source steps to 3.5 mV above the coarse decision; once out has cleared,
+* phase 5: the source steps to 2.5 mV above the coarse decision; once out has cleared,
 * 0.08 mV a clock to one clock past the decision
-let vstart = sco + 3.5e-3
+let vstart = sco + 2.5e-3
 alter vra dc = vstart
 alter vrr dc = 0
 stop when v(out) < $vh
@@ -256,11 +254,11 @@ resume
 delete all
 
 * phase 6: before calibration: the FSM reset with cal_en = 0 (locks at mid code), col
-* held at vth + 60 mV to six clocks past done (the inputs settle), then 2 mV a clock
+* held at vth + 30 mV to three clocks past done (the inputs settle), then 2 mV a clock
 alter vph dc = 6
 alter vcalen dc = 0
 alter vrst dc = 0
-let vstart = vthv + 0.06 + drop
+let vstart = vthv + 0.03 + drop
 alter vra dc = vstart
 alter vrr dc = 0
 let trel = 20e-9 * floor((time[length(time) - 1] - 10.1e-9) / 20e-9) + 10.1e-9 + 35e-9
@@ -272,7 +270,7 @@ alter vrst dc = vddv
 stop when v(done) > $vh
 resume
 delete all
-let thold = time[length(time) - 1] + 120e-9
+let thold = time[length(time) - 1] + 60e-9
 set tholds = $&thold
 stop when time > $tholds
 resume
@@ -286,9 +284,9 @@ delete all
 let te = 20e-9 * floor((time[length(time) - 1] - 10.1e-9) / 20e-9) + 9.8e-9
 meas tran sco find v(cols) at=$&te
 
-* phase 7: the source steps to 9 mV above that decision; once out has cleared,
+* phase 7: the source steps to 5 mV above that decision; once out has cleared,
 * 0.25 mV a clock to one clock past the decision
-let vstart = sco + 9e-3
+let vstart = sco + 5e-3
 alter vra dc = vstart
 alter vrr dc = 0
 stop when v(out) < $vh

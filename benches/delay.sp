@@ -2,7 +2,7 @@
 * clk_to_out_ns: from the clock pin (ckin, before aucal_clkbuf) crossing vdd/2 on its rising
 * edge to q crossing vdd/2, at codes 0, 64 and 127, overdrive +/-10 mV about that code's
 * own offset, previous decision opposite: one evaluation at the opposite overdrive, then col
-* steps (during reset) and settles for 70 ns (the clock held low), then the timed edge.
+* steps (during reset) and settles for 25 ns (the clock held low), then the timed edge.
 * clk_to_out_1mV_ns: the same at +/-1 mV (R7). Vos(code): a 10-step bisection over +/-250 mV
 * of single decisions, then for each history an 8-step bisection (0.04 mV) of the timed
 * edge itself, since the offset moves with the previous decision by up to ~2 mV. Printed
@@ -62,16 +62,16 @@ Vrn2 rn2 0 dc 0
 Vrn1 rn1 0 dc 0
 Vrn0 rn0 0 dc 0
 Xls vdd 0 rs ts tsb aucal_line
-Xlp5 vdd 0 rp5 tp5 tpb5 aucal_line16
-Xlp4 vdd 0 rp4 tp4 tpb4 aucal_line8
-Xlp3 vdd 0 rp3 tp3 tpb3 aucal_line4
-Xlp2 vdd 0 rp2 tp2 tpb2 aucal_line2
+Xlp5 vdd 0 rp5 tp5 tpb5 aucal_line4
+Xlp4 vdd 0 rp4 tp4 tpb4 aucal_line2
+Xlp3 vdd 0 rp3 tp3 tpb3 aucal_line
+Xlp2 vdd 0 rp2 tp2 tpb2 aucal_line
 Xlp1 vdd 0 rp1 tp1 tpb1 aucal_line
 Xlp0 vdd 0 rp0 tp0 tpb0 aucal_line
-Xln5 vdd 0 rn5 tn5 tnb5 aucal_line16
-Xln4 vdd 0 rn4 tn4 tnb4 aucal_line8
-Xln3 vdd 0 rn3 tn3 tnb3 aucal_line4
-Xln2 vdd 0 rn2 tn2 tnb2 aucal_line2
+Xln5 vdd 0 rn5 tn5 tnb5 aucal_line4
+Xln4 vdd 0 rn4 tn4 tnb4 aucal_line2
+Xln3 vdd 0 rn3 tn3 tnb3 aucal_line
+Xln2 vdd 0 rn2 tn2 tnb2 aucal_line
 Xln1 vdd 0 rn1 tn1 tnb1 aucal_line
 Xln0 vdd 0 rn0 tn0 tnb0 aucal_line
 * the block under test and its next stages
@@ -172,9 +172,9 @@ while i < 3
     let vosm = vosc
   end
 * timed decisions: edge at 5 ns at 10 mV the other way, col steps at 20 ns, timed edge
-* at 85 ns. The offset for this history (0.04 mV): an 8-step bisection of the timed
+* at 45 ns (25 ns, over 5 time constants of the col source with C_col and C_loc). The offset for this history (0.04 mV): an 8-step bisection of the timed
 * edge's decision over vosc +/- 5 mV; then the timed edges at 10 mV and at 1 mV.
-  alter @vck[pulse] = [ 0 $&vdv 5n 200p 200p 9.8n 80n ]
+  alter @vck[pulse] = [ 0 $&vdv 5n 200p 200p 9.8n 40n ]
   let sgn = 1
   while sgn > -2
     set sgns = "$&sgn"
@@ -186,8 +186,8 @@ while i < 3
       let mid = (lo + hi)/2
       let v2 = vthv + mid
       alter @vcs[pwl] = [ 0 $&v1 20n $&v1 21n $&v2 ]
-      tran 0.1n 95n
-      meas tran qv find v(q) at=94n
+      tran 0.1n 55n
+      meas tran qv find v(q) at=54n
       set qs = "$&qv"
       destroy
       if $qs > half
@@ -212,15 +212,15 @@ while i < 3
       let od = odv[m]
       let v2 = vthv + vost - sgn*od
       alter @vcs[pwl] = [ 0 $&v1 20n $&v1 21n $&v2 ]
-      tran 0.1n 95n
+      tran 0.1n 55n
       meas tran tck when v(ckin)=$halfs rise=2
-      meas tran qpre find v(q) at=80n
+      meas tran qpre find v(q) at=40n
       if $sgns > 0
-        meas tran tq when v(q)=$halfs rise=1 from=80n
+        meas tran tq when v(q)=$halfs rise=1 from=40n
       else
-        meas tran tq when v(q)=$halfs fall=1 from=80n
+        meas tran tq when v(q)=$halfs fall=1 from=40n
       end
-      meas tran qpost find v(q) at=94n
+      meas tran qpost find v(q) at=54n
       set qps = "$&qpre"
       set qqs = "$&qpost"
       let tdd = (tq - tck)*1e9

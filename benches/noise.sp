@@ -14,7 +14,14 @@
 *    and the latch's devices (pessimistic: while integrating the loads are capacitors, not
 *    the held cross PMOS). Integrating over T_int weights the density by sinc^2(pi f T_int):
 *    input_rms_mV = sqrt( integral from 1 kHz to 10 GHz of S_eq(f) sinc^2(pi f T_int) df ).
-* Also printed: t_int_ns and the density at 100 MHz (in_100M_nV_rtHz).
+* 4. the sample: .noise with the clock low (sampling TGs on, tail off), the noise of
+*    inp - inn integrated over all frequencies: kT/C of C_loc behind the TGs and sources
+*    (sample_rms_mV). The inputs are sampled and float during evaluation, so this is the
+*    noise a decision sees from the input network; pass 3 holds the TGs on (mode 1: the
+*    sampling gates from a bench B-source) to reach the pair through the input, so it
+*    counts the source and TG noise once more: input_rms_mV = sqrt(pass 3^2 + pass 4^2)
+*    is pessimistic.
+* Also printed: integration_rms_mV, t_int_ns and the density at 100 MHz (in_100M_nV_rtHz).
 .include $ROOT/cells/aucal_channel.spice
 
 Vdd vdd 0 {vdd}
@@ -41,6 +48,10 @@ Vck ckr 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)
 * pass 3 holds the clock high (tail on) for the noise operating point
 Rck ckr ckin 100
 Xck vdd 0 ckin clk clkb aucal_clkbuf
+* sampling TG gates: from the clock (mode 0), or held on with the tail on (mode 1, pass 3)
+Vmode mode 0 dc 0
+Bsmp smpx 0 V = v(clkb) * (1 - v(mode)) + v(vdd) * v(mode)
+Bckx clkx 0 V = v(clk) * (1 - v(mode))
 * cal = 0 (operation); trim buses as the logic decodes them (aucal_line drivers)
 Vcal rcal 0 dc 0
 Xlc vdd 0 rcal cal calb aucal_line
@@ -60,20 +71,20 @@ Vrn2 rn2 0 dc 0
 Vrn1 rn1 0 dc 0
 Vrn0 rn0 0 dc 0
 Xls vdd 0 rs ts tsb aucal_line
-Xlp5 vdd 0 rp5 tp5 tpb5 aucal_line16
-Xlp4 vdd 0 rp4 tp4 tpb4 aucal_line8
-Xlp3 vdd 0 rp3 tp3 tpb3 aucal_line4
-Xlp2 vdd 0 rp2 tp2 tpb2 aucal_line2
+Xlp5 vdd 0 rp5 tp5 tpb5 aucal_line4
+Xlp4 vdd 0 rp4 tp4 tpb4 aucal_line2
+Xlp3 vdd 0 rp3 tp3 tpb3 aucal_line
+Xlp2 vdd 0 rp2 tp2 tpb2 aucal_line
 Xlp1 vdd 0 rp1 tp1 tpb1 aucal_line
 Xlp0 vdd 0 rp0 tp0 tpb0 aucal_line
-Xln5 vdd 0 rn5 tn5 tnb5 aucal_line16
-Xln4 vdd 0 rn4 tn4 tnb4 aucal_line8
-Xln3 vdd 0 rn3 tn3 tnb3 aucal_line4
-Xln2 vdd 0 rn2 tn2 tnb2 aucal_line2
+Xln5 vdd 0 rn5 tn5 tnb5 aucal_line4
+Xln4 vdd 0 rn4 tn4 tnb4 aucal_line2
+Xln3 vdd 0 rn3 tn3 tnb3 aucal_line
+Xln2 vdd 0 rn2 tn2 tnb2 aucal_line
 Xln1 vdd 0 rn1 tn1 tnb1 aucal_line
 Xln0 vdd 0 rn0 tn0 tnb0 aucal_line
 * the block under test and its next stages
-Xcmp vdd 0 clk clkb clkb vth col cal calb hl ts tp5 tp4 tp3 tp2 tp1 tp0 tn5 tn4 tn3 tn2 tn1 tn0
+Xcmp vdd 0 clkx clkb smpx vth col cal calb hl ts tp5 tp4 tp3 tp2 tp1 tp0 tn5 tn4 tn3 tn2 tn1 tn0
 + vbp outp outn comparator
 Xol vdd 0 outp outn q qb outlatch
 * q's load in the channel: a NOR3 input and a few fF of wire
@@ -110,6 +121,7 @@ alter vck dc = vdv
 alter @vck[pulse] = [ $&vdv $&vdv 0 1n 1n 1 2 ]
 alter rhp = 1k
 alter rhn = 1k
+alter vmode dc = 1
 alter vcs dc = vthv
 save all
 noise v(outp,outn) vcs dec 20 1k 10g
@@ -138,14 +150,34 @@ while i < npts - 1
   let acc = acc + 0.5*(ga + gb)*(fb - fa)
   let i = i + 1
 end
-let rms = sqrt(acc)*1000
+let rint = sqrt(acc)*1000
 let tns = tint*1e9
 let k = 0
 while f[k] < 1e8
   let k = k + 1
 end
 let d100 = sn[k]*1e9
+set rints = "$&rint"
+set tnss = "$&tns"
+set d100s = "$&d100"
+* pass 4: the sample itself: clock low (tail off, sampling TGs on), the noise of inp - inn
+* over all frequencies (kT/C of C_loc through the TGs and sources)
+setplot const
+alter vmode dc = 0
+alter @vck[pulse] = [ 0 0 0 1n 1n 1 2 ]
+alter vck dc = 0
+alter rhp = 1e12
+alter rhn = 1e12
+noise v(xcmp.inp,xcmp.inn) vcs dec 20 1k 100g
+* the current plot is now this run's integrated noise (onoise_total in V rms)
+let rsmp = onoise_total*1000
+let rint = $rints
+let tns = $tnss
+let d100 = $d100s
+let rms = sqrt(rint^2 + rsmp^2)
 echo "input_rms_mV = $&rms"
+echo "integration_rms_mV = $&rint"
+echo "sample_rms_mV = $&rsmp"
 echo "t_int_ns = $&tns"
 echo "in_100M_nV_rtHz = $&d100"
 .endc

@@ -1,7 +1,8 @@
 * trim: comparator offset against the trim code (schematic)
 * Vos(c) = the col - vth at which the decision flips (q = 1 when col < vth + Vos), found
-* by a 13-step bisection over +/-250 mV (0.06 mV) at each measured code. Each trial is a
-* transient of two clock periods from the operating point; the second decision is read at q.
+* by a 13-step bisection over +/-250 mV (0.06 mV) at each measured code. Each trial is one
+* decision, 5 ns into a transient from the operating point (inputs sampled, tail node
+* reset: a decision does not depend on the one before), read at q.
 * Codes: 0, 15, 16, 31, 32, 62, 63, 64, 65, 95, 96, 111, 112, 127 (the carries of both
 * arrays and the sign step 63 -> 64). span_pos_mV = Vos(127) - Vos(64), span_neg_mV =
 * Vos(64) - Vos(0); lsb_mV = max(span_pos/63, span_neg/64); monotonic = 1 when Vos rises at
@@ -54,16 +55,16 @@ Vrn2 rn2 0 dc 0
 Vrn1 rn1 0 dc 0
 Vrn0 rn0 0 dc 0
 Xls vdd 0 rs ts tsb aucal_line
-Xlp5 vdd 0 rp5 tp5 tpb5 aucal_line16
-Xlp4 vdd 0 rp4 tp4 tpb4 aucal_line8
-Xlp3 vdd 0 rp3 tp3 tpb3 aucal_line4
-Xlp2 vdd 0 rp2 tp2 tpb2 aucal_line2
+Xlp5 vdd 0 rp5 tp5 tpb5 aucal_line4
+Xlp4 vdd 0 rp4 tp4 tpb4 aucal_line2
+Xlp3 vdd 0 rp3 tp3 tpb3 aucal_line
+Xlp2 vdd 0 rp2 tp2 tpb2 aucal_line
 Xlp1 vdd 0 rp1 tp1 tpb1 aucal_line
 Xlp0 vdd 0 rp0 tp0 tpb0 aucal_line
-Xln5 vdd 0 rn5 tn5 tnb5 aucal_line16
-Xln4 vdd 0 rn4 tn4 tnb4 aucal_line8
-Xln3 vdd 0 rn3 tn3 tnb3 aucal_line4
-Xln2 vdd 0 rn2 tn2 tnb2 aucal_line2
+Xln5 vdd 0 rn5 tn5 tnb5 aucal_line4
+Xln4 vdd 0 rn4 tn4 tnb4 aucal_line2
+Xln3 vdd 0 rn3 tn3 tnb3 aucal_line
+Xln2 vdd 0 rn2 tn2 tnb2 aucal_line
 Xln1 vdd 0 rn1 tn1 tnb1 aucal_line
 Xln0 vdd 0 rn0 tn0 tnb0 aucal_line
 * the block under test and its next stages
@@ -148,8 +149,8 @@ while i < 14
     let mid = (lo + hi)/2
     let vc = vthv + mid
     alter vcs dc = vc
-    tran 0.2n 45n
-    meas tran qv find v(q) at=44.5n
+    tran 0.2n 15.5n
+    meas tran qv find v(q) at=15n
     set qs = "$&qv"
     destroy
     if $qs > half
@@ -190,8 +191,8 @@ while n < 13
   let mid = (lo + hi)/2
   let vc = vthv + mid
   alter vcs dc = vc
-  tran 0.2n 45n
-  meas tran qv find v(q) at=44.5n
+  tran 0.2n 15.5n
+  meas tran qv find v(q) at=15n
   set qs = "$&qv"
   destroy
   if $qs > half

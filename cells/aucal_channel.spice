@@ -23,9 +23,10 @@ Xinv clk vss vss vdd vdd clkb sky130_fd_sc_hd__clkinv_1
 .ends aucal_clkbuf
 
 * ---------------------------------------------------------------------------------
-* Digital-to-analog and analog-to-digital bridges of the FSM. Real edges: the
-* dac bridges drive only kit inverter inputs (never a switch gate), and the kit
-* inverters give the trim, cal and done lines their edges and their drive.
+* Digital-to-analog and analog-to-digital bridges of the FSM. Real edges: the dac
+* bridges drive only kit inverter inputs (never a switch gate) for the buses and cal, and
+* the kit inverters give those lines their edges and drive; the observation pins trim
+* and done come straight from their bridges.
 .model aucal_dac dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
 .model aucal_adc adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p
 
@@ -35,9 +36,9 @@ Xinv clk vss vss vdd vdd clkb sky130_fd_sc_hd__clkinv_1
 Xi1 raw vss vss vdd vdd tb sky130_fd_sc_hd__inv_1
 Xi2 tb vss vss vdd vdd t sky130_fd_sc_hd__inv_1
 .ends aucal_line
-* Trim bus lines: the true line's inverter grows with the bit's unit count (2 units per
-* inv_1 of drive), so each line's bounce under its units' channel current is the same
-* share of its weight (R10: one inv_1 on 32 units made the 31 -> 32 step negative).
+* Trim bus lines: bit 5 (32 units) gets inv_4 and bit 4 inv_2, the rest inv_1, so every
+* line's bounce under its units' channel current stays a small share of one unit at each
+* carry (R10: one inv_1 on 32 units made the 31 -> 32 step negative).
 .subckt aucal_line2 vdd vss raw t tb
 Xi1 raw vss vss vdd vdd tb sky130_fd_sc_hd__inv_1
 Xi2 tb vss vss vdd vdd t sky130_fd_sc_hd__inv_2
@@ -46,14 +47,6 @@ Xi2 tb vss vss vdd vdd t sky130_fd_sc_hd__inv_2
 Xi1 raw vss vss vdd vdd tb sky130_fd_sc_hd__inv_1
 Xi2 tb vss vss vdd vdd t sky130_fd_sc_hd__inv_4
 .ends aucal_line4
-.subckt aucal_line8 vdd vss raw t tb
-Xi1 raw vss vss vdd vdd tb sky130_fd_sc_hd__inv_1
-Xi2 tb vss vss vdd vdd t sky130_fd_sc_hd__inv_8
-.ends aucal_line8
-.subckt aucal_line16 vdd vss raw t tb
-Xi1 raw vss vss vdd vdd tb sky130_fd_sc_hd__inv_1
-Xi2 tb vss vss vdd vdd t sky130_fd_sc_hd__inv_16
-.ends aucal_line16
 
 * ---------------------------------------------------------------------------------
 * The channel. Pins:
@@ -104,30 +97,21 @@ Aadc [clki rst_n cal_en out] [d_clk d_rst d_calen d_cmp] aucal_adc
 Afsm [d_clk d_rst d_calen d_cmp] [d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_ts d_p5 d_p4 d_p3
 + d_p2 d_p1 d_p0 d_n5 d_n4 d_n3 d_n2 d_n1 d_n0 d_cal d_done] aucal_cal_model
 Adac [d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_ts d_p5 d_p4 d_p3 d_p2 d_p1 d_p0 d_n5 d_n4 d_n3
-+ d_n2 d_n1 d_n0 d_cal d_done] [r6 r5 r4 r3 r2 r1 r0 rts rp5 rp4 rp3 rp2 rp1 rp0 rn5 rn4
-+ rn3 rn2 rn1 rn0 rcal rdone] aucal_dac
-* trim code: observation only
-Xl6 vdd vss r6 trim6 trimb6 aucal_line
-Xl5 vdd vss r5 trim5 trimb5 aucal_line
-Xl4 vdd vss r4 trim4 trimb4 aucal_line
-Xl3 vdd vss r3 trim3 trimb3 aucal_line
-Xl2 vdd vss r2 trim2 trimb2 aucal_line
-Xl1 vdd vss r1 trim1 trimb1 aucal_line
-Xl0 vdd vss r0 trim0 trimb0 aucal_line
++ d_n2 d_n1 d_n0 d_cal d_done] [trim6 trim5 trim4 trim3 trim2 trim1 trim0 rts rp5 rp4 rp3 rp2 rp1 rp0 rn5 rn4
++ rn3 rn2 rn1 rn0 rcal done] aucal_dac
 * trim buses to the comparator
 Xls vdd vss rts ts tsb aucal_line
-Xlp5 vdd vss rp5 tp5 tpb5 aucal_line16
-Xlp4 vdd vss rp4 tp4 tpb4 aucal_line8
-Xlp3 vdd vss rp3 tp3 tpb3 aucal_line4
-Xlp2 vdd vss rp2 tp2 tpb2 aucal_line2
+Xlp5 vdd vss rp5 tp5 tpb5 aucal_line4
+Xlp4 vdd vss rp4 tp4 tpb4 aucal_line2
+Xlp3 vdd vss rp3 tp3 tpb3 aucal_line
+Xlp2 vdd vss rp2 tp2 tpb2 aucal_line
 Xlp1 vdd vss rp1 tp1 tpb1 aucal_line
 Xlp0 vdd vss rp0 tp0 tpb0 aucal_line
-Xln5 vdd vss rn5 tn5 tnb5 aucal_line16
-Xln4 vdd vss rn4 tn4 tnb4 aucal_line8
-Xln3 vdd vss rn3 tn3 tnb3 aucal_line4
-Xln2 vdd vss rn2 tn2 tnb2 aucal_line2
+Xln5 vdd vss rn5 tn5 tnb5 aucal_line4
+Xln4 vdd vss rn4 tn4 tnb4 aucal_line2
+Xln3 vdd vss rn3 tn3 tnb3 aucal_line
+Xln2 vdd vss rn2 tn2 tnb2 aucal_line
 Xln1 vdd vss rn1 tn1 tnb1 aucal_line
 Xln0 vdd vss rn0 tn0 tnb0 aucal_line
 Xlc vdd vss rcal cal calb aucal_line
-Xld vdd vss rdone done doneb aucal_line
 .ends aucal_channel
