@@ -7,6 +7,8 @@
 #                 `signoff run` whole on each configuration in signoff/, and print
 #                 signoff/pending
 #   make lint     lint and synthesise the calibration logic
+#   make crossings  each block's shortest bench at eight corners beyond the
+#                 specification's (outside CI); writes doc/crossings.md
 #   make clean    remove build/
 #
 # Needs ngspice 45 (with XSPICE d_cosim and vlnggen), Verilator, Yosys, python3 with
@@ -17,7 +19,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all typ test pytest signoff pending clean
+.PHONY: all typ test pytest signoff pending crossings clean
 
 all: cosim
 
@@ -34,6 +36,11 @@ signoff: cosim
 	  echo "== signoff run $$c"; \
 	  $(SIGNOFF) run $$c; \
 	done
+
+crossings: cosim
+	$(SIGNOFF) run crossings/channel.toml || true
+	$(PYTHON) tools/crossings_table.py crossings/channel.toml build/signoff/crossings doc/crossings.md
+	@cat doc/crossings.md
 
 pending:
 	@echo "== signoff/pending (open items)"; cat signoff/pending

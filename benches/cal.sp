@@ -6,15 +6,15 @@ aucal-expo cal bench: offset before and after start-up calibration
 *  1  in operation, through pixel and follower: 100 nA to vth + 150 mV, 20 nA to
 *     vth + 20 mV, then a coarse ramp of 1 mV a clock to the decision (the pixel
 *     resets itself)
-*  2  the same approach to 20 mV above the coarse decision, then 1 mV a clock to 3 mV
+*  2  the same approach to 20 mV above the coarse decision, then 1 mV a clock to 5 mV
 *     above it
 *  3  fine ramp 0.08 mV a clock (<= 0.1, review R6) to the decision: offset_after
 *  4  inputs driven alike: pixel deselected, col from a 10 kohm source like vth's,
 *     coarse ramp 1 mV a clock from about vth + 7 mV
-*  5  fine ramp 0.08 mV a clock from 2.5 mV above the coarse decision: offset_shorted
+*  5  fine ramp 0.08 mV a clock from 4 mV above the coarse decision: offset_shorted
 *  6  FSM reset again with cal_en = 0 (lock at mid code 64), inputs driven alike, col
 *     held at vth + 30 mV, then a coarse ramp of 2 mV a clock
-*  7  ramp 0.25 mV a clock from 5 mV above that decision: offset_before
+*  7  ramp 0.25 mV a clock from 7 mV above that decision: offset_before
 * Each slow stretch is long enough for the column to settle from the faster one before
 * it (the follower's and the input network's lag grow with the rate). Levels are read
 * as the comparator reads them, 0.3 ns before a rising clock edge, once a clock; the
@@ -159,7 +159,7 @@ resume
 delete all
 
 * phase 2: the pixel restarts from reset: the same approach to 20 mV above the coarse
-* decision (20 nA falls about 9 mV a clock), then 1 mV a clock to 3 mV above it
+* decision (20 nA falls about 9 mV a clock), then 1 mV a clock to 5 mV above it
 alter vph dc = 2
 alter iph dc = 100n
 let tr = 20e-9 * (floor((time[length(time) - 1] - 10.1e-9) / 20e-9) + 1) + 9.8e-9
@@ -189,7 +189,7 @@ while 1
   end
 end
 alter iph dc = icoarse
-let lvl = vthv + dfire + 3e-3
+let lvl = vthv + dfire + 5e-3
 while 1
   set trs = $&tr
   stop when time > $trs
@@ -231,9 +231,9 @@ meas tran dco find v(col) at=$&te
 meas tran sco find v(cols) at=$&te
 let drop = sco - dco
 
-* phase 5: the source steps to 2.5 mV above the coarse decision; once out has cleared,
+* phase 5: the source steps to 4 mV above the coarse decision; once out has cleared,
 * 0.08 mV a clock to one clock past the decision
-let vstart = sco + 2.5e-3
+let vstart = sco + 4e-3
 alter vra dc = vstart
 alter vrr dc = 0
 stop when v(out) < $vh
@@ -284,9 +284,9 @@ delete all
 let te = 20e-9 * floor((time[length(time) - 1] - 10.1e-9) / 20e-9) + 9.8e-9
 meas tran sco find v(cols) at=$&te
 
-* phase 7: the source steps to 5 mV above that decision; once out has cleared,
+* phase 7: the source steps to 7 mV above that decision; once out has cleared,
 * 0.25 mV a clock to one clock past the decision
-let vstart = sco + 5e-3
+let vstart = sco + 7e-3
 alter vra dc = vstart
 alter vrr dc = 0
 stop when v(out) < $vh

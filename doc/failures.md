@@ -193,4 +193,86 @@ the column's last approach to its reset level takes a few hundred ns. Fix: the d
 reads the column once a clock, 0.3 ns before a rising edge, until it moves less than
 0.1 mV a clock (at most 50 reads), sets vth, and releases reset 95 ns later, mid
 clock-low: tt 1.0593 V at 309.8 ns, slow_cold 0.8336 V at 109.8 ns. benches/cal.sp
-still reads at 99 ns (open).
+now settles the same way (comparator redesign).
+
+# Comparator redesign (issue 6)
+
+Each note names the deck run (`signoff sim signoff/channel.toml BENCH --corner C`,
+schematic, on a copy of the project with the comparator variant) that showed it.
+
+## Mid code with no step (plan: codes 63 and 64 load nothing)
+Seen: by the plan's decode, codes 63 and 64 load neither node, so the 63 -> 64 step is 0
+(DNL -1 LSB) while the row allows 0.5. Fix: a sign unit ts on the col side, on for
+codes <= 63, so code c loads 64 - c units there and every step is one unit.
+
+## No half unit from one device
+Seen: the unit is already the kit's smallest device (W 0.42, L 0.15), so a half unit
+cannot be one smaller device; a unit of twice that (W 0.84) doubled the node capacitance
+needed for the LSB and the power (43.6 uW, trim at tt). A minimum unit on outp instead
+shifted 0.79 to 0.93 LSB (trim, half_lsb, three variants). Fix: the half unit is a unit
+whose line hg floats during evaluation and is refreshed to hl in reset, so it loads dip in
+series with hg's own capacitance: half_lsb 0.60 to 0.71 over the corners.
+
+## Bit 5 weighed less than bits 0 to 4 (bus driver)
+Seen: with one kit inv_1 on every bus line the 31 -> 32 step was -0.12 mV (trim, tt)
+against 1.6 mV at mid code; with ideal line sources it was 1.2 mV. Cause: the units'
+channel current bounces a line by R_drive x its unit count, which takes a share of each
+unit's step that grows with the count: bit 5's 32 units on one inv_1. Fix: bit 5 on inv_4,
+bit 4 on inv_2 (as many units per unit of drive as bits 1 to 3): the carries step
+0.9 to 1.0 of the side's LSB. The planted fault bus_driver_min puts bit 5 back on inv_1.
+
+## Array junctions set the power (NMOS capacitor units)
+Seen: with NMOS units (gate on the line, channel to the node) the power bench read 31 to
+32 uW at tt before any wiring (power, tt). Cause: each unit put its source and drain
+junctions and both overlaps on the node, about 0.5 fF, 33 fF a node for 67 units, charged
+to vdd every clock. Fix: PMOS units with the gate on the node and the channel to the line
+(n-well at vdd): no junction on the node; 25.6 uW in the same variant.
+
+## Common kick met unequal lines (continuous input transmission gates)
+Seen: with the TGs on through evaluation, the trim bench's mid-code offset was +4 to
++10 mV (col through 25 kohm, vth through 10 kohm), and the cal bench read operation and
+calibration 0.8 to 1.9 mV apart (cal, tt, nominal). Cause: the pair's common kick during
+evaluation flows into two lines of unlike impedance, which give it back at unlike rates
+within the decision. Fix: sampled inputs: the gates float on equal C_loc during
+evaluation (mid-code offset -0.5 mV, cal_vs_op 0.003 to 0.10 mV at tt).
+
+## Decisions remembered the last one (tail node floating in reset)
+Seen: with sampled inputs alone, the offset from a single decision and after eight
+clocks at 50 MHz differed by 1.6 mV at code 0 (a deck with both searches, tt), and the
+delay bench's 1 mV edges went the wrong way. Cause: s decays slowly through the pair in
+reset, so the next evaluation starts from a level, and a gate kick, that depend on the
+last one. Fix: XMr resets s with the other nodes (cal: offset_shorted 0.1 mV at tt,
+nominal). The delay bench also finds each code's offset with the timed edge itself.
+
+## Evaluation kick dumped on the lines (sampling switch closed with the clock)
+Seen: offset_shorted above its limit at 4 of 10 fast_hot seeds, 1.25 to 2.26 mV, all of
+one sign (cal, fast_hot, 10 seeds). Cause: the sampling TG followed clk and reconnected
+the gates to col and vth as the clock fell, before the reset had pulled s and the drains
+back, so each gate's evaluation kick (a few tenths of a volt on C_loc) went onto its line;
+col (with the pixel) and vth give it back unequally, and in calibration both gates share
+vth. Fix: smp, a window from two delay gates after the falling edge to one gate after
+the rising edge (aucal_clkbuf), with NMOS-only sampling switches.
+
+## Tail starved at slow_cold
+Seen: the LSB at slow_cold was 0.66x, at fast_hot 1.3x the typical one (ratio 2.0
+against the 2.05 that trim_lsb and the spans leave; trim, three corners). Cause: the tail
+fingers (L = 1) needed about 0.5 V to saturate and the 2 um switch dropped 0.3 V, so at
+1.62 V the tail ran in triode with less current. Fix: fingers and bias diode at L = 0.5,
+a 6 um switch: ratio 1.9.
+
+## Skewed inverters at 0.65 vdd cost 2 uW
+Seen: the output latch's input inverters that trip at 0.65 vdd at slow_cold (PMOS W 3,
+NMOS L 4) put about 23 fF on each comparator output, one of which charges every clock:
++2 uW and 1 ns of clock-to-output (power and delay, tt). Fix: PMOS W 1, NMOS L 2, tripping
+at 0.585 vdd at slow_cold; the delay bench's q_glitch (0.2 to 0.8 %) shows only resolved
+outputs act (R5).
+
+## Noise bench printed 15 mV
+Seen: sample_rms_mV = 15.26 (noise, tt). Cause: ngspice's onoise_total is the rms value,
+and the deck took its square root. Fix: onoise_total itself (0.23 mV).
+
+## Power bench stopped at every step
+Seen: the one-transient power deck's averages were exactly 0. Cause: stop conditions
+accumulate in ngspice: without `delete all` after each resume, the first stop fired again
+at every step; a `meas ... when` after a stop also found its crossing "out of interval".
+Fix: `delete all` after every resume, and the lock time from the last time point.
