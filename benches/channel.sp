@@ -108,8 +108,8 @@ if going
   let tdone = time[n]
   let tprev = time[n]
 end
-* each integration: the crossing (out high), the pixel in reset (rst_b low: the
-* current steps there), the end of the out pulse (out low)
+* each integration: its start (rst_b high), the crossing (out high), the pixel in reset
+* (rst_b low: the current steps there), the end of the out pulse (out low)
 let iseq = vector(4)
 let iseq[0] = 10
 let iseq[1] = 3
@@ -120,6 +120,21 @@ let t10 = 0
 while k < 3
   let icur = iseq[k]
   let inext = iseq[k + 1]
+  if going
+* the integration starts (rst_b high) within 3 clocks: out may still hold the last
+* calibration decision at lock, and is not this integration's crossing
+    let tcap = time[length(time) - 1] + 60e-9
+    set tcaps = $&tcap
+    stop when v(xch.rst_b) > $vh
+    stop when time > $tcaps
+    resume
+    delete all
+    let n = length(time) - 1
+    if v(xch.rst_b)[n] < vhalf
+      echo "channel bench: the pixel did not start integrating"
+      let going = 0
+    end
+  end
   if going
     if k eq 0
       let tcap = tprev + 1.5 * est10

@@ -47,10 +47,10 @@ Xccol col 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 Vck ckr 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)
 * pass 3 holds the clock high (tail on) for the noise operating point
 Rck ckr ckin 100
-Xck vdd 0 ckin clk clkb smp aucal_clkbuf
+Xck vdd 0 ckin clk clkb aucal_clkbuf
 * sampling TG gates: from the clock (mode 0), or held on with the tail on (mode 1, pass 3)
 Vmode mode 0 dc 0
-Bsmp smpx 0 V = v(smp) * (1 - v(mode)) + v(vdd) * v(mode)
+Bsmp smpx 0 V = v(clkb) * (1 - v(mode)) + v(vdd) * v(mode)
 Bckx clkx 0 V = v(clk) * (1 - v(mode))
 * cal = 0 (operation); trim buses as the logic decodes them (aucal_line drivers)
 Vcal rcal 0 dc 0

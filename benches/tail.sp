@@ -34,7 +34,7 @@ Xccol col 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * clock
 Vck ckr 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)
 Rck ckr ckin 100
-Xck vdd 0 ckin clk clkb smp aucal_clkbuf
+Xck vdd 0 ckin clk clkb aucal_clkbuf
 * cal = 0 (operation); trim buses as the logic decodes them (aucal_line drivers)
 Vcal rcal 0 dc 0
 Xlc vdd 0 rcal cal calb aucal_line
@@ -67,7 +67,7 @@ Xln2 vdd 0 rn2 tn2 tnb2 aucal_line
 Xln1 vdd 0 rn1 tn1 tnb1 aucal_line
 Xln0 vdd 0 rn0 tn0 tnb0 aucal_line
 * the block under test and its next stages
-Xcmp vdd 0 clk clkb smp vth col cal calb hl ts tp5 tp4 tp3 tp2 tp1 tp0 tn5 tn4 tn3 tn2 tn1 tn0
+Xcmp vdd 0 clk clkb clkb vth col cal calb hl ts tp5 tp4 tp3 tp2 tp1 tp0 tn5 tn4 tn3 tn2 tn1 tn0
 + vbp outp outn comparator
 Xol vdd 0 outp outn q qb outlatch
 * q's load in the channel: a NOR3 input and a few fF of wire

@@ -1,6 +1,6 @@
 * aucal-expo: the level above the four leaf blocks.
 *
-* aucal_clkbuf  the comparator's clock buffer: clk, its inverse clkb, the sampling window smp
+* aucal_clkbuf  the comparator's clock buffer: clk and its inverse clkb
 * aucal_channel one exposure channel: pixel, column sink, bias, comparator with its
 *               trim, output latch, pixel-reset NOR3, and the calibration FSM
 *               (SystemVerilog, co-simulated through d_cosim) with its bridges
@@ -14,18 +14,12 @@
 
 * ---------------------------------------------------------------------------------
 * Clock buffer. The bench clock (100 ohm, 200 ps edges) sees one kit clkbuf input.
-* clkb drives the comparator's tail switch, resets and sampling NMOS (about 10 fF); clk
-* drives the sampling PMOS and the FSM's input bridge. The smallest kit clock cells:
-* every fF switched a cycle costs 0.16 uW (R8).
-* smp, the comparator's sampling window: high while the clock is low, from ~0.9 ns (two
-* delay gates) after its falling edge, once the reset has settled, until its rising edge,
-* one gate after it and so before clkb falls.
-.subckt aucal_clkbuf vdd vss clkin clk clkb smp
+* clkb drives the comparator's tail switch, resets and sampling switches (its smp pin;
+* about 10 fF); clk drives the half unit's refresh PMOS and the FSM's input bridge. The
+* smallest kit clock cells: every fF switched a cycle costs 0.16 uW (R8).
+.subckt aucal_clkbuf vdd vss clkin clk clkb
 Xbuf clkin vss vss vdd vdd clk sky130_fd_sc_hd__clkbuf_1
 Xinv clk vss vss vdd vdd clkb sky130_fd_sc_hd__clkinv_1
-Xd1 clkin vss vss vdd vdd ckd1 sky130_fd_sc_hd__dlygate4sd3_1
-Xd2 ckd1 vss vss vdd vdd ckd2 sky130_fd_sc_hd__dlygate4sd3_1
-Xsm clkin ckd2 vss vss vdd vdd smp sky130_fd_sc_hd__nor2_1
 .ends aucal_clkbuf
 
 * ---------------------------------------------------------------------------------
@@ -74,7 +68,7 @@ Xi2 tb vss vss vdd vdd t sky130_fd_sc_hd__inv_4
 + trim6 trim5 trim4 trim3 trim2 trim1 trim0 col
 
 * clock
-Xclk vdd vss clk clki clkbi smpi aucal_clkbuf
+Xclk vdd vss clk clki clkbi aucal_clkbuf
 
 * bias: 1 uA reference into the column sink; vbp for the comparator's tail
 Xbias vdd vss ibias vbp aucal_bias
@@ -90,7 +84,7 @@ Xccol col vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 Xcvth vth vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * comparator with its trim, and the output latch
-Xcmp vdd vss clki clkbi smpi vth col cal calb cal ts tp5 tp4 tp3 tp2 tp1 tp0 tn5 tn4 tn3 tn2 tn1 tn0
+Xcmp vdd vss clki clkbi clkbi vth col cal calb cal ts tp5 tp4 tp3 tp2 tp1 tp0 tn5 tn4 tn3 tn2 tn1 tn0
 + vbp outp outn comparator
 Xol vdd vss outp outn out qb outlatch
 

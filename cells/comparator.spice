@@ -1,7 +1,7 @@
 * comparator: PMOS StrongARM, sampled inputs, one-sided MOS-capacitor trim on each integration node.
 *
-* clkb high resets (dip, din, outp, outn, s to vss), clkb low evaluates; smp high (a
-* window inside the reset) samples the inputs. outp resolves high when col < vth + Vos.
+* clkb high resets (dip, din, outp, outn, s to vss), clkb low evaluates; smp high
+* samples the inputs. outp resolves high when col < vth + Vos.
 * Trim, decoded by the logic from the code c: c >= 64 loads din (vth side) with tn = c - 64
 * units; c <= 63 loads dip (col side) with tp = 63 - c units and the sign unit ts, so Vos
 * rises one unit a code over all 128 codes. hl (= cal): about half a unit on dip (R2).
@@ -15,10 +15,8 @@ XM g a g vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.0609 as=0.0609 pd=0.71 p
 .subckt comparator vdd vss clk clkb smp vth col cal calb hl ts tp5 tp4 tp3 tp2 tp1 tp0
 + tn5 tn4 tn3 tn2 tn1 tn0 vbp outp outn
 * input network: cal puts col (cal = 0) or vth (cal = 1) on m; a sampling switch puts m on
-* inp while smp is high. smp falls before the tail turns on and rises only after the
-* reset has pulled s and the drains back, so in evaluation both gates float on equal C_loc
-* and see neither line, and no evaluation kick is dumped on a line: calibration and
-* operation decide alike (R1, R9).
+* inp while smp (clkb in the channel) is high, so in evaluation both gates float on
+* equal C_loc and see neither line: calibration and operation decide alike (R1, R9).
 XTsn col calb m vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ series TG n: R_TG ~10 kohm
 XTsp col cal m vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ series TG p
 XThn vth cal m vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ shunt TG n, equal

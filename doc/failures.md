@@ -246,12 +246,16 @@ nominal). The delay bench also finds each code's offset with the timed edge itse
 
 ## Evaluation kick dumped on the lines (sampling switch closed with the clock)
 Seen: offset_shorted above its limit at 4 of 10 fast_hot seeds, 1.25 to 2.26 mV, all of
-one sign (cal, fast_hot, 10 seeds). Cause: the sampling TG followed clk and reconnected
-the gates to col and vth as the clock fell, before the reset had pulled s and the drains
-back, so each gate's evaluation kick (a few tenths of a volt on C_loc) went onto its line;
-col (with the pixel) and vth give it back unequally, and in calibration both gates share
-vth. Fix: smp, a window from two delay gates after the falling edge to one gate after
-the rising edge (aucal_clkbuf), with NMOS-only sampling switches.
+one sign (cal, fast_hot, 10 seeds; sampling TGs on clk and clkb). Cause: the sampling TG
+reconnected the gates to col and vth as the clock fell, before the reset had pulled s
+and the drains back, so each gate's evaluation kick went onto its line; col (with the
+pixel) and vth give it back unequally, and in calibration both gates share vth. Tried:
+smp, a window from two kit delay gates after the falling edge to one gate after the
+rising edge, with NMOS-only switches: 2 of 10 seeds above the limit (1.22 and 2.11 mV),
+and the delay gates cost 4.2 uW (power 34.6 uW at tt). Kept: NMOS-only sampling switches
+on clkb (no window): 1 of 10 above (1.32 mV), power 30.4 uW. Still missed at fast_hot
+(signoff/pending): there the centre trim step is 1.8 mV and the half unit 0.6 of it, so
+rounding alone leaves up to 1.1 mV.
 
 ## Tail starved at slow_cold
 Seen: the LSB at slow_cold was 0.66x, at fast_hot 1.3x the typical one (ratio 2.0
