@@ -38,8 +38,8 @@ signoff: cosim
 	done
 
 crossings: cosim
-	$(SIGNOFF) run crossings/channel.toml || true
-	$(PYTHON) tools/crossings_table.py crossings/channel.toml build/signoff/crossings doc/crossings.md
+	$(SIGNOFF) run crossings/crossings.toml || true
+	$(PYTHON) tools/crossings_table.py crossings/crossings.toml build/signoff/crossings doc/crossings.md
 	@cat doc/crossings.md
 
 pending:
