@@ -5,10 +5,10 @@
 * resolve does not reach the latch (R5): only a resolved output acts.
 .subckt outlatch vdd vss outp outn q qb
 * skewed input inverters: strong lvt PMOS, weak long NMOS
-XIpp sb outp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong pull-up: lvt, W/L 11
-XIpn sb outp vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-down, W/L 0.1: trip >= 0.65 vdd at slow_cold
-XInp rb outn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as on outp: equal load on both comparator outputs
-XInn rb outn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on outp
+XIpp sb outp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong pull-up: lvt, W/L 11
+XIpn sb outp vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-down, W/L 0.1: trip >= 0.65 vdd at slow_cold
+XInp rb outn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as on outp: equal load on both comparator outputs
+XInn rb outn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on outp
 * NAND2: q = NAND(sb, qb)
 XQp1 q sb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND pull-up: drives the NOR3, a bridge and wire (~10 fF) in < 0.3 ns
 XQp2 q qb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND pull-up
