@@ -1,4 +1,4 @@
-"""Comparator core layout: draws build/gds/comparator.gds, every size read from cells/comparator.spice."""
+"""Comparator core layout: comparator.py [SPICE [GDS]] draws the top cell comparator from its schematic."""
 import math
 import sys
 from pathlib import Path
@@ -6,8 +6,8 @@ from pathlib import Path
 import klayout.db as db
 
 ROOT = Path(__file__).resolve().parent.parent
-SPICE = ROOT / "cells/comparator.spice"
-GDS = ROOT / "build/gds/comparator.gds"
+SPICE = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "cells/comparator.spice"
+GDS = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "build/gds/comparator.gds"
 TOP = "comparator"
 
 
@@ -63,7 +63,7 @@ L_ = {  # (layer, datatype)
     "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "li": (67, 20),
     "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44), "m2": (69, 20), "via2": (69, 44),
     "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "capm": (89, 44),
-    "m3pin": (70, 16), "m3txt": (70, 5),
+    "m2pin": (69, 16), "m2txt": (69, 5), "m3pin": (70, 16), "m3txt": (70, 5),
 }
 
 
@@ -184,6 +184,7 @@ MDEV = {"XTsp": "XTdp", "XThp": "XTop", "XTsn": "XTdn", "XThn": "XTon", "XM1": "
 MDEV.update({v: k for k, v in list(MDEV.items())})
 MNET = {"dip": "din", "outp": "outn", "inp": "inn"}
 MNET.update({f"tp{k}": f"tn{k}" for k in range(6)})
+RIGHT = set(MNET.values())                  # the din side's names
 MNET.update({v: k for k, v in list(MNET.items())})
 SUPPLY = ("vdd", "vss")
 
@@ -228,13 +229,16 @@ def mirror(spec):
             for name, first, n in reversed(spec)]
 
 
-def dummies(seg, net):
-    """Shorted end fingers (gate, source and drain on one net)."""
-    if seg.diffs[0] != net or seg.diffs[-1] != net:
-        fail(f"row ends are not on {net}; no shorted dummy fits")
-    l0, l1 = seg.gates[0][1], seg.gates[-1][1]
-    seg.diffs = [net] + seg.diffs + [net]
-    seg.gates = [(net, l0)] + seg.gates + [(net, l1)]
+def dummies(seg, net, ends="LR"):
+    """Shorted end fingers (gate, source and drain on one net) at the left and/or right end."""
+    if "L" in ends:
+        if seg.diffs[0] != net:
+            fail(f"stripe starts on {seg.diffs[0]}, not {net}: no shorted dummy fits")
+        seg.diffs, seg.gates = [net] + seg.diffs, [(net, seg.gates[0][1])] + seg.gates
+    if "R" in ends:
+        if seg.diffs[-1] != net:
+            fail(f"stripe ends on {seg.diffs[-1]}, not {net}: no shorted dummy fits")
+        seg.diffs, seg.gates = seg.diffs + [net], seg.gates + [(net, seg.gates[-1][1])]
     return seg
 
 
@@ -257,6 +261,7 @@ def units_stripe(names, node, kind_w):
 class Tap:
     """Substrate tap island in a row (p+), tied to vss."""
     kind = "ptap"
+    diffs = ()
 
     def __init__(self, w):
         self.w, self.width = w, TAP_W
@@ -300,25 +305,25 @@ def build_rows():
     tail = []
     for r in range(nrow):
         spec = [("XMcs", "s", g)]
-        left, right = dummies(chain(spec), "vdd"), dummies(chain(mirror(spec)), "vdd")
+        left, right = dummies(chain(spec), cs.s, "L"), dummies(chain(mirror(spec)), cs.s, "R")
         center = chain([("XMsw", "s", None)]) if r == 0 else None
         tail.append(sym_row(f"tail{r}", [left], [right], center))
     # latch PMOS and input TG PMOS
     tgp, m3 = [("XTsp", "d", None), ("XThp", "s", None)], [("XM3", "s", None)]
     prow = sym_row("platch", [chain(tgp), chain(m3)], [chain(mirror(tgp)), chain(mirror(m3))])
-    # input pair, common centroid A^(n/2) B^n A^(n/2) with shorted dummies
-    n1 = dev("XM1").nf
-    if n1 % 2 or dev("XM2").nf != n1:
-        fail("XM1/XM2: equal, even finger counts needed for the common-centroid row")
-    pair = dummies(chain([("XM1", "s", n1 // 2), ("XM2", "s", n1), ("XM1", "s", n1 // 2)]), dev("XM1").s)
-    prow2 = sym_row("pair", [], [], pair)
+    # input pair: cross-coupled quad (A B over B A), one stripe a row, shorted dummies at the ends
+    n1, src = dev("XM1").nf, dev("XM1").s
+    if n1 % 4 or dev("XM2").nf != n1:
+        fail("XM1/XM2: equal finger counts, multiples of 4, needed for the quad")
+    quad = [sym_row(f"pair{r}", [], [], dummies(chain([(a, "s", n1 // 2), (b, "s", n1 // 2)]), src))
+            for r, (a, b) in enumerate((("XM1", "XM2"), ("XM2", "XM1")))]
     # latch NMOS, resets, input TG NMOS
     tgn, rst = [("XTsn", "d", None), ("XThn", "s", None)], [("XM7", "d", None), ("XM9", "s", None)]
     nrow_ = sym_row("nlatch", [chain(tgn), chain(rst)], [chain(mirror(tgn)), chain(mirror(rst))],
                     chain([("XM5", "d", None), ("XM6", "s", None)]))
     # trim arrays
     trim = trim_rows()
-    return [tail + [prow], [prow2], [nrow_] + trim]
+    return [tail + [prow], quad, [nrow_] + trim]
 
 
 def bitrev_order(n):
@@ -442,22 +447,16 @@ def contact_column(S, cx, y0, y1, licon_ys):
 
 
 def head_depth():
-    return PC_DIFF + LICON + 100          # below diffusion bottom: licon and its li
-
-
-def via(S, cut, x, y, lower, upper, enc_lo, enc_hi):
-    S.sq(cut, x, y, {"via1": VIA1, "via2": VIA2, "via3": VIA3}[cut])
+    return PC_DIFF + LICON + 100          # below the diffusion: poly licon and its li
 
 
 def ring(S, box, kind):
-    """Guard ring of width RING_W just outside box (x0, y0, x1, y1); n+ in nwell or p+."""
+    """Guard ring of width RING_W around box (x0, y0, x1, y1): n+ tap (kind 'n') or p+ tap."""
     x0, y0, x1, y1 = box
     X0, Y0, X1, Y1 = x0 - RING_W, y0 - RING_W, x1 + RING_W, y1 + RING_W
-    sides = [(X0, Y0, X1, y0), (X0, y1, X1, Y1), (X0, y0, x0, y1), (x1, y0, X1, y1)]
-    for b in sides:
-        S.box("tap", *b)
-        S.box("li", *b)
-        S.box("m1", *b)
+    for b in [(X0, Y0, X1, y0), (X0, y1, X1, Y1), (X0, y0, x0, y1), (x1, y0, X1, y1)]:
+        for layer in ("tap", "li", "m1"):
+            S.box(layer, *b)
     c = RING_W // 2
     for yy in (Y0 + c, Y1 - c):
         for x in spread(X0 + RING_W, X1 - RING_W, LICON, 330, 0):
@@ -467,19 +466,23 @@ def ring(S, box, kind):
         for y in spread(Y0 + RING_W, Y1 - RING_W, LICON, 330, 0):
             S.sq("licon", xx, y, LICON)
             S.sq("mcon", xx, y, MCON)
-    imp = "nsdm" if kind == "n" else "psdm"
-    outer = db.Region(db.Box(X0 - IMP_ENC, Y0 - IMP_ENC, X1 + IMP_ENC, Y1 + IMP_ENC))
     inner = db.Region(db.Box(x0 + IMP_ENC, y0 + IMP_ENC, x1 - IMP_ENC, y1 - IMP_ENC))
-    S.r[imp] += outer - inner
+    S.r["nsdm" if kind == "n" else "psdm"] += db.Region(
+        db.Box(X0 - IMP_ENC, Y0 - IMP_ENC, X1 + IMP_ENC, Y1 + IMP_ENC)) - inner
     return inner, (X0 + c, X1 - c), (X0, Y0, X1, Y1)
 
 
-# --- channels -----------------------------------------------------------------------------
-def pack(ivs):
-    """ivs: net -> (lo, hi). Mirrored pairs share a track; returns net -> track index."""
+# --- routing: met1 stubs up/down to met2 channel tracks, met3 trunks between channels -------
+def pack(ivs, flip):
+    """ivs: net -> (lo, hi). Mirrored nets share a track; returns (net -> track, tracks)."""
+    full = {n for n in ivs if ivs[n][0] < 0 < ivs[n][1]}
+
+    def key(n):
+        canon = min(n, MNET.get(n, n))
+        return (n not in full, canon, (n != canon) ^ flip)
+
     groups, seen = [], set()
-    full = [n for n in ivs if ivs[n][0] < 0 < ivs[n][1]]
-    for n in sorted(ivs, key=lambda n: (n not in full, min(n, MNET.get(n, n)), n)):
+    for n in sorted(ivs, key=key):
         if n in seen:
             continue
         m = MNET.get(n)
@@ -490,7 +493,7 @@ def pack(ivs):
     tracks, out = [], {}
     for g in groups:
         for t, used in enumerate(tracks + [[]]):
-            if all(all(ivs[n][1] + 200 <= a or ivs[n][0] >= b + 200 for a, b in used) for n in g):
+            if all(ivs[n][1] + 200 <= a or ivs[n][0] >= b + 200 for n in g for a, b in used):
                 if t == len(tracks):
                     tracks.append(used)
                 for n in g:
@@ -500,100 +503,151 @@ def pack(ivs):
     return out, len(tracks)
 
 
+def dist(x, lo, hi):
+    return max(lo - x, 0, x - hi)
+
+
+PRIORITY = ["dip", "outp", "inp", "s", "nt", "vth", "col", "clkb", "vbp", "cal", "calb"]
+CAPS = (("XClp", "XCfp"), ("XCln", "XCfn"))      # beside the pair, top to bottom, left and right
+
+
+def place_trunks(keys, spans, xmax, keepout):
+    """keys: (net, side) -> channel indices; spans: (net, channel) -> (lo, hi) of its pins.
+    Mirrored keys get mirrored x; each trunk sits where its tracks need the least extension.
+    keepout (first, last channel, |x| limit): trunks that pass those channels stay inside."""
+    groups, seen = [], set()
+
+    def rank(n):
+        r = [PRIORITY.index(m) for m in (n, MNET.get(n, n)) if m in PRIORITY]
+        return (min(r) if r else len(PRIORITY), min(n, MNET.get(n, n)), n)
+
+    for net, side in sorted(keys, key=lambda k: (rank(k[0]), k[1])):
+        if (net, side) in seen:
+            continue
+        opp = "R" if side == "L" else "L"
+        other = (MNET[net], opp) if (MNET.get(net), opp) in keys else (net, opp)
+        g = [(net, side)] + ([other] if other in keys and other not in seen else [])
+        seen.update(g)
+        groups.append(g)
+    placed, tx = [], {}
+    for g in groups:
+        best = None
+        for X in range(TRUNK_P // 2, xmax - TRUNK_P, 50):
+            xs = [(k, -X if k[1] == "L" else X) for k in g]
+            ok = all(abs(x - px) >= TRUNK_P or max(keys[k]) + 1 < plo or phi + 1 < min(keys[k])
+                     for k, x in xs for px, plo, phi in placed)
+            ok = ok and all(X <= keepout[2] or max(keys[k]) < keepout[0] or min(keys[k]) > keepout[1] for k in g)
+            if ok:
+                cost = sum(dist(x, *spans[(k[0], c)]) for k, x in xs for c in keys[k] if (k[0], c) in spans)
+                if best is None or cost < best[0]:
+                    best = (cost, xs)
+        if best is None:
+            fail(f"no room for the trunks of {[k[0] for k in g]}")
+        for k, x in best[1]:
+            tx[k] = x
+            placed.append((x, min(keys[k]), max(keys[k])))
+    return tx
+
+
+def label(S, layer, net, x, y, half):
+    S.box(layer + "pin", x - half, y - half, x + half, y + half)
+    S.texts.append((layer, net, x, y))
+
+
 def main():
     regions = build_rows()
-    kinds = ("n", "n", "p")              # ring kind of each region: vdd well, s well, substrate
-    # pins of every row, in row coordinates (x absolute, y from the diffusion bottom)
+    ring_net = ("vdd", dev("XM1").b, "vss")               # vdd well, pair well, substrate
+    kinds = ("n", "n", "p")
     rows = [row for reg in regions for row in reg]
+    for reg, rnet in zip(regions, ring_net):
+        hx = max(r.half for r in reg) + RING_GAP
+        for row in reg:
+            row.ring = (rnet, hx + RING_W // 2)
     for row in rows:
-        row.pins = []
-        row.shapes = Shapes()
+        row.pins, row.shapes = [], Shapes()
         for seg, x0 in row.items:
             draw_seg(row.shapes, seg, x0, 0, row.pins)
     for name, d in DEV.items():
         if d.kind != "mim" and FINGERS[name] != d.nf:
             fail(f"{name}: {FINGERS[name]} of its {d.nf} fingers drawn")
-    # nets, their sides and channels
-    chans = {}
-    for row in rows:
-        for ch, net, x, _ in row.pins:
-            chans.setdefault(net, set()).add((row.name, ch))
-    side = {}
-    for row in rows:
-        for ch, net, x, _ in row.pins:
-            s = side.setdefault(net, set())
-            if x <= 0:
-                s.add("L")
-            if x >= 0:
-                s.add("R")
-    side["inp"].add("L"), side["dip"].add("L"), side["inn"].add("R"), side["din"].add("R")
-    trunk_nets = {n for n in side if len(chans[n]) > 1 or n in PORTS}
+    # channels top to bottom, the pins of each net in each
+    chans = [(row, ch) for row in rows for ch in ("top", "bot")]
+    pins = [{} for _ in chans]
+    for ci, (row, ch) in enumerate(chans):
+        for c, net, x, _ in row.pins:
+            if c == ch:
+                pins[ci].setdefault(net, []).append(x)
+    spans = {(n, ci): (min(xs), max(xs)) for ci, p in enumerate(pins) for n, xs in p.items()}
+    side, nch = {}, {}
+    for (n, ci), (lo, hi) in spans.items():
+        side.setdefault(n, set()).update({"L"} if hi < 0 else {"R"} if lo > 0 else {"L", "R"})
+        nch.setdefault(n, set()).add(ci)
     for p in PORTS:
         if p not in side:
             fail(f"port {p} reaches no device")
-    # trunk slots, innermost first: vss, then mirrored pairs
-    prio = ["vss", "dip", "inp", "outp", "s", "nt", "vdd", "clkb", "vth", "vbp", "col", "cal", "calb", "ts"]
-    prio += [f"tp{k}" for k in range(6)]
-    def key(n):
-        ranks = [prio.index(m) for m in (n, MNET.get(n, n)) if m in prio]
-        return (min(ranks) if ranks else 99, min(n, MNET.get(n, n)), n)
-
-    slots, done = [], set()
-    for n in sorted(trunk_nets, key=key):
-        if n in done:
+    caps = {c: dev(c) for side_caps in CAPS for c in side_caps}
+    for name, d in DEV.items():
+        if d.kind == "mim" and name not in caps:
+            fail(f"{name}: no place for this MIM cap in the floorplan")
+    # trunks: supplies at the edges, the rest next to their pins
+    xcore = max(r.ring[1] for r in rows) + RING_W // 2 + NWELL_ENC
+    E = {"vss": xcore + 600, "vdd": xcore + 600 + VSS_GAP}       # vss inside: MIM bottom plates on it
+    edge = E["vdd"] + TRUNK_W // 2 + 300
+    pair_ch = [ci for ci, (row, _) in enumerate(chans) if row in regions[1]]
+    band = {c: pair_ch[0] for c in caps}                          # a cap's strap: beside the pair
+    capm_in = E["vss"] - 600 - max(caps[c].w for c in caps)       # |x| of the caps' inner edge
+    keys = {}
+    for n in side:
+        capch = {band[c] for c, d in caps.items() if d.nets[0] == n}
+        if n in SUPPLY or len(nch[n]) + len(capch) < 2:
             continue
-        if side[n] == {"L", "R"}:
-            slots.append((n, n))
-        else:
-            m = MNET.get(n)
-            l = n if "L" in side[n] else (m if m in trunk_nets and side.get(m) == {"L"} else None)
-            r = n if "R" in side[n] else (m if m in trunk_nets and side.get(m) == {"R"} else None)
-            slots.append((l, r))
-            done.update(x for x in (l, r) if x)
-        done.add(n)
-    half = max(row.half for row in rows) + RING_GAP + RING_W + NWELL_ENC
-    xt0 = half + 1000
-    tx = {}                                # (net, side) -> x
-    for i, (l, r) in enumerate(slots):
-        off = 0 if i == 0 else VSS_GAP + (i - 1) * TRUNK_P
-        if l:
-            tx[(l, "L")] = -(xt0 + off)
-        if r:
-            tx[(r, "R")] = xt0 + off
-    print("trunks (inner to outer):", " ".join(f"{l or '-'}/{r or '-'}" for l, r in slots))
-    if slots[0] != ("vss", "vss"):
-        fail("vss must have the innermost trunks")
+        for s in side[n]:
+            keys[(n, s)] = {ci for ci in nch[n] if (spans[(n, ci)][0] <= 0 if s == "L" else spans[(n, ci)][1] >= 0)}
+        if side[n] == {"L", "R"} and not keys[(n, "L")] & keys[(n, "R")]:
+            kl, kr = keys[(n, "L")], keys[(n, "R")]               # one track joins the two trunks,
+            ci = min(sorted(nch[n]), key=lambda c: (max(kl | {c}) - min(kl | {c}) + max(kr | {c}) - min(kr | {c})))
+            keys[(n, "L")].add(ci)
+            keys[(n, "R")].add(ci)
+    for c, d in caps.items():
+        s = "L" if c in CAPS[0] else "R"
+        if (d.nets[0], s) not in keys:
+            fail(f"{c}: its node {d.nets[0]} has no trunk on side {s}")
+        keys[(d.nets[0], s)].add(band[c])
+    tx = place_trunks(keys, spans, xcore - RING_W - NWELL_ENC,
+                      (pair_ch[0] - 1, pair_ch[-1] + 1, capm_in - CAPM_M3 - TRUNK_W))
+    # a port's pin: one of its tracks runs out to the edge
+    pin_at = {}
+    for p in PORTS:
+        m = MNET.get(p)
+        if p in SUPPLY or p in pin_at:
+            continue
+        s = "L" if side[p] == {"L"} or (side[p] == {"L", "R"} and p not in RIGHT) else "R"
+        ci = min(nch[p], key=lambda c: spans[(p, c)][0] if s == "L" else -spans[(p, c)][1])
+        pin_at[p] = (ci, -edge if s == "L" else edge)
+        if m in PORTS and m not in pin_at:          # its mirror: same channel, other edge
+            if ci not in nch[m]:
+                fail(f"ports {p} and {m} are not in the same channels")
+            pin_at[m] = (ci, -pin_at[p][1])
     # tracks of each channel
-    for row in rows:
-        row.tracks = {}
-        for ch in ("top", "bot"):
-            xs = {}
-            for c, net, x, _ in row.pins:
-                if c == ch:
-                    xs.setdefault(net, []).append(x)
-            ivs = {}
-            for net, v in xs.items():
-                lo, hi = min(v), max(v)
-                ext = [tx[(net, s)] for s in "LR" if (net, s) in tx and
-                       (net in SUPPLY or (s == "L" and lo <= 0) or (s == "R" and hi >= 0))]
-                ivs[net] = (min([lo] + ext) - TRACK_EXT, max([hi] + ext) + TRACK_EXT)
-            row.tracks[ch] = (ivs,) + pack(ivs)
-    # a net on both sides needs one track from trunk to trunk
-    for net in sorted(trunk_nets):
-        if side[net] == {"L", "R"}:
-            have = [(row, ch) for row in rows for ch in ("top", "bot") if net in row.tracks[ch][0]]
-            if not any(row.tracks[ch][0][net][0] < tx[(net, "L")] and row.tracks[ch][0][net][1] > tx[(net, "R")]
-                       for row, ch in have):
-                row, ch = have[0]
-                ivs = dict(row.tracks[ch][0])
-                ivs[net] = (tx[(net, "L")] - TRACK_EXT, tx[(net, "R")] + TRACK_EXT)
-                row.tracks[ch] = (ivs,) + pack(ivs)
-    # stack rows, top to bottom; a region is its rows inside one guard ring
+    for ci, (row, ch) in enumerate(chans):
+        ivs = {}
+        for n, xs in pins[ci].items():
+            pts = list(xs) + [tx[(n, s)] for s in "LR" if ci in keys.get((n, s), ())]
+            if n in SUPPLY:
+                pts += [-E[n], E[n]]
+            if n == row.ring[0]:
+                pts += [-row.ring[1], row.ring[1]]
+            if pin_at.get(n, (None,))[0] == ci:
+                pts.append(pin_at[n][1])
+            ivs[n] = (min(pts) - TRACK_EXT, max(pts) + TRACK_EXT)
+        row.tracks = getattr(row, "tracks", {})
+        row.tracks[ch] = (ivs,) + pack(ivs, ci % 2)
+    # stack the three ringed regions
     S = Shapes()
     y, region_boxes = 0, []
     for reg, kind in zip(regions, kinds):
-        edge = RING_W + (NWELL_ENC if kind == "n" else IMP_ENC)   # ring and well past the ring box
-        y -= edge + RING_GAP
+        ext = RING_W + (NWELL_ENC if kind == "n" else IMP_ENC)   # ring and well outside the ring box
+        y -= ext + RING_GAP
         top_y = y
         for row in reg:
             nt, nb = row.tracks["top"][2], row.tracks["bot"][2]
@@ -605,40 +659,38 @@ def main():
         bot_y = y + ROW_GAP
         hx = max(r.half for r in reg) + RING_GAP
         region_boxes.append((reg, kind, (-hx, bot_y - RING_GAP, hx, top_y + RING_GAP)))
-        y = bot_y - RING_GAP - edge - REGION_GAP
-    # draw rows, stubs, tracks
-    tracks_of = {}                       # (net, side) -> [y of tracks on that trunk]
-    for row in rows:
-        row.track_boxes = []
-        for layer, reg in row.shapes.r.items():
-            S.r[layer] += reg.moved(0, row.y0)
-        for ch, net, x, yf in row.pins:
-            ty = row.ty[ch][row.tracks[ch][1][net]]
-            yf += row.y0
-            e = VIA1 // 2 + VIA1_ENC[1]
-            S.box("m1", x - STUB_W // 2, yf, x + STUB_W // 2, ty + (e if ch == "top" else -e))
-            S.sq("via1", x, ty, VIA1)
-        for ch in ("top", "bot"):
-            ivs, idx, _ = row.tracks[ch]
-            for net, (lo, hi) in ivs.items():
-                ty = row.ty[ch][idx[net]]
-                S.box("m2", lo, ty - TRACK_W // 2, hi, ty + TRACK_W // 2)
-                for s in "LR":
-                    if (net, s) in tx and lo <= tx[(net, s)] <= hi:
-                        S.sq("via2", tx[(net, s)], ty, VIA2)
-                        tracks_of.setdefault((net, s), []).append(ty)
-                row.track_boxes.append((net, lo, hi, ty))
-    # rings, wells, implants
-    ring_net = ("vdd", "s", "vss")
-    pdev = db.Region()
-    for (reg, kind, box), rnet in zip(region_boxes, ring_net):
-        inner, xs, outer = ring(S, box, kind)
-        for row in reg:
-            for net, lo, hi, ty in row.track_boxes:
-                if net == rnet:
-                    for x in xs:
-                        if lo <= x <= hi:
-                            S.sq("via1", x, ty, VIA1)
+        y = bot_y - RING_GAP - ext - REGION_GAP
+    # rows, stubs, tracks, vias
+    trunk_ys = {}                                        # (net, side) -> y of its vias
+    for ci, (row, ch) in enumerate(chans):
+        if ch == "top":
+            for layer, reg in row.shapes.r.items():
+                S.r[layer] += reg.moved(0, row.y0)
+            for c, net, x, yf in row.pins:
+                ty = row.ty[c][row.tracks[c][1][net]]
+                e = VIA1 // 2 + VIA1_ENC[1]
+                S.box("m1", x - STUB_W // 2, yf + row.y0, x + STUB_W // 2, ty + (e if c == "top" else -e))
+                S.sq("via1", x, ty, VIA1)
+        ivs, idx, _ = row.tracks[ch]
+        for net, (lo, hi) in ivs.items():
+            ty = row.ty[ch][idx[net]]
+            S.box("m2", lo, ty - TRACK_W // 2, hi, ty + TRACK_W // 2)
+            for s in "LR":
+                if ci in keys.get((net, s), ()):
+                    S.sq("via2", tx[(net, s)], ty, VIA2)
+                    trunk_ys.setdefault((net, s), []).append(ty)
+                if net in SUPPLY:
+                    S.sq("via2", E[net] * (-1 if s == "L" else 1), ty, VIA2)
+                    trunk_ys.setdefault((net, s + "E"), []).append(ty)
+            if net == row.ring[0]:
+                for x in (-row.ring[1], row.ring[1]):
+                    S.sq("via1", x, ty, VIA1)                 # ring tied to its net
+            if pin_at.get(net, (None,))[0] == ci:
+                label(S, "m2", net, pin_at[net][1] + (TRACK_EXT - 150 if pin_at[net][1] < 0 else 150 - TRACK_EXT),
+                      ty, 140)
+    # rings, wells, implants, lvt and npc layers
+    for reg, kind, box in region_boxes:
+        inner, _, outer = ring(S, box, kind)
         if kind == "n":
             X0, Y0, X1, Y1 = outer
             S.box("nwell", X0 - NWELL_ENC, Y0 - NWELL_ENC, X1 + NWELL_ENC, Y1 + NWELL_ENC)
@@ -650,88 +702,68 @@ def main():
                     if isinstance(seg, Tap):
                         taps.insert(db.Box(x0, row.y0, x0 + TAP_W, row.y0 + seg.w))
             S.r["tap"] += taps
-            isl = taps.sized(IMP_ENC)
-            S.r["psdm"] += isl
-            S.r["nsdm"] += inner - isl
+            S.r["psdm"] += taps.sized(IMP_ENC)
+            S.r["nsdm"] += inner - taps.sized(IMP_ENC)
         for row in reg:
             for seg, x0 in row.items:
-                if getattr(seg, "kind", "") == "plvt":
+                if seg.kind == "plvt":
                     S.box("lvtn", x0 - 180, row.y0 - head_depth() - 50, x0 + seg.width + 180,
                           row.y0 + seg.w + POLY_END + 180)
             xa = min(x0 for _, x0 in row.items)
             xb = max(x0 + s.width for s, x0 in row.items)
             ly = row.y0 - PC_DIFF - LICON // 2
             S.box("npc", xa, ly - LICON // 2 - NPC_ENC, xb, ly + LICON // 2 + NPC_ENC)
-    # MIM caps beside the pair, on the vss trunk
-    pair_row = regions[1][0]
-    yc = (pair_row.ty["top"][-1] + pair_row.ty["bot"][-1]) // 2
-    taps = {}
-    for caps, s in ((("XClp", "XCfp"), "L"), (("XCln", "XCfn"), "R")):
+    # MIM caps beside the pair: bottom plate on the vss trunk, top plate strapped on met4 to its trunk
+    _, _, (_, py0, _, py1) = region_boxes[1]
+    for cs, s in zip(CAPS, "LR"):
         sign = -1 if s == "L" else 1
-        ds = [dev(c) for c in caps]
-        total = sum(d.l for d in ds) + CAP_GAP * (len(ds) - 1)
-        top = yc + total // 2 // 5 * 5
-        xin = xt0 - 1200                  # capm outer edge, |x|: CAPM_M3 from the next trunk
-        wmax = max(d.w for d in ds)
-        bx0, bx1 = sign * (xt0 + TRUNK_W // 2), sign * (xin - wmax - CAPM_ENC)
-        S.box("m3", bx0, top + CAPM_ENC, bx1, top - total - CAPM_ENC)
-        tracks_of.setdefault(("vss", s), []).extend([top + CAPM_ENC, top - total - CAPM_ENC])
-        for d in ds:
-            net = d.nets[0]
-            cx0, cx1 = sign * xin, sign * (xin - d.w)
-            S.box("capm", cx0, top, cx1, top - d.l)
-            S.box("m4", cx0 - sign * 100, top - 100, cx1 + sign * 100, top - d.l + 100)
-            for vx in spread(min(cx0, cx1), max(cx0, cx1), VIA3, 600, 300):
+        total = sum(caps[c].l for c in cs) + CAP_GAP * (len(cs) - 1)
+        if total + 2 * CAPM_ENC > py1 - py0 + 2 * REGION_GAP:
+            fail("the MIM caps do not fit beside the input pair")
+        top = (py0 + py1 + total) // 2 // 5 * 5
+        xo = sign * (E["vss"] - 600)                      # capm outer edge
+        S.box("m3", sign * (E["vss"] + TRUNK_W // 2), top + CAPM_ENC,
+              xo - sign * (max(caps[c].w for c in cs) + CAPM_ENC), top - total - CAPM_ENC)
+        trunk_ys.setdefault(("vss", s + "E"), []).extend([top + CAPM_ENC, top - total - CAPM_ENC])
+        for c in cs:
+            d = caps[c]
+            xi, ym = xo - sign * d.w, top - d.l // 2
+            S.box("capm", xo, top, xi, top - d.l)
+            S.box("m4", xo - sign * 100, top - 100, xi + sign * 100, top - d.l + 100)
+            for vx in spread(min(xo, xi), max(xo, xi), VIA3, 600, 300):
                 for vy in spread(top - d.l, top, VIA3, 600, 300):
                     S.sq("via3", vx, vy, VIA3)
-            sy = top - d.l // 2
-            t = tx[(net, s)]
-            S.box("m4", t + sign * 250, sy - 300, cx0 - sign * 300, sy + 300)
-            S.sq("via3", t, sy, VIA3)
-            tracks_of.setdefault((net, s), []).append(sy)
+            t = tx[(d.nets[0], s)]
+            S.box("m4", t - sign * 250, ym - 300, xi + sign * 300, ym + 300)
+            S.sq("via3", t, ym, VIA3)
+            trunk_ys.setdefault((d.nets[0], s), []).append(ym)
+            FINGERS[c] = 1
             top -= d.l + CAP_GAP
-            FINGERS[d.name] = 1
-    for name, d in DEV.items():
-        if d.kind == "mim" and FINGERS[name] != 1:
-            fail(f"{name}: MIM cap not placed")
-    # trunks; ports reach the nearer edge and carry their label
-    bb = S.r["m2"].bbox() + S.r["m3"].bbox() + S.r["nwell"].bbox() + S.r["tap"].bbox()
-    labelled = set()
-    for (net, s), ys in sorted(tracks_of.items()):
-        x = tx[(net, s)]
+    # trunks
+    for (net, s), ys in sorted(trunk_ys.items()):
+        x = E[net] * (-1 if s[0] == "L" else 1) if s.endswith("E") else tx[(net, s)]
         lo, hi = min(ys) - 250, max(ys) + 250
-        if hi - lo < 1000:                 # met3.6 minimum area
+        if hi - lo < 1000:                                   # met3.6 minimum area
             lo, hi = (lo + hi) // 2 - 500, (lo + hi) // 2 + 500
-        if net in PORTS:
-            if bb.top - hi < lo - bb.bottom:
-                hi = bb.top
-                ly = hi - 300
-            else:
-                lo = bb.bottom
-                ly = lo + 300
-            if net not in labelled and (s == "L" or side[net] == {"R"}):
-                S.box("m3pin", x - TRUNK_W // 2, ly - 200, x + TRUNK_W // 2, ly + 200)
-                S.texts.append((net, x, ly))
-                labelled.add(net)
         S.box("m3", x - TRUNK_W // 2, lo, x + TRUNK_W // 2, hi)
-    missing = set(PORTS) - labelled
-    if missing:
-        fail(f"ports without a label: {sorted(missing)}")
+        if s == "LE":
+            label(S, "m3", net, x, hi - 300, 150)
+    labelled = {t[1] for t in S.texts}
+    if set(PORTS) - labelled:
+        fail(f"ports without a label: {sorted(set(PORTS) - labelled)}")
     # write
-    ly_ = db.Layout()
-    ly_.dbu = 0.001
-    top = ly_.create_cell(TOP)
+    out = db.Layout()
+    out.dbu = 0.001
+    top = out.create_cell(TOP)
     for k, reg in S.r.items():
-        top.shapes(ly_.layer(*L_[k])).insert(reg.merged())
-    for net, x, y in S.texts:
-        top.shapes(ly_.layer(*L_["m3txt"])).insert(db.Text(net, x, y))
-        top.shapes(ly_.layer(*L_["m3pin"])).insert(db.Text(net, x, y))
+        top.shapes(out.layer(*L_[k])).insert(reg.merged())
+    for layer, net, x, y in S.texts:
+        top.shapes(out.layer(*L_[layer + "txt"])).insert(db.Text(net, x, y))
     GDS.parent.mkdir(parents=True, exist_ok=True)
-    ly_.write(str(GDS))
+    out.write(str(GDS))
     b = top.bbox()
-    print(f"comparator: {b.width() / 1000:.2f} x {b.height() / 1000:.2f} um = "
-          f"{b.width() * b.height() / 1e6:.0f} um2, {sum(1 for d in DEV.values() if d.kind != 'mim')} MOS, "
-          f"{len(rows)} rows -> {GDS.relative_to(ROOT)}")
+    print(f"comparator: {b.width() / 1000:.2f} x {b.height() / 1000:.2f} um = {b.width() * b.height() / 1e6:.0f} um2, "
+          f"{len(rows)} rows, {len(keys)} trunks -> {GDS}")
 
 
 if __name__ == "__main__":
