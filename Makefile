@@ -7,17 +7,21 @@
 #                 `signoff run` whole on each configuration in signoff/, and print
 #                 signoff/pending
 #   make lint     lint and synthesise the calibration logic
+#   make layout   draw the comparator core (build/gds/), extract it with signoff
+#                 (capacitance only, build/extracted/) and render doc/comparator_layout.png
 #   make clean    remove build/
 #
 # Needs ngspice 45 (with XSPICE d_cosim and vlnggen), Verilator, Yosys, python3 with
-# numpy, scipy and pytest, and `signoff` (the project's sign-off tool) on PATH.
+# numpy, scipy and pytest, and `signoff` (the project's sign-off tool) on PATH; the layout
+# needs a Python with the klayout module (LAYOUT_PYTHON, default $PYTHON_EXE).
 
 SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all typ test pytest signoff pending clean
+.PHONY: all typ test pytest signoff pending layout clean
 
 all: cosim
 
@@ -34,6 +38,15 @@ signoff: cosim
 	  echo "== signoff run $$c"; \
 	  $(SIGNOFF) run $$c; \
 	done
+
+layout: build/gds/comparator.gds doc/comparator_layout.png
+	$(SIGNOFF) extract signoff/comparator.toml comparator
+
+build/gds/comparator.gds: layout/comparator.py cells/comparator.spice
+	$(LAYOUT_PYTHON) layout/comparator.py
+
+doc/comparator_layout.png: build/gds/comparator.gds layout/render.py
+	$(LAYOUT_PYTHON) layout/render.py $< $@ 640
 
 pending:
 	@echo "== signoff/pending (open items)"; cat signoff/pending
