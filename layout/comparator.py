@@ -30,15 +30,12 @@ M1_ENC = 60         # m1.5
 VIA1 = 150          # via.1a
 VIA1_ENC = (55, 85)  # via.4a/5a, m2.4/m2.5
 VIA2 = 200          # via2.1a
-VIA2_ENC = 85       # via2.4a/m3.4 (0.085 along the wire)
 VIA3 = 200          # via3.1
-VIA3_SP = 200       # via3.2
 CAPM_ENC = 140      # capm.3 met3 around capm, capm.4 capm around via3
 CAPM_M3 = 1340      # capm.11 (Magic) capm to unrelated met3
 TAP_ENC = 120       # licon.7
 IMP_ENC = 125       # nsd/psd.5 implant around diffusion or tap
 NWELL_ENC = 180     # diff/tap.8/10 nwell around p+ diffusion and n+ tap
-NWELL_SP = 1270     # nwell.2a
 
 # --- design pitches (nm) ------------------------------------------------------------------
 SD = 360            # source/drain stripe between gates
@@ -46,14 +43,14 @@ SEG_GAP = 800       # between diffusion segments of a row (lvtn.3b with margin)
 STUB_W = 260        # met1 stub: via1 with 0.055 each side
 TRACK_W = 300       # met2 channel track
 TRACK_P = 500       # channel track pitch
-TRACK_EXT = 250     # track past its last via
+TRACK_EXT = 250     # track past its last via (via2.5: 0.085)
 TRUNK_W = 400       # met3 trunk
 TRUNK_P = 700       # trunk pitch
 VSS_GAP = 1000      # vss trunk to the next one (wide bottom plate on vss, met3.3c)
 RING_W = 420        # guard ring tap width
 RING_GAP = 600      # ring to devices and tracks
 ROW_GAP = 300       # between the channels of stacked rows
-REGION_GAP = 1500   # between wells / regions
+REGION_GAP = 1500   # between wells / regions (nwell.2a: 1.27)
 TAP_W = 420         # substrate tap island in the trim rows
 CAP_GAP = 2000      # between MIM caps
 TRIM_COLS = 32      # trim units a row and side
@@ -549,6 +546,45 @@ def place_trunks(keys, spans, xmax, keepout):
     return tx
 
 
+def wells(S, reg, kind, box):
+    """Guard ring, well, implants, lvtn and npc of one region."""
+    inner, _, outer = ring(S, box, kind)
+    if kind == "n":
+        X0, Y0, X1, Y1 = outer
+        S.box("nwell", X0 - NWELL_ENC, Y0 - NWELL_ENC, X1 + NWELL_ENC, Y1 + NWELL_ENC)
+        S.r["psdm"] += inner
+    else:
+        taps = db.Region()
+        for row in reg:
+            for seg, x0 in row.items:
+                if isinstance(seg, Tap):
+                    taps.insert(db.Box(x0, row.y0, x0 + TAP_W, row.y0 + seg.w))
+        S.r["tap"] += taps
+        S.r["psdm"] += taps.sized(IMP_ENC)
+        S.r["nsdm"] += inner - taps.sized(IMP_ENC)
+    for row in reg:
+        for seg, x0 in row.items:
+            if seg.kind == "plvt":
+                S.box("lvtn", x0 - 180, row.y0 - head_depth() - 50, x0 + seg.width + 180,
+                      row.y0 + seg.w + POLY_END + 180)
+        xa = min(x0 for _, x0 in row.items)
+        xb = max(x0 + s.width for s, x0 in row.items)
+        ly = row.y0 - PC_DIFF - LICON // 2
+        S.box("npc", xa, ly - LICON // 2 - NPC_ENC, xb, ly + LICON // 2 + NPC_ENC)
+
+
+def mim(S, d, xo, top, sign):
+    """MIM cap: capm from x = xo inwards (sign: -1 on the left), top edge at top; via3 to met4."""
+    xi = xo - sign * d.w
+    S.box("capm", xo, top, xi, top - d.l)
+    S.box("m4", xo - sign * 100, top - 100, xi + sign * 100, top - d.l + 100)
+    for vx in spread(min(xo, xi), max(xo, xi), VIA3, 600, 300):
+        for vy in spread(top - d.l, top, VIA3, 600, 300):
+            S.sq("via3", vx, vy, VIA3)
+    FINGERS[d.name] = 1
+    return xi
+
+
 def label(S, layer, net, x, y, half):
     S.box(layer + "pin", x - half, y - half, x + half, y + half)
     S.texts.append((layer, net, x, y))
@@ -688,31 +724,8 @@ def main():
             if pin_at.get(net, (None,))[0] == ci:
                 label(S, "m2", net, pin_at[net][1] + (TRACK_EXT - 150 if pin_at[net][1] < 0 else 150 - TRACK_EXT),
                       ty, 140)
-    # rings, wells, implants, lvt and npc layers
     for reg, kind, box in region_boxes:
-        inner, _, outer = ring(S, box, kind)
-        if kind == "n":
-            X0, Y0, X1, Y1 = outer
-            S.box("nwell", X0 - NWELL_ENC, Y0 - NWELL_ENC, X1 + NWELL_ENC, Y1 + NWELL_ENC)
-            S.r["psdm"] += inner
-        else:
-            taps = db.Region()
-            for row in reg:
-                for seg, x0 in row.items:
-                    if isinstance(seg, Tap):
-                        taps.insert(db.Box(x0, row.y0, x0 + TAP_W, row.y0 + seg.w))
-            S.r["tap"] += taps
-            S.r["psdm"] += taps.sized(IMP_ENC)
-            S.r["nsdm"] += inner - taps.sized(IMP_ENC)
-        for row in reg:
-            for seg, x0 in row.items:
-                if seg.kind == "plvt":
-                    S.box("lvtn", x0 - 180, row.y0 - head_depth() - 50, x0 + seg.width + 180,
-                          row.y0 + seg.w + POLY_END + 180)
-            xa = min(x0 for _, x0 in row.items)
-            xb = max(x0 + s.width for s, x0 in row.items)
-            ly = row.y0 - PC_DIFF - LICON // 2
-            S.box("npc", xa, ly - LICON // 2 - NPC_ENC, xb, ly + LICON // 2 + NPC_ENC)
+        wells(S, reg, kind, box)
     # MIM caps beside the pair: bottom plate on the vss trunk, top plate strapped on met4 to its trunk
     _, _, (_, py0, _, py1) = region_boxes[1]
     for cs, s in zip(CAPS, "LR"):
@@ -727,17 +740,10 @@ def main():
         trunk_ys.setdefault(("vss", s + "E"), []).extend([top + CAPM_ENC, top - total - CAPM_ENC])
         for c in cs:
             d = caps[c]
-            xi, ym = xo - sign * d.w, top - d.l // 2
-            S.box("capm", xo, top, xi, top - d.l)
-            S.box("m4", xo - sign * 100, top - 100, xi + sign * 100, top - d.l + 100)
-            for vx in spread(min(xo, xi), max(xo, xi), VIA3, 600, 300):
-                for vy in spread(top - d.l, top, VIA3, 600, 300):
-                    S.sq("via3", vx, vy, VIA3)
-            t = tx[(d.nets[0], s)]
-            S.box("m4", t - sign * 250, ym - 300, xi + sign * 300, ym + 300)
+            xi, ym, t = mim(S, d, xo, top, sign), top - d.l // 2, tx[(d.nets[0], s)]
+            S.box("m4", t - sign * 250, ym - 300, xi + sign * 300, ym + 300)      # strap to the trunk
             S.sq("via3", t, ym, VIA3)
             trunk_ys.setdefault((d.nets[0], s), []).append(ym)
-            FINGERS[c] = 1
             top -= d.l + CAP_GAP
     # trunks
     for (net, s), ys in sorted(trunk_ys.items()):
