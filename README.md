@@ -79,6 +79,26 @@ code (offset before calibration, 0.25 mV a clock).
 Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. `SIGNOFF OPEN` means
 every failure is on the pending list, `signoff/pending`, which `make test` prints.
 
+## Comparator core layout
+
+`make layout` draws the comparator core (layout/comparator.py, klayout.db; every W, L,
+nf and MIM size read from cells/comparator.spice), renders doc/comparator_layout.png
+and extracts the core with `signoff extract` (capacitance only). Floorplan, top to
+bottom, mirrored about the vertical axis: the n-well on vdd with the tail current source
+(two rows of finger groups about the clocked switch) and the cross PMOS beside the input
+TG PMOS; the input pair in its own n-well on s, a cross-coupled quad (A B over B A) with
+shorted dummies; the NMOS region in a p+ ring: cross NMOS, resets and input TG NMOS,
+then the two trim arrays (dip left, din right, units spread by bit-reversed slot order,
+a p+ tap column on the axis). The MIM caps sit beside the pair on the vss trunks. Every
+terminal has a met1 stub into a met2 channel track over or under its row; met3 trunks
+beside the pins join the channels; ports are met2 pins at the side edges (vdd, vss:
+met3 edge trunks).
+
+`signoff run signoff/comparator.toml --only drc,lvs,pex` (extracted, 2026-12-23): no
+DRC violation (KLayout deck and Magic's full rules), LVS match (154 devices, 23 ports),
+2838.6 um2 (47.86 x 59.31 um), 484.4 fF of extracted wiring capacitance. The core's
+clk_to_out row waits for the delay bench with the new ports (signoff/pending).
+
 ## Use
 
 Tools the project needs: ngspice 45 (XSPICE, d_cosim, vlnggen), Verilator, Yosys,
@@ -103,7 +123,8 @@ check of its own for what signoff checks.
 | benches/ | one plain ngspice deck a row group |
 | aucal/ | measurement code of the benches' post scripts (crossing times, 1/t fit, offset from a fitted ramp, lock cycles) |
 | tests/ | pytest tests of the measurement code; tests/cases/ its own inputs |
-| signoff/ | channel.toml (configuration), channel.limits.toml (the locked limits, a copy), pending |
+| signoff/ | channel.toml and comparator.toml (configurations), channel.limits.toml and comparator.limits.toml (the locked limits, copies), pending |
+| layout/ | comparator.py (the comparator core's layout script), render.py (PNG of a GDS) |
 | doc/ | review.md (review findings and their guarding runs), design_review.rst (second review's cases), failures.md, levels.md (DC levels and the step) |
 
 ## Bench cost (review R6)
