@@ -8,7 +8,8 @@
 #                 signoff/pending
 #   make lint     lint and synthesise the calibration logic
 #   make layout   draw the comparator core (build/gds/), extract it with signoff
-#                 (capacitance only, build/extracted/) and render doc/comparator_layout.png
+#                 (capacitance only, build/extracted/), print the wiring on its inner
+#                 nodes and render doc/comparator_layout.png
 #   make clean    remove build/
 #
 # Needs ngspice 45 (with XSPICE d_cosim and vlnggen), Verilator, Yosys, python3 with
@@ -41,6 +42,7 @@ signoff: cosim build/gds/comparator.gds
 
 layout: build/gds/comparator.gds doc/comparator_layout.png
 	$(SIGNOFF) extract signoff/comparator.toml comparator
+	$(PYTHON) tools/netcap.py build/extracted/comparator.spice
 
 build/gds/comparator.gds: layout/comparator.py cells/comparator.spice
 	$(LAYOUT_PYTHON) layout/comparator.py

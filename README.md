@@ -96,8 +96,10 @@ met3 edge trunks).
 
 `signoff run signoff/comparator.toml --only drc,lvs,pex` (extracted, 2026-12-23): no
 DRC violation (KLayout deck and Magic's full rules), LVS match (154 devices, 23 ports),
-2838.6 um2 (47.86 x 59.31 um), 484.4 fF of extracted wiring capacitance. The core's
-clk_to_out row waits for the delay bench with the new ports (signoff/pending).
+2838.6 um2 (47.86 x 59.31 um), 484.4 fF of extracted wiring capacitance. Wiring on the
+inner nodes (`make layout`: tools/netcap.py on that extraction): dip 42.6 / din 40.5,
+outp 17.6 / outn 17.4, inp 18.3 / inn 18.4, s 46.1 fF. The core's clk_to_out row waits
+for the delay bench with the new ports (signoff/pending).
 
 ## Use
 
@@ -122,7 +124,8 @@ check of its own for what signoff checks.
 | rtl/ | aucal_cal.sv (the calibration FSM), aucal_cal_cosim.sv (its d_cosim wrapper), Makefile.inc |
 | benches/ | one plain ngspice deck a row group |
 | aucal/ | measurement code of the benches' post scripts (crossing times, 1/t fit, offset from a fitted ramp, lock cycles) |
-| tests/ | pytest tests of the measurement code; tests/cases/ its own inputs |
+| tests/ | pytest tests of the measurement code and tools; tests/cases/ their own inputs |
+| tools/ | bench_cost.py (review R6 cost table), netcap.py (wiring capacitance of each net of an extracted netlist) |
 | signoff/ | channel.toml and comparator.toml (configurations), channel.limits.toml and comparator.limits.toml (the locked limits, copies), pending |
 | layout/ | comparator.py (the comparator core's layout script), render.py (PNG of a GDS) |
 | doc/ | review.md (review findings and their guarding runs), design_review.rst (second review's cases), failures.md, levels.md (DC levels and the step) |

@@ -188,13 +188,13 @@ Cause: a trunk ran only from its first to its last via. Fix: every trunk is at l
 1 um long.
 
 ## Integration nodes loaded unequally (comparator layout, first cut)
-Seen: `signoff extract` of the first GDS: 61.2 fF of wiring on dip and 53.8 fF on din,
-41.6 and 38.4 fF on outp and outn, 34.6 and 29.6 fF on inp and inn. Cause: the A B B A
-pair row puts the dip drains outside the din drains, so only dip's track ran the row's
-length; trunks sat at the edges in the same order on both sides, so each node's long
+Seen: `signoff extract` of the first GDS, summed by tools/netcap.py: 61.2 fF of wiring
+on dip and 53.8 fF on din, 41.6 and 38.4 fF on outp and outn, 34.6 and 29.6 fF on inp
+and inn. Cause: the A B B A pair row puts the dip drains outside the din drains, so
+only dip's track ran the row's length; trunks sat at the edges in the same order on both sides, so each node's long
 trunk lay inside on one side and outside on the other; outp and outn had their pins at
 the same edge. Fix: a cross-coupled quad, whose mirror image swaps A and B; trunks
 beside their pins at mirrored places (dip on the left where din is on the right); the
-output pins at opposite edges. Now 42.5 and 40.5 fF, 17.6 and 17.4, 18.3 and 18.4 fF;
+output pins at opposite edges. Now (same tool, `make layout`) 42.6 and 40.5 fF, 17.6 and 17.4, 18.3 and 18.4 fF;
 the rest of dip's surplus is its coupling to cal, calb and ts, the lines the din side
 does not have.
