@@ -1,187 +1,3 @@
-<<<<<<< HEAD
-* comparator: PMOS-input StrongARM with one-sided MOS-capacitor trim on each integration node.
-*
-* clkb high resets (dip, din, outp, outn to vss), clkb low evaluates. outp resolves high
-* when col < vth + Vos. Trim (decoded by the logic from code c): c >= 64 loads din (vth
-* side) with tn = c - 64 units; c <= 63 loads dip (col side) with tp = 63 - c units plus
-* the sign unit ts, so Vos rises by one unit a code over all 128 codes. hl: half unit on
-* dip while cal = 1 (rounding, R2).
-
-* trim unit: NMOS capacitor, gate on its bus line, channel to the node
-.subckt comparator_unit a g vss
-XM a g a vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 $ 2x minimum width, so a half unit exists; shared diffusions
-.ends comparator_unit
-* half unit
-.subckt comparator_half a g vss
-XM a g a vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 $ minimum width: half a unit
-.ends comparator_half
-
-.subckt comparator vdd vss clkb vth col cal calb ts tp5 tp4 tp3 tp2 tp1 tp0
-+ tn5 tn4 tn3 tn2 tn1 tn0 vbp outp outn
-* input network
-XTsn col calb inp vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ series TG n: R_TG*C_loc < 3 ns (R9)
-XTsp col cal inp vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ series TG p
-XThn vth cal inp vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ shunt TG n, equal
-XThp vth calb inp vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ shunt TG p
-XTdn vth vdd inn vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ dummy TG n, on
-XTdp vth vss inn vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ dummy TG p, on
-XTon vth vss inn vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ dummy TG n, off
-XTop vth vdd inn vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ dummy TG p, off
-XClp inp vss sky130_fd_pr__cap_mim_m3_1 W=6 L=6 $ C_loc >= 5x pair gate (R9)
-XCln inn vss sky130_fd_pr__cap_mim_m3_1 W=6 L=6 $ C_loc, equal
-* tail
-XMcs nt vbp vdd vdd sky130_fd_pr__pfet_01v8 W=80 L=1 nf=40 ad=11.6 as=11.6 pd=103.2 ps=103.2 $ fingers of the bias reference
-XMsw s clkb nt vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.8 ps=9.2 $ clocked switch
-* input pair
-XM1 dip inp s s sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=4 ad=1.16 as=1.744 pd=12 ps=18 $ pair
-XM2 din inn s s sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=4 ad=1.16 as=1.744 pd=12 ps=18 $ pair
-* latch
-XM3 outp outn dip vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cross PMOS
-XM4 outn outp din vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cross PMOS
-XM5 outp outn vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ cross NMOS
-XM6 outn outp vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ cross NMOS
-* resets
-XM7 dip clkb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset
-XM8 din clkb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset
-XM9 outp clkb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset
-XM10 outn clkb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset
-* fixed node capacitors
-XCfp dip vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 $ sets the LSB
-XCfn din vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 $ equal
-* half unit (cal) and its dummy
-XHP dip cal vss comparator_half
-XHN din vss vss comparator_half
-* sign unit and its dummy
-XSP dip ts vss comparator_unit
-XSN din vss vss comparator_unit
-* trim arrays: bit k = 2^k units
-XUP0_00 dip tp0 vss comparator_unit
-XUP1_00 dip tp1 vss comparator_unit
-XUP1_01 dip tp1 vss comparator_unit
-XUP2_00 dip tp2 vss comparator_unit
-XUP2_01 dip tp2 vss comparator_unit
-XUP2_02 dip tp2 vss comparator_unit
-XUP2_03 dip tp2 vss comparator_unit
-XUP3_00 dip tp3 vss comparator_unit
-XUP3_01 dip tp3 vss comparator_unit
-XUP3_02 dip tp3 vss comparator_unit
-XUP3_03 dip tp3 vss comparator_unit
-XUP3_04 dip tp3 vss comparator_unit
-XUP3_05 dip tp3 vss comparator_unit
-XUP3_06 dip tp3 vss comparator_unit
-XUP3_07 dip tp3 vss comparator_unit
-XUP4_00 dip tp4 vss comparator_unit
-XUP4_01 dip tp4 vss comparator_unit
-XUP4_02 dip tp4 vss comparator_unit
-XUP4_03 dip tp4 vss comparator_unit
-XUP4_04 dip tp4 vss comparator_unit
-XUP4_05 dip tp4 vss comparator_unit
-XUP4_06 dip tp4 vss comparator_unit
-XUP4_07 dip tp4 vss comparator_unit
-XUP4_08 dip tp4 vss comparator_unit
-XUP4_09 dip tp4 vss comparator_unit
-XUP4_10 dip tp4 vss comparator_unit
-XUP4_11 dip tp4 vss comparator_unit
-XUP4_12 dip tp4 vss comparator_unit
-XUP4_13 dip tp4 vss comparator_unit
-XUP4_14 dip tp4 vss comparator_unit
-XUP4_15 dip tp4 vss comparator_unit
-XUP5_00 dip tp5 vss comparator_unit
-XUP5_01 dip tp5 vss comparator_unit
-XUP5_02 dip tp5 vss comparator_unit
-XUP5_03 dip tp5 vss comparator_unit
-XUP5_04 dip tp5 vss comparator_unit
-XUP5_05 dip tp5 vss comparator_unit
-XUP5_06 dip tp5 vss comparator_unit
-XUP5_07 dip tp5 vss comparator_unit
-XUP5_08 dip tp5 vss comparator_unit
-XUP5_09 dip tp5 vss comparator_unit
-XUP5_10 dip tp5 vss comparator_unit
-XUP5_11 dip tp5 vss comparator_unit
-XUP5_12 dip tp5 vss comparator_unit
-XUP5_13 dip tp5 vss comparator_unit
-XUP5_14 dip tp5 vss comparator_unit
-XUP5_15 dip tp5 vss comparator_unit
-XUP5_16 dip tp5 vss comparator_unit
-XUP5_17 dip tp5 vss comparator_unit
-XUP5_18 dip tp5 vss comparator_unit
-XUP5_19 dip tp5 vss comparator_unit
-XUP5_20 dip tp5 vss comparator_unit
-XUP5_21 dip tp5 vss comparator_unit
-XUP5_22 dip tp5 vss comparator_unit
-XUP5_23 dip tp5 vss comparator_unit
-XUP5_24 dip tp5 vss comparator_unit
-XUP5_25 dip tp5 vss comparator_unit
-XUP5_26 dip tp5 vss comparator_unit
-XUP5_27 dip tp5 vss comparator_unit
-XUP5_28 dip tp5 vss comparator_unit
-XUP5_29 dip tp5 vss comparator_unit
-XUP5_30 dip tp5 vss comparator_unit
-XUP5_31 dip tp5 vss comparator_unit
-XUN0_00 din tn0 vss comparator_unit
-XUN1_00 din tn1 vss comparator_unit
-XUN1_01 din tn1 vss comparator_unit
-XUN2_00 din tn2 vss comparator_unit
-XUN2_01 din tn2 vss comparator_unit
-XUN2_02 din tn2 vss comparator_unit
-XUN2_03 din tn2 vss comparator_unit
-XUN3_00 din tn3 vss comparator_unit
-XUN3_01 din tn3 vss comparator_unit
-XUN3_02 din tn3 vss comparator_unit
-XUN3_03 din tn3 vss comparator_unit
-XUN3_04 din tn3 vss comparator_unit
-XUN3_05 din tn3 vss comparator_unit
-XUN3_06 din tn3 vss comparator_unit
-XUN3_07 din tn3 vss comparator_unit
-XUN4_00 din tn4 vss comparator_unit
-XUN4_01 din tn4 vss comparator_unit
-XUN4_02 din tn4 vss comparator_unit
-XUN4_03 din tn4 vss comparator_unit
-XUN4_04 din tn4 vss comparator_unit
-XUN4_05 din tn4 vss comparator_unit
-XUN4_06 din tn4 vss comparator_unit
-XUN4_07 din tn4 vss comparator_unit
-XUN4_08 din tn4 vss comparator_unit
-XUN4_09 din tn4 vss comparator_unit
-XUN4_10 din tn4 vss comparator_unit
-XUN4_11 din tn4 vss comparator_unit
-XUN4_12 din tn4 vss comparator_unit
-XUN4_13 din tn4 vss comparator_unit
-XUN4_14 din tn4 vss comparator_unit
-XUN4_15 din tn4 vss comparator_unit
-XUN5_00 din tn5 vss comparator_unit
-XUN5_01 din tn5 vss comparator_unit
-XUN5_02 din tn5 vss comparator_unit
-XUN5_03 din tn5 vss comparator_unit
-XUN5_04 din tn5 vss comparator_unit
-XUN5_05 din tn5 vss comparator_unit
-XUN5_06 din tn5 vss comparator_unit
-XUN5_07 din tn5 vss comparator_unit
-XUN5_08 din tn5 vss comparator_unit
-XUN5_09 din tn5 vss comparator_unit
-XUN5_10 din tn5 vss comparator_unit
-XUN5_11 din tn5 vss comparator_unit
-XUN5_12 din tn5 vss comparator_unit
-XUN5_13 din tn5 vss comparator_unit
-XUN5_14 din tn5 vss comparator_unit
-XUN5_15 din tn5 vss comparator_unit
-XUN5_16 din tn5 vss comparator_unit
-XUN5_17 din tn5 vss comparator_unit
-XUN5_18 din tn5 vss comparator_unit
-XUN5_19 din tn5 vss comparator_unit
-XUN5_20 din tn5 vss comparator_unit
-XUN5_21 din tn5 vss comparator_unit
-XUN5_22 din tn5 vss comparator_unit
-XUN5_23 din tn5 vss comparator_unit
-XUN5_24 din tn5 vss comparator_unit
-XUN5_25 din tn5 vss comparator_unit
-XUN5_26 din tn5 vss comparator_unit
-XUN5_27 din tn5 vss comparator_unit
-XUN5_28 din tn5 vss comparator_unit
-XUN5_29 din tn5 vss comparator_unit
-XUN5_30 din tn5 vss comparator_unit
-XUN5_31 din tn5 vss comparator_unit
-=======
 * comparator: PMOS StrongARM, sampled inputs, one-sided MOS-capacitor trim on each integration node.
 *
 * clkb high resets (dip, din, outp, outn, s to vss) and samples the inputs; clkb low
@@ -379,5 +195,4 @@ XUN5_28 din tn5 vdd comparator_unit
 XUN5_29 din tn5 vdd comparator_unit
 XUN5_30 din tn5 vdd comparator_unit
 XUN5_31 din tn5 vdd comparator_unit
->>>>>>> main
 .ends comparator
