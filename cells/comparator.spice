@@ -59,15 +59,7 @@ XHSNP hgn clk vss vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.0609 as=0.0609 
 * sign unit and its dummy
 XSP dip ts vdd comparator_unit
 XSN din vss vdd comparator_unit
-* wire estimates (about 0.1 fF/um of the expected route)
-Cw_dip dip vss 3f $ wire estimate: array node, ~30 um
-Cw_din din vss 3f $ wire estimate: array node, ~30 um
-Cw_s s vss 2f $ wire estimate
-Cw_nt nt vss 1f $ wire estimate
-Cw_inp inp vss 1f $ wire estimate
-Cw_inn inn vss 1f $ wire estimate
-Cw_m m vss 0.5f $ wire estimate
-Cw_mn mn vss 0.5f $ wire estimate
+* wire loads: from the extracted netlist of the drawn core (build/extracted/comparator.spice)
 * trim arrays: bit k = 2^k units (XU<side><bit>_<index>)
 XUP0_00 dip tp0 vdd comparator_unit
 XUP1_00 dip tp1 vdd comparator_unit

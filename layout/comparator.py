@@ -1,5 +1,4 @@
 """Comparator core layout: comparator.py [SPICE [GDS]] draws the top cell comparator from its schematic."""
-import math
 import sys
 from pathlib import Path
 
@@ -9,59 +8,18 @@ ROOT = Path(__file__).resolve().parent.parent
 SPICE = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "cells/comparator.spice"
 GDS = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "build/gds/comparator.gds"
 TOP = "comparator"
+L_ = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+      "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "li": (67, 20),
+      "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44), "m2": (69, 20), "via2": (69, 44),
+      "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "capm": (89, 44)}
+PIN = {"m1": (68, 16), "m2": (69, 16), "m3": (70, 16)}
+TXT = {"m1": (68, 5), "m2": (69, 5), "m3": (70, 5)}
 
-
-def nm(um):
-    return int(round(um * 1000))
-
-
-# --- kit rules (sky130 periphery rules; nm) ---------------------------------------------
-POLY_END = 130      # poly.8  poly past diffusion
-LICON = 170         # licon.1
-LICON_SP = 170      # licon.2
-DIFF_ENC = 80       # licon.5a/5c (0.04/0.06) diffusion around licon, rounded up
-POLY_ENC = (50, 80)  # licon.8/8a poly around poly licon
-PC_DIFF = 300       # licon.14/licon.9 poly licon to diffusion (0.19/0.235), rounded up
-NPC_ENC = 100       # licon.6 npc around poly licon
-LI_ENC = 80         # li.5
-MCON = 170          # ct.1
-MCON_SP = 190       # ct.2
-M1_ENC = 60         # m1.5
-VIA1 = 150          # via.1a
-VIA1_ENC = (55, 85)  # via.4a/5a, m2.4/m2.5
-VIA2 = 200          # via2.1a
-VIA3 = 200          # via3.1
-CAPM_ENC = 140      # capm.3 met3 around capm, capm.4 capm around via3
-CAPM_M3 = 1340      # capm.11 (Magic) capm to unrelated met3
-TAP_ENC = 120       # licon.7
-IMP_ENC = 125       # nsd/psd.5 implant around diffusion or tap
-NWELL_ENC = 180     # diff/tap.8/10 nwell around p+ diffusion and n+ tap
-
-# --- design pitches (nm) ------------------------------------------------------------------
-SD = 360            # source/drain stripe between gates
-SEG_GAP = 800       # between diffusion segments of a row (lvtn.3b with margin)
-STUB_W = 260        # met1 stub: via1 with 0.055 each side
-TRACK_W = 300       # met2 channel track
-TRACK_P = 500       # channel track pitch
-TRACK_EXT = 250     # track past its last via (via2.5: 0.085)
-TRUNK_W = 400       # met3 trunk
-TRUNK_P = 700       # trunk pitch
-VSS_GAP = 1000      # vss trunk to the next one (wide bottom plate on vss, met3.3c)
-RING_W = 420        # guard ring tap width
-RING_GAP = 600      # ring to devices and tracks
-ROW_GAP = 300       # between the channels of stacked rows
-REGION_GAP = 1500   # between wells / regions (nwell.2a: 1.27)
-TAP_W = 420         # substrate tap island in the trim rows
-CAP_GAP = 2000      # between MIM caps
-TRIM_COLS = 32      # trim units a row and side
-
-L_ = {  # (layer, datatype)
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
-    "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "li": (67, 20),
-    "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44), "m2": (69, 20), "via2": (69, 44),
-    "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "capm": (89, 44),
-    "m2pin": (69, 16), "m2txt": (69, 5), "m3pin": (70, 16), "m3txt": (70, 5),
-}
+# --- rules and pitches (nm) ---------------------------------------------------------------
+SD = 360            # contacted source/drain stripe
+END = 130           # poly.8 endcap
+HEAD = 385          # poly licon centre from the diffusion edge (licon.14 with margin)
+UNIT_ROWS = 420     # trim rows: diffusion, endcap, poly bar, endcap
 
 
 def fail(msg):
@@ -69,42 +27,19 @@ def fail(msg):
 
 
 # --- schematic ----------------------------------------------------------------------------
-MOS = {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__pfet_01v8": "p",
-       "sky130_fd_pr__pfet_01v8_lvt": "plvt"}
+MOS = {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__pfet_01v8": "p", "sky130_fd_pr__pfet_01v8_lvt": "p"}
+LVT = "sky130_fd_pr__pfet_01v8_lvt"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
-UNITS = ("comparator_unit", "comparator_half")
 
 
 class Dev:
-    def __init__(self, name, kind, nets, w, l, nf=1):
-        self.name, self.kind, self.nets, self.l, self.nf = name, kind, nets, l, nf
-        self.w = w // nf if kind != "mim" else w       # finger width
+    def __init__(self, name, kind, nets, w, l, nf=1, lvt=False):
+        self.name, self.kind, self.l, self.nf, self.lvt = name, kind, l, nf, lvt
+        self.w = w // nf if kind != "mim" else w
         if kind != "mim" and self.w * nf != w:
-            fail(f"{name}: W={w} nm does not split into {nf} fingers on the 1 nm grid")
-        if (l % 10 or self.w % 10) and kind != "mim":
-            fail(f"{name}: W/nf and L must be on a 10 nm grid (symmetric halves)")
-        d = dict(zip("dgsb", nets)) if kind != "mim" else {}
-        self.d, self.g, self.s, self.b = (d.get(k) for k in "dgsb")
-
-
-def number(text, where):
-    try:
-        return float(text)
-    except ValueError:
-        fail(f"{where}: cannot read the number {text!r}")
-
-
-def element(tokens, where):
-    k = next((i for i, t in enumerate(tokens) if "=" in t), len(tokens))
-    params = {}
-    for t in tokens[k:]:
-        if "=" not in t:
-            fail(f"{where}: unexpected token {t!r}")
-        a, b = t.split("=", 1)
-        params[a.lower()] = number(b, where)
-    if params.get("m", 1) != 1:
-        fail(f"{where}: m= is not drawn; repeat the instance")
-    return tokens[0], tokens[1:k - 1], tokens[k - 1], params
+            fail(f"{name}: W={w} nm does not split into {nf} fingers")
+        self.d, self.g, self.s, self.b = (nets + [None] * 4)[:4] if kind != "mim" else (None,) * 4
+        self.nets = nets
 
 
 def read_schematic(path):
@@ -114,8 +49,6 @@ def read_schematic(path):
         if not s.strip() or s.lstrip().startswith("*"):
             continue
         if s.startswith("+"):
-            if not lines:
-                fail("continuation line before any line")
             lines[-1] += " " + s[1:]
         else:
             lines.append(s)
@@ -127,649 +60,561 @@ def read_schematic(path):
             subs[cur] = (t[2:], [])
         elif t[0].lower() == ".ends":
             cur = None
-        elif cur is None:
-            fail(f"line outside any subcircuit: {s}")
-        elif t[0][0] in "Xx":
-            subs[cur][1].append(t)
+        elif cur is None or t[0][0] not in "Xx":
+            fail(f"line the layout cannot draw: {s}")
         else:
-            fail(f"{cur}: element the layout cannot draw: {s}")
-    if TOP not in subs:
-        fail(f"no .subckt {TOP} in {path}")
-    units = {}
-    for u in UNITS:
-        if u not in subs:
-            fail(f"no .subckt {u}")
-        ports, elems = subs[u]
-        if len(elems) != 1:
-            fail(f"{u}: expected one MOS capacitor, found {len(elems)} elements")
-        name, nodes, model, p = element(elems[0], u)
-        if MOS.get(model) != "n" or nodes != [ports[0], ports[1], ports[0], ports[2]]:
-            fail(f"{u}: expected an nfet with drain = source = {ports[0]}, gate {ports[1]}")
-        units[u] = (nm(p["w"]), nm(p["l"]))
+            subs[cur][1].append(t)
+
+    def element(t):
+        k = next((i for i, x in enumerate(t) if "=" in x), len(t))
+        p = {a.lower(): float(b) for a, b in (x.split("=", 1) for x in t[k:])}
+        if p.get("m", 1) != 1:
+            fail(f"{t[0]}: m= is not drawn; repeat the instance")
+        return t[1:k - 1], t[k - 1], p
+
+    if TOP not in subs or "comparator_unit" not in subs:
+        fail(f"{path} lacks .subckt {TOP} or comparator_unit")
+    uports, uel = subs["comparator_unit"]
+    (un, um, up), = [element(t) for t in uel]
+    if MOS.get(um) != "p" or un != [uports[1], uports[0], uports[1], uports[2]]:
+        fail("comparator_unit: expected a pfet with its gate on the node and source = drain = line")
     ports, elems = subs[TOP]
     devs = {}
     for t in elems:
-        name, nodes, model, p = element(t, f"{TOP}/{t[0]}")
+        nodes, model, p = element(t)
         if model in MOS:
-            if len(nodes) != 4:
-                fail(f"{name}: a MOSFET needs 4 nodes")
-            nf = int(p.get("nf", 1))
-            devs[name] = Dev(name, MOS[model], nodes, nm(p["w"]), nm(p["l"]), nf)
+            devs[t[0]] = Dev(t[0], MOS[model], nodes, nm(p["w"]), nm(p["l"]), int(p.get("nf", 1)), model == LVT)
         elif model == MIM:
-            if len(nodes) != 2:
-                fail(f"{name}: a MIM cap needs 2 nodes")
-            devs[name] = Dev(name, "mim", nodes, nm(p["w"]), nm(p["l"]))
-        elif model in units:
-            if len(nodes) != 3 or p:
-                fail(f"{name}: {model} takes three nodes and no parameters")
-            w, l = units[model]
-            a, g, b = nodes
-            devs[name] = Dev(name, "n", [a, g, a, b], w, l)
-            devs[name].unit = model
+            devs[t[0]] = Dev(t[0], "mim", nodes, nm(p["w"]), nm(p["l"]))
+            devs[t[0]].lw = nm(p["l"])
+        elif model == "comparator_unit":
+            node, line, body = nodes
+            devs[t[0]] = Dev(t[0], "p", [line, node, line, body], nm(up["w"]), nm(up["l"]))
         else:
-            fail(f"{name}: unknown model or subcircuit {model}")
+            fail(f"{t[0]}: unknown model {model}")
     return ports, devs
 
 
+def nm(um):
+    return int(round(um * 1000))
+
+
 PORTS, DEV = read_schematic(SPICE)
-FINGERS = {n: 0 for n in DEV}   # fingers drawn of each device
+FING = {n: 0 for n in DEV}
 
-# left-right correspondences (the layout is mirrored about x = 0)
-MDEV = {"XTsp": "XTdp", "XThp": "XTop", "XTsn": "XTdn", "XThn": "XTon", "XM1": "XM2",
-        "XM3": "XM4", "XM5": "XM6", "XM7": "XM8", "XM9": "XM10", "XClp": "XCln",
-        "XCfp": "XCfn", "XMcs": "XMcs", "XMsw": "XMsw"}
-MDEV.update({v: k for k, v in list(MDEV.items())})
-MNET = {"dip": "din", "outp": "outn", "inp": "inn"}
-MNET.update({f"tp{k}": f"tn{k}" for k in range(6)})
-RIGHT = set(MNET.values())                  # the din side's names
-MNET.update({v: k for k, v in list(MNET.items())})
-SUPPLY = ("vdd", "vss")
+# the din side mirrors the dip side about x = 0
+RDEV = {"XM1": "XM2", "XM3": "XM4", "XM5": "XM6", "XM7": "XM8", "XM9": "XM10", "XClp": "XCln", "XCfp": "XCfn",
+        "XTsp": "XTdp", "XThp": "XTop", "XTsn": "XTdn", "XThn": "XTon", "XSpn": "XSnn", "XSpp": "XSnp",
+        "XHA": "XHAN", "XHS": "XHSN", "XHSP": "XHSNP", "XSP": "XSN", "XMcs": "XMcs", "XMsw": "XMsw"}
+RNET = {"dip": "din", "outp": "outn", "outn": "outp", "inp": "inn", "m": "mn", "hg": "hgn", "hl": "vss",
+        "ts": "vss", "col": "vth", "cal": "vss", "calb": "vdd", **{f"tp{k}": f"tn{k}" for k in range(6)}}
+SIDE = {"sg": 1}
 
 
-def dev(name):
-    if name not in DEV:
-        fail(f"the floorplan needs {name}, which the schematic does not have")
-    return DEV[name]
+def D(name):
+    n = name if SIDE["sg"] > 0 else RDEV.get(name, name.replace("XUP", "XUN"))
+    if n not in DEV:
+        fail(f"the floorplan needs {n}, which the schematic does not have")
+    return DEV[n]
 
 
-# --- segments: a diffusion stripe with its gates -----------------------------------------
-class Seg:
-    def __init__(self, kind, w):
-        self.kind, self.w, self.diffs, self.gates = kind, w, [], []   # gates: (net, L)
-
-    @property
-    def width(self):
-        return len(self.diffs) * SD + sum(l for _, l in self.gates)
+def N(net):
+    return net if SIDE["sg"] > 0 else RNET.get(net, net)
 
 
-def chain(spec):
-    """Devices side by side on one stripe: [(name, 'd'|'s' at the left, fingers or None)]."""
-    seg = None
-    for name, first, n in spec:
-        d = dev(name)
-        n = d.nf if n is None else n
-        ends = (d.d, d.s) if first == "d" else (d.s, d.d)
-        if seg is None:
-            seg = Seg(d.kind, d.w)
-            seg.diffs.append(ends[0])
-        elif (seg.kind, seg.w) != (d.kind, d.w) or seg.diffs[-1] != ends[0]:
-            fail(f"{name} cannot share a stripe with its left neighbour")
-        for i in range(n):
-            seg.gates.append((d.g, d.l))
-            seg.diffs.append(ends[(i + 1) % 2])
-        FINGERS[name] += n
-    return seg
+# --- shapes -------------------------------------------------------------------------------
+R = {k: db.Region() for k in L_}
+KIND = {k: db.Region() for k in ("pdiff", "ndiff", "ptap", "ntap", "lvt", "well")}
+TEXTS = []
 
 
-def mirror(spec):
-    return [(MDEV[name], first if (n or dev(name).nf) % 2 == 0 else "ds"[first == "d"], n)
-            for name, first, n in reversed(spec)]
+def X(x):
+    return SIDE["sg"] * x
 
 
-def dummies(seg, net, ends="LR"):
-    """Shorted end fingers (gate, source and drain on one net) at the left and/or right end."""
-    if "L" in ends:
-        if seg.diffs[0] != net:
-            fail(f"stripe starts on {seg.diffs[0]}, not {net}: no shorted dummy fits")
-        seg.diffs, seg.gates = [net] + seg.diffs, [(net, seg.gates[0][1])] + seg.gates
-    if "R" in ends:
-        if seg.diffs[-1] != net:
-            fail(f"stripe ends on {seg.diffs[-1]}, not {net}: no shorted dummy fits")
-        seg.diffs, seg.gates = seg.diffs + [net], seg.gates + [(net, seg.gates[-1][1])]
-    return seg
+def B(layer, x0, y0, x1, y1):
+    x0, x1 = X(x0), X(x1)
+    box = db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+    (KIND if layer in KIND else R)[layer].insert(box)
 
 
-def units_stripe(names, node, kind_w):
-    seg = Seg("n", kind_w[0])
-    seg.diffs.append(node)
-    for name in names:
-        if name is None:                      # empty slot: shorted dummy
-            seg.gates.append((node, kind_w[1]))
+def sq(layer, x, y, a):
+    B(layer, x - a // 2, y - a // 2, x + a // 2, y + a // 2)
+
+
+def pin(layer, net, x, y):
+    """A port label, once per port."""
+    net = N(net)
+    if net in PORTS and net not in {t[1] for t in TEXTS}:
+        TEXTS.append((layer, net, X(x), y))
+
+
+def licons(x, y0, y1):
+    n = max(1, (y1 - y0 - 160 + 170) // 340)
+    y = (y0 + y1) // 2 - (n - 1) * 170
+    ys = [y + 340 * i for i in range(n)]
+    for c in ys:
+        sq("licon", x, c, 170)
+    return ys
+
+
+def li_col(x, y0, y1):
+    B("li", x - 85, min(y0, y1), x + 85, max(y0, y1))
+
+
+def mcon(x, y, m1=True):
+    """mcon on li with a met1 pad (min area)."""
+    sq("mcon", x, y, 170)
+    B("li", x - 85, y - 85, x + 85, y + 85)
+    if m1:
+        B("m1", x - 130, y - 165, x + 130, y + 165)
+
+
+def via1(x, y):
+    sq("via1", x, y, 150)
+    B("m1", x - 130, y - 160, x + 130, y + 160)
+    B("m2", x - 130, y - 160, x + 130, y + 160)
+
+
+def via2(x, y):
+    sq("via2", x, y, 200)
+    B("m2", x - 140, y - 185, x + 140, y + 185)
+    B("m3", x - 165, y - 165, x + 165, y + 165)
+
+
+def via3(x, y):
+    sq("via3", x, y, 200)
+    B("m3", x - 190, y - 190, x + 190, y + 190)
+    B("m4", x - 165, y - 165, x + 165, y + 165)
+
+
+def wire(layer, pts, w=260):
+    """Manhattan path through pts (x, y) of width w."""
+    for (xa, ya), (xb, yb) in zip(pts, pts[1:]):
+        if xa != xb and ya != yb:
+            fail(f"wire {pts} is not Manhattan")
+        B(layer, min(xa, xb) - w // 2, min(ya, yb) - w // 2, max(xa, xb) + w // 2, max(ya, yb) + w // 2)
+
+
+def head(x, y, l=150):
+    """Poly licon with li, mcon and a met1 pad at (x, y)."""
+    pw = max(l, 270)
+    B("poly", x - pw // 2, y - 165, x + pw // 2, y + 165)
+    sq("licon", x, y, 170)
+    B("npc", x - 185, y - 185, x + 185, y + 185)
+    B("li", x - 85, y - 165, x + 85, y + 165)
+    mcon(x, y)
+
+
+class Stripe:
+    """One diffusion stripe: seq = net, device, net, device, ..., net (left to right)."""
+
+    def __init__(self, x0, y0, seq):
+        self.nets, devs = seq[0::2], [D(d) for d in seq[1::2]]
+        self.w, self.y0, self.y1 = devs[0].w, y0, y0 + devs[0].w
+        self.rx, self.g = [], []                # region centres; gates (x0, x1, net)
+        x, kind = x0, devs[0].kind
+        for i, net in enumerate(self.nets):
+            self.nets[i] = N(net)
+            self.rx.append(x + SD // 2)
+            licons(x + SD // 2, y0, self.y1)
+            li_col(x + SD // 2, y0 + 45, self.y1 - 45)
+            x += SD
+            if i < len(devs):
+                d = devs[i]
+                if (d.kind, d.w) != (kind, self.w):
+                    fail(f"{d.name}: width or type differs from its stripe")
+                self.g.append((x, x + d.l, d.g))
+                FING[d.name] += 1
+                if d.lvt:
+                    B("lvt", x, y0, x + d.l, self.y1)
+                x += d.l
+        for i, d in enumerate(devs):
+            if sorted((self.nets[i], self.nets[i + 1])) != sorted((d.d, d.s)):
+                fail(f"{d.name}: stripe nets {self.nets[i]}, {self.nets[i + 1]} are not its {d.d}, {d.s}")
+        self.x0, self.x1 = x0, x
+        B("pdiff" if kind == "p" else "ndiff", x0, y0, x, self.y1)
+
+    def gate(self, i, lo=END, hi=END):
+        x0, x1, _ = self.g[i]
+        B("poly", x0, self.y0 - lo, x1, self.y1 + hi)
+        return (x0 + x1) // 2
+
+    def gates(self, lo=END, hi=END):
+        return [self.gate(i, lo, hi) for i in range(len(self.g))]
+
+
+def tap(kind, x0, y0, x1, y1, pitch=510):
+    """Substrate (ptap) or well (ntap) tap with licons, li and mcons; min 420 x 420."""
+    B(kind, x0, y0, x1, y1)
+    B("tap", x0, y0, x1, y1)
+    n = max(1, (x1 - x0 - 250) // pitch + 1)
+    xs = [(x0 + x1) // 2 + (i - (n - 1) / 2) * pitch for i in range(n)]
+    for x in xs:
+        licons(int(x), y0, y1)
+    B("li", x0 + 40, y0 + 40, x1 - 40, y1 - 40)
+    return [int(x) for x in xs]
+
+
+# --- floorplan (nm): the dip side in its own frame (x < 0); the din side is its mirror ---------
+DIP_Y, S_Y, NT_Y = 2430, -870, -1320                 # dip bar, s bar, nt bar
+VDD_Y, VBP_Y, VSSB_Y, MIM_Y = -4400, -5500, -6000, -10800
+HG_Y, HL_Y, INP_Y = 3750, 5000, 6150
+CLKB_Y, SMP_Y, CLK_Y, VTH_Y, VDDT_Y, VSS_Y = 9400, 10050, 10700, 11350, 12000, 12450
+X_IN = -6500                                           # inner end of the trim rows
+EDGE = 22800                                           # supply risers
+
+
+def pair():
+    """XM1 | XM2 on one stripe: s outer and shared, drains up to the dip bar, gates on an inp poly bar below."""
+    d = D("XM1")
+    seq = ["s"] + ["XM1", "dip", "XM1", "s"] * (d.nf // 2)
+    st = Stripe(-d.nf * (SD + d.l) - SD // 2, 0, seq)
+    gx = st.gates(lo=END + 150)
+    B("poly", st.g[0][0], -END - 150, st.g[-1][1], -END)
+    for x, net in zip(st.rx, st.nets):
+        y = DIP_Y if net == N("dip") else S_Y
+        li_col(x, st.y1 - 45 if y > 0 else st.y0 + 45, y)
+        mcon(x, y, m1=False)
+    px = st.rx[1]                                      # inp contact under the first drain
+    B("poly", px - 135, -END - 150, px + 135, -HEAD)
+    head(px, -HEAD)
+    via1(px, -HEAD)
+    B("m2", gx[0] - 140, -HEAD - 185, px + 130, -HEAD + 185)
+    via2(gx[0], -HEAD)
+    B("lvt", st.x0, st.y0, st.x1, st.y1)
+    B("m1", -6330, DIP_Y - 150, st.rx[-2] + 150, DIP_Y + 150)             # dip bar
+    B("m1", st.rx[0] - 150, S_Y - 150, 0, S_Y + 150)                      # s bar
+    return gx[0]
+
+
+def trim_array():
+    """Two row pairs beside the pair, each on one dip poly bar: mixed bits | P1 | tp5, tp5 | P2 | tp4.
+    The units of one line share their diffusions; each line's li comb runs on the far side of its row."""
+    units = {}
+    for name, d in DEV.items():
+        if name.startswith("XUP"):
+            units.setdefault(d.d, []).append(name)
+    h = len(units["tp5"]) // 2
+    rows = [[["XHA"], ["XSP"], units["tp0"], units["tp1"], units["tp2"], units["tp3"]],
+            [units["tp5"][:h]], [units["tp5"][h:]], [units["tp4"]]]
+    w = D("XHA").w
+    y = [DIP_Y + 75 + END]                                   # row bottoms, top row first
+    y.append(y[0] - 2 * END - 150 - w)
+    y.append(y[1] - 2 * END - 330 - w)
+    y.append(y[2] - 2 * END - 150 - w)
+    bars = [y[1] + w + END, y[3] + w + END]                  # P1 (on the dip bar), P2
+    combs = [y[0] + w + END + 50, y[1] - END - 280, y[1] - END - 280, y[3] - END - 280]
+    out, lo = {}, [X_IN, X_IN]
+    for r, islands in enumerate(rows):
+        x = X_IN
+        for isl in islands:
+            line = DEV[isl[0]].d
+            st = Stripe(x - len(isl) * (SD + D(isl[0]).l) - SD, y[r], [line] + sum([[u, line] for u in isl], []))
+            st.gates()
+            lo[r // 2] = min(lo[r // 2], st.g[0][0])
+            c0 = combs[r]
+            for rx in st.rx:
+                li_col(rx, st.y1 - 45 if r % 2 == 0 else st.y0 + 45, c0 if r % 2 == 0 else c0 + 230)
+            B("li", st.rx[0] - 85, c0, st.rx[-1] + 85, c0 + 230)
+            out[(r, line)] = (st, c0 + 115)
+            x = st.x0 - 270
+    B("well", min(st.x0 for st, _ in out.values()), y[3], X_IN, y[0] + w)      # one well under all rows
+    for k, b in enumerate(bars):
+        B("poly", lo[k], b, X_IN + 300, b + 150)
+        head(X_IN + 300, b + 75)
+    wire("m1", [(X_IN + 300, bars[1] + 75), (X_IN + 300, DIP_Y)])
+    for (r, line), (st, cy) in out.items():
+        if line == "hg":
+            continue
+        x = st.rx[0] if r else st.rx[len(st.rx) // 2]
+        mcon(x, cy)
+        pin("m1", line, x, cy)
+        if N(line) == "vss":                          # dummy sign unit: line on vss
+            via1(x, cy)
+            wire("m2", [(x, cy), (x, VSS_Y)])
+            via1(x, VSS_Y)
+    return out[(0, "hg")]
+
+
+def latch():
+    """Cross-coupled inverters XM3/XM5 (shared vertical gate), reset XM9 above; heads of the two sides
+    at different heights so the cross wires pass each other."""
+    lp = Stripe(-1290, 2800, ["dip", "XM3", "outp"])
+    B("lvt", lp.x0, lp.y0, lp.x1, lp.y1)
+    gx0, gx1, _ = lp.g[0]
+    gc = (gx0 + gx1) // 2
+    yh = 5150 if SIDE["sg"] > 0 else 5620
+    B("poly", gx0, lp.y0 - END, gx1, yh)
+    li_col(lp.rx[0], lp.y0 + 45, DIP_Y)
+    mcon(lp.rx[0], DIP_Y, m1=False)
+    ln = Stripe(gc - 75 - SD, 5900, ["vss", "XM5", "outp"])
+    B("poly", gc - 75, yh, gc + 75, ln.y0)
+    ln.gate(0)
+    head(gc, yh, D("XM3").l)
+    wire("m1", [(gc, yh), (-lp.rx[1], yh)])             # gate (outn) to the outn column opposite
+    mcon(-lp.rx[1], yh)
+    pin("m1", "outn", 0, yh)
+    li_col(lp.rx[1], lp.y1 - 45, ln.y0 + 200)                 # outp: P drain up into the N drain's li
+    r9 = Stripe(ln.x0, 8100, ["vss", "XM9", "outp"])
+    g9 = r9.gate(0, hi=HEAD)
+    head(g9, r9.y1 + HEAD)
+    wire("m1", [(g9, r9.y1 + HEAD), (0, r9.y1 + HEAD)])
+    for x in ln.rx:
+        li_col(x, ln.y1 - 45, r9.y0 + 45)
+    B("li", -2640, 7650, ln.rx[0] + 85, 7850)             # vss to its tap
+    tap("ptap", -2850, 7500, -2430, 8000)
+    mcon(-2640, 7750)
+
+
+def pocket():
+    """p-substrate pocket above the dip bar: XHS (hl | clkb | hg) and XM7 (dip | clkb | vss) on one clkb
+    poly bar; above the hg unit the half-unit switch PMOS XHSP (hl | clk | hg)."""
+    xhs = Stripe(-5000, 2800, ["hl", "XHS", "hg"])
+    xm7 = Stripe(-2820, 2800, ["vss", "XM7", "dip"])       # dip over a pair drain
+    xhs.gate(0, hi=END + 150)
+    xm7.gate(0, hi=END + 150)
+    yb = xhs.y1 + END + 75
+    B("poly", xhs.g[0][0], yb - 75, xm7.g[0][1], yb + 75)
+    cx = (xhs.x1 + xm7.x0) // 2
+    head(cx, yb)
+    via1(cx, yb)
+    wire("m2", [(cx, yb), (cx, CLKB_Y)])
+    via2(cx, CLKB_Y)
+    li_col(xm7.rx[1], xm7.y0 + 45, DIP_Y)
+    mcon(xm7.rx[1], DIP_Y, m1=False)
+    mcon(xm7.rx[0], 3010)
+    wire("m1", [(xm7.rx[0], 3010), (xm7.rx[0], VSS_Y)])
+    return xhs
+
+
+def half_switch(hg_unit, xhs):
+    st, comb_y = hg_unit
+    sp = Stripe(st.x0, 3700, ["hl", "XHSP", "hg"])
+    hx = sp.rx[1]
+    sp.gate(0, hi=HEAD)
+    B("poly", sp.g[0][0], sp.y1 + HEAD - 165, hx, sp.y1 + HEAD + 165)     # gate jogged over its hg diffusion
+    head(hx, sp.y1 + HEAD)
+    via1(hx, sp.y1 + HEAD)
+    wire("m2", [(hx, sp.y1 + HEAD), (hx, CLK_Y)])
+    via2(hx, CLK_Y)
+    li_col(hx, sp.y0 + 45, comb_y)                                          # hg down to the unit's comb
+    mcon(hx, HG_Y)
+    li_col(xhs.rx[1], xhs.y1 - 45, HG_Y)
+    mcon(xhs.rx[1], HG_Y)
+    wire("m1", [(hx, HG_Y), (xhs.rx[1], HG_Y)])
+    for x, y0 in ((sp.rx[0], sp.y1 - 45), (xhs.rx[0], xhs.y1 - 45)):
+        li_col(x, y0, HL_Y)
+        mcon(x, HL_Y)
+    wire("m1", [(sp.rx[0], HL_Y), (xhs.rx[0], HL_Y)])
+    pin("m1", "hl", xhs.rx[0], HL_Y)
+    if N("hl") == "vss":
+        via1(xhs.rx[0], HL_Y)
+        wire("m2", [(xhs.rx[0], HL_Y), (xhs.rx[0], VSS_Y)])
+        via1(xhs.rx[0], VSS_Y)
+
+
+def periphery(inp_x):
+    """Input switches above the array's outer part: P row, N row above it, regions joined between them,
+    gate heads outside (P below, N above)."""
+    tp = Stripe(-12500, 4400, ["vth", "XThp", "m", "XTsp", "col"])
+    sp = Stripe(-10400, 4400, ["m", "XSpp", "inp"])
+    tn = Stripe(-12500, 6400, ["vth", "XThn", "m", "XTsn", "col"])
+    sn = Stripe(-10400, 6400, ["m", "XSpn", "inp"])
+    hp, ht, hs = tp.y0 - HEAD, tn.y1 + HEAD, sn.y1 + HEAD
+    gp = [tp.gate(0, lo=HEAD), tp.gate(1, lo=HEAD), sp.gate(0, lo=HEAD)]
+    gn = [tn.gate(0, hi=HEAD), tn.gate(1, hi=HEAD)]
+    gs = sn.gate(0, hi=HEAD)
+    for x in gp:
+        head(x, hp)
+    for x in gn:
+        head(x, ht)
+    head(gs, hs)
+    for p_, n_ in ((tp, tn), (sp, sn)):
+        for x in p_.rx:
+            li_col(x, p_.y1 - 45, n_.y0 + 45)
+    mcon(tp.rx[1], 5650)                                 # m: TG to sampling switch
+    mcon(sp.rx[0], 5650)
+    wire("m1", [(tp.rx[1], 5650), (sp.rx[0], 5650)], 230)
+    mcon(sp.rx[1], INP_Y)                                # inp: to the riser over the pair
+    via1(sp.rx[1], INP_Y)
+    via2(sp.rx[1], INP_Y)
+    wire("m3", [(sp.rx[1], INP_Y), (inp_x, INP_Y)], 300)
+    mcon(tp.rx[2], 6100)
+    pin("m1", "col", tp.rx[2], 6100)
+    if N("col") == "vth":                                # dummy side: both ends on vth
+        wire("m1", [(tp.rx[2], 6100), (tp.rx[0], 6100)], 230)
+    mcon(tp.rx[0], 5900)
+    wire("m1", [(tp.rx[0], 5900), (-12800, 5900)], 230)
+    via1(-12800, 5900)
+    wire("m2", [(-12800, 5900), (-12800, VTH_Y)])
+    via2(-12800, VTH_Y)
+    # calb: P head (outer) -> m2 at -13300 -> m1 at 8100 -> N head (inner); cal: P (inner) -> m2 -> N (outer)
+    wire("m1", [(gp[0], hp), (-13300, hp)])
+    via1(-13300, hp)
+    wire("m2", [(-13300, hp), (-13300, 8100)])
+    via1(-13300, 8100)
+    wire("m1", [(-13300, 8100), (gn[1], 8100), (gn[1], ht)])
+    wire("m1", [(gp[1], hp), (-10760, hp)])
+    via1(-10760, hp)
+    wire("m2", [(-10760, hp), (-10760, 8600), (gn[0], 8600), (gn[0], ht)])
+    via1(gn[0], ht)
+    pin("m1", "calb", gp[0], hp)
+    pin("m1", "cal", gp[1], hp)
+    if N("cal") == "vss":                               # dummies' gates on the supplies
+        wire("m2", [(-10760, 8600), (-10760, VSS_Y)])
+        via1(-10760, VSS_Y)
+        wire("m2", [(-13300, 8100), (-13300, VDDT_Y)])
+        via2(-13300, VDDT_Y)
+    wire("m1", [(gp[2], hp), (-9300, hp)])              # clk, smp risers
+    via1(-9300, hp)
+    wire("m2", [(-9300, hp), (-9300, CLK_Y)])
+    via2(-9300, CLK_Y)
+    via1(gs, hs)
+    wire("m2", [(gs, hs), (gs, SMP_Y)])
+    via2(gs, SMP_Y)
+
+
+def tail():
+    """Current source, 20 fingers a side: nt up to the nt bar, vdd down to the tap rail, vbp bar below."""
+    d = D("XMcs")
+    nf = d.nf // 2
+    st = Stripe(-3300 - nf * (SD + d.l) - SD, -3600, ["vdd"] + ["XMcs", "nt", "XMcs", "vdd"] * (nf // 2))
+    st.gates(lo=END + 150)
+    yb = st.y0 - END - 75
+    B("poly", st.x0 - 390, yb - 75, st.g[-1][1], yb + 75)
+    head(st.x0 - 390, yb)
+    pin("m1", "vbp", st.x0 - 390, yb)
+    via1(st.x0 - 390, yb)
+    wire("m2", [(st.x0 - 390, yb), (st.x0 - 390, VBP_Y), (0, VBP_Y)])
+    for x, net in zip(st.rx, st.nets):
+        if net == "nt":
+            li_col(x, st.y1 - 45, NT_Y)
+            mcon(x, NT_Y, m1=False)
         else:
-            d = dev(name)
-            if (d.w, d.l) != kind_w:
-                fail(f"{name}: unit size differs from its stripe")
-            seg.gates.append((d.g, d.l))
-            FINGERS[name] += 1
-        seg.diffs.append(node)
-    return seg
+            li_col(x, st.y0 + 45, VDD_Y)
+    B("m1", st.rx[1] - 150, NT_Y - 150, 0, NT_Y + 150)
+    for x in tap("ntap", st.x0, VDD_Y - 250, st.x1, VDD_Y + 250, 860):
+        mcon(x, VDD_Y, m1=False)
+    B("m1", -EDGE + 370, VDD_Y - 150, st.x1 + 100, VDD_Y + 150)
+    pin("m1", "vdd", st.x0, VDD_Y)
+    via1(-EDGE + 500, VDD_Y)
+    wire("m2", [(-EDGE + 500, VDD_Y), (-EDGE + 500, VDDT_Y)])
+    via2(-EDGE + 500, VDDT_Y)
+    via1(-EDGE, VSS_Y)
+    wire("m2", [(-EDGE, VSSB_Y), (-EDGE, VSS_Y)])
 
 
-class Tap:
-    """Substrate tap island in a row (p+), tied to vss."""
-    kind = "ptap"
-    diffs = ()
-
-    def __init__(self, w):
-        self.w, self.width = w, TAP_W
-
-
-# --- rows ---------------------------------------------------------------------------------
-class Row:
-    def __init__(self, name, items):
-        self.name, self.items = name, items          # items: (seg, x0)
-        self.wmax = max(s.w for s, _ in items)
-
-    @property
-    def half(self):
-        return max(max(abs(x0), abs(x0 + s.width)) for s, x0 in self.items)
+def mim(dev, inp_x):
+    """C_loc below the tail: bottom plate on vss, top plate strapped on met4 to the inp riser."""
+    d = D(dev)
+    x1, y1 = -7200, MIM_Y + d.lw // 2
+    x0, y0 = x1 - d.w, y1 - d.lw
+    B("capm", x0, y0, x1, y1)
+    B("m3", x0 - 140, y0 - 140, x1 + 140, VSSB_Y + 200)
+    B("m4", x0 - 100, y0 - 100, x1 + 100, y1 + 100)
+    for vx in range(x0 + 400, x1 - 300, 600):
+        for vy in range(y0 + 400, y1 - 300, 600):
+            sq("via3", vx, vy, 200)
+    B("m4", x1, MIM_Y - 300, inp_x, MIM_Y + 300)
+    via3(inp_x, MIM_Y)
+    for vx in range(x0 + 200, x1, 600):
+        via2(vx, VSSB_Y)
+    FING[d.name] += 1
 
 
-def sym_row(name, left, right, center=None):
-    """left: stripes outer to inner; right: their mirrors (same order); center: stripe on the axis."""
-    items, cur = [], -SEG_GAP // 2
-    if center is not None:
-        if center.width % 10:
-            fail(f"row {name}: centre stripe width off the 10 nm grid")
-        items.append((center, -center.width // 2))
-        cur = -center.width // 2 - SEG_GAP
-    for sl, sr in zip(reversed(left), reversed(right)):
-        if sl.width != sr.width:
-            fail(f"row {name}: mirrored stripes differ in width")
-        x0 = cur - sl.width
-        items += [(sl, x0), (sr, -x0 - sl.width)]
-        cur = x0 - SEG_GAP
-    return Row(name, items)
+def side():
+    inp_x = pair()
+    hg_unit = trim_array()
+    latch()
+    half_switch(hg_unit, pocket())
+    periphery(inp_x)
+    wire("m3", [(inp_x, MIM_Y), (inp_x, INP_Y)], 300)
+    tail()
+    mim("XClp", inp_x)
+    if "XCfp" in DEV:
+        fail("XCfp/XCfn: no place for fixed node caps in this floorplan")
 
 
-def build_rows():
-    # tail: current source fingers in groups around the clocked switch
-    cs = dev("XMcs")
-    if cs.nf % 2:
-        fail("XMcs: an odd finger count cannot be split about the axis")
-    nrow = 2 if cs.nf % 4 == 0 else 1
-    g = cs.nf // (2 * nrow)
-    tail = []
-    for r in range(nrow):
-        spec = [("XMcs", "s", g)]
-        left, right = dummies(chain(spec), cs.s, "L"), dummies(chain(mirror(spec)), cs.s, "R")
-        center = chain([("XMsw", "s", None)]) if r == 0 else None
-        tail.append(sym_row(f"tail{r}", [left], [right], center))
-    # latch PMOS and input TG PMOS
-    tgp, m3 = [("XTsp", "d", None), ("XThp", "s", None)], [("XM3", "s", None)]
-    prow = sym_row("platch", [chain(tgp), chain(m3)], [chain(mirror(tgp)), chain(mirror(m3))])
-    # input pair: cross-coupled quad (A B over B A), one stripe a row, shorted dummies at the ends
-    n1, src = dev("XM1").nf, dev("XM1").s
-    if n1 % 4 or dev("XM2").nf != n1:
-        fail("XM1/XM2: equal finger counts, multiples of 4, needed for the quad")
-    quad = [sym_row(f"pair{r}", [], [], dummies(chain([(a, "s", n1 // 2), (b, "s", n1 // 2)]), src))
-            for r, (a, b) in enumerate((("XM1", "XM2"), ("XM2", "XM1")))]
-    # latch NMOS, resets, input TG NMOS
-    tgn, rst = [("XTsn", "d", None), ("XThn", "s", None)], [("XM7", "d", None), ("XM9", "s", None)]
-    nrow_ = sym_row("nlatch", [chain(tgn), chain(rst)], [chain(mirror(tgn)), chain(mirror(rst))],
-                    chain([("XM5", "d", None), ("XM6", "s", None)]))
-    # trim arrays
-    trim = trim_rows()
-    return [tail + [prow], quad, [nrow_] + trim]
-
-
-def bitrev_order(n):
-    bits = max(1, math.ceil(math.log2(n)))
-    order = sorted(range(2 ** bits), key=lambda i: int(f"{i:0{bits}b}"[::-1], 2))
-    return [i for i in order if i < n]
-
-
-def side_units(node):
-    full = [d for d in DEV.values() if getattr(d, "unit", "") == UNITS[0] and d.d == node]
-    half = [d for d in DEV.values() if getattr(d, "unit", "") == UNITS[1] and d.d == node]
-    count = {}
-    for d in full:
-        count[d.g] = count.get(d.g, 0) + 1
-    full.sort(key=lambda d: (count[d.g], d.g if d.g not in MNET else min(d.g, MNET[d.g]), d.name))
-    return full, half
-
-
-def trim_rows():
-    lf, lh = side_units("dip")
-    rf, rh = side_units("din")
-    if len(lf) != len(rf) or len(lh) != len(rh) or not lf:
-        fail("trim arrays on dip and din differ in unit count")
-    for a, b in zip(lf, rf):
-        if MNET.get(a.g, "vss") != b.g:
-            fail(f"trim units {a.name} and {b.name} do not mirror")
-    n = len(lf)
-    cols = min(TRIM_COLS, n)
-    nrows = math.ceil(n / cols)
-    slots = {}
-    for k, s in enumerate(bitrev_order(nrows * cols)[:n]):
-        slots[s] = (lf[k].name, rf[k].name)
-    uw = (lf[0].w, lf[0].l)
-    halfw = (lh[0].w, lh[0].l) if lh else None
-    hl = units_stripe([d.name for d in lh], "dip", halfw) if lh else None
-    hr = units_stripe([d.name for d in rh], "din", halfw) if lh else None
-    rows = []
-    for r in range(nrows):
-        lnames = [slots.get(r * cols + c, (None, None))[0] for c in reversed(range(cols))]
-        rnames = [slots.get(r * cols + c, (None, None))[1] for c in range(cols)]
-        sl = dummies(units_stripe(lnames, "dip", uw), "dip")
-        sr = dummies(units_stripe(rnames, "din", uw), "din")
-        tap = Tap(uw[0])
-        items = [(tap, -TAP_W // 2)]
-        inner = TAP_W // 2 + SEG_GAP
-        if hl is not None:
-            if r == nrows - 1:
-                items += [(hl, -inner - hl.width), (hr, inner)]
-            inner += hl.width + SEG_GAP
-        items += [(sl, -inner - sl.width), (sr, inner)]
-        rows.append(Row(f"trim{r}", items))
-    return rows
-
-
-# --- geometry -----------------------------------------------------------------------------
-class Shapes:
-    def __init__(self):
-        self.r = {k: db.Region() for k in L_}
-        self.texts = []
-
-    def box(self, layer, x0, y0, x1, y1):
-        self.r[layer].insert(db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-    def sq(self, layer, cx, cy, a):
-        self.box(layer, cx - a // 2, cy - a // 2, cx + a // 2, cy + a // 2)
-
-
-def spread(lo, hi, size, space, enc):
-    """Centres of as many contacts as fit in [lo, hi]."""
-    n = max(1, (hi - lo - 2 * enc + space) // (size + space))
-    span = n * size + (n - 1) * space
-    start = lo + ((hi - lo - span) // 2) // 5 * 5
-    return [start + size // 2 + i * (size + space) for i in range(n)]
-
-
-def draw_seg(S, seg, x0, y0, pins):
-    """A stripe at (x0, y0 = bottom of diffusion); pins: (channel 'top'|'bot', net, x, y_from)."""
-    w = seg.w
-    if isinstance(seg, Tap):
-        S.box("tap", x0, y0, x0 + TAP_W, y0 + w)
-        cx = x0 + TAP_W // 2
-        ys = spread(y0, y0 + w, LICON, LICON_SP, TAP_ENC)
-        for y in ys:
-            S.sq("licon", cx, y, LICON)
-        contact_column(S, cx, y0, y0 + w, ys)
-        pins.append(("top", "vss", cx, y0))
-        return
-    S.box("diff", x0, y0, x0 + seg.width, y0 + w)
-    x = x0
-    for i, net in enumerate(seg.diffs):
-        cx = x + SD // 2
-        ys = spread(y0, y0 + w, LICON, LICON_SP, DIFF_ENC)
-        for y in ys:
-            S.sq("licon", cx, y, LICON)
-        contact_column(S, cx, y0, y0 + w, ys)
-        pins.append(("top", net, cx, y0))
-        x += SD
-        if i < len(seg.gates):
-            gnet, l = seg.gates[i]
-            gx = x + l // 2
-            S.box("poly", x, y0 + w + POLY_END, x + l, y0 - PC_DIFF + POLY_ENC[1])
-            pw = max(l, LICON + 2 * POLY_ENC[0])
-            ly = y0 - PC_DIFF - LICON // 2                       # poly licon centre
-            S.box("poly", gx - pw // 2, ly - LICON // 2 - POLY_ENC[1], gx + pw // 2, ly + LICON // 2 + POLY_ENC[1])
-            S.sq("licon", gx, ly, LICON)
-            S.box("li", gx - LICON // 2, ly - LICON // 2 - 100, gx + LICON // 2, ly + LICON // 2 + 100)
-            S.sq("mcon", gx, ly, MCON)
-            S.box("m1", gx - STUB_W // 2, ly - MCON // 2 - M1_ENC, gx + STUB_W // 2, ly + MCON // 2 + M1_ENC)
-            pins.append(("bot", gnet, gx, ly + MCON // 2 + M1_ENC))
-            x += l
-
-
-def contact_column(S, cx, y0, y1, licon_ys):
-    lo = min(y0, licon_ys[0] - LICON // 2 - LI_ENC)
-    hi = max(y1, licon_ys[-1] + LICON // 2 + LI_ENC)
-    S.box("li", cx - LICON // 2, lo, cx + LICON // 2, hi)
-    ms = spread(lo, hi, MCON, MCON_SP, 0)
-    for y in ms:
-        S.sq("mcon", cx, y, MCON)
-    S.box("m1", cx - STUB_W // 2, ms[0] - MCON // 2 - M1_ENC, cx + STUB_W // 2, ms[-1] + MCON // 2 + M1_ENC)
-
-
-def head_depth():
-    return PC_DIFF + LICON + 100          # below the diffusion: poly licon and its li
-
-
-def ring(S, box, kind):
-    """Guard ring of width RING_W around box (x0, y0, x1, y1): n+ tap (kind 'n') or p+ tap."""
-    x0, y0, x1, y1 = box
-    X0, Y0, X1, Y1 = x0 - RING_W, y0 - RING_W, x1 + RING_W, y1 + RING_W
-    for b in [(X0, Y0, X1, y0), (X0, y1, X1, Y1), (X0, y0, x0, y1), (x1, y0, X1, y1)]:
-        for layer in ("tap", "li", "m1"):
-            S.box(layer, *b)
-    c = RING_W // 2
-    for yy in (Y0 + c, Y1 - c):
-        for x in spread(X0 + RING_W, X1 - RING_W, LICON, 330, 0):
-            S.sq("licon", x, yy, LICON)
-            S.sq("mcon", x, yy, MCON)
-    for xx in (X0 + c, X1 - c):
-        for y in spread(Y0 + RING_W, Y1 - RING_W, LICON, 330, 0):
-            S.sq("licon", xx, y, LICON)
-            S.sq("mcon", xx, y, MCON)
-    inner = db.Region(db.Box(x0 + IMP_ENC, y0 + IMP_ENC, x1 - IMP_ENC, y1 - IMP_ENC))
-    S.r["nsdm" if kind == "n" else "psdm"] += db.Region(
-        db.Box(X0 - IMP_ENC, Y0 - IMP_ENC, X1 + IMP_ENC, Y1 + IMP_ENC)) - inner
-    return inner, (X0 + c, X1 - c), (X0, Y0, X1, Y1)
-
-
-# --- routing: met1 stubs up/down to met2 channel tracks, met3 trunks between channels -------
-def pack(ivs, flip):
-    """ivs: net -> (lo, hi). Mirrored nets share a track; returns (net -> track, tracks)."""
-    full = {n for n in ivs if ivs[n][0] < 0 < ivs[n][1]}
-
-    def key(n):
-        canon = min(n, MNET.get(n, n))
-        return (n not in full, canon, (n != canon) ^ flip)
-
-    groups, seen = [], set()
-    for n in sorted(ivs, key=key):
-        if n in seen:
-            continue
-        m = MNET.get(n)
-        apart = m in ivs and m not in seen and (ivs[n][1] + 200 <= ivs[m][0] or ivs[m][1] + 200 <= ivs[n][0])
-        g = [n, m] if apart else [n]
-        seen.update(g)
-        groups.append(g)
-    tracks, out = [], {}
-    for g in groups:
-        for t, used in enumerate(tracks + [[]]):
-            if all(ivs[n][1] + 200 <= a or ivs[n][0] >= b + 200 for n in g for a, b in used):
-                if t == len(tracks):
-                    tracks.append(used)
-                for n in g:
-                    used.append(ivs[n])
-                    out[n] = t
-                break
-    return out, len(tracks)
-
-
-def dist(x, lo, hi):
-    return max(lo - x, 0, x - hi)
-
-
-PRIORITY = ["dip", "outp", "inp", "s", "nt", "vth", "col", "clkb", "vbp", "cal", "calb"]
-CAPS = (("XClp", "XCfp"), ("XCln", "XCfn"))      # beside the pair, top to bottom, left and right
-
-
-def place_trunks(keys, spans, xmax, keepout):
-    """keys: (net, side) -> channel indices; spans: (net, channel) -> (lo, hi) of its pins.
-    Mirrored keys get mirrored x; each trunk sits where its tracks need the least extension.
-    keepout (first, last channel, |x| limit): trunks that pass those channels stay inside."""
-    groups, seen = [], set()
-
-    def rank(n):
-        r = [PRIORITY.index(m) for m in (n, MNET.get(n, n)) if m in PRIORITY]
-        return (min(r) if r else len(PRIORITY), min(n, MNET.get(n, n)), n)
-
-    for net, side in sorted(keys, key=lambda k: (rank(k[0]), k[1])):
-        if (net, side) in seen:
-            continue
-        opp = "R" if side == "L" else "L"
-        other = (MNET[net], opp) if (MNET.get(net), opp) in keys else (net, opp)
-        g = [(net, side)] + ([other] if other in keys and other not in seen else [])
-        seen.update(g)
-        groups.append(g)
-    placed, tx = [], {}
-    for g in groups:
-        best = None
-        for X in range(TRUNK_P // 2, xmax - TRUNK_P, 50):
-            xs = [(k, -X if k[1] == "L" else X) for k in g]
-            ok = all(abs(x - px) >= TRUNK_P or max(keys[k]) + 1 < plo or phi + 1 < min(keys[k])
-                     for k, x in xs for px, plo, phi in placed)
-            ok = ok and all(X <= keepout[2] or max(keys[k]) < keepout[0] or min(keys[k]) > keepout[1] for k in g)
-            if ok:
-                cost = sum(dist(x, *spans[(k[0], c)]) for k, x in xs for c in keys[k] if (k[0], c) in spans)
-                if best is None or cost < best[0]:
-                    best = (cost, xs)
-        if best is None:
-            fail(f"no room for the trunks of {[k[0] for k in g]}")
-        for k, x in best[1]:
-            tx[k] = x
-            placed.append((x, min(keys[k]), max(keys[k])))
-    return tx
-
-
-def wells(S, reg, kind, box):
-    """Guard ring, well, implants, lvtn and npc of one region."""
-    inner, _, outer = ring(S, box, kind)
-    if kind == "n":
-        X0, Y0, X1, Y1 = outer
-        S.box("nwell", X0 - NWELL_ENC, Y0 - NWELL_ENC, X1 + NWELL_ENC, Y1 + NWELL_ENC)
-        S.r["psdm"] += inner
-    else:
-        taps = db.Region()
-        for row in reg:
-            for seg, x0 in row.items:
-                if isinstance(seg, Tap):
-                    taps.insert(db.Box(x0, row.y0, x0 + TAP_W, row.y0 + seg.w))
-        S.r["tap"] += taps
-        S.r["psdm"] += taps.sized(IMP_ENC)
-        S.r["nsdm"] += inner - taps.sized(IMP_ENC)
-    for row in reg:
-        for seg, x0 in row.items:
-            if seg.kind == "plvt":
-                S.box("lvtn", x0 - 180, row.y0 - head_depth() - 50, x0 + seg.width + 180,
-                      row.y0 + seg.w + POLY_END + 180)
-        xa = min(x0 for _, x0 in row.items)
-        xb = max(x0 + s.width for s, x0 in row.items)
-        ly = row.y0 - PC_DIFF - LICON // 2
-        S.box("npc", xa, ly - LICON // 2 - NPC_ENC, xb, ly + LICON // 2 + NPC_ENC)
-
-
-def mim(S, d, xo, top, sign):
-    """MIM cap: capm from x = xo inwards (sign: -1 on the left), top edge at top; via3 to met4."""
-    xi = xo - sign * d.w
-    S.box("capm", xo, top, xi, top - d.l)
-    S.box("m4", xo - sign * 100, top - 100, xi + sign * 100, top - d.l + 100)
-    for vx in spread(min(xo, xi), max(xo, xi), VIA3, 600, 300):
-        for vy in spread(top - d.l, top, VIA3, 600, 300):
-            S.sq("via3", vx, vy, VIA3)
-    FINGERS[d.name] = 1
-    return xi
-
-
-def label(S, layer, net, x, y, half):
-    S.box(layer + "pin", x - half, y - half, x + half, y + half)
-    S.texts.append((layer, net, x, y))
+def centre():
+    """Tail switch, tail-node reset, the rails and the clock and control lines across the block."""
+    sw = Stripe(-690, -4600, ["nt", "XMsw", "s", "XMsw", "nt"])
+    sw.gates(lo=END + 150)
+    B("poly", sw.g[0][0], sw.y0 - END - 150, sw.g[-1][1], sw.y0 - END)
+    B("poly", -135, sw.y0 - END - 150, 135, sw.y0 - HEAD)
+    head(0, sw.y0 - HEAD)
+    via1(0, sw.y0 - HEAD)
+    wire("m2", [(0, sw.y0 - HEAD), (0, CLKB_Y)])
+    via1(0, 8100 + D("XM9").w + HEAD)
+    via2(0, CLKB_Y)
+    li_col(0, sw.y1 - 45, S_Y)
+    mcon(0, S_Y, m1=False)
+    for x in (sw.rx[0], sw.rx[2]):
+        li_col(x, sw.y1 - 45, NT_Y)
+        mcon(x, NT_Y, m1=False)
+    mr = Stripe(-2500, -2900, ["s", "XMr", "vss"])       # s reset beside the switch
+    g0, g1, _ = mr.g[0]
+    B("poly", g0, mr.y0 - HEAD - 75, g1, mr.y1 + END)
+    B("poly", mr.rx[0] - 135, mr.y0 - HEAD - 165, g1, mr.y0 - HEAD + 165)
+    head(mr.rx[0], mr.y0 - HEAD)
+    wire("m1", [(mr.rx[0], mr.y0 - HEAD), (mr.rx[0], sw.y0 - HEAD), (0, sw.y0 - HEAD)])
+    li_col(mr.rx[0], mr.y1 - 45, S_Y)
+    mcon(mr.rx[0], S_Y, m1=False)
+    tap("ptap", -2000, -4110, -1500, -3690)
+    li_col(mr.rx[1], mr.y0 + 45, -3800)
+    mcon(-1750, -3900)
+    via1(-1750, -3900)
+    via2(-1750, -3900)
+    wire("m3", [(-1750, -3900), (-1750, VSSB_Y)], 300)
+    via2(-1750, VSSB_Y)
+    B("m2", -EDGE - 130, VSSB_Y - 130, EDGE + 130, VSSB_Y + 130)
+    B("m3", -EDGE + 335, VDDT_Y - 150, EDGE - 335, VDDT_Y + 150)
+    B("m1", -EDGE - 130, VSS_Y - 200, EDGE + 130, VSS_Y + 200)
+    for x in tap("ptap", -EDGE + 600, VSS_Y - 210, EDGE - 600, VSS_Y + 210, 1020):
+        mcon(x, VSS_Y, m1=False)
+    pin("m1", "vss", 0, VSS_Y)
+    for net, y, x in (("clkb", CLKB_Y, 3515), ("smp", SMP_Y, 9965), ("clk", CLK_Y, 9300), ("vth", VTH_Y, 12800)):
+        B("m3", -x - 165, y - 150, x + 165, y + 150)
+        pin("m3", net, -x, y)
 
 
 def main():
-    regions = build_rows()
-    ring_net = ("vdd", dev("XM1").b, "vss")               # vdd well, pair well, substrate
-    kinds = ("n", "n", "p")
-    rows = [row for reg in regions for row in reg]
-    for reg, rnet in zip(regions, ring_net):
-        hx = max(r.half for r in reg) + RING_GAP
-        for row in reg:
-            row.ring = (rnet, hx + RING_W // 2)
-    for row in rows:
-        row.pins, row.shapes = [], Shapes()
-        for seg, x0 in row.items:
-            draw_seg(row.shapes, seg, x0, 0, row.pins)
+    for sg in (1, -1):
+        SIDE["sg"] = sg
+        side()
+    SIDE["sg"] = 1
+    centre()
+    finish()
+
+
+def finish():
     for name, d in DEV.items():
-        if d.kind != "mim" and FINGERS[name] != d.nf:
-            fail(f"{name}: {FINGERS[name]} of its {d.nf} fingers drawn")
-    # channels top to bottom, the pins of each net in each
-    chans = [(row, ch) for row in rows for ch in ("top", "bot")]
-    pins = [{} for _ in chans]
-    for ci, (row, ch) in enumerate(chans):
-        for c, net, x, _ in row.pins:
-            if c == ch:
-                pins[ci].setdefault(net, []).append(x)
-    spans = {(n, ci): (min(xs), max(xs)) for ci, p in enumerate(pins) for n, xs in p.items()}
-    side, nch = {}, {}
-    for (n, ci), (lo, hi) in spans.items():
-        side.setdefault(n, set()).update({"L"} if hi < 0 else {"R"} if lo > 0 else {"L", "R"})
-        nch.setdefault(n, set()).add(ci)
-    for p in PORTS:
-        if p not in side:
-            fail(f"port {p} reaches no device")
-    caps = {c: dev(c) for side_caps in CAPS for c in side_caps}
-    for name, d in DEV.items():
-        if d.kind == "mim" and name not in caps:
-            fail(f"{name}: no place for this MIM cap in the floorplan")
-    # trunks: supplies at the edges, the rest next to their pins
-    xcore = max(r.ring[1] for r in rows) + RING_W // 2 + NWELL_ENC
-    E = {"vss": xcore + 600, "vdd": xcore + 600 + VSS_GAP}       # vss inside: MIM bottom plates on it
-    edge = E["vdd"] + TRUNK_W // 2 + 300
-    pair_ch = [ci for ci, (row, _) in enumerate(chans) if row in regions[1]]
-    band = {c: pair_ch[0] for c in caps}                          # a cap's strap: beside the pair
-    capm_in = E["vss"] - 600 - max(caps[c].w for c in caps)       # |x| of the caps' inner edge
-    keys = {}
-    for n in side:
-        capch = {band[c] for c, d in caps.items() if d.nets[0] == n}
-        if n in SUPPLY or len(nch[n]) + len(capch) < 2:
-            continue
-        for s in side[n]:
-            keys[(n, s)] = {ci for ci in nch[n] if (spans[(n, ci)][0] <= 0 if s == "L" else spans[(n, ci)][1] >= 0)}
-        if side[n] == {"L", "R"} and not keys[(n, "L")] & keys[(n, "R")]:
-            kl, kr = keys[(n, "L")], keys[(n, "R")]               # one track joins the two trunks,
-            ci = min(sorted(nch[n]), key=lambda c: (max(kl | {c}) - min(kl | {c}) + max(kr | {c}) - min(kr | {c})))
-            keys[(n, "L")].add(ci)
-            keys[(n, "R")].add(ci)
-    for c, d in caps.items():
-        s = "L" if c in CAPS[0] else "R"
-        if (d.nets[0], s) not in keys:
-            fail(f"{c}: its node {d.nets[0]} has no trunk on side {s}")
-        keys[(d.nets[0], s)].add(band[c])
-    tx = place_trunks(keys, spans, xcore - RING_W - NWELL_ENC,
-                      (pair_ch[0] - 1, pair_ch[-1] + 1, capm_in - CAPM_M3 - TRUNK_W))
-    # a port's pin: one of its tracks runs out to the edge
-    pin_at = {}
-    for p in PORTS:
-        m = MNET.get(p)
-        if p in SUPPLY or p in pin_at:
-            continue
-        s = "L" if side[p] == {"L"} or (side[p] == {"L", "R"} and p not in RIGHT) else "R"
-        ci = min(nch[p], key=lambda c: spans[(p, c)][0] if s == "L" else -spans[(p, c)][1])
-        pin_at[p] = (ci, -edge if s == "L" else edge)
-        if m in PORTS and m not in pin_at:          # its mirror: same channel, other edge
-            if ci not in nch[m]:
-                fail(f"ports {p} and {m} are not in the same channels")
-            pin_at[m] = (ci, -pin_at[p][1])
-    # tracks of each channel
-    for ci, (row, ch) in enumerate(chans):
-        ivs = {}
-        for n, xs in pins[ci].items():
-            pts = list(xs) + [tx[(n, s)] for s in "LR" if ci in keys.get((n, s), ())]
-            if n in SUPPLY:
-                pts += [-E[n], E[n]]
-            if n == row.ring[0]:
-                pts += [-row.ring[1], row.ring[1]]
-            if pin_at.get(n, (None,))[0] == ci:
-                pts.append(pin_at[n][1])
-            ivs[n] = (min(pts) - TRACK_EXT, max(pts) + TRACK_EXT)
-        row.tracks = getattr(row, "tracks", {})
-        row.tracks[ch] = (ivs,) + pack(ivs, ci % 2)
-    # stack the three ringed regions
-    S = Shapes()
-    y, region_boxes = 0, []
-    for reg, kind in zip(regions, kinds):
-        ext = RING_W + (NWELL_ENC if kind == "n" else IMP_ENC)   # ring and well outside the ring box
-        y -= ext + RING_GAP
-        top_y = y
-        for row in reg:
-            nt, nb = row.tracks["top"][2], row.tracks["bot"][2]
-            t0 = row.wmax + POLY_END + 300 + TRACK_W // 2      # first top track above the diffusion bottom
-            row.y0 = y - (t0 + (nt - 1) * TRACK_P + TRACK_W // 2)
-            row.ty = {"top": [row.y0 + t0 + i * TRACK_P for i in range(nt)],
-                      "bot": [row.y0 - head_depth() - 300 - TRACK_W // 2 - i * TRACK_P for i in range(nb)]}
-            y = row.ty["bot"][-1] - TRACK_W // 2 - ROW_GAP
-        bot_y = y + ROW_GAP
-        hx = max(r.half for r in reg) + RING_GAP
-        region_boxes.append((reg, kind, (-hx, bot_y - RING_GAP, hx, top_y + RING_GAP)))
-        y = bot_y - RING_GAP - ext - REGION_GAP
-    # rows, stubs, tracks, vias
-    trunk_ys = {}                                        # (net, side) -> y of its vias
-    for ci, (row, ch) in enumerate(chans):
-        if ch == "top":
-            for layer, reg in row.shapes.r.items():
-                S.r[layer] += reg.moved(0, row.y0)
-            for c, net, x, yf in row.pins:
-                ty = row.ty[c][row.tracks[c][1][net]]
-                e = VIA1 // 2 + VIA1_ENC[1]
-                S.box("m1", x - STUB_W // 2, yf + row.y0, x + STUB_W // 2, ty + (e if c == "top" else -e))
-                S.sq("via1", x, ty, VIA1)
-        ivs, idx, _ = row.tracks[ch]
-        for net, (lo, hi) in ivs.items():
-            ty = row.ty[ch][idx[net]]
-            S.box("m2", lo, ty - TRACK_W // 2, hi, ty + TRACK_W // 2)
-            for s in "LR":
-                if ci in keys.get((net, s), ()):
-                    S.sq("via2", tx[(net, s)], ty, VIA2)
-                    trunk_ys.setdefault((net, s), []).append(ty)
-                if net in SUPPLY:
-                    S.sq("via2", E[net] * (-1 if s == "L" else 1), ty, VIA2)
-                    trunk_ys.setdefault((net, s + "E"), []).append(ty)
-            if net == row.ring[0]:
-                for x in (-row.ring[1], row.ring[1]):
-                    S.sq("via1", x, ty, VIA1)                 # ring tied to its net
-            if pin_at.get(net, (None,))[0] == ci:
-                label(S, "m2", net, pin_at[net][1] + (TRACK_EXT - 150 if pin_at[net][1] < 0 else 150 - TRACK_EXT),
-                      ty, 140)
-    for reg, kind, box in region_boxes:
-        wells(S, reg, kind, box)
-    # MIM caps beside the pair: bottom plate on the vss trunk, top plate strapped on met4 to its trunk
-    _, _, (_, py0, _, py1) = region_boxes[1]
-    for cs, s in zip(CAPS, "LR"):
-        sign = -1 if s == "L" else 1
-        total = sum(caps[c].l for c in cs) + CAP_GAP * (len(cs) - 1)
-        if total + 2 * CAPM_ENC > py1 - py0 + 2 * REGION_GAP:
-            fail("the MIM caps do not fit beside the input pair")
-        top = (py0 + py1 + total) // 2 // 5 * 5
-        xo = sign * (E["vss"] - 600)                      # capm outer edge
-        S.box("m3", sign * (E["vss"] + TRUNK_W // 2), top + CAPM_ENC,
-              xo - sign * (max(caps[c].w for c in cs) + CAPM_ENC), top - total - CAPM_ENC)
-        trunk_ys.setdefault(("vss", s + "E"), []).extend([top + CAPM_ENC, top - total - CAPM_ENC])
-        for c in cs:
-            d = caps[c]
-            xi, ym, t = mim(S, d, xo, top, sign), top - d.l // 2, tx[(d.nets[0], s)]
-            S.box("m4", t - sign * 250, ym - 300, xi + sign * 300, ym + 300)      # strap to the trunk
-            S.sq("via3", t, ym, VIA3)
-            trunk_ys.setdefault((d.nets[0], s), []).append(ym)
-            top -= d.l + CAP_GAP
-    # trunks
-    for (net, s), ys in sorted(trunk_ys.items()):
-        x = E[net] * (-1 if s[0] == "L" else 1) if s.endswith("E") else tx[(net, s)]
-        lo, hi = min(ys) - 250, max(ys) + 250
-        if hi - lo < 1000:                                   # met3.6 minimum area
-            lo, hi = (lo + hi) // 2 - 500, (lo + hi) // 2 + 500
-        S.box("m3", x - TRUNK_W // 2, lo, x + TRUNK_W // 2, hi)
-        if s == "LE":
-            label(S, "m3", net, x, hi - 300, 150)
-    labelled = {t[1] for t in S.texts}
-    if set(PORTS) - labelled:
-        fail(f"ports without a label: {sorted(set(PORTS) - labelled)}")
-    # write
+        if FING[name] != d.nf:
+            fail(f"{name}: {FING[name]} of its {d.nf} fingers drawn")
+    pd, nd, pt, nt = (KIND[k].merged() for k in ("pdiff", "ndiff", "ptap", "ntap"))
+    R["diff"] += pd + nd
+    R["psdm"] += (pd + pt).sized(125).sized(190).sized(-190)
+    R["nsdm"] += ((nd + nt).sized(125).sized(190).sized(-190)) - R["psdm"]
+    well = (pd + nt + KIND["well"]).sized(180).sized(700).sized(-700)
+    R["nwell"] += well - (nd + pt).sized(340)
+    R["lvtn"] += KIND["lvt"].sized(180).sized(300).sized(-300)
+    R["npc"] = R["npc"].merged().sized(140).sized(-140)
     out = db.Layout()
     out.dbu = 0.001
     top = out.create_cell(TOP)
-    for k, reg in S.r.items():
+    for k, reg in R.items():
         top.shapes(out.layer(*L_[k])).insert(reg.merged())
-    for layer, net, x, y in S.texts:
-        top.shapes(out.layer(*L_[layer + "txt"])).insert(db.Text(net, x, y))
+    for layer, net, x, y in TEXTS:
+        top.shapes(out.layer(*PIN[layer])).insert(db.Box(x - 100, y - 100, x + 100, y + 100))
+        top.shapes(out.layer(*TXT[layer])).insert(db.Text(net, x, y))
+    missing = set(PORTS) - {t[1] for t in TEXTS}
+    if missing:
+        fail(f"ports without a label: {sorted(missing)}")
     GDS.parent.mkdir(parents=True, exist_ok=True)
     out.write(str(GDS))
     b = top.bbox()
-    print(f"comparator: {b.width() / 1000:.2f} x {b.height() / 1000:.2f} um = {b.width() * b.height() / 1e6:.0f} um2, "
-          f"{len(rows)} rows, {len(keys)} trunks -> {GDS}")
+    print(f"comparator: {b.width() / 1000:.2f} x {b.height() / 1000:.2f} um = "
+          f"{b.width() * b.height() / 1e6:.0f} um2 -> {GDS}")
 
 
 if __name__ == "__main__":
