@@ -19,7 +19,8 @@ TXT = {"m1": (68, 5), "m2": (69, 5), "m3": (70, 5)}
 SD = 360            # contacted source/drain stripe
 END = 130           # poly.8 endcap
 HEAD = 385          # poly licon centre from the diffusion edge (licon.14 with margin)
-UNIT_ROWS = 420     # trim rows: diffusion, endcap, poly bar, endcap
+SDU = 300           # trim unit stripe (licon.11 with margin)
+GAPB = 75           # trim row to its dip poly bar (poly.4)
 
 
 def fail(msg):
@@ -209,17 +210,18 @@ def head(x, y, l=150):
 class Stripe:
     """One diffusion stripe: seq = net, device, net, device, ..., net (left to right)."""
 
-    def __init__(self, x0, y0, seq):
+    def __init__(self, x0, y0, seq, sd=SD, zone=None):
         self.nets, devs = seq[0::2], [D(d) for d in seq[1::2]]
         self.w, self.y0, self.y1 = devs[0].w, y0, y0 + devs[0].w
         self.rx, self.g = [], []                # region centres; gates (x0, x1, net)
         x, kind = x0, devs[0].kind
         for i, net in enumerate(self.nets):
             self.nets[i] = N(net)
-            self.rx.append(x + SD // 2)
-            licons(x + SD // 2, y0, self.y1)
-            li_col(x + SD // 2, y0 + 45, self.y1 - 45)
-            x += SD
+            self.rx.append(x + sd // 2)
+            za, zb = zone(N(net)) if zone else (y0, self.y1)     # contacts only where zone says
+            licons(x + sd // 2, za, zb)
+            li_col(x + sd // 2, za + 45, zb - 45)
+            x += sd
             if i < len(devs):
                 d = devs[i]
                 if (d.kind, d.w) != (kind, self.w):
@@ -261,7 +263,7 @@ DIP_Y, S_Y, NT_Y = 2430, -870, -1320                 # dip bar, s bar, nt bar
 VDD_Y, VBP_Y, VSSB_Y, MIM_Y = -4400, -5500, -6000, -10800
 HG_Y, HL_Y, INP_Y = 3750, 5000, 6150
 CLKB_Y, SMP_Y, CLK_Y, VTH_Y, VDDT_Y, VSS_Y = 9400, 10050, 10700, 11350, 12000, 12450
-X_IN = -6500                                           # inner end of the trim rows
+X_IN = -6530                                           # inner end of the trim rows
 EDGE = 22800                                           # supply risers
 
 
@@ -269,12 +271,13 @@ def pair():
     """XM1 | XM2 on one stripe: s outer and shared, drains up to the dip bar, gates on an inp poly bar below."""
     d = D("XM1")
     seq = ["s"] + ["XM1", "dip", "XM1", "s"] * (d.nf // 2)
-    st = Stripe(-d.nf * (SD + d.l) - SD // 2, 0, seq)
+    cut = d.w * 2 // 5                                 # drains contacted from the top, sources from the bottom
+    st = Stripe(-d.nf * (SD + d.l) - SD // 2, 0, seq, zone=lambda n: (cut, d.w) if n == N("dip") else (0, d.w - cut))
     gx = st.gates(lo=END + 150)
     B("poly", st.g[0][0], -END - 150, st.g[-1][1], -END)
     for x, net in zip(st.rx, st.nets):
         y = DIP_Y if net == N("dip") else S_Y
-        li_col(x, st.y1 - 45 if y > 0 else st.y0 + 45, y)
+        li_col(x, st.y1 - 45 - cut if y > 0 else st.y0 + 45 + cut, y)
         mcon(x, y, m1=False)
     px = st.rx[1]                                      # inp contact under the first drain
     B("poly", px - 135, -END - 150, px + 135, -HEAD)
@@ -283,7 +286,7 @@ def pair():
     B("m2", gx[0] - 140, -HEAD - 185, px + 130, -HEAD + 185)
     via2(gx[0], -HEAD)
     B("lvt", st.x0, st.y0, st.x1, st.y1)
-    B("m1", -6330, DIP_Y - 150, st.rx[-2] + 150, DIP_Y + 150)             # dip bar
+    B("m1", X_IN + 200, DIP_Y - 150, st.rx[-2] + 150, DIP_Y + 150)         # dip bar
     B("m1", st.rx[0] - 150, S_Y - 150, 0, S_Y + 150)                      # s bar
     return gx[0]
 
@@ -299,19 +302,19 @@ def trim_array():
     rows = [[["XHA"], ["XSP"], units["tp0"], units["tp1"], units["tp2"], units["tp3"]],
             [units["tp5"][:h]], [units["tp5"][h:]], [units["tp4"]]]
     w = D("XHA").w
-    y = [DIP_Y + 75 + END]                                   # row bottoms, top row first
-    y.append(y[0] - 2 * END - 150 - w)
+    y = [DIP_Y + 75 + GAPB]                                  # row bottoms, top row first
+    y.append(y[0] - 2 * GAPB - 150 - w)
     y.append(y[1] - 2 * END - 330 - w)
-    y.append(y[2] - 2 * END - 150 - w)
-    bars = [y[1] + w + END, y[3] + w + END]                  # P1 (on the dip bar), P2
+    y.append(y[2] - 2 * GAPB - 150 - w)
+    bars = [y[1] + w + GAPB, y[3] + w + GAPB]                # P1 (on the dip bar), P2
     combs = [y[0] + w + END + 50, y[1] - END - 280, y[1] - END - 280, y[3] - END - 280]
     out, lo = {}, [X_IN, X_IN]
     for r, islands in enumerate(rows):
         x = X_IN
         for isl in islands:
             line = DEV[isl[0]].d
-            st = Stripe(x - len(isl) * (SD + D(isl[0]).l) - SD, y[r], [line] + sum([[u, line] for u in isl], []))
-            st.gates()
+            st = Stripe(x - len(isl) * (SDU + D(isl[0]).l) - SDU, y[r], [line] + sum([[u, line] for u in isl], []), SDU)
+            st.gates(*((GAPB, END) if r % 2 == 0 else (END, GAPB)))
             lo[r // 2] = min(lo[r // 2], st.g[0][0])
             c0 = combs[r]
             for rx in st.rx:
@@ -321,9 +324,9 @@ def trim_array():
             x = st.x0 - 270
     B("well", min(st.x0 for st, _ in out.values()), y[3], X_IN, y[0] + w)      # one well under all rows
     for k, b in enumerate(bars):
-        B("poly", lo[k], b, X_IN + 300, b + 150)
-        head(X_IN + 300, b + 75)
-    wire("m1", [(X_IN + 300, bars[1] + 75), (X_IN + 300, DIP_Y)])
+        B("poly", lo[k], b, X_IN + 330, b + 150)
+        head(X_IN + 330, b + 75)
+    wire("m1", [(X_IN + 330, bars[1] + 75), (X_IN + 330, DIP_Y)])
     for (r, line), (st, cy) in out.items():
         if line == "hg":
             continue
@@ -390,7 +393,7 @@ def pocket():
 
 def half_switch(hg_unit, xhs):
     st, comb_y = hg_unit
-    sp = Stripe(st.x0, 3700, ["hl", "XHSP", "hg"])
+    sp = Stripe(st.x0, 3700, ["hl", "XHSP", "hg"], SDU)
     hx = sp.rx[1]
     sp.gate(0, hi=HEAD)
     B("poly", sp.g[0][0], sp.y1 + HEAD - 165, hx, sp.y1 + HEAD + 165)     # gate jogged over its hg diffusion
@@ -479,7 +482,9 @@ def tail():
     """Current source, 20 fingers a side: nt up to the nt bar, vdd down to the tap rail, vbp bar below."""
     d = D("XMcs")
     nf = d.nf // 2
-    st = Stripe(-3300 - nf * (SD + d.l) - SD, -3600, ["vdd"] + ["XMcs", "nt", "XMcs", "vdd"] * (nf // 2))
+    cut = d.w * 2 // 5                                 # nt contacted from the top, vdd from the bottom
+    st = Stripe(-3300 - nf * (SD + d.l) - SD, -3600, ["vdd"] + ["XMcs", "nt", "XMcs", "vdd"] * (nf // 2),
+                zone=lambda n: (-3600 + cut, -3600 + d.w) if n == "nt" else (-3600, -3600 + d.w - cut))
     st.gates(lo=END + 150)
     yb = st.y0 - END - 75
     B("poly", st.x0 - 390, yb - 75, st.g[-1][1], yb + 75)
@@ -489,11 +494,11 @@ def tail():
     wire("m2", [(st.x0 - 390, yb), (st.x0 - 390, VBP_Y), (0, VBP_Y)])
     for x, net in zip(st.rx, st.nets):
         if net == "nt":
-            li_col(x, st.y1 - 45, NT_Y)
+            li_col(x, st.y1 - 45 - cut, NT_Y)
             mcon(x, NT_Y, m1=False)
         else:
-            li_col(x, st.y0 + 45, VDD_Y)
-    B("m1", st.rx[1] - 150, NT_Y - 150, 0, NT_Y + 150)
+            li_col(x, st.y0 + 45 + cut, VDD_Y)
+    B("m1", st.rx[1] - 150, NT_Y - 150, -360, NT_Y + 150)               # halves joined under the switch
     for x in tap("ntap", st.x0, VDD_Y - 250, st.x1, VDD_Y + 250, 860):
         mcon(x, VDD_Y, m1=False)
     B("m1", -EDGE + 370, VDD_Y - 150, st.x1 + 100, VDD_Y + 150)
@@ -538,13 +543,14 @@ def side():
 
 def centre():
     """Tail switch, tail-node reset, the rails and the clock and control lines across the block."""
-    sw = Stripe(-690, -4600, ["nt", "XMsw", "s", "XMsw", "nt"])
+    w = D("XMsw").w
+    sw = Stripe(-690, -4600, ["nt", "XMsw", "s", "XMsw", "nt"], zone=lambda n: (-4600 + w * 2 // 5, -4600 + w) if n == "s" else (-4600, -4600 + w))
     sw.gates(lo=END + 150)
-    B("poly", sw.g[0][0], sw.y0 - END - 150, sw.g[-1][1], sw.y0 - END)
-    B("poly", -135, sw.y0 - END - 150, 135, sw.y0 - HEAD)
-    head(0, sw.y0 - HEAD)
-    via1(0, sw.y0 - HEAD)
-    wire("m2", [(0, sw.y0 - HEAD), (0, CLKB_Y)])
+    yc = sw.y0 - END - 75
+    B("poly", -1000, yc - 75, sw.g[-1][1], yc + 75)
+    head(-1000, yc)
+    via1(-1000, yc)
+    wire("m2", [(-1000, yc), (0, yc), (0, CLKB_Y)])
     via1(0, 8100 + D("XM9").w + HEAD)
     via2(0, CLKB_Y)
     li_col(0, sw.y1 - 45, S_Y)
@@ -552,14 +558,18 @@ def centre():
     for x in (sw.rx[0], sw.rx[2]):
         li_col(x, sw.y1 - 45, NT_Y)
         mcon(x, NT_Y, m1=False)
+        li_col(x, sw.y0 + 45, -5150)
+        mcon(x, -5150)
+    wire("m1", [(sw.rx[0], -5150), (sw.rx[2], -5150)])
     mr = Stripe(-2500, -2900, ["s", "XMr", "vss"])       # s reset beside the switch
     g0, g1, _ = mr.g[0]
     B("poly", g0, mr.y0 - HEAD - 75, g1, mr.y1 + END)
     B("poly", mr.rx[0] - 135, mr.y0 - HEAD - 165, g1, mr.y0 - HEAD + 165)
     head(mr.rx[0], mr.y0 - HEAD)
-    wire("m1", [(mr.rx[0], mr.y0 - HEAD), (mr.rx[0], sw.y0 - HEAD), (0, sw.y0 - HEAD)])
-    li_col(mr.rx[0], mr.y1 - 45, S_Y)
-    mcon(mr.rx[0], S_Y, m1=False)
+    wire("m1", [(mr.rx[0], mr.y0 - HEAD), (mr.rx[0], yc), (-1000, yc)])
+    mcon(mr.rx[0], -2480)                                # s: to the switch's s column
+    mcon(0, -2480)
+    wire("m1", [(mr.rx[0], -2480), (0, -2480)])
     tap("ptap", -2000, -4110, -1500, -3690)
     li_col(mr.rx[1], mr.y0 + 45, -3800)
     mcon(-1750, -3900)
