@@ -34,15 +34,17 @@ typ: cosim
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim build/gds/comparator.gds
+signoff: cosim layout
 	@set -e; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
 	  $(SIGNOFF) run $$c; \
 	done
 
 layout: build/gds/comparator.gds doc/comparator_layout.png
+	@$(LAYOUT_PYTHON) -c "import klayout.db as k; l = k.Layout(); l.read('$<'); b = l.top_cell().dbbox(); \
+	  print(f'comparator: {b.width():.2f} x {b.height():.2f} um = {b.width() * b.height():.0f} um2')"
 	$(SIGNOFF) extract signoff/comparator.toml comparator
-	$(PYTHON) tools/netcap.py build/extracted/comparator.spice
+	$(PYTHON) tools/netcap.py build/extracted/comparator.spice dip din outp outn s inp inn nt m mn
 
 build/gds/comparator.gds: layout/comparator.py cells/comparator.spice
 	$(LAYOUT_PYTHON) layout/comparator.py
