@@ -7,9 +7,9 @@
 #                 `signoff run` whole on each configuration in signoff/, and print
 #                 signoff/pending
 #   make lint     lint and synthesise the calibration logic
-#   make layout   draw the comparator core (build/gds/), extract it with signoff
-#                 (capacitance only, build/extracted/), print the wiring on its inner
-#                 nodes and render doc/comparator_layout.png
+#   make layout   draw the comparator core (build/gds/), print its area, extract it
+#                 with signoff (capacitance only, build/extracted/), print the wiring
+#                 on its inner nodes and render doc/comparator_layout.png
 #   make clean    remove build/
 #
 # Needs ngspice 45 (with XSPICE d_cosim and vlnggen), Verilator, Yosys, python3 with

@@ -26,7 +26,7 @@ pixel. 1/t_sat is proportional to the photocurrent.
 
 ## Results
 
-All figures are **schematic** (no layout drawn yet), from the CI run of 2026-12-23 04:07 UTC (`make test` via `.ci/run` on a clean clone; `signoff run signoff/channel.toml`, last line SIGNOFF OPEN); spec/values.csv of that
+All figures are **schematic** (from before the comparator was drawn; the channel rows now simulate its extraction), from the CI run of 2026-12-23 04:07 UTC (`make test` via `.ci/run` on a clean clone; `signoff run signoff/channel.toml`, last line SIGNOFF OPEN); spec/values.csv of that
 run. Mismatch rows: 10 fixed seeds at each of the three corners; a range is the least to
 the greatest over the seeds.
 
@@ -93,24 +93,54 @@ every failure is on the pending list, `signoff/pending`, which `make test` print
 ## Comparator core layout
 
 `make layout` draws the comparator core (layout/comparator.py, klayout.db; every W, L,
-nf and MIM size read from cells/comparator.spice), renders doc/comparator_layout.png
-and extracts the core with `signoff extract` (capacitance only). Floorplan, top to
-bottom, mirrored about the vertical axis: the n-well on vdd with the tail current source
-(two rows of finger groups about the clocked switch) and the cross PMOS beside the input
-TG PMOS; the input pair in its own n-well on s, a cross-coupled quad (A B over B A) with
-shorted dummies; the NMOS region in a p+ ring: cross NMOS, resets and input TG NMOS,
-then the two trim arrays (dip left, din right, units spread by bit-reversed slot order,
-a p+ tap column on the axis). The MIM caps sit beside the pair on the vss trunks. Every
-terminal has a met1 stub into a met2 channel track over or under its row; met3 trunks
-beside the pins join the channels; ports are met2 pins at the side edges (vdd, vss:
-met3 edge trunks).
+nf and MIM size read from cells/comparator.spice), prints its area, extracts it with
+`signoff extract` (capacitance only) and prints the wiring on its inner nodes
+(tools/netcap.py), and renders doc/comparator_layout.png. The floorplan is mirrored about
+the vertical axis (dip side left, din side right):
 
-`signoff run signoff/comparator.toml --only drc,lvs,pex` (extracted, 2026-12-23): no
-DRC violation (KLayout deck and Magic's full rules), LVS match (154 devices, 23 ports),
-2838.6 um2 (47.86 x 59.31 um), 484.4 fF of extracted wiring capacitance. Wiring on the
-inner nodes (`make layout`: tools/netcap.py on that extraction): dip 42.6 / din 40.5,
-outp 17.6 / outn 17.4, inp 18.3 / inn 18.4, s 46.1 fF. The core's clk_to_out row waits
-for the delay bench with the new ports (signoff/pending).
+- the input pair XM1 | XM2 on one stripe in the middle, sources shared, drains up to a
+  short dip (din) bar, gates on an inp (inn) poly bar below; the s bar below that;
+- each trim array right beside the pair, at the pair's height: four rows of units, two
+  rows on each dip poly bar (mixed bits | bar | tp5, tp5 | bar | tp4); the units of one
+  line share their diffusions and each line's li comb runs on the far side of its row,
+  so no bus crosses the node; the two bars are contacted at the array's inner end and
+  joined by 1.7 um of met1 to the dip bar. Bits are grouped by row (bit 5's two rows in
+  the array's middle); no common centroid across rows, which would cross buses over the
+  node. The bus pins sit on the array's edges (tp0..tp3, ts on top, tp5 and tp4 at the
+  outer ends);
+- the latch above the pair: cross-coupled inverters XM3/XM5 with one vertical gate each,
+  the outp reset XM9 above them; the dip reset XM7 and the half-unit switch XHS in a
+  substrate pocket over the dip bar, XHSP over the half unit;
+- the input switches (TG, sampling switch) above the arrays' outer parts, P row and N row
+  with their diffusions joined between them; clkb, smp, clk, vth and vdd on met3 lines
+  across the top, vss on a met1 rail and tap along the top edge;
+- the tail switch under the pair, the tail-node reset XMr beside it, the current source
+  as two halves of 20 fingers under the arrays; C_loc (8 x 8 um MIMs) below the tail,
+  their top plates on met4 to the inp (inn) riser.
+
+The pair, the tail switch and the current source have their drains contacted on the side
+their net leaves (upper 60% of the width) and their sources on the other, which shortens
+the contact columns beside the other net.
+
+`signoff run signoff/comparator.toml` (extracted, 2026-12-23): no DRC violation (KLayout
+deck and Magic's full rules), LVS match, 1271.5 um2 (45.86 x 27.73 um), delay
+clk_to_out (10 mV, worst of both polarities and codes 0, 64, 127) 3.66 ns at tt,
+3.88 ns at slow_cold, 4.22 ns at fast_hot (limit 5 ns). Wiring on the inner nodes
+(`make layout`, tools/netcap.py on that extraction):
+
+| node | dip / din | outp / outn | s | inp / inn | m / mn | nt |
+|---|---|---|---|---|---|---|
+| wiring, fF | 6.48 / 6.48 | 1.50 / 1.48 | 4.89 | 12.17 / 12.23 | 1.00 / 1.06 | 9.27 |
+
+dip and din are above their 5 fF target: about 4.4 fF of it is the trim array itself
+(65 minimum gates a side, their endcaps and the poly bars that join them, and the comb's
+fringe), 0.5 fF the dip bar, the rest the pair's drains and the latch. inp and inn carry
+the 130 fF C_loc, to which their wiring adds.
+
+On the extracted core (the other blocks as schematics), `signoff sim signoff/channel.toml
+trim --corner tt`: trim span +65.1 / -68.8 mV, LSB 1.07 mV, monotonic, DNL 0.48 LSB,
+63 to 64 step 1.53 mV, half unit 0.76 LSB, offset at mid code 2.04 mV. The fixed node caps XCfp/XCfn have no place
+in this floorplan; the script stops if the schematic has them.
 
 ## Use
 
@@ -135,7 +165,7 @@ check of its own for what signoff checks.
 | rtl/ | aucal_cal.sv (the calibration FSM), aucal_cal_cosim.sv (its d_cosim wrapper), Makefile.inc |
 | benches/ | one plain ngspice deck a row group |
 | aucal/ | measurement code of the benches' post scripts (crossing times, 1/t fit, offset from a fitted ramp, lock cycles) |
-| tests/ | pytest tests of the measurement code and tools; tests/cases/ their own inputs |
+| tests/ | pytest tests of the measurement code and tools; tests/cases/ their own inputs; tests/faults/ the planted faults of the sign-off |
 | tools/ | bench_cost.py (review R6 cost table), netcap.py (wiring capacitance of each net of an extracted netlist) |
 | signoff/ | channel.toml and comparator.toml (configurations), channel.limits.toml and comparator.limits.toml (the locked limits, copies), pending |
 | layout/ | comparator.py (the comparator core's layout script), render.py (PNG of a GDS) |

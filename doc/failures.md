@@ -212,3 +212,35 @@ reads the column once a clock, 0.3 ns before a rising edge, until it moves less 
 0.1 mV a clock (at most 50 reads), sets vth, and releases reset 95 ns later, mid
 clock-low: tt 1.0593 V at 309.8 ns, slow_cold 0.8336 V at 109.8 ns. benches/cal.sp
 still reads at 99 ns (open).
+
+## Merge kept both comparators (cells/comparator.spice)
+Seen: the merge of the redesigned comparator into the layout branch left conflict markers
+and both schematics (old and new) in cells/comparator.spice. Fix: the file as on the main
+line; the layout script stops at any line it cannot read, so such a file cannot be drawn.
+
+## Contact columns 45 nm short of their stripe's li (comparator layout, redesign)
+Seen: `signoff run signoff/comparator.toml --only drc,lvs,pex` (first GDS of the
+redesign): 117 nets in the layout against 36, KLayout li.3 (84) and Magic li.3 (188) at
+the ends of every contact column. Cause: a stripe's li stops 45 nm inside its diffusion,
+and the columns that lead a terminal out started at the diffusion edge. Fix: every such
+column starts inside the stripe's li.
+
+## Substrate tap carving the latch well (comparator layout, redesign)
+Seen: same run: KLayout nwell.1 and nwell.2a, Magic diff/tap.8 (58), LU.3, hvi.5 and
+psd.10b around the latch PMOS. Cause: the tap of the dip reset sat 140 nm outside the
+latch n-well, and the well is cut 0.34 um around every substrate tap, so a 0.2 um notch
+left part of the latch's dip diffusion outside the well. Fix: the dip reset's source goes
+to the vss line on met1 with no tap of its own (the taps of the top band are within
+5 um); the top band's tap stands 0.8 um farther out.
+
+## Integration nodes over their wiring target (comparator layout, redesign)
+Seen: `make layout` (signoff extract, tools/netcap.py) on the first clean GDS: dip and din
+7.60 fF each against the 5 fF target, s 6.07 fF, nt 11.7 fF. Cause: on dip, 3.5 fF from
+the trim array's poly over the well (65 minimum gates, their 0.13 um endcaps and the bars
+that join them), 0.8 fF to s and 0.6 fF to inp beside the pair's full-width drain
+contacts, 0.6 fF to vss from the dip bar over the substrate pocket; on s, 1.8 fF to nt
+inside the tail switch. Fix: trim stripes of 0.30 um, dip bars at the 75 nm minimum from
+their rows, the pair's drains contacted on their upper 60% and its sources on their lower
+60% (the switch and the tail alike), the nt bar split at the switch and joined under it:
+dip and din 6.48 fF, s 4.89 fF, nt 9.27 fF. dip and din stay over the 5 fF target (open:
+the array alone is about 4.4 fF; signoff/pending).
