@@ -528,6 +528,32 @@ def mim(dev, inp_x):
     FING[d.name] += 1
 
 
+def fixed_cap():
+    """Fixed node cap over the pocket: top plate on met4 down to the dip bar, bottom plate to the vss line."""
+    d = D("XCfp")
+    x1, y0 = -800, 4600                                 # capm.11: 1.34 um to the inp riser and the din side
+    x0, y1 = x1 - d.w, y0 + d.lw
+    if x0 < -3800 or y1 > CLKB_Y - 1500:
+        fail("XCfp: too large for its place over the pocket")
+    B("capm", x0, y0, x1, y1)
+    B("m3", x0 - 140, y0 - 140, x1 + 140, y1 + 140)
+    B("m3", -2900, y0 - 700, -2380, y0)                  # plate tab to the vss line, off the capm
+    B("m4", x0 - 100, y0 - 100, x1 + 100, y1 + 100)
+    for vx in range(x0 + 300, x1 - 299, 600):
+        for vy in range(y0 + 300, y1 - 299, 600):
+            sq("via3", vx, vy, 200)
+    xd = -2130                                          # a pair drain on the dip bar
+    B("m4", xd - 190, y0 - 1700, xd + 190, y0)
+    via3(xd, y0 - 1600)
+    B("m3", xd - 250, y0 - 1850, xd + 250, y0 - 1350)
+    via2(xd, y0 - 1600)
+    wire("m2", [(xd, y0 - 1600), (xd, DIP_Y)])
+    via1(xd, DIP_Y)
+    via2(-2640, y0 - 450)
+    via1(-2640, y0 - 450)
+    FING[d.name] += 1
+
+
 def side():
     inp_x = pair()
     hg_unit = trim_array()
@@ -538,7 +564,7 @@ def side():
     tail()
     mim("XClp", inp_x)
     if "XCfp" in DEV:
-        fail("XCfp/XCfn: no place for fixed node caps in this floorplan")
+        fixed_cap()
 
 
 def centre():

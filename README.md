@@ -139,8 +139,11 @@ the 130 fF C_loc, to which their wiring adds.
 
 On the extracted core (the other blocks as schematics), `signoff sim signoff/channel.toml
 trim --corner tt`: trim span +65.1 / -68.8 mV, LSB 1.07 mV, monotonic, DNL 0.48 LSB,
-63 to 64 step 1.53 mV, half unit 0.76 LSB, offset at mid code 2.04 mV. The fixed node caps XCfp/XCfn have no place
-in this floorplan; the script stops if the schematic has them.
+63 to 64 step 1.53 mV, half unit 0.76 LSB, offset at mid code 2.04 mV.
+
+Fixed node caps XCfp/XCfn, if the schematic has them, are drawn over the substrate
+pocket (3 x 3 um checked on a scratch copy: DRC and LVS clean, dip 8.3 fF with the cap's
+plate and strap).
 
 ## Use
 
