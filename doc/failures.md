@@ -181,6 +181,24 @@ comparator's kick memory lifted the last two reads before the decision by 0.6 an
 line through 8 reads rose. Fix: the line is fitted through the last 16 reads; the case
 is a test of `measure.offset_from_ramp`.
 
+## Trunks of one via under the met3 minimum area (comparator layout, first cut)
+Seen: `signoff run signoff/comparator.toml --only drc,lvs` (first GDS): 4 KLayout m3.6
+and 12 Magic met3.6 errors, all on met3 trunks that met a single track (0.4 x 0.5 um).
+Cause: a trunk ran only from its first to its last via. Fix: every trunk is at least
+1 um long.
+
+## Integration nodes loaded unequally (comparator layout, first cut)
+Seen: `signoff extract` of the first GDS, summed by tools/netcap.py: 61.2 fF of wiring
+on dip and 53.8 fF on din, 41.6 and 38.4 fF on outp and outn, 34.6 and 29.6 fF on inp
+and inn. Cause: the A B B A pair row puts the dip drains outside the din drains, so
+only dip's track ran the row's length; trunks sat at the edges in the same order on both sides, so each node's long
+trunk lay inside on one side and outside on the other; outp and outn had their pins at
+the same edge. Fix: a cross-coupled quad, whose mirror image swaps A and B; trunks
+beside their pins at mirrored places (dip on the left where din is on the right); the
+output pins at opposite edges. Now (same tool, `make layout`) 42.6 and 40.5 fF, 17.6 and 17.4, 18.3 and 18.4 fF;
+the rest of dip's surplus is its coupling to cal, calb and ts, the lines the din side
+does not have.
+
 ## Column reset level read before it settled (channel bench, one-transient rewrite)
 Seen: the first one-transient channel deck (`signoff sim signoff/channel.toml channel
 --corner tt`, schematic) read the column at 99 ns, as the four-pass deck read it at
@@ -280,3 +298,36 @@ Seen: the one-transient power deck's averages were exactly 0. Cause: stop condit
 accumulate in ngspice: without `delete all` after each resume, the first stop fired again
 at every step; a `meas ... when` after a stop also found its crossing "out of interval".
 Fix: `delete all` after every resume, and the lock time from the last time point.
+still reads at 99 ns (open).
+
+## Merge kept both comparators (cells/comparator.spice)
+Seen: the merge of the redesigned comparator into the layout branch left conflict markers
+and both schematics (old and new) in cells/comparator.spice. Fix: the file as on the main
+line; the layout script stops at any line it cannot read, so such a file cannot be drawn.
+
+## Contact columns 45 nm short of their stripe's li (comparator layout, redesign)
+Seen: `signoff run signoff/comparator.toml --only drc,lvs,pex` (first GDS of the
+redesign): 117 nets in the layout against 36, KLayout li.3 (84) and Magic li.3 (188) at
+the ends of every contact column. Cause: a stripe's li stops 45 nm inside its diffusion,
+and the columns that lead a terminal out started at the diffusion edge. Fix: every such
+column starts inside the stripe's li.
+
+## Substrate tap carving the latch well (comparator layout, redesign)
+Seen: same run: KLayout nwell.1 and nwell.2a, Magic diff/tap.8 (58), LU.3, hvi.5 and
+psd.10b around the latch PMOS. Cause: the tap of the dip reset sat 140 nm outside the
+latch n-well, and the well is cut 0.34 um around every substrate tap, so a 0.2 um notch
+left part of the latch's dip diffusion outside the well. Fix: the dip reset's source goes
+to the vss line on met1 with no tap of its own (the taps of the top band are within
+5 um); the top band's tap stands 0.8 um farther out.
+
+## Integration nodes over their wiring target (comparator layout, redesign)
+Seen: `make layout` (signoff extract, tools/netcap.py) on the first clean GDS: dip and din
+7.60 fF each against the 5 fF target, s 6.07 fF, nt 11.7 fF. Cause: on dip, 3.5 fF from
+the trim array's poly over the well (65 minimum gates, their 0.13 um endcaps and the bars
+that join them), 0.8 fF to s and 0.6 fF to inp beside the pair's full-width drain
+contacts, 0.6 fF to vss from the dip bar over the substrate pocket; on s, 1.8 fF to nt
+inside the tail switch. Fix: trim stripes of 0.30 um, dip bars at the 75 nm minimum from
+their rows, the pair's drains contacted on their upper 60% and its sources on their lower
+60% (the switch and the tail alike), the nt bar split at the switch and joined under it:
+dip and din 6.48 fF, s 4.89 fF, nt 9.27 fF. dip and din stay over the 5 fF target (open:
+the array alone is about 4.4 fF; signoff/pending).
