@@ -1,4 +1,4 @@
-* delay: clock-to-q of the comparator and output latch, and q glitches on repeated decisions (schematic)
+* delay: clock-to-q of the comparator and output latch, and q glitches on repeated decisions
 * clk_to_out_ns: from the clock pin (ckin, before aucal_clkbuf) crossing vdd/2 on its rising
 * edge to q crossing vdd/2, at codes 0, 64 and 127, overdrive +/-10 mV about that code's
 * own offset, previous decision opposite: one evaluation at the opposite overdrive, then col

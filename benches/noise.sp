@@ -1,4 +1,4 @@
-* noise: input-referred noise of the comparator, an ESTIMATE from .noise (schematic)
+* noise: input-referred noise of the comparator, an ESTIMATE from .noise
 * ngspice has no periodic noise analysis and its devices are silent in a transient, so
 * the noise of this clocked circuit is estimated in three passes:
 * 1. op: the column reset level; vth = col_reset - step, both inputs at vth, code 64.

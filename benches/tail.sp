@@ -1,15 +1,15 @@
-* tail: saturation margin of the comparator's tail current source while it evaluates (schematic)
+* tail: saturation margin of the comparator's tail current source while it evaluates
 * sat_margin_mV: min over the integration window of (Vsd - Vdsat) of the tail source XMcs
 * (pfet_01v8, gate at vbp, source at vdd, drain at node nt), both inputs at the follower's
 * lowest output (vth - 50 mV, the locked row); sat_margin_vth_mV: both inputs at vth.
-* Vdsat is the model's own saturation voltage of the device (BSIM4 vdsat, taken from the
-* instance in the transient; schematic netlist only, as the instance path is the
-* schematic's). Window: the second evaluation, from clkb falling through 0.1 vdd (the
+* Vdsat is the model's own saturation voltage (BSIM4 vdsat) of a bench replica of one tail
+* finger at the tail's gate voltage and its least Vsd in the window, so it holds on the
+* extracted netlist too (whose devices are renumbered). Window: the second evaluation, from clkb falling through 0.1 vdd (the
 * clocked switch conducts) until either comparator output reaches 0.65 vdd (the output
 * latch trips: the decision is taken). col sits 1 mV below vth (a defined decision, the slowest there is
 * short of a tie), code 64. vth: pass 1 sets vth = col_reset - step; the threshold pin and
 * col are then driven through 10 kohm and 25 kohm with their ~50 fF MIM capacitors.
-* Also printed: the tail's Vsd and Vdsat at the end of the window, for each case.
+* Also printed: the tail's Vsd at the end of the window and Vdsat, for each case.
 .include $ROOT/cells/aucal_channel.spice
 
 Vdd vdd 0 {vdd}
@@ -73,7 +73,13 @@ Xol vdd 0 outp outn q qb outlatch
 * q's load in the channel: a NOR3 input and a few fF of wire
 Xnq q 0 0 0 0 vdd vdd nqo sky130_fd_sc_hd__nor3_1
 Xcq q 0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-.save v(q) v(clkb) v(cola) v(stepn) v(vdd) v(outp) v(outn) v(xcmp.nt) @m.xcmp.xmcs.msky130_fd_pr__pfet_01v8[vdsat]
+.save v(q) v(clkb) v(cola) v(stepn) v(vdd) v(outp) v(outn) v(xcmp.nt) v(vbp)
++ @m.xrep.msky130_fd_pr__pfet_01v8[vdsat]
+* replica of one tail finger (pfet_01v8 W=2 L=0.5, as XMcs's fingers), biased apart by two
+* bench sources at the tail's Vsg and Vsd: its model Vdsat is the tail's, on any netlist
+Vgr gr 0 dc 0.5
+Vdr dr 0 dc 1.0
+Xrep dr gr vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .control
 set num_threads=1
@@ -104,15 +110,24 @@ while m < 2
   meas tran tp when omax=$trips rise=2
   meas tran t1 when v(clkb)=$tens fall=2
   let t2 = tp
-  let marg = v(vdd) - v(xcmp.nt) - abs(@m.xcmp.xmcs.msky130_fd_pr__pfet_01v8[vdsat])
-  meas tran mmin min marg from=$&t1 to=$&t2
   let vsdv = v(vdd) - v(xcmp.nt)
-  let vdsv = abs(@m.xcmp.xmcs.msky130_fd_pr__pfet_01v8[vdsat])
+  meas tran vsdmin min vsdv from=$&t1 to=$&t2
   meas tran vsdw find vsdv at=$&t2
-  meas tran vdsw find vdsv at=$&t2
-  set s1 = "$&mmin"
+  meas tran vbpw find v(vbp) at=$&t2
   set s2 = "$&vsdw"
-  set s3 = "$&vdsw"
+  set s4 = "$&vsdmin"
+  set s5 = "$&vbpw"
+  destroy
+* the replica at the tail's gate and its least Vsd in the window
+  let vg = $s5
+  let vdr = vdv - $s4
+  alter vgr dc = vg
+  alter vdr dc = vdr
+  op
+  let vdsatv = abs(@m.xrep.msky130_fd_pr__pfet_01v8[vdsat])
+  set s3 = "$&vdsatv"
+  let mg = $s4 - $s3
+  set s1 = "$&mg"
   destroy
   let res[m] = $s1*1000
   let rvsd[m] = $s2*1000

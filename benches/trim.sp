@@ -1,8 +1,8 @@
-* trim: comparator offset against the trim code (schematic)
+* trim: comparator offset against the trim code
 * Vos(c) = the col - vth at which the decision flips (q = 1 when col < vth + Vos), found
-* by a 13-step bisection over +/-250 mV (0.06 mV) at each measured code. Each trial is one
-* decision, 5 ns into a transient from the operating point (inputs sampled, tail node
-* reset: a decision does not depend on the one before), read at q.
+* by a 13-step bisection over +/-250 mV (0.06 mV) at each measured code. Each trial is a
+* transient of two clock periods from the operating point; the second decision is read at
+* q (the first, from the operating point's latch states, strays by up to 1 mV).
 * Codes: 0, 15, 16, 31, 32, 62, 63, 64, 65, 95, 96, 111, 112, 127 (the carries of both
 * arrays and the sign step 63 -> 64). span_pos_mV = Vos(127) - Vos(64), span_neg_mV =
 * Vos(64) - Vos(0); lsb_mV = max(span_pos/63, span_neg/64); monotonic = 1 when Vos rises at
@@ -149,8 +149,8 @@ while i < 14
     let mid = (lo + hi)/2
     let vc = vthv + mid
     alter vcs dc = vc
-    tran 0.2n 15.5n
-    meas tran qv find v(q) at=15n
+    tran 0.2n 35.5n
+    meas tran qv find v(q) at=35n
     set qs = "$&qv"
     destroy
     if $qs > half
@@ -191,8 +191,8 @@ while n < 13
   let mid = (lo + hi)/2
   let vc = vthv + mid
   alter vcs dc = vc
-  tran 0.2n 15.5n
-  meas tran qv find v(q) at=15n
+  tran 0.2n 35.5n
+  meas tran qv find v(q) at=35n
   set qs = "$&qv"
   destroy
   if $qs > half

@@ -30,7 +30,7 @@ XSnn mn smp inn vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.0609 as=0.0609 pd
 XClp inp vss sky130_fd_pr__cap_mim_m3_1 W=8 L=8 $ C_loc ~130 fF: 2x the pair's gate, so the common kick stays well inside the pair's range
 XCln inn vss sky130_fd_pr__cap_mim_m3_1 W=8 L=8 $ C_loc, equal
 * tail: current source at vbp, clocked switch below it
-XMcs nt vbp vdd vdd sky130_fd_pr__pfet_01v8 W=100 L=0.5 nf=50 ad=14.5 as=14.5 pd=129 ps=129 $ 50 fingers of the bias diode (W=2 L=0.5): ~50 uA; L=0.5 keeps it saturated at slow_cold
+XMcs nt vbp vdd vdd sky130_fd_pr__pfet_01v8 W=80 L=0.5 nf=40 ad=11.6 as=11.6 pd=103.2 ps=103.2 $ 40 fingers of the bias diode (W=2 L=0.5): ~40 uA; L=0.5 keeps it saturated at slow_cold
 XMsw s clkb nt vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=2 ad=0.87 as=1.74 pd=7.2 ps=13.8 $ clocked switch: < 0.1 V drop at 40 uA
 * input pair: lvt, body at vdd
 XM1 dip inp s vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=8 ad=2.32 as=3.488 pd=24 ps=36 $ pair: I/gm ~70 mV sets the LSB with the node
@@ -46,9 +46,6 @@ XM8 din clkb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 p
 XM9 outp clkb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset
 XM10 outn clkb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset
 XMr s clkb vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ tail node reset: each evaluation starts from the same s, so no decision remembers the last
-* fixed node capacitors: set the node so the LSB spans 0.64 to 1.3 mV over the corners
-XCfp dip vss sky130_fd_pr__cap_mim_m3_1 W=1.6 L=1.6 $ with the array's own load: x = 32 units / node ~0.43, so DNL < 0.5
-XCfn din vss sky130_fd_pr__cap_mim_m3_1 W=1.6 L=1.6 $ equal
 * half unit: a unit whose line hg floats in evaluation and is refreshed to hl in reset;
 * the unit in series with hg's own capacitance loads dip with ~0.6 unit while hl is high
 XHA dip hg vdd comparator_unit

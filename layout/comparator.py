@@ -105,7 +105,7 @@ FING = {n: 0 for n in DEV}
 
 # the din side mirrors the dip side about x = 0
 RDEV = {"XM1": "XM2", "XM3": "XM4", "XM5": "XM6", "XM7": "XM8", "XM9": "XM10", "XClp": "XCln", "XCfp": "XCfn",
-        "XTsp": "XTdp", "XThp": "XTop", "XTsn": "XTdn", "XThn": "XTon", "XSpn": "XSnn", "XSpp": "XSnp",
+        "XTsp": "XTdp", "XThp": "XTop", "XTsn": "XTdn", "XThn": "XTon", "XSpn": "XSnn",
         "XHA": "XHAN", "XHS": "XHSN", "XHSP": "XHSNP", "XSP": "XSN", "XMcs": "XMcs", "XMsw": "XMsw"}
 RNET = {"dip": "din", "outp": "outn", "outn": "outp", "inp": "inn", "m": "mn", "hg": "hgn", "hl": "vss",
         "ts": "vss", "col": "vth", "cal": "vss", "calb": "vdd", **{f"tp{k}": f"tn{k}" for k in range(6)}}
@@ -421,11 +421,10 @@ def periphery(inp_x):
     """Input switches above the array's outer part: P row, N row above it, regions joined between them,
     gate heads outside (P below, N above)."""
     tp = Stripe(-12500, 4400, ["vth", "XThp", "m", "XTsp", "col"])
-    sp = Stripe(-10400, 4400, ["m", "XSpp", "inp"])
     tn = Stripe(-12500, 6400, ["vth", "XThn", "m", "XTsn", "col"])
-    sn = Stripe(-10400, 6400, ["m", "XSpn", "inp"])
+    sn = Stripe(-10400, 6400, ["m", "XSpn", "inp"])       # sampling switch: NMOS alone
     hp, ht, hs = tp.y0 - HEAD, tn.y1 + HEAD, sn.y1 + HEAD
-    gp = [tp.gate(0, lo=HEAD), tp.gate(1, lo=HEAD), sp.gate(0, lo=HEAD)]
+    gp = [tp.gate(0, lo=HEAD), tp.gate(1, lo=HEAD)]
     gn = [tn.gate(0, hi=HEAD), tn.gate(1, hi=HEAD)]
     gs = sn.gate(0, hi=HEAD)
     for x in gp:
@@ -433,16 +432,17 @@ def periphery(inp_x):
     for x in gn:
         head(x, ht)
     head(gs, hs)
-    for p_, n_ in ((tp, tn), (sp, sn)):
-        for x in p_.rx:
-            li_col(x, p_.y1 - 45, n_.y0 + 45)
+    for x in tp.rx:
+        li_col(x, tp.y1 - 45, tn.y0 + 45)
+    for x in sn.rx:                                      # m and inp down from the switch
+        li_col(x, tp.y1 - 45, sn.y0 + 45)
     mcon(tp.rx[1], 5650)                                 # m: TG to sampling switch
-    mcon(sp.rx[0], 5650)
-    wire("m1", [(tp.rx[1], 5650), (sp.rx[0], 5650)], 230)
-    mcon(sp.rx[1], INP_Y)                                # inp: to the riser over the pair
-    via1(sp.rx[1], INP_Y)
-    via2(sp.rx[1], INP_Y)
-    wire("m3", [(sp.rx[1], INP_Y), (inp_x, INP_Y)], 300)
+    mcon(sn.rx[0], 5650)
+    wire("m1", [(tp.rx[1], 5650), (sn.rx[0], 5650)], 230)
+    mcon(sn.rx[1], INP_Y)                                # inp: to the riser over the pair
+    via1(sn.rx[1], INP_Y)
+    via2(sn.rx[1], INP_Y)
+    wire("m3", [(sn.rx[1], INP_Y), (inp_x, INP_Y)], 300)
     mcon(tp.rx[2], 6100)
     pin("m1", "col", tp.rx[2], 6100)
     if N("col") == "vth":                                # dummy side: both ends on vth
@@ -469,11 +469,7 @@ def periphery(inp_x):
         via1(-10760, VSS_Y)
         wire("m2", [(-13300, 8100), (-13300, VDDT_Y)])
         via2(-13300, VDDT_Y)
-    wire("m1", [(gp[2], hp), (-9300, hp)])              # clk, smp risers
-    via1(-9300, hp)
-    wire("m2", [(-9300, hp), (-9300, CLK_Y)])
-    via2(-9300, CLK_Y)
-    via1(gs, hs)
+    via1(gs, hs)                                         # smp riser
     wire("m2", [(gs, hs), (gs, SMP_Y)])
     via2(gs, SMP_Y)
 
