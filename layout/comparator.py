@@ -262,7 +262,7 @@ def tap(kind, x0, y0, x1, y1, pitch=510):
 DIP_Y, S_Y, NT_Y = 2430, -870, -1320                 # dip bar, s bar, nt bar
 VDD_Y, VBP_Y, VSSB_Y, MIM_Y = -4400, -5500, -6000, -10800
 HG_Y, HL_Y, INP_Y = 3750, 5000, 6150
-CLKB_Y, SMP_Y, CLK_Y, VTH_Y, VDDT_Y, VSS_Y = 9400, 10050, 10700, 11350, 12000, 12450
+CLKB_Y, SMP_Y, CLK_Y, VDDT_Y, VTH_Y, VSS_Y = 9400, 10050, 10700, 11350, 12000, 12450  # vdd between clk and vth: a shield
 X_IN = -6530                                           # inner end of the trim rows
 EDGE = 22800                                           # supply risers
 

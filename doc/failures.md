@@ -331,3 +331,40 @@ their rows, the pair's drains contacted on their upper 60% and its sources on th
 60% (the switch and the tail alike), the nt bar split at the switch and joined under it:
 dip and din 6.48 fF, s 4.89 fF, nt 9.27 fF. dip and din stay over the 5 fF target (open:
 the array alone is about 4.4 fF; signoff/pending).
+
+## The first decision from the operating point strayed (extracted core, trim bench)
+Seen: on the extracted core at tt the trim bench read codes 14 to 17 as -53.07, -53.01,
+-53.99 and -53.07 mV (monotonic 0, DNL 1.94), and 110 to 113 likewise, while fast_hot
+and slow_cold were smooth (trim, extracted). With ideal line sources, or reading the
+second decision of each trial, the same codes stepped evenly by 0.8 to 0.9 mV. Cause:
+each trial was one decision from the operating point, whose latch states the extracted
+netlist's small capacitors change from code to code. Fix: the trim bench reads the
+second decision of each trial again (a transient of two clock periods).
+
+## Tail bench read a device the extraction renames
+Seen: `tail` gave no value on the extracted core ("no such vector as vdsv"). Cause: the
+deck read XMcs's BSIM4 vdsat by its schematic instance path. Fix: a bench replica of one
+tail finger, biased by two bench sources at the tail's gate voltage and least
+source-drain voltage in the window, gives the model's vdsat on any netlist.
+
+## The drawn tail takes 40 fingers
+Seen: with 48 tail fingers `make layout` extracted vss and vbp as one net (signoff
+extract: "the ports vss and vbp are shorted"). Cause: the tail's two halves grew past
+the supply risers at the core's edges. Fix: 40 fingers (40 uA), as the floorplan holds.
+
+## Extracted wiring pushed the power over its limit
+Seen: power 33.2 uW at tt on the extracted core with the 1.6 um node MIMs dropped (power,
+extracted; 30.4 uW on the schematic with them). Cause: 6.5 fF of wiring on dip and din
+each against a 3 fF estimate, 4.9 fF on s, 9.3 fF on nt. Fix: the vbp reference copies
+ibias at 1:2 into a diode of two tail fingers in series (0.9 uW), the output latch's
+input inverters a size smaller (0.4 uW): 31.9 uW.
+
+## vth picked up the clock in the drawn core
+Seen: on the extracted core every cal seed read 2 to 5 mV after calibration, all of one
+sign (clean-clone CI run of 2494ddf: cal at 28 of 30 seeds, extracted), and 2.1 mV at mid
+code with the inputs driven alike against 0.6 mV on the schematic (cal, tt, nominal).
+Stripping the extracted capacitors of col, vth, cal and calb took it to 0.4 mV. Cause: the
+vth met3 line ran beside the clk line across the core, 1.9 fF apart; each clock edge kicked
+vth (10 kohm, 50 fF) as the sampling switch opened. In calibration both gates sample vth
+and see the same kick; in operation only inn does. Fix: the vdd met3 line between clk and
+vth: 0.1 mV at mid code (cal, tt, nominal, extracted).
