@@ -6,7 +6,7 @@ aucal-expo cal bench: offset before and after start-up calibration
 *  1  in operation, through pixel and follower: 100 nA to vth + 150 mV, 20 nA to
 *     vth + 20 mV, then a coarse ramp of 1 mV a clock to the decision (the pixel
 *     resets itself)
-*  2  the same approach to 20 mV above the coarse decision, then 1 mV a clock to 5 mV
+*  2  the same approach to 20 mV above the coarse decision, then 1 mV a clock to 8 mV
 *     above it
 *  3  fine ramp 0.08 mV a clock (<= 0.1, review R6) to the decision: offset_after
 *  4  inputs driven alike: pixel deselected, col from a 10 kohm source like vth's,
@@ -159,7 +159,8 @@ resume
 delete all
 
 * phase 2: the pixel restarts from reset: the same approach to 20 mV above the coarse
-* decision (20 nA falls about 9 mV a clock), then 1 mV a clock to 5 mV above it
+* decision (20 nA falls about 9 mV a clock), then 1 mV a clock to 8 mV above it (the
+* coarse decision reads up to 4 mV low at fast_hot: the column's lag at 1 mV a clock)
 alter vph dc = 2
 alter iph dc = 100n
 let tr = 20e-9 * (floor((time[length(time) - 1] - 10.1e-9) / 20e-9) + 1) + 9.8e-9
@@ -189,7 +190,7 @@ while 1
   end
 end
 alter iph dc = icoarse
-let lvl = vthv + dfire + 5e-3
+let lvl = vthv + dfire + 8e-3
 while 1
   set trs = $&tr
   stop when time > $trs

@@ -368,3 +368,21 @@ vth met3 line ran beside the clk line across the core, 1.9 fF apart; each clock 
 vth (10 kohm, 50 fF) as the sampling switch opened. In calibration both gates sample vth
 and see the same kick; in operation only inn does. Fix: the vdd met3 line between clk and
 vth: 0.1 mV at mid code (cal, tt, nominal, extracted).
+
+## Calibration lands high at fast_hot on the drawn core (open)
+Seen: after the vth shield, 3 of 10 fast_hot seeds read 3.0 to 3.4 mV after calibration
+and 8 of 10 above 1.15 mV with the inputs driven alike (cal, fast_hot, 10 seeds,
+extracted); at nominal fast_hot the search ends at code 66 where code 64 reads 1.1 mV.
+The drawn half unit reads 0.79 to 0.88 LSB (trim, half_lsb, extracted) against 0.6 on the
+schematic (hg's 0.76 fF of wiring). Stripping the extracted capacitors of hl, hg and hgn
+(or of cal, calb, col and vth) ends the nominal search at 64 (1.2 mV): the half unit's
+refresh transmission gate kicks the cal line (hl is cal in the channel), which couples
+into m and inp. Tried: hl on its own line driver: the fine ramp then started below the
+threshold (no value). Open: on signoff/pending.
+
+## The coarse decision read 4 mV low at fast_hot (cal bench)
+Seen: 2 of 10 fast_hot seeds gave no value (clean-clone CI run of 96004ea: "fewer than
+two evaluating edges in the ramp"): the fine operation ramp started below the threshold.
+Cause: the column lags the 1 mV-a-clock coarse ramp by up to 4 mV at fast_hot, so the
+coarse decision read low, and the second approach stopped only 5 mV above it. Fix: it
+stops 8 mV above (a value at all 10 fast_hot seeds).
