@@ -4,8 +4,8 @@
 * own offset, previous decision opposite: one evaluation at the opposite overdrive, then col
 * steps (during reset) and settles for 25 ns (the clock held low), then the timed edge.
 * clk_to_out_1mV_ns: the same at +/-1 mV (R7). Vos(code): a 10-step bisection over +/-250 mV
-* of single decisions, then for each history an 8-step bisection (0.04 mV) of the timed
-* edge itself, since the offset moves with the previous decision by up to ~2 mV. Printed
+* of single decisions, then for each history a 6-step bisection over +/-2 mV (0.06 mV) of
+* the timed edge itself, since the offset moves with the previous decision by up to ~2 mV. Printed
 * per case: t_cCODE_pos_ns, t_cCODE_neg_ns (10 mV), t1mV_cCODE_pos_ns, t1mV_cCODE_neg_ns
 * (1 mV); pos: q rises.
 * q_glitch_pct: at code 64, the same decision repeated for 8 clocks at 0.1 mV and at
@@ -171,18 +171,19 @@ while i < 3
   if c = 64
     let vosm = vosc
   end
-* timed decisions: edge at 5 ns at 10 mV the other way, col steps at 20 ns, timed edge
-* at 45 ns (25 ns, over 5 time constants of the col source with C_col and C_loc). The offset for this history (0.04 mV): an 8-step bisection of the timed
-* edge's decision over vosc +/- 5 mV; then the timed edges at 10 mV and at 1 mV.
+* timed decisions: edge at 5 ns at 10 mV the other way, col steps at 20 ns, timed edge at
+* 45 ns (25 ns: over 5 time constants of the col source with C_col and C_loc). The offset
+* for this history: a 6-step bisection of the timed edge's decision over vosc +/- 2 mV
+* (0.06 mV); then the timed edges at 10 mV and at 1 mV.
   alter @vck[pulse] = [ 0 $&vdv 5n 200p 200p 9.8n 40n ]
   let sgn = 1
   while sgn > -2
     set sgns = "$&sgn"
     let v1 = vthv + vosc + sgn*0.01
-    let lo = vosc - 0.005
-    let hi = vosc + 0.005
+    let lo = vosc - 0.002
+    let hi = vosc + 0.002
     let n = 0
-    while n < 8
+    while n < 6
       let mid = (lo + hi)/2
       let v2 = vthv + mid
       alter @vcs[pwl] = [ 0 $&v1 20n $&v1 21n $&v2 ]
@@ -197,10 +198,10 @@ while i < 3
       end
       let n = n + 1
     end
-    if lo < vosc - 0.0049
+    if lo < vosc - 0.0019
       let ok = 0
     end
-    if hi > vosc + 0.0049
+    if hi > vosc + 0.0019
       let ok = 0
     end
     let vost = (lo + hi)/2

@@ -3,9 +3,9 @@
 A self-calibrating time-to-saturation exposure channel for the focal-plane array of a
 vision chip, on SKY130 (1.8 V devices). Each pixel ends its own integration when its
 column falls to a threshold (feedback auto-exposure): a 3T pixel drives the column; a
-PMOS-input StrongARM comparator with a 7-bit trim, calibrated at start-up by a SAR FSM,
-fires on the first clock edge after the crossing; its NAND SR output latch resets the
-pixel. 1/t_sat is proportional to the photocurrent.
+PMOS-input StrongARM comparator with sampled inputs and a 7-bit trim, calibrated at
+start-up by a SAR FSM, fires on the first clock edge after the crossing; its NAND SR
+output latch resets the pixel. 1/t_sat is proportional to the photocurrent.
 
 ```
  vdd ─┬──────────────┬─────────────────────────────┬─────────────┐
@@ -14,58 +14,77 @@ pixel. 1/t_sat is proportional to the photocurrent.
  pd ●─┤ lvt follower │          self-cascode, 2 uA)│             │
  Iph↓ ═╡ C_add       │ aucal_bias ─► vbp (tail)    │             │
        │ lvt select  │                             │             │
-       └── col ●─────┴──┬─[series TG]─● inp (C_loc)
+       └── col ●─────┴──┬─[series TG]─● m ─[sampling switch, clkb]─● inp (C_loc)
              ═ C_col    │   vth ─[shunt TG]─┘
-                        │   vth ─[dummy TG]─● inn (C_loc)        vth: 10 kohm + C_vth
-                        │   PMOS StrongARM, sign + 6-bit MOS load array on each
-                        │   integration node, half-LSB load (cal only) ─► outp / outn
+                        │   vth ─[dummy TG]─● mn ─[sampling switch]─● inn (C_loc)
+                        │   PMOS StrongARM, tail node reset; one-sided PMOS-capacitor
+                        │   trim on each integration node (tp5..0 + sign unit ts on dip,
+                        │   tn5..0 on din), half unit on dip while cal ─► outp / outn
                         │   NAND SR output latch (skewed inverters) ─► out = q
                         │   calibration FSM (SystemVerilog, d_cosim) ◄─ cmp = q
-                        │                     ─► trim[6:0], cal, done
+                        │        ─► trim[6:0] (observation), ts, tp[5:0], tn[5:0], cal, done
 ```
 
 ## Results
 
-All figures are **schematic** (from before the comparator was drawn; the channel rows now simulate its extraction), from the CI run of 2026-12-23 04:07 UTC (`make test` via `.ci/run` on a clean clone; `signoff run signoff/channel.toml`, last line SIGNOFF OPEN); spec/values.csv of that
-run. Mismatch rows: 10 fixed seeds at each of the three corners; a range is the least to
-the greatest over the seeds.
+From the clean-clone CI run of 2026-12-23 08:20 UTC (commit 7508a8f; `make test` via `.ci/run`): `signoff run signoff/channel.toml` ends SIGNOFF OPEN (every failure is on
+`signoff/pending`), `signoff run signoff/comparator.toml` ends SIGNOFF PASS. Every channel
+row simulates the **extracted** comparator core (drawn with layout/comparator.py,
+capacitance extracted by `signoff extract`); pixel, colsink, output latch and the level
+above are schematics. Mismatch rows: 10 fixed seeds at each corner; a range is the least
+to the greatest over the seeds.
 
 | row (limit) | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|
 | channel works: lock, then 1, 3, 10 nA in order (= 1) | 1 | 1 | 1 | met |
-| crossing time at 10 nA (>= 1 us) | 1.776 us | 1.935 us | 1.477 us | met |
-| crossing time at 3 / 1 nA (printed) | 5.80 / 17.28 us | 6.33 / 18.90 us | 4.80 / 14.22 us | printed |
-| 1/t_sat nonlinearity over 1, 3, 10 nA (<= 3%) | 1.92% | 1.62% | 2.22% | met |
+| crossing time at 10 nA (>= 1 us) | 1.712 us | 1.952 us | 1.473 us | met |
+| crossing time at 3 / 1 nA (printed) | 5.70 / 16.96 us | 6.48 / 19.38 us | 4.90 / 14.50 us | printed |
+| 1/t_sat nonlinearity over 1, 3, 10 nA (<= 3%) | 0.18% | 0.32% | 0.33% | met |
+| latency t_d of t = Q/I + t_d (R13, printed) | 35.2 ns | 20.8 ns | 49.7 ns | printed |
 | calibration lock (<= 48 cycles) | 31 | 31 | 31 | met |
-| offset after calibration, in operation (<= 3 mV) | 1.49 to 5.41 mV | 2.12 to 4.57 mV | 1.13 to 5.74 mV | open |
-| R1 cal_vs_op (<= 1.0 mV, own row) | 1.80 to 2.28 mV | 1.50 to 1.86 mV | 1.59 to 2.58 mV | open |
-| C1 offset, inputs driven alike (<= 1.15 mV, own row) | 0.47 to 3.13 mV | 0.62 to 2.77 mV | 0.40 to 3.31 mV | open |
-| offset before calibration, inputs driven alike at mid code (printed) | -13.5 to 4.4 mV | -12.3 to 5.2 mV | -14.0 to 4.2 mV | printed |
-| calibrated trim code (printed) | 61 to 68 | 60 to 69 | 61 to 68 | printed |
-| clock to output at 10 mV (<= 5 ns) | 7.34 ns | 6.19 ns | 9.23 ns | open |
-| analog power at tt (<= 32 uW) | 47.7 uW | | | open |
-| trim span + / - (>= 40 mV) | 139.8 / 146.5 mV | 97.8 / 103.3 mV | 163.6 / 172.5 mV | met |
-| R3 trim LSB (<= 1.3 mV, own row) | 2.33 mV | 1.64 mV | 2.74 mV | open |
-| R2 trim monotonic (= 1, own row) | 0 | 1 | 0 | open |
+| offset after calibration, in operation (<= 3 mV) | 0.09 to 2.09 mV | 0.13 to 0.91 mV | 0.24 to 3.43 mV (3 of 10 above) | open at fast_hot |
+| R1 cal_vs_op (<= 1.0 mV, own row) | 0.01 to 0.19 mV | 0.01 to 0.16 mV | 0.00 to 0.92 mV | met |
+| C1 offset, inputs driven alike (<= 1.15 mV, own row) | 0.06 to 2.12 mV | 0.07 to 1.01 mV | 0.19 to 3.47 mV | open |
+| clock to output at 10 mV / 1 mV (<= 5 / 8 ns) | 3.26 / 3.46 ns | 3.41 / 3.83 ns | 3.66 / 3.78 ns | met |
+| analog power at tt (<= 32 uW) | 31.9 uW (158 fF switched a cycle, 6.3 uW static) | | | met |
+| trim span + / - (>= 40 mV) | 66.0 / 70.0 mV | 44.8 / 46.4 mV | 74.3 / 78.3 mV | met |
+| R3 trim LSB (<= 1.3 mV, own row) | 1.09 mV | 0.72 mV | 1.22 mV | met |
+| R2 trim monotonic (= 1) / R10 DNL (<= 0.5 LSB), own rows | 1 / 0.48 | 1 / 0.46 | 1 / 0.45 | met |
+| half unit, in LSB (printed; aim 0.5) | 0.81 | 0.88 | 0.79 | printed |
 | sink compliance margin (>= 0 mV) | 323 mV | 143 mV | 499 mV | met |
-| tail saturation margin at the follower's lowest output (>= 0, slow_cold) | | 51.6 mV | | met |
-| C2 tail margin at vth (>= 0, slow_cold, own row) | | 42.9 mV | | met |
-| R5 q glitch (<= 10%, own row) | 0.80% | 0.34% | 1.13% | met |
-| R5 short out pulses (= 0, own row) | 0 | 0 | 0 | met |
-| comparator noise, estimate from .noise (stretch, <= 0.5 mV) | 0.59 mV | 0.45 mV | 0.80 mV | stretch, missed |
+| tail saturation margin at the follower's lowest output / at vth (>= 0, slow_cold) | | 108 / 28.6 mV | | met |
+| R5 q glitch (<= 10%) / short out pulses (= 0), own rows | 0.78% / 0 | 0.80% / 0 | 0.46% / 0 | met |
+| comparator noise, an estimate from .noise (stretch, <= 0.5 mV) | 0.89 mV | 0.61 mV | 1.21 mV | stretch, missed |
+| drawn core: DRC, LVS (comparator.toml) | zero errors (KLayout deck and Magic), match | | | met |
+| drawn core: clk_to_out on the core alone (<= 5 ns, locked) | 3.26 ns | 3.41 ns | 3.66 ns | met |
 | model, logic bench, reset test, flow | | | | not built yet |
 
-What stands: the whole channel (transistors, with its calibration logic co-simulated)
-locks in 31 clocks and gives one crossing for each of 1, 3 and 10 nA at all three
-corners, 1/t_sat within 2.3% of its line, 10 nA above 1.4 us, the column sink's
-compliance, the trim span and the comparator's tail saturation. The cal bench gives a
-value at every one of its 30 seeds. What does not stand yet, each on `signoff/pending`
-with its figure and reason: the offset after calibration (operation reads 1.5 to 2.6 mV
-off calibration at every seed, review R1 and R9, on top of a trim LSB of up to 2.7 mV,
-R10), clock-to-output, trim LSB and monotonicity, and power. The model, the logic's
-bench, reset test and flow, the drawn comparator and the planted faults are not built
-yet (also on the pending list). `doc/review.md` follows each review finding to the run
-that guards it; `doc/failures.md` keeps each design failure with cause and fix.
+What stands: the whole channel locks in 31 clocks and crosses in order at all three
+corners, 1/t_sat within 0.4% of its line, with the drawn comparator extracted in every
+row: clock-to-output under 3.7 ns (3.9 ns at 1 mV), trim monotonic with an LSB of 0.72
+to 1.22 mV and DNL under 0.5, 31.9 uW at tt. What does not: at fast_hot the calibration
+lands one or two codes high on the drawn core (offset after calibration above 3 mV at 3
+of 10 seeds), and the residual with the inputs driven alike is above 1.15 mV at tt and
+fast_hot: the drawn half unit is 0.8 LSB, and its refresh node and the cal line couple
+into the input network (doc/failures.md). At two of the crossing corners the trim DNL
+is above 0.5 (doc/crossings.md). `doc/review.md` follows each review finding to the run
+that guards it.
+
+## The comparator (cells/comparator.spice)
+
+- Sampled inputs: cal puts col or vth on m, and a minimum NMOS switch on clkb samples m
+  onto C_loc (8 x 8 um MIM). During evaluation both gates float on equal C_loc and see
+  neither line, so calibration and operation decide alike (R1, R9). The tail node s is
+  reset with the other nodes, so no decision remembers the last.
+- Trim: one PMOS capacitor a unit (W 0.42, L 0.15, gate on the integration node, channel
+  to its bus line: no junction on the node), repeated for the binary weights. The logic
+  decodes the code into tp[5:0] and the sign unit ts on the col-side node dip and tn[5:0]
+  on the vth-side node din, so every code step is one unit. The half unit is a unit in
+  series with its own line hg, refreshed to cal in each reset. Bus lines are driven by
+  kit inverters sized to their unit count (bit 5 inv_4, bit 4 inv_2).
+- Tail: 40 fingers (W 2, L 0.5) of the bias diode at 1 uA each, a 6 um clocked switch.
+  Input pair lvt W 16 L 0.35, body at vdd. No fixed node capacitor: the array, the pair
+  and the drawn wiring set the node (about 0.45 of the node is the array's 32 units).
 
 How the cal bench reads an offset (benches/cal.sp): one calibration and one transient a
 seed; the pixel approaches the threshold in steps (100 nA, 20 nA, 1 mV a clock) and then
@@ -94,69 +113,37 @@ every failure is on the pending list, `signoff/pending`, which `make test` print
 
 `make layout` draws the comparator core (layout/comparator.py, klayout.db; every W, L,
 nf and MIM size read from cells/comparator.spice), prints its area, extracts it with
-`signoff extract` (capacitance only) and prints the wiring on its inner nodes
-(tools/netcap.py), and renders doc/comparator_layout.png. The floorplan is mirrored about
-the vertical axis (dip side left, din side right):
+`signoff extract` (capacitance only), prints the wiring on its inner nodes
+(tools/netcap.py) and renders doc/comparator_layout.png. The floorplan is mirrored about
+the vertical axis: the pair in the middle with a trim array on each side at its height
+(units of one bus line share their diffusions; no bus crosses the node), the latch above,
+the input switches above the arrays, the tail below in two halves, C_loc below the tail;
+clkb, smp, clk, vdd and vth on met3 across the top, vdd between clk and vth as a shield.
 
-- the input pair XM1 | XM2 on one stripe in the middle, sources shared, drains up to a
-  short dip (din) bar, gates on an inp (inn) poly bar below; the s bar below that;
-- each trim array right beside the pair, at the pair's height: four rows of units, two
-  rows on each dip poly bar (mixed bits | bar | tp5, tp5 | bar | tp4); the units of one
-  line share their diffusions and each line's li comb runs on the far side of its row,
-  so no bus crosses the node; the two bars are contacted at the array's inner end and
-  joined by 1.7 um of met1 to the dip bar. Bits are grouped by row (bit 5's two rows in
-  the array's middle); no common centroid across rows, which would cross buses over the
-  node. The bus pins sit on the array's edges (tp0..tp3, ts on top, tp5 and tp4 at the
-  outer ends);
-- the latch above the pair: cross-coupled inverters XM3/XM5 with one vertical gate each,
-  the outp reset XM9 above them; the dip reset XM7 and the half-unit switch XHS in a
-  substrate pocket over the dip bar, XHSP over the half unit;
-- the input switches (TG, sampling switch) above the arrays' outer parts, P row and N row
-  with their diffusions joined between them; clkb, smp, clk, vth and vdd on met3 lines
-  across the top, vss on a met1 rail and tap along the top edge;
-- the tail switch under the pair, the tail-node reset XMr beside it, the current source
-  as two halves of 20 fingers under the arrays; C_loc (8 x 8 um MIMs) below the tail,
-  their top plates on met4 to the inp (inn) riser.
-
-The pair, the tail switch and the current source have their drains contacted on the side
-their net leaves (upper 60% of the width) and their sources on the other, which shortens
-the contact columns beside the other net.
-
-`signoff run signoff/comparator.toml` (extracted, 2026-12-23): no DRC violation (KLayout
-deck and Magic's full rules), LVS match, 1271.5 um2 (45.86 x 27.73 um), delay
-clk_to_out (10 mV, worst of both polarities and codes 0, 64, 127) 3.66 ns at tt,
-3.88 ns at slow_cold, 4.22 ns at fast_hot (limit 5 ns). Wiring on the inner nodes
-(`make layout`, tools/netcap.py on that extraction):
+From the clean-clone CI run of 2026-12-23 08:20 UTC (commit 7508a8f; `make test` via `.ci/run`) (`signoff run signoff/comparator.toml`, extracted): DRC zero errors (KLayout deck
+and Magic's full rules), LVS match, 1271.5 um2 (45.86 x 27.73 um), clk_to_out 3.26 /
+3.41 / 3.66 ns at tt / slow_cold / fast_hot. Wiring on the inner nodes (`make layout`):
 
 | node | dip / din | outp / outn | s | inp / inn | m / mn | nt |
 |---|---|---|---|---|---|---|
-| wiring, fF | 6.48 / 6.48 | 1.50 / 1.48 | 4.89 | 12.17 / 12.23 | 1.00 / 1.06 | 9.27 |
-
-dip and din are above their 5 fF target: about 4.4 fF of it is the trim array itself
-(65 minimum gates a side, their endcaps and the poly bars that join them, and the comb's
-fringe), 0.5 fF the dip bar, the rest the pair's drains and the latch. inp and inn carry
-the 130 fF C_loc, to which their wiring adds.
-
-On the extracted core (the other blocks as schematics), `signoff sim signoff/channel.toml
-trim --corner tt`: trim span +65.1 / -68.8 mV, LSB 1.07 mV, monotonic, DNL 0.48 LSB,
-63 to 64 step 1.53 mV, half unit 0.76 LSB, offset at mid code 2.04 mV.
-
-Fixed node caps XCfp/XCfn, if the schematic has them, are drawn over the substrate
-pocket (3 x 3 um checked on a scratch copy: DRC and LVS clean, dip 8.3 fF with the cap's
-plate and strap).
+| wiring, fF | 6.47 / 6.47 | 1.50 / 1.48 | 4.89 | 11.99 / 12.06 | 0.91 / 0.96 | 9.27 |
 
 ## Use
 
 Tools the project needs: ngspice 45 (XSPICE, d_cosim, vlnggen), Verilator, Yosys,
-python3 with numpy, scipy and pytest, the SKY130 kit under `$PDK_ROOT`, and **signoff**,
+python3 with numpy, scipy and pytest, KLayout's Python module (`$PYTHON_EXE`), the SKY130
+kit under `$PDK_ROOT`, and **signoff**,
 the project's sign-off tool (`signoff help`), which judges every bench against the
 specification's locked limits (`signoff/channel.limits.toml`). The project writes no
 check of its own for what signoff checks.
 
-    make typ     # the channel at 1.8 V, 27 C, with 1, 3 and 10 nA: trim code,
-                 # cycles to lock and crossing times
-    make test    # build from source, pytest, `signoff run` on every configuration
-                 # in signoff/, then print signoff/pending
+    make typ        # the channel at 1.8 V, 27 C, with 1, 3 and 10 nA: trim code,
+                    # cycles to lock and crossing times
+    make layout     # draw and extract the comparator core, print area and wiring
+    make test       # build from source, pytest, `signoff run` on every configuration
+                    # in signoff/, then print signoff/pending
+    make crossings  # each block's shortest bench at eight corners beyond the
+                    # specification's (outside CI): doc/crossings.md
 
 `.ci/run` installs what the project uses and calls `make test`.
 
@@ -169,34 +156,37 @@ check of its own for what signoff checks.
 | benches/ | one plain ngspice deck a row group |
 | aucal/ | measurement code of the benches' post scripts (crossing times, 1/t fit, offset from a fitted ramp, lock cycles) |
 | tests/ | pytest tests of the measurement code and tools; tests/cases/ their own inputs; tests/faults/ the planted faults of the sign-off |
-| tools/ | bench_cost.py (review R6 cost table), netcap.py (wiring capacitance of each net of an extracted netlist) |
+| tools/ | bench_cost.py (review R6 cost table), netcap.py (wiring capacitance of each net of an extracted netlist), crossings_table.py (doc/crossings.md) |
+| crossings/ | crossings.toml: the crossing corners' configuration (outside CI) |
 | signoff/ | channel.toml and comparator.toml (configurations), channel.limits.toml and comparator.limits.toml (the locked limits, copies), pending |
 | layout/ | comparator.py (the comparator core's layout script), render.py (PNG of a GDS) |
-| doc/ | review.md (review findings and their guarding runs), design_review.rst (second review's cases), failures.md, levels.md (DC levels and the step) |
+| doc/ | review.md (review findings and their guarding runs), design_review.rst (second review's cases), failures.md, levels.md (DC levels and the step), crossings.md (generated), comparator_layout.png (generated by `make layout`) |
 
 ## Bench cost (review R6)
 
-Made by `python3 tools/bench_cost.py build/signoff/channel/spec` from the CI run of 2026-12-23 04:07 UTC (`make test` via `.ci/run` on a clean clone; `signoff run signoff/channel.toml`, last line SIGNOFF OPEN): wall seconds of
-each run with up to eight ngspice runs side by side on the 8 cores (so the figures
-include the sharing), summed per bench. The whole spec check took 1061 s (about 18
-minutes); `.ci/run` as a whole 18 minutes. The slow_cold channel run (1 nA, about 19 us)
-is the critical path. Wall seconds per simulated microsecond: 22 to 33 for the cal runs,
-27 to 29 for the channel runs.
+Made by `python3 tools/bench_cost.py build/signoff/channel/spec` (and `.../comparator/spec`)
+from the clean-clone CI run of 2026-12-23 08:20 UTC (commit 7508a8f): wall seconds of each
+run with up to eight runs side by side on the 8 cores, summed per bench. `.ci/run` took
+10.7 minutes in all.
 
-| bench | runs | wall s | run-minutes |
-|---|---|---|---|
-| cal | 30 | 4183 | 69.7 |
-| channel | 3 | 2231 | 37.2 |
-| delay | 3 | 644 | 10.7 |
-| noise | 3 | 15 | 0.3 |
-| power | 1 | 76 | 1.3 |
-| sink | 3 | 6 | 0.1 |
-| tail | 1 | 8 | 0.1 |
-| trim | 3 | 645 | 10.8 |
-| all | 47 | 7808 | 130.1 |
+| configuration | bench | runs | wall s | run-minutes |
+|---|---|---|---|---|
+| channel | cal | 30 | 1640 | 27.3 |
+| channel | channel | 3 | 755 | 12.6 |
+| channel | delay | 3 | 363 | 6.0 |
+| channel | noise | 3 | 9 | 0.2 |
+| channel | power | 1 | 22 | 0.4 |
+| channel | sink | 3 | 4 | 0.1 |
+| channel | tail | 1 | 4 | 0.1 |
+| channel | trim | 3 | 273 | 4.6 |
+| channel | fault bus_driver_min (trim) | 3 | 267 | 4.4 |
+| comparator | delay | 3 | 355 | 5.9 |
+| comparator | DRC, LVS, extraction, layout fault | | about 10 | 0.2 |
+| all | | 56 | 3702 | 61.7 |
 
-The sum, 130 run-minutes, is over the budget of 60 (a later machine may have 2 cores and
-run ngspice three times slower, and CI stops at 120 minutes). The cal bench now simulates
-about 5 us a seed instead of 15 us, but runs 30 seeds instead of 10; every simulated
-microsecond costs what the first-cut comparator's ~400 devices cost. The lighter
-comparator of the next issue is what brings the sum within budget.
+The sum, 61.7 run-minutes, is 1.7 over the budget of 60. The fault run's seconds are from
+its run folders (build/signoff/channel/faults/), which tools/bench_cost.py does not read.
+After that run the delay bench's per-history offset search was cut from 8 steps over
++/-5 mV to 6 over +/-2 mV (108 s for a fast_hot run alone instead of about 120 s); the
+next CI run's table shows what it saves. The cal bench (27 run-minutes, 30 seeds of
+about 5 us) is the largest share.
