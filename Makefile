@@ -42,7 +42,7 @@ signoff: cosim layout
 	  $(SIGNOFF) run $$c; \
 	done
 
-crossings: cosim
+crossings: cosim layout
 	$(SIGNOFF) run crossings/crossings.toml || true
 	$(PYTHON) tools/crossings_table.py crossings/crossings.toml build/signoff/crossings doc/crossings.md
 	@cat doc/crossings.md

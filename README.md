@@ -27,7 +27,7 @@ output latch resets the pixel. 1/t_sat is proportional to the photocurrent.
 
 ## Results
 
-From the clean-clone CI run of 2026-12-23 08:20 UTC (commit 7508a8f; `make test` via `.ci/run`): `signoff run signoff/channel.toml` ends SIGNOFF OPEN (every failure is on
+From the clean-clone CI run of 2026-12-23 08:36 UTC (commit e1b0ae1; `make test` via `.ci/run`): `signoff run signoff/channel.toml` ends SIGNOFF OPEN (every failure is on
 `signoff/pending`), `signoff run signoff/comparator.toml` ends SIGNOFF PASS. Every channel
 row simulates the **extracted** comparator core (drawn with layout/comparator.py,
 capacitance extracted by `signoff extract`); pixel, colsink, output latch and the level
@@ -66,8 +66,8 @@ to 1.22 mV and DNL under 0.5, 31.9 uW at tt. What does not: at fast_hot the cali
 lands one or two codes high on the drawn core (offset after calibration above 3 mV at 3
 of 10 seeds), and the residual with the inputs driven alike is above 1.15 mV at tt and
 fast_hot: the drawn half unit is 0.8 LSB, and its refresh node and the cal line couple
-into the input network (doc/failures.md). At two of the crossing corners the trim DNL
-is above 0.5 (doc/crossings.md). `doc/review.md` follows each review finding to the run
+into the input network (doc/failures.md). At two of the eight crossing corners the trim
+DNL, and at one its LSB, exceed their rows (doc/crossings.md, extracted). `doc/review.md` follows each review finding to the run
 that guards it.
 
 ## The comparator (cells/comparator.spice)
@@ -120,7 +120,7 @@ the vertical axis: the pair in the middle with a trim array on each side at its 
 the input switches above the arrays, the tail below in two halves, C_loc below the tail;
 clkb, smp, clk, vdd and vth on met3 across the top, vdd between clk and vth as a shield.
 
-From the clean-clone CI run of 2026-12-23 08:20 UTC (commit 7508a8f; `make test` via `.ci/run`) (`signoff run signoff/comparator.toml`, extracted): DRC zero errors (KLayout deck
+From the clean-clone CI run of 2026-12-23 08:36 UTC (commit e1b0ae1; `make test` via `.ci/run`) (`signoff run signoff/comparator.toml`, extracted): DRC zero errors (KLayout deck
 and Magic's full rules), LVS match, 1271.5 um2 (45.86 x 27.73 um), clk_to_out 3.26 /
 3.41 / 3.66 ns at tt / slow_cold / fast_hot. Wiring on the inner nodes (`make layout`):
 
@@ -165,28 +165,26 @@ check of its own for what signoff checks.
 ## Bench cost (review R6)
 
 Made by `python3 tools/bench_cost.py build/signoff/channel/spec` (and `.../comparator/spec`)
-from the clean-clone CI run of 2026-12-23 08:20 UTC (commit 7508a8f): wall seconds of each
+from the clean-clone CI run of 2026-12-23 08:36 UTC (commit e1b0ae1): wall seconds of each
 run with up to eight runs side by side on the 8 cores, summed per bench. `.ci/run` took
-10.7 minutes in all.
+10.4 minutes in all.
 
 | configuration | bench | runs | wall s | run-minutes |
 |---|---|---|---|---|
-| channel | cal | 30 | 1640 | 27.3 |
-| channel | channel | 3 | 755 | 12.6 |
-| channel | delay | 3 | 363 | 6.0 |
+| channel | cal | 30 | 1646 | 27.4 |
+| channel | channel | 3 | 759 | 12.7 |
+| channel | delay | 3 | 325 | 5.4 |
 | channel | noise | 3 | 9 | 0.2 |
 | channel | power | 1 | 22 | 0.4 |
 | channel | sink | 3 | 4 | 0.1 |
 | channel | tail | 1 | 4 | 0.1 |
-| channel | trim | 3 | 273 | 4.6 |
-| channel | fault bus_driver_min (trim) | 3 | 267 | 4.4 |
-| comparator | delay | 3 | 355 | 5.9 |
-| comparator | DRC, LVS, extraction, layout fault | | about 10 | 0.2 |
-| all | | 56 | 3702 | 61.7 |
+| channel | trim | 3 | 272 | 4.5 |
+| channel | fault bus_driver_min (trim) | 3 | 258 | 4.3 |
+| comparator | delay | 3 | 205 | 3.4 |
+| comparator | DRC, LVS, extraction, layout fault | | about 6 | 0.1 |
+| all | | 56 | 3510 | 58.5 |
 
-The sum, 61.7 run-minutes, is 1.7 over the budget of 60. The fault run's seconds are from
+The sum, 58.5 run-minutes, is within the budget of 60. The fault run's seconds are from
 its run folders (build/signoff/channel/faults/), which tools/bench_cost.py does not read.
-After that run the delay bench's per-history offset search was cut from 8 steps over
-+/-5 mV to 6 over +/-2 mV (108 s for a fast_hot run alone instead of about 120 s); the
-next CI run's table shows what it saves. The cal bench (27 run-minutes, 30 seeds of
-about 5 us) is the largest share.
+The cal bench (27 run-minutes, 30 seeds of about 5 us simulated) is the largest share;
+a simulated microsecond of the whole channel costs about 11 wall seconds alone.
