@@ -33,7 +33,7 @@ XCln inn vss sky130_fd_pr__cap_mim_m3_1 W=8 L=8 $ C_loc, equal
 XMcs nt vbp vdd vdd sky130_fd_pr__pfet_01v8 W=80 L=0.5 nf=40 ad=11.6 as=11.6 pd=103.2 ps=103.2 $ 40 fingers of the bias diode (W=2 L=0.5): ~40 uA; L=0.5 keeps it saturated at slow_cold
 XMsw s clkb nt vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=2 ad=0.87 as=1.74 pd=7.2 ps=13.8 $ clocked switch: < 0.1 V drop at 40 uA
 * input pair: lvt, body at vdd
-XM1 dip inp s vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=8 ad=2.32 as=3.488 pd=24 ps=36 $ pair: I/gm ~70 mV sets the LSB with the node
+XM1 dip inp s vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=8 ad=2.32 as=3.488 pd=24 ps=36 $ pair: its I/gm and the node set the LSB (0.72 to 1.22 mV drawn)
 XM2 din inn s vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=8 ad=2.32 as=3.488 pd=24 ps=36 $ pair
 * latch
 XM3 outp outn dip vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cross PMOS: lvt, opens at a low node level
@@ -47,7 +47,8 @@ XM9 outp clkb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 
 XM10 outn clkb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset
 XMr s clkb vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ tail node reset: each evaluation starts from the same s, so no decision remembers the last
 * half unit: a unit whose line hg floats in evaluation and is refreshed to hl in reset;
-* the unit in series with hg's own capacitance loads dip with ~0.6 unit while hl is high
+* the unit in series with hg's own capacitance loads dip while hl is high: 0.6 unit in
+* the schematic, 0.8 drawn (hg's wiring; doc/failures.md)
 XHA dip hg vdd comparator_unit
 XHS hg clkb hl vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 $ refresh TG n
 XHSP hg clk hl vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 $ refresh TG p
