@@ -184,7 +184,9 @@ def crossing_times(t, rst_b, out, vdd):
 
 # --------------------------------------------------------------------------- linearity
 
-def _inv_tsat_points(currents, tsat):
+def _tsat_points(currents, tsat):
+    """Checked (currents, tsat): >= 3 points each, equal lengths, positive, two or more
+    currents."""
     i = _vector(currents, "currents", 3)
     ts = _vector(tsat, "tsat", 3)
     if i.size != ts.size:
@@ -195,6 +197,11 @@ def _inv_tsat_points(currents, tsat):
         raise ValueError("tsat must be positive")
     if np.unique(i).size < 2:
         raise ValueError("currents must not all be equal")
+    return i, ts
+
+
+def _inv_tsat_points(currents, tsat):
+    i, ts = _tsat_points(currents, tsat)
     return i, 1.0 / ts
 
 
@@ -211,16 +218,7 @@ def tsat_latency_fit(currents, tsat):
     the input network's lag, clock quantisation, the comparator's delay; review R13).
     Needs >= 3 points, positive currents and times, at least two currents. Returns
     (Q, t_d) in the units of tsat x currents and of tsat."""
-    i = _vector(currents, "currents", 3)
-    ts = _vector(tsat, "tsat", 3)
-    if i.size != ts.size:
-        raise ValueError(f"currents and tsat differ in length ({i.size} vs {ts.size})")
-    if np.any(i <= 0):
-        raise ValueError("currents must be positive")
-    if np.any(ts <= 0):
-        raise ValueError("tsat must be positive")
-    if np.unique(i).size < 2:
-        raise ValueError("currents must not all be equal")
+    i, ts = _tsat_points(currents, tsat)
     x = 1.0 / i
     scale = np.max(x)
     a = np.column_stack([x / scale, np.ones_like(x)])
