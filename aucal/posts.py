@@ -67,16 +67,30 @@ CH_CURRENTS_NA = (10.0, 3.0, 1.0)  # the channel bench's integrations, in turn
 LOCK_EDGE = 1e-9  # rst_b follows done's rise by the cal line's gate delays
 
 
+def check_held_in_reset(data, vdd, t_rel, t_done):
+    """Raise unless the pixel's rst_b stayed low from the reset release to lock (the cal
+    line reached the circuit; review R12). rst_b follows done by LOCK_EDGE."""
+    t = data["time"]
+    during = (t > t_rel) & (t < t_done - LOCK_EDGE)
+    if not np.all(data["v(xch.rst_b)"][during] < vdd / 2):
+        raise ValueError("the pixel was not held in reset during calibration: the cal "
+                         "line did not reach the circuit (review R12)")
+
+
+def check_code_held(data, vdd, code, times):
+    """Raise unless the trim code reads `code` at each of `times` (after lock)."""
+    for when in times:
+        if code_at(data, vdd, when) != code:
+            raise ValueError("the trim code moved after lock")
+
+
 def channel(d, vdd):
     """The channel bench's one record, ch.txt (benches/channel.sp): one calibration,
     then integrations at 10, 3 and 1 nA in turn, v(iph) the photocurrent in nA."""
     data = measure.read_wrdata(os.path.join(d, "ch.txt"), CH_NAMES)
     t, rst_b, iph = data["time"], data["v(xch.rst_b)"], data["v(iph)"]
     cycles, t_rel, t_done = lock_of(data, vdd, "v(rst_n)")
-    during = (t > t_rel) & (t < t_done - LOCK_EDGE)
-    if not np.all(rst_b[during] < vdd / 2):
-        raise ValueError("the pixel was not held in reset during calibration: the cal "
-                         "line did not reach the circuit (review R12)")
+    check_held_in_reset(data, vdd, t_rel, t_done)
     code = code_at(data, vdd, t_done)
     if code in (0, 127):
         raise ValueError(f"calibration locked at the rail code {code} (review R12)")
@@ -97,10 +111,7 @@ def channel(d, vdd):
             raise ValueError(f"the integration from {start * 1e6:.4f} us ran at "
                              f"{seen.min():g} to {seen.max():g} nA, not {amps:g}: the "
                              "crossings are out of the bench's order")
-        if code_at(data, vdd, end) != code:
-            raise ValueError("the trim code moved after lock")
-    if code_at(data, vdd, t[-1]) != code:
-        raise ValueError("the trim code moved after lock")
+    check_code_held(data, vdd, code, list(spans[:, 1]) + [t[-1]])
     tsat = dict(zip(CH_CURRENTS_NA, spans[:, 1] - spans[:, 0]))
     integrating = after & (rst_b > vdd / 2)
     col_min = float(np.min(data["v(col)"][integrating]))
@@ -176,18 +187,13 @@ def code_at(data, vdd, when):
 def cal(d, vdd):
     """The cal bench's one record, cal.txt, phases marked by v(ph) (benches/cal.sp)."""
     data = measure.read_wrdata(os.path.join(d, "cal.txt"), CAL_NAMES)
-    t = data["time"]
     spans = phase_spans(data, range(8))
     cycles, t_rel, t_done = lock_of(data, vdd, "v(rst_n)")
     if t_done > spans[0][1]:
         raise ValueError("calibration locked after the operation phases began")
-    during = (t > t_rel) & (t < t_done - 1e-9)
-    if not np.all(data["v(xch.rst_b)"][during] < vdd / 2):
-        raise ValueError("the pixel was not held in reset during calibration: the cal "
-                         "line did not reach the circuit (review R12)")
+    check_held_in_reset(data, vdd, t_rel, t_done)
     code = code_at(data, vdd, spans[3][1])
-    if code_at(data, vdd, spans[5][1]) != code:
-        raise ValueError("the trim code moved after lock")
+    check_code_held(data, vdd, code, [spans[5][1]])
     if code_at(data, vdd, spans[7][1]) != 64:
         raise ValueError("cal_en = 0 did not lock at mid code")
     after, fall_after = ramp_offset(data, vdd, spans[3])
