@@ -28,28 +28,19 @@ def test_corner_without_a_value_is_left_empty():
     assert rows["clk_to_out"]["ss_hot"][0] == pytest.approx(5.6)
 
 
-def test_row_count_must_match_the_configuration(tmp_path):
+def test_row_count_must_match_the_configuration():
     with pytest.raises(ValueError):
         ct.table(VALUES, TABLE, ["trim_lsb"])
 
 
-def test_missing_column_fails(tmp_path):
+@pytest.mark.parametrize("text", [
+    "row,where,value\ntrim_lsb,tt,1.0\n",                                # a column missing
+    "row,where,value,unit,netlist\ntrim_lsb,tt,one,mV,schematic\n",      # a garbled value
+    "row,where,value,unit,netlist\n",                                    # no values
+], ids=["missing_column", "garbled_value", "empty"])
+def test_bad_values_file_fails(tmp_path, text):
     bad = tmp_path / "v.csv"
-    bad.write_text("row,where,value\ntrim_lsb,tt,1.0\n")
-    with pytest.raises(ValueError):
-        ct.read_values(str(bad))
-
-
-def test_garbled_value_fails(tmp_path):
-    bad = tmp_path / "v.csv"
-    bad.write_text("row,where,value,unit,netlist\ntrim_lsb,tt,one,mV,schematic\n")
-    with pytest.raises(ValueError):
-        ct.read_values(str(bad))
-
-
-def test_empty_values_fail(tmp_path):
-    bad = tmp_path / "v.csv"
-    bad.write_text("row,where,value,unit,netlist\n")
+    bad.write_text(text)
     with pytest.raises(ValueError):
         ct.read_values(str(bad))
 
