@@ -184,7 +184,10 @@ run with up to eight runs side by side on the 8 cores, summed per bench. `.ci/ru
 | comparator | DRC, LVS, extraction, layout fault | | about 6 | 0.1 |
 | all | | 56 | 3510 | 58.5 |
 
-The sum, 58.5 run-minutes, is within the budget of 60. The fault run's seconds are from
+The sum, 58.5 run-minutes, is within the budget of 60, but with little to spare: the
+clean-clone run of the final commit 4eb9a0b (measurement-code and test clean-ups only)
+summed 51.9 + 4.3 (fault) + 5.7 (comparator) = 61.9, its comparator delay runs taking
+342 s against 205 s here, so the sum moves by a few run-minutes from run to run. The fault run's seconds are from
 its run folders (build/signoff/channel/faults/), which tools/bench_cost.py does not read.
 The cal bench (27 run-minutes, 30 seeds of about 5 us simulated) is the largest share;
 a simulated microsecond of the whole channel costs about 11 wall seconds alone.
