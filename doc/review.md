@@ -15,7 +15,7 @@ signoff/channel.toml`), whose spec/table.md and values.csv hold every figure by 
 | R3 | Trim gain spreads over corners | trim bench (`trim.lsb_mV <= 1.3`, own row; spans locked) | LSB 0.72 / 1.09 / 1.22 mV at slow_cold / tt / fast_hot; spans >= 44.8 mV (CI runs of 2026-12-23 08:20 (7508a8f) and 08:36 (e1b0ae1), equal figures, extracted) | met |
 | R4 | Column levels ignore body effect and the select | levels bench (doc/levels.md), sink bench (`sink_compliance`, locked), channel bench col_reset_V and col_min_V | compliance margin 143 mV at slow_cold; col_min 0.43 V at slow_cold (CI runs of 2026-12-23 08:20 (7508a8f) and 08:36 (e1b0ae1), equal figures) | met (model_agreement comes with the model) |
 | R5 | A repeated decision at tiny overdrive can glitch out and reset the pixel | delay bench (`delay.q_glitch_pct <= 10`, own row), channel bench (`channel.short_pulses = 0`, own row); output-latch inverters trip at 0.56 to 0.67 vdd | q_glitch 0.46 to 0.80 %; short_pulses 0 (CI runs of 2026-12-23 08:20 (7508a8f) and 08:36 (e1b0ae1), equal figures, extracted) | met |
-| R6 | Run length and CI time were not budgeted | transients stop at their figure; cal bench one calibration and short approaches (about 5 us a seed); README bench cost table (tools/bench_cost.py) | 58.5 run-minutes in all, 10.4 minutes of CI on 8 cores (CI run of 2026-12-23 08:36 (e1b0ae1), README table) | met: within 60 run-minutes |
+| R6 | Run length and CI time were not budgeted | transients stop at their figure; cal bench one calibration and short approaches (about 5 us a seed); README bench cost table (tools/bench_cost.py) | 58.5 run-minutes in all, 10.4 minutes of CI on 8 cores (CI run of 2026-12-23 08:36 (e1b0ae1), README table); 61.9 in the clean-clone run of 4eb9a0b | open: at the 60 run-minute budget, over it in one of two runs |
 | C1 | The half-LSB load's node decides whether the SAR rounds | cal bench `cal.offset_shorted_mV <= 1.15` (own row), 10 seeds at each corner | see the README results (CI runs of 2026-12-23 08:20 (7508a8f) and 08:36 (e1b0ae1), equal figures, extracted) | open (signoff/pending): the drawn half unit is 0.8 LSB |
 | C2 | The 50 mV allowance made the tail row easier than use | tail bench `tail.sat_margin_vth_mV >= 0` at slow_cold (own row); Vdsat from a bench replica of a tail finger | 28.6 mV at vth, 108 mV at the follower's lowest output (CI runs of 2026-12-23 08:20 (7508a8f) and 08:36 (e1b0ae1), equal figures, extracted) | met |
 | R7 | A slow decision is lost, not late | delay bench (`clk_to_out`, locked; `delay.clk_to_out_1mV_ns <= 8`, own row), codes 0, 64, 127, previous decision opposite, each code's offset found with the timed edge; comparator.toml runs the same on the core alone | clk_to_out 3.26 / 3.41 / 3.66 ns, at 1 mV 3.46 / 3.83 / 3.78 ns at tt / slow_cold / fast_hot (CI runs of 2026-12-23 08:20 (7508a8f) and 08:36 (e1b0ae1), equal figures, extracted) | met |
