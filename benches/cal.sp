@@ -4,17 +4,17 @@ aucal-expo cal bench: offset before and after start-up calibration
 *  0  pixel held in reset by px_rst; col read once a clock until it settles, vth = it -
 *     step; reset release 95 ns later (mid clock-low), cal_en = 1: calibration, lock
 *  1  in operation, through pixel and follower: 100 nA to vth + 150 mV, 20 nA to
-*     vth + 20 mV, then a coarse ramp of 1 mV a clock to the decision (the pixel
+*     vth + 12 mV, then a coarse ramp of 1 mV a clock to the decision (the pixel
 *     resets itself)
-*  2  the same approach to 20 mV above the coarse decision, then 1 mV a clock to 8 mV
+*  2  the same approach to 14 mV above the coarse decision, then 1 mV a clock to 5 mV
 *     above it
 *  3  fine ramp 0.08 mV a clock (<= 0.1, review R6) to the decision: offset_after
 *  4  inputs driven alike: pixel deselected, col from a 10 kohm source like vth's,
 *     coarse ramp 1 mV a clock from about vth + 7 mV
-*  5  fine ramp 0.08 mV a clock from 4 mV above the coarse decision: offset_shorted
+*  5  fine ramp 0.08 mV a clock from 2.5 mV above the coarse decision: offset_shorted
 *  6  FSM reset again with cal_en = 0 (lock at mid code 64), inputs driven alike, col
-*     held at vth + 30 mV, then a coarse ramp of 2 mV a clock
-*  7  ramp 0.25 mV a clock from 7 mV above that decision: offset_before
+*     held at vth + 20 mV, then a coarse ramp of 2 mV a clock
+*  7  ramp 0.25 mV a clock from 4 mV above that decision: offset_before
 * Each slow stretch is long enough for the column to settle from the faster one before
 * it (the follower's and the input network's lag grow with the rate). Levels are read
 * as the comparator reads them, 0.3 ns before a rising clock edge, once a clock; the
@@ -66,12 +66,14 @@ set wr_singlescale
 set wr_vecnames
 * One transient; each stretch ends at a stop, a read loop or an out edge. Levels are
 * read 0.3 ns before a rising clock edge (mid level at 10.1 ns + k x 20 ns).
+* Time steps of at most 0.2 ns: with the 1 ns default the decisions near the threshold
+* scattered over about 3 mV (doc/failures.md).
 * phase 0: reset level (col read once a clock until it moves less than 0.1 mV a clock,
 * at most 50 reads), threshold, release 95.2 ns after that read (mid clock-low), calibration
 let tr = 89.8e-9
 set trs = $&tr
 stop when time > $trs
-tran 1n 12u
+tran 1n 12u 0 0.2n
 delete all
 meas tran cprev find v(col) at=$&tr
 let vddv = v(vdd)[0]
@@ -113,7 +115,7 @@ resume
 delete all
 
 * phase 1: in operation, 100 nA to vth + 150 mV (the last two reads give the column's
-* fall per ampere), 20 nA to vth + 35 mV, then 1 mV a clock to the decision
+* fall per ampere), 20 nA to vth + 12 mV, then 1 mV a clock to the decision
 alter vph dc = 1
 let tr = 20e-9 * (floor((time[length(time) - 1] - 10.1e-9) / 20e-9) + 1) + 9.8e-9
 let lvl = vthv + 0.15
@@ -134,7 +136,7 @@ let kcol = (cprev - cr) / 20e-9 / 100e-9
 let icoarse = 1e-3 / 20e-9 / kcol
 let ifine = 0.08e-3 / 20e-9 / kcol
 alter iph dc = 20n
-let lvl = vthv + 0.02
+let lvl = vthv + 0.012
 while 1
   set trs = $&tr
   stop when time > $trs
@@ -158,9 +160,9 @@ stop when v(out) < $vh
 resume
 delete all
 
-* phase 2: the pixel restarts from reset: the same approach to 20 mV above the coarse
-* decision (20 nA falls about 9 mV a clock), then 1 mV a clock to 8 mV above it (the
-* coarse decision reads up to 4 mV low at fast_hot: the column's lag at 1 mV a clock)
+* phase 2: the pixel restarts from reset: the same approach to 14 mV above the coarse
+* decision (20 nA falls about 9 mV a clock), then 1 mV a clock to 5 mV above it (the
+* coarse decision lies up to 1 mV below the threshold)
 alter vph dc = 2
 alter iph dc = 100n
 let tr = 20e-9 * (floor((time[length(time) - 1] - 10.1e-9) / 20e-9) + 1) + 9.8e-9
@@ -177,7 +179,7 @@ while 1
   end
 end
 alter iph dc = 20n
-let lvl = vthv + dfire + 0.02
+let lvl = vthv + dfire + 0.014
 while 1
   set trs = $&tr
   stop when time > $trs
@@ -190,7 +192,7 @@ while 1
   end
 end
 alter iph dc = icoarse
-let lvl = vthv + dfire + 8e-3
+let lvl = vthv + dfire + 5e-3
 while 1
   set trs = $&tr
   stop when time > $trs
@@ -232,9 +234,9 @@ meas tran dco find v(col) at=$&te
 meas tran sco find v(cols) at=$&te
 let drop = sco - dco
 
-* phase 5: the source steps to 4 mV above the coarse decision; once out has cleared,
+* phase 5: the source steps to 2.5 mV above the coarse decision; once out has cleared,
 * 0.08 mV a clock to one clock past the decision
-let vstart = sco + 4e-3
+let vstart = sco + 2.5e-3
 alter vra dc = vstart
 alter vrr dc = 0
 stop when v(out) < $vh
@@ -255,11 +257,11 @@ resume
 delete all
 
 * phase 6: before calibration: the FSM reset with cal_en = 0 (locks at mid code), col
-* held at vth + 30 mV to three clocks past done (the inputs settle), then 2 mV a clock
+* held at vth + 20 mV to three clocks past done (the inputs settle), then 2 mV a clock
 alter vph dc = 6
 alter vcalen dc = 0
 alter vrst dc = 0
-let vstart = vthv + 0.03 + drop
+let vstart = vthv + 0.02 + drop
 alter vra dc = vstart
 alter vrr dc = 0
 let trel = 20e-9 * floor((time[length(time) - 1] - 10.1e-9) / 20e-9) + 10.1e-9 + 35e-9
@@ -285,9 +287,9 @@ delete all
 let te = 20e-9 * floor((time[length(time) - 1] - 10.1e-9) / 20e-9) + 9.8e-9
 meas tran sco find v(cols) at=$&te
 
-* phase 7: the source steps to 7 mV above that decision; once out has cleared,
+* phase 7: the source steps to 4 mV above that decision; once out has cleared,
 * 0.25 mV a clock to one clock past the decision
-let vstart = sco + 7e-3
+let vstart = sco + 4e-3
 alter vra dc = vstart
 alter vrr dc = 0
 stop when v(out) < $vh

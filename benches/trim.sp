@@ -1,6 +1,6 @@
 * trim: comparator offset against the trim code
 * Vos(c) = the col - vth at which the decision flips (q = 1 when col < vth + Vos), found
-* by a 13-step bisection over +/-250 mV (0.06 mV) at each measured code. Each trial is a
+* by a 12-step bisection over +/-128 mV (0.06 mV) at each measured code. Each trial is a
 * transient of two clock periods from the operating point; the second decision is read at
 * q (the first, from the operating point's latch states, strays by up to 1 mV).
 * Codes: 0, 15, 16, 31, 32, 62, 63, 64, 65, 95, 96, 111, 112, 127 (the carries of both
@@ -142,10 +142,10 @@ while i < 14
   alter vrn4 dc = vv
   let vv = bit[5]*(vdv - sc)
   alter vrn5 dc = vv
-  let lo = -0.25
-  let hi = 0.25
+  let lo = -0.128
+  let hi = 0.128
   let n = 0
-  while n < 13
+  while n < 12
     let mid = (lo + hi)/2
     let vc = vthv + mid
     alter vcs dc = vc
@@ -161,10 +161,10 @@ while i < 14
     let n = n + 1
   end
   let vos[i] = 500*(lo + hi)
-  if lo < -0.249
+  if lo < -0.127
     let ok = 0
   end
-  if hi > 0.249
+  if hi > 0.127
     let ok = 0
   end
   let i = i + 1
@@ -184,10 +184,10 @@ alter vrn3 dc = 0
 alter vrn4 dc = 0
 alter vrn5 dc = 0
 alter vhl dc = vdv
-let lo = -0.25
-let hi = 0.25
+let lo = -0.128
+let hi = 0.128
 let n = 0
-while n < 13
+while n < 12
   let mid = (lo + hi)/2
   let vc = vthv + mid
   alter vcs dc = vc
@@ -272,7 +272,7 @@ if ok = 1
     let i = i + 1
   end
 else
-  echo "trim: an offset reached the +/-250 mV search bound; no figure printed"
+  echo "trim: an offset reached the +/-128 mV search bound; no figure printed"
 end
 .endc
 .end

@@ -42,9 +42,9 @@ to the greatest over the seeds.
 | 1/t_sat nonlinearity over 1, 3, 10 nA (<= 3%) | 0.18% | 0.32% | 0.33% | met |
 | latency t_d of t = Q/I + t_d (R13, printed) | 35.2 ns | 20.8 ns | 49.7 ns | printed |
 | calibration lock (<= 48 cycles) | 31 | 31 | 31 | met |
-| offset after calibration, in operation (<= 3 mV) | 0.09 to 2.09 mV | 0.13 to 0.91 mV | 0.24 to 3.43 mV (3 of 10 above) | open at fast_hot |
-| R1 cal_vs_op (<= 1.0 mV, own row) | 0.01 to 0.19 mV | 0.01 to 0.16 mV | 0.00 to 0.92 mV | met |
-| C1 offset, inputs driven alike (<= 1.15 mV, own row) | 0.06 to 2.12 mV | 0.07 to 1.01 mV | 0.19 to 3.47 mV | open |
+| offset after calibration, in operation (<= 3 mV) | 0.00 to 0.98 mV | 0.11 to 0.72 mV | 0.05 to 1.25 mV | met (cal bench with steps of at most 0.2 ns, `signoff sim` of the working tree after 31464b6, 2026-12-23 15:15, not yet a CI run) |
+| R1 cal_vs_op (<= 1.0 mV, own row) | 0.01 to 0.15 mV | 0.00 to 0.36 mV | 0.01 to 0.22 mV | met (same run) |
+| C1 offset, inputs driven alike (<= 1.15 mV, own row) | 0.01 to 0.99 mV | 0.09 to 0.87 mV | 0.01 to 1.22 mV (2 of 10 above) | open at fast_hot (same run) |
 | clock to output at 10 mV / 1 mV (<= 5 / 8 ns) | 3.26 / 3.46 ns | 3.41 / 3.83 ns | 3.66 / 3.78 ns | met |
 | analog power at tt (<= 32 uW) | 31.9 uW (158 fF switched a cycle, 6.3 uW static) | | | met |
 | trim span + / - (>= 40 mV) | 66.0 / 70.0 mV | 44.8 / 46.4 mV | 74.3 / 78.3 mV | met |

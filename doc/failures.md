@@ -386,3 +386,17 @@ two evaluating edges in the ramp"): the fine operation ramp started below the th
 Cause: the column lags the 1 mV-a-clock coarse ramp by up to 4 mV at fast_hot, so the
 coarse decision read low, and the second approach stopped only 5 mV above it. Fix: it
 stops 8 mV above (a value at all 10 fast_hot seeds).
+
+## Decisions near the threshold scattered over 3 mV (cal bench time step)
+Seen: on the extracted core at fast_hot the coarse 1 mV-a-clock ramp of phase 4 fired
+up to 4 mV below the level at which the fine ramp of phase 5 fired (cal, fast_hot,
+extracted); a fine ramp continued past its first firing gave firings and non-firings
+mixed over 3.3 mV (2.27 to -1.0 mV). All node voltages before the deciding edges matched
+to 0.2 mV. Cause: the cal bench's transient (`tran 1n 12u`) let ngspice take steps of up
+to 1 ns, too coarse for the latch's regeneration at a fraction of a mV; calibration
+decisions scattered alike, so the search ended one or two codes off. With steps of at
+most 0.3 ns the mixed stretch was 0.4 mV, at 0.2 ns none (one firing edge, 0.67 mV). Fix:
+`tran 1n 12u 0 0.2n`; the approaches stop closer to the decision (phase 2 at 5 mV, phase 5
+at 2.5 mV, phase 7 at 4 mV above the coarse decision) to pay for the finer steps. The
+earlier notes that blamed the column's lag and the half unit's coupling for the fast_hot
+miss read figures of this scatter.

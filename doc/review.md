@@ -10,7 +10,7 @@ signoff/channel.toml`), whose spec/table.md and values.csv hold every figure by 
 
 | id | finding | guarding run or test | current figure (run, kind) | status |
 |---|---|---|---|---|
-| R1 | Kickback differs between calibration and operation | cal bench (`cal.cal_vs_op_mV <= 1.0`, own row; `offset_after_cal`, locked), 10 seeds at each corner; sampled inputs (the gates float on equal C_loc during evaluation) | see the README results (CI runs of 2026-12-23 08:20 (7508a8f) and 08:36 (e1b0ae1), equal figures, extracted) | cal_vs_op met; offset_after_cal met at tt and slow_cold, open at fast_hot (signoff/pending) |
+| R1 | Kickback differs between calibration and operation | cal bench (`cal.cal_vs_op_mV <= 1.0`, own row; `offset_after_cal`, locked), 10 seeds at each corner; sampled inputs (the gates float on equal C_loc during evaluation) | see the README results (CI runs of 2026-12-23 08:20 (7508a8f) and 08:36 (e1b0ae1), equal figures, extracted) | cal_vs_op met; offset_after_cal met at all 30 seeds (0.00 to 1.25 mV) once the cal bench takes steps of at most 0.2 ns (`signoff sim signoff/channel.toml cal`, 2026-12-23 15:15, extracted; not yet a CI run) |
 | R2 | The SAR truncates; the lower half of a sign-magnitude code runs backwards | trim bench (`trim.monotonic = 1`, `trim.dnl_lsb <= 0.5`, own rows; `half_lsb` printed); the sign unit ts makes every step one unit; the half unit on dip while cal | monotonic at every corner; half_lsb 0.79 to 0.88 (CI runs of 2026-12-23 08:20 (7508a8f) and 08:36 (e1b0ae1), equal figures, extracted) | monotonic met; the drawn half unit is above 0.5 LSB (offset_shorted on signoff/pending); logic bench residual check not built yet |
 | R3 | Trim gain spreads over corners | trim bench (`trim.lsb_mV <= 1.3`, own row; spans locked) | LSB 0.72 / 1.09 / 1.22 mV at slow_cold / tt / fast_hot; spans >= 44.8 mV (CI runs of 2026-12-23 08:20 (7508a8f) and 08:36 (e1b0ae1), equal figures, extracted) | met |
 | R4 | Column levels ignore body effect and the select | levels bench (doc/levels.md), sink bench (`sink_compliance`, locked), channel bench col_reset_V and col_min_V | compliance margin 143 mV at slow_cold; col_min 0.43 V at slow_cold (CI runs of 2026-12-23 08:20 (7508a8f) and 08:36 (e1b0ae1), equal figures) | met (model_agreement comes with the model) |
