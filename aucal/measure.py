@@ -22,6 +22,7 @@ __all__ = [
     "tsat_latency_fit",
     "inv_tsat_nonlin_pct",
     "offset_from_ramp",
+    "deciding_edges",
     "lock_cycles",
     "short_pulses",
 ]
@@ -282,11 +283,31 @@ def offset_from_ramp(diff_at_edges, fired, fit_edges=16, min_edges=4):
         raise ValueError(f"comparator fired at edge {k}: fewer than {n_min} reads of the "
                          "ramp before it")
     j = np.arange(max(0, k - n_fit), k)
-    slope, intercept = np.polyfit(j, d[j], 1)
+    # least squares about the means: a flat ramp gives a slope of exactly 0
+    jc, dm = j - j.mean(), d[j].mean()
+    slope = float(np.dot(jc, d[j] - dm) / np.dot(jc, jc))
+    intercept = dm - slope * j.mean()
     if not slope < 0:
         raise ValueError(f"the reads before the decision do not fall (slope {slope} a "
                          "clock): the ramp must approach the threshold from above")
     return float(intercept + slope * (k - 0.5)), float(-slope)
+
+
+def deciding_edges(t_clk_rising, t_out_rising):
+    """The evaluating edge that set out, and the edge before it (which did not).
+
+    Out rises some ns after the rising clock edge whose decision set it, and well within
+    the period, so the deciding edge is the last rising edge before out rose. Returns
+    (t_decide, t_before). Raises if fewer than two edges precede out's rise.
+    """
+    clk = _vector(t_clk_rising, "t_clk_rising", 2)
+    if np.any(np.diff(clk) <= 0):
+        raise ValueError("t_clk_rising must be strictly increasing")
+    t_out = _scalar(t_out_rising, "t_out_rising")
+    before = clk[clk < t_out]
+    if before.size < 2:
+        raise ValueError("fewer than two evaluating edges before out rose")
+    return float(before[-1]), float(before[-2])
 
 
 # --------------------------------------------------------------------------- logic

@@ -494,3 +494,28 @@ def test_tsat_latency_fit_residual_is_least_squares():
 def test_tsat_latency_fit_bad_input_raises(i, tsat):
     with pytest.raises(ValueError):
         m.tsat_latency_fit(i, tsat)
+
+
+# --------------------------------------------------------------------------- deciding edges
+
+@pytest.mark.parametrize("t_out, want", [
+    (55.0, (50.0, 30.0)),       # 5 after the edge at 50
+    (50.0, (30.0, 10.0)),       # an edge at out's own instant did not set it
+    (71.0, (70.0, 50.0)),
+])
+def test_deciding_edges_known(t_out, want):
+    assert m.deciding_edges([10.0, 30.0, 50.0, 70.0], t_out) == want
+
+
+@pytest.mark.parametrize("clk, t_out", [
+    ([10.0, 30.0, 50.0], 25.0),            # one edge before out
+    ([10.0, 30.0, 50.0], 5.0),             # none
+    ([10.0, 50.0, 30.0], 60.0),            # edges out of order
+    ([10.0, 30.0, 30.0], 60.0),            # repeated edge
+    ([10.0, "x", 50.0], 60.0),             # garbled
+    ([10.0, 30.0, 50.0], float("nan")),
+    ([], 60.0),
+])
+def test_deciding_edges_bad_input_raises(clk, t_out):
+    with pytest.raises(ValueError):
+        m.deciding_edges(clk, t_out)
