@@ -61,8 +61,8 @@ def vdd_of():
     return float(v)
 
 
-CH_NAMES = ["v(rst_n)", "v(xch.rst_b)", "v(out)", "v(done)", "v(col)", "v(vth)", "v(clk)",
-            "v(iph)"] + TRIM
+CH_NAMES = ["v(rst_n)", "v(xch.rst_b)", "v(out)", "v(done)", "v(col)", "v(vth)", "v(vths)",
+            "v(clk)", "v(iph)"] + TRIM
 CH_CURRENTS_NA = (10.0, 3.0, 1.0)  # the channel bench's integrations, in turn
 LOCK_EDGE = 1e-9  # rst_b follows done's rise by the cal line's gate delays
 
@@ -113,6 +113,11 @@ def channel(d, vdd):
                              "crossings are out of the bench's order")
     check_code_held(data, vdd, code, list(spans[:, 1]) + [t[-1]])
     tsat = dict(zip(CH_CURRENTS_NA, spans[:, 1] - spans[:, 0]))
+    clk = measure.edges(t, data["v(clk)"], vdd / 2, "rise")
+    at_edges = {}
+    for (_, end), amps in zip(spans, CH_CURRENTS_NA):
+        t_read = np.array(measure.deciding_edges(clk, end)) - READ_AHEAD
+        at_edges[amps] = np.interp(t_read, t, data["v(col)"]) - np.interp(t_read, t, data["v(vths)"])
     integrating = after & (rst_b > vdd / 2)
     col_min = float(np.min(data["v(col)"][integrating]))
     shorts = measure.short_pulses(t[after], data["v(out)"][after], vdd, SHORT_PULSE)
@@ -132,6 +137,13 @@ def channel(d, vdd):
     print(f"trim_code = {code}")
     print(f"col_min_V = {col_min:.4f}")
     print(f"short_pulses = {shorts}")
+    for amps in CH_CURRENTS_NA:
+        decide, before = at_edges[amps]
+        print(f"col_vth_decide_{amps:g}nA_mV = {decide * 1e3:.3f}")
+        print(f"col_vth_before_{amps:g}nA_mV = {before * 1e3:.3f}")
+    in_use = sum(at_edges[1.0]) / 2
+    print(f"offset_in_use_signed_mV = {in_use * 1e3:.3f}")
+    print(f"offset_in_use_mV = {abs(in_use) * 1e3:.3f}")
 
 
 def phase_spans(data, phases):

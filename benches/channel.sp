@@ -40,7 +40,7 @@ Xch vdd 0 clk vth ibias rst_n cal_en px_rst sel pd out done t6 t5 t4 t3 t2 t1 t0
 * the step, for the control section
 .csparam stepv = {step}
 .option klu
-.save v(vdd) v(rst_n) v(out) v(done) v(col) v(vth) v(clk) v(xch.rst_b) v(iph)
+.save v(vdd) v(rst_n) v(out) v(done) v(col) v(vth) v(vths) v(clk) v(xch.rst_b) v(iph)
 + v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
 
 .control
@@ -57,7 +57,8 @@ set tstops = $&tstop
 let tr = 89.8e-9
 set trs = $&tr
 stop when time > $trs
-tran 1n $tstops
+* steps of at most 0.2 ns: decisions near the threshold scatter at 1 ns (R14)
+tran 1n $tstops 0 0.2n
 delete all
 meas tran cprev find v(col) at=$&tr
 let vddv = v(vdd)[0]
@@ -81,6 +82,8 @@ while nread < 50
 end
 if going
   echo "col_reset_V = $&colr"
+  let tus = tr * 1e6
+  echo "progress: column reset level $&colr V at $&tus us; threshold set"
   let vthv = colr - stepv
   alter vth dc = vthv
   let trel = tr + 95.2e-9
@@ -106,6 +109,9 @@ if going
     let going = 0
   end
   let tdone = time[n]
+  let tus = tdone * 1e6
+  let code = 64*floor(v(t6)[n]/vddv + 0.5) + 32*floor(v(t5)[n]/vddv + 0.5) + 16*floor(v(t4)[n]/vddv + 0.5) + 8*floor(v(t3)[n]/vddv + 0.5) + 4*floor(v(t2)[n]/vddv + 0.5) + 2*floor(v(t1)[n]/vddv + 0.5) + floor(v(t0)[n]/vddv + 0.5)
+  echo "progress: calibrated, trim code $&code, at $&tus us"
   let tprev = time[n]
 end
 * each integration: its start (rst_b high), the crossing (out high), the pixel in reset
@@ -156,6 +162,10 @@ while k < 3
     end
   end
   if going
+    let tus = time[n] * 1e6
+    echo "progress: crossing at $&icur nA, at $&tus us"
+  end
+  if going
     let tcap = time[length(time) - 1] + 60e-9
     set tcaps = $&tcap
     stop when v(xch.rst_b) < $vh
@@ -188,6 +198,6 @@ while k < 3
   end
   let k = k + 1
 end
-wrdata ch.txt v(rst_n) v(xch.rst_b) v(out) v(done) v(col) v(vth) v(clk) v(iph) v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
+wrdata ch.txt v(rst_n) v(xch.rst_b) v(out) v(done) v(col) v(vth) v(vths) v(clk) v(iph) v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
 .endc
 .end

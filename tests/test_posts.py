@@ -33,12 +33,15 @@ EDGE = 0.2 * NS          # every synthetic edge: 200 ps, like the bench clock
 COL_RESET = 1.2          # column level with the pixel in reset
 TRIM = ["v(t6)", "v(t5)", "v(t4)", "v(t3)", "v(t2)", "v(t1)", "v(t0)"]
 CH_NAMES = ["v(rst_n)", "v(xch.rst_b)", "v(out)", "v(done)", "v(col)", "v(vth)",
-            "v(clk)", "v(iph)"] + TRIM
+            "v(vths)", "v(clk)", "v(iph)"] + TRIM
 CAL_NAMES = ["v(rst_n)", "v(xch.rst_b)", "v(out)", "v(done)", "v(col)", "v(vth)",
              "v(vths)", "v(clk)", "v(ph)"] + TRIM
 CH_FIGURES = {"works", "t_cross_1nA_us", "t_cross_3nA_us", "t_cross_10nA_us",
               "inv_tsat_nonlin_pct", "latency_ns", "lock_cycles", "trim_code",
-              "col_min_V", "short_pulses"}
+              "col_min_V", "short_pulses", "col_vth_decide_10nA_mV",
+              "col_vth_before_10nA_mV", "col_vth_decide_3nA_mV", "col_vth_before_3nA_mV",
+              "col_vth_decide_1nA_mV", "col_vth_before_1nA_mV", "offset_in_use_signed_mV",
+              "offset_in_use_mV"}
 CAL_FIGURES = {"offset_before_mV", "offset_after_mV", "offset_after_signed_mV",
                "offset_shorted_mV", "offset_shorted_signed_mV", "cal_vs_op_mV",
                "lock_cycles", "trim_code", "ramp_after_mV_per_clock",
@@ -172,7 +175,7 @@ def ch_done_start(lock):
 def channel_record(*, vdd=VDD, lock=31, code=77, tsat=None, col_end=0.45, vth=0.8,
                    widths=20 * NS, currents=(10.0, 3.0, 1.0), change=0.6 * NS,
                    released=True, locks=True, held=True, moved_code=None, stop=False,
-                   kick=False, cut=None):
+                   kick=False, cut=None, vth_pin=0.0):
     """The channel bench's one record (benches/channel.sp): reset released at 185 ns,
     calibration (two out decisions, a 2 ns glitch, the column dipping to 0.1 V, the
     trim moving, rst_b held low by cal unless held=False), lock after `lock` rising
@@ -189,7 +192,8 @@ def channel_record(*, vdd=VDD, lock=31, code=77, tsat=None, col_end=0.45, vth=0.
     from 50 ns before the last out rise on. stop: the record ends at the first sample
     where done x out exceeds 0.9 V (the first channel deck's stop). cut: the number of
     crossings the record holds; the next integration runs to the bench's cap (1.5 x
-    its tsat) without one. None: all."""
+    its tsat) without one. None: all. v(vths), the threshold source, is at vth; the
+    pin v(vth) is vth_pin above it."""
     n = len(currents)
 
     def each(x):
@@ -239,7 +243,8 @@ def channel_record(*, vdd=VDD, lock=31, code=77, tsat=None, col_end=0.45, vth=0.
         "v(out)": pulses_points(pulses, vdd),
         "v(done)": levels(0.0, [(td0, vdd)] if locks else []),
         "v(col)": col,
-        "v(vth)": [(0.0, vth), (t_end, vth)],
+        "v(vth)": [(0.0, vth + vth_pin), (t_end, vth + vth_pin)],
+        "v(vths)": [(0.0, vth), (t_end, vth)],
         "v(clk)": clock(t_end, vdd),
         "v(iph)": iph,
     }
@@ -1160,3 +1165,39 @@ def test_module_fails_on_a_missing_file(tmp_path):
     assert r.returncode != 0
     assert "cal.txt" in r.stderr
     assert r.stdout == ""
+
+
+# Crossings timed so that out's rise (mid level) lands 4 ns after a rising edge: with
+# lock 31 the 10 nA integration starts at 800.7 ns, each next one 20.3 ns after the out
+# pulse's mid level; the column falls linearly from 1.2 V at rst_b's rise to col_end at
+# out's rise. Deciding edges: ch_edge(55), ch_edge(130), ch_edge(300); reads 0.3 ns
+# before them and before the edge ahead of each.
+T_EDGES = (473.4 * NS, 1479.7 * NS, 3379.7 * NS)
+
+
+@pytest.mark.parametrize("col_end, vth_pin, want", [
+    # col_end 0.8 V = vth: 10 nA 1.2 - 0.4 x 469.1 / 473.4 - 0.8 = 3.633 mV at the
+    # deciding read, 20.532 mV at the one before; 1 nA 0.509 and 2.876 mV
+    (0.80, 0.0, (3.633, 20.532, 0.509, 2.876, 1.692)),
+    # 10 mV lower: the 1 nA crossing decides below vth, the sign follows
+    (0.79, 0.0, (-6.276, 11.046, -9.478, -7.052, -8.265)),
+    # the pin v(vth) 5 mV above its source: the post reads the source, v(vths)
+    (0.80, 5 * MV, (3.633, 20.532, 0.509, 2.876, 1.692)),
+])
+def test_channel_offset_in_use_known(tmp_path, capsys, col_end, vth_pin, want):
+    f = run_channel(tmp_path, capsys, tsat=T_EDGES, col_end=col_end, vth_pin=vth_pin)
+    d10, b10, d1, b1, in_use = want
+    assert f["col_vth_decide_10nA_mV"] == pytest.approx(d10, abs=2e-3)
+    assert f["col_vth_before_10nA_mV"] == pytest.approx(b10, abs=2e-3)
+    assert f["col_vth_decide_1nA_mV"] == pytest.approx(d1, abs=2e-3)
+    assert f["col_vth_before_1nA_mV"] == pytest.approx(b1, abs=2e-3)
+    assert f["offset_in_use_signed_mV"] == pytest.approx(in_use, abs=2e-3)
+    assert f["offset_in_use_mV"] == pytest.approx(abs(in_use), abs=2e-3)
+
+
+def test_channel_offset_in_use_needs_vths(tmp_path):
+    d = str(tmp_path)
+    names = [n for n in CH_NAMES if n != "v(vths)"]
+    write_wrdata(os.path.join(d, "ch.txt"), channel_record(tsat=T_EDGES), names)
+    with pytest.raises(ValueError, match="no column"):
+        posts.channel(d, VDD)
