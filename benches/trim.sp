@@ -1,6 +1,9 @@
 * trim: comparator offset against the trim code
 * Vos(c) = the col - vth at which the decision flips (q = 1 when col < vth + Vos), found
-* by a 12-step bisection over +/-128 mV (0.06 mV) at each measured code. Each trial is a
+* by bisection to 0.0625 mV at each measured code: over +/-128 mV (12 steps) at codes 0
+* and 15, then over a window about the offset that the codes so far predict (+/-4 mV, 7
+* steps, at an adjacent code; +/-8 mV, 8 steps, beyond), searched again over +/-128 mV
+* when the result lands at the window's edge. Each trial is a
 * transient of two clock periods from the operating point; the second decision is read at
 * q (the first, from the operating point's latch states, strays by up to 1 mV).
 * Codes: 0, 15, 16, 31, 32, 62, 63, 64, 65, 95, 96, 111, 112, 127 (the carries of both
@@ -142,23 +145,60 @@ while i < 14
   alter vrn4 dc = vv
   let vv = bit[5]*(vdv - sc)
   alter vrn5 dc = vv
-  let lo = -0.128
-  let hi = 0.128
-  let n = 0
-  while n < 12
-    let mid = (lo + hi)/2
-    let vc = vthv + mid
-    alter vcs dc = vc
-    tran 0.2n 35.5n
-    meas tran qv find v(q) at=35n
-    set qs = "$&qv"
-    destroy
-    if $qs > half
-      let lo = mid
-    else
-      let hi = mid
+* search window: full at the first two codes, else about the line through the codes so far
+  let wfull = 1
+  let ctr = 0
+  let nstep = 12
+  if i > 1
+    let wfull = 0
+    let gap = c - codes[i-1]
+    let ctr = 1e-3*(vos[i-1] + gap*(vos[i-1] - vos[0])/(codes[i-1] - codes[0]))
+    let nstep = 8
+    if gap = 1
+      let nstep = 7
     end
-    let n = n + 1
+  end
+  let again = 1
+  while again
+    let again = 0
+    let w = 0.128
+    if nstep = 8
+      let w = 0.008
+    end
+    if nstep = 7
+      let w = 0.004
+    end
+    let lo = ctr - w
+    let hi = ctr + w
+    let n = 0
+    while n < nstep
+      let mid = (lo + hi)/2
+      let vc = vthv + mid
+      alter vcs dc = vc
+      tran 0.2n 35.5n
+      meas tran qv find v(q) at=35n
+      set qs = "$&qv"
+      destroy
+      if $qs > half
+        let lo = mid
+      else
+        let hi = mid
+      end
+      let n = n + 1
+    end
+    if wfull = 0
+      if lo < ctr - w + 1e-5
+        let again = 1
+      end
+      if hi > ctr + w - 1e-5
+        let again = 1
+      end
+      if again
+        let wfull = 1
+        let ctr = 0
+        let nstep = 12
+      end
+    end
   end
   let vos[i] = 500*(lo + hi)
   if lo < -0.127
@@ -184,10 +224,11 @@ alter vrn3 dc = 0
 alter vrn4 dc = 0
 alter vrn5 dc = 0
 alter vhl dc = vdv
-let lo = -0.128
-let hi = 0.128
+* about code 64's offset: the half unit lowers it by under one step
+let lo = 1e-3*vos[7] - 0.004
+let hi = 1e-3*vos[7] + 0.004
 let n = 0
-while n < 12
+while n < 7
   let mid = (lo + hi)/2
   let vc = vthv + mid
   alter vcs dc = vc
@@ -203,6 +244,12 @@ while n < 12
   let n = n + 1
 end
 alter vhl dc = 0
+if lo < 1e-3*vos[7] - 0.00399
+  let ok = 0
+end
+if hi > 1e-3*vos[7] + 0.00399
+  let ok = 0
+end
 let vos_hl = 500*(lo + hi)
 let half_lsb = (vos[7] - vos_hl)/(vos[7] - vos[6])
 let span_pos = vos[13] - vos[7]
