@@ -92,6 +92,11 @@ alter vths dc = vthv
 let vdv = v(vdd)
 let half = vdv/2
 set halfs = "$&half"
+* delay_edges_only (set by signoff/comparator.toml): the 10 mV edges alone, for its one row
+let full = 1
+if $?delay_edges_only
+  let full = 0
+end
 let ok = 1
 let codes = vector(3)
 let codes[0] = 0
@@ -209,7 +214,7 @@ while i < 3
     let odv[0] = 0.01
     let odv[1] = 0.001
     let m = 0
-    while m < 2
+    while m < 1 + full
       let od = odv[m]
       let v2 = vthv + vost - sgn*od
       alter @vcs[pwl] = [ 0 $&v1 20n $&v1 21n $&v2 ]
@@ -266,199 +271,205 @@ while i < 3
   end
   let i = i + 1
 end
-* --- glitch on repeated decisions at code 64
-alter vrs dc = 0
-alter vrp0 dc = 0
-alter vrp1 dc = 0
-alter vrp2 dc = 0
-alter vrp3 dc = 0
-alter vrp4 dc = 0
-alter vrp5 dc = 0
-alter vrn0 dc = 0
-alter vrn1 dc = 0
-alter vrn2 dc = 0
-alter vrn3 dc = 0
-alter vrn4 dc = 0
-alter vrn5 dc = 0
-alter @vck[pulse] = [ 0 $&vdv 5n 200p 200p 9.8n 20n ]
-let lo = vosm - 0.005
-let hi = vosm + 0.005
-let n = 0
-while n < 12
-  let mid = (lo + hi)/2
-  let vc = vthv + mid
-  alter @vcs[pwl] = [ 0 $&vc 1 $&vc ]
-  tran 0.1n 165n
-  meas tran qv find v(q) at=164.5n
-  set qs = "$&qv"
-  destroy
-  if $qs > half
-    let lo = mid
-  else
-    let hi = mid
-  end
-  let n = n + 1
-end
-if lo < vosm - 0.0049
-  let ok = 0
-end
-if hi > vosm + 0.0049
-  let ok = 0
-end
-let vosr = (lo + hi)/2
-let gworst = 0
 let ncyc = 0
-let ods = vector(2)
-let ods[0] = 1e-4
-let ods[1] = 1e-5
-let m = 0
-while m < 2
-  let od = ods[m]
-  let sgn = 1
-  while sgn > -2
-    let vc = vthv + vosr - sgn*od
+let vosr = vosm
+if full
+  * --- glitch on repeated decisions at code 64
+  alter vrs dc = 0
+  alter vrp0 dc = 0
+  alter vrp1 dc = 0
+  alter vrp2 dc = 0
+  alter vrp3 dc = 0
+  alter vrp4 dc = 0
+  alter vrp5 dc = 0
+  alter vrn0 dc = 0
+  alter vrn1 dc = 0
+  alter vrn2 dc = 0
+  alter vrn3 dc = 0
+  alter vrn4 dc = 0
+  alter vrn5 dc = 0
+  alter @vck[pulse] = [ 0 $&vdv 5n 200p 200p 9.8n 20n ]
+  let lo = vosm - 0.005
+  let hi = vosm + 0.005
+  let n = 0
+  while n < 12
+    let mid = (lo + hi)/2
+    let vc = vthv + mid
     alter @vcs[pwl] = [ 0 $&vc 1 $&vc ]
     tran 0.1n 165n
-* clocks 5..8 (edges at 85, 105, 125, 145 ns): a cycle counts when its decision (q 0.5 ns
-* before the next edge) equals the previous one (q 0.2 ns before its own edge); the levels
-* go to strings before the plot is destroyed, as above
-    meas tran qp0 find v(q) at=84.8n
-    meas tran qd0 find v(q) at=104.5n
-    meas tran qn0 min v(q) from=85n to=104.5n
-    meas tran qx0 max v(q) from=85n to=104.5n
-    meas tran bn0 min v(qb) from=85n to=104.5n
-    meas tran bx0 max v(qb) from=85n to=104.5n
-    set sqp0 = "$&qp0"
-    set sqd0 = "$&qd0"
-    set sqn0 = "$&qn0"
-    set sqx0 = "$&qx0"
-    set sbn0 = "$&bn0"
-    set sbx0 = "$&bx0"
-    meas tran qp1 find v(q) at=104.8n
-    meas tran qd1 find v(q) at=124.5n
-    meas tran qn1 min v(q) from=105n to=124.5n
-    meas tran qx1 max v(q) from=105n to=124.5n
-    meas tran bn1 min v(qb) from=105n to=124.5n
-    meas tran bx1 max v(qb) from=105n to=124.5n
-    set sqp1 = "$&qp1"
-    set sqd1 = "$&qd1"
-    set sqn1 = "$&qn1"
-    set sqx1 = "$&qx1"
-    set sbn1 = "$&bn1"
-    set sbx1 = "$&bx1"
-    meas tran qp2 find v(q) at=124.8n
-    meas tran qd2 find v(q) at=144.5n
-    meas tran qn2 min v(q) from=125n to=144.5n
-    meas tran qx2 max v(q) from=125n to=144.5n
-    meas tran bn2 min v(qb) from=125n to=144.5n
-    meas tran bx2 max v(qb) from=125n to=144.5n
-    set sqp2 = "$&qp2"
-    set sqd2 = "$&qd2"
-    set sqn2 = "$&qn2"
-    set sqx2 = "$&qx2"
-    set sbn2 = "$&bn2"
-    set sbx2 = "$&bx2"
-    meas tran qp3 find v(q) at=144.8n
-    meas tran qd3 find v(q) at=164.5n
-    meas tran qn3 min v(q) from=145n to=164.5n
-    meas tran qx3 max v(q) from=145n to=164.5n
-    meas tran bn3 min v(qb) from=145n to=164.5n
-    meas tran bx3 max v(qb) from=145n to=164.5n
-    set sqp3 = "$&qp3"
-    set sqd3 = "$&qd3"
-    set sqn3 = "$&qn3"
-    set sqx3 = "$&qx3"
-    set sbn3 = "$&bn3"
-    set sbx3 = "$&bx3"
+    meas tran qv find v(q) at=164.5n
+    set qs = "$&qv"
     destroy
-    let dp = $sqp0 - half
-    let dd = $sqd0 - half
-    if dp*dd > 0
-      let ncyc = ncyc + 1
-      if dp > 0
-        let g1 = (vdv - $sqn0)/vdv*100
-        let g2 = $sbx0/vdv*100
-      else
-        let g1 = $sqx0/vdv*100
-        let g2 = (vdv - $sbn0)/vdv*100
-      end
-      if g2 > g1
-        let g1 = g2
-      end
-      if g1 > gworst
-        let gworst = g1
-      end
+    if $qs > half
+      let lo = mid
+    else
+      let hi = mid
     end
-    let dp = $sqp1 - half
-    let dd = $sqd1 - half
-    if dp*dd > 0
-      let ncyc = ncyc + 1
-      if dp > 0
-        let g1 = (vdv - $sqn1)/vdv*100
-        let g2 = $sbx1/vdv*100
-      else
-        let g1 = $sqx1/vdv*100
-        let g2 = (vdv - $sbn1)/vdv*100
-      end
-      if g2 > g1
-        let g1 = g2
-      end
-      if g1 > gworst
-        let gworst = g1
-      end
-    end
-    let dp = $sqp2 - half
-    let dd = $sqd2 - half
-    if dp*dd > 0
-      let ncyc = ncyc + 1
-      if dp > 0
-        let g1 = (vdv - $sqn2)/vdv*100
-        let g2 = $sbx2/vdv*100
-      else
-        let g1 = $sqx2/vdv*100
-        let g2 = (vdv - $sbn2)/vdv*100
-      end
-      if g2 > g1
-        let g1 = g2
-      end
-      if g1 > gworst
-        let gworst = g1
-      end
-    end
-    let dp = $sqp3 - half
-    let dd = $sqd3 - half
-    if dp*dd > 0
-      let ncyc = ncyc + 1
-      if dp > 0
-        let g1 = (vdv - $sqn3)/vdv*100
-        let g2 = $sbx3/vdv*100
-      else
-        let g1 = $sqx3/vdv*100
-        let g2 = (vdv - $sbn3)/vdv*100
-      end
-      if g2 > g1
-        let g1 = g2
-      end
-      if g1 > gworst
-        let gworst = g1
-      end
-    end
-    let sgn = sgn - 2
+    let n = n + 1
   end
-  let m = m + 1
-end
-echo "q_glitch_cycles = $&ncyc"
-if ncyc < 1
-  echo "delay: no repeated decision among the glitch cycles; q_glitch_pct not printed"
+  if lo < vosm - 0.0049
+    let ok = 0
+  end
+  if hi > vosm + 0.0049
+    let ok = 0
+  end
+  let vosr = (lo + hi)/2
+  let gworst = 0
+  let ncyc = 0
+  let ods = vector(2)
+  let ods[0] = 1e-4
+  let ods[1] = 1e-5
+  let m = 0
+  while m < 2
+    let od = ods[m]
+    let sgn = 1
+    while sgn > -2
+      let vc = vthv + vosr - sgn*od
+      alter @vcs[pwl] = [ 0 $&vc 1 $&vc ]
+      tran 0.1n 165n
+  * clocks 5..8 (edges at 85, 105, 125, 145 ns): a cycle counts when its decision (q 0.5 ns
+  * before the next edge) equals the previous one (q 0.2 ns before its own edge); the levels
+  * go to strings before the plot is destroyed, as above
+      meas tran qp0 find v(q) at=84.8n
+      meas tran qd0 find v(q) at=104.5n
+      meas tran qn0 min v(q) from=85n to=104.5n
+      meas tran qx0 max v(q) from=85n to=104.5n
+      meas tran bn0 min v(qb) from=85n to=104.5n
+      meas tran bx0 max v(qb) from=85n to=104.5n
+      set sqp0 = "$&qp0"
+      set sqd0 = "$&qd0"
+      set sqn0 = "$&qn0"
+      set sqx0 = "$&qx0"
+      set sbn0 = "$&bn0"
+      set sbx0 = "$&bx0"
+      meas tran qp1 find v(q) at=104.8n
+      meas tran qd1 find v(q) at=124.5n
+      meas tran qn1 min v(q) from=105n to=124.5n
+      meas tran qx1 max v(q) from=105n to=124.5n
+      meas tran bn1 min v(qb) from=105n to=124.5n
+      meas tran bx1 max v(qb) from=105n to=124.5n
+      set sqp1 = "$&qp1"
+      set sqd1 = "$&qd1"
+      set sqn1 = "$&qn1"
+      set sqx1 = "$&qx1"
+      set sbn1 = "$&bn1"
+      set sbx1 = "$&bx1"
+      meas tran qp2 find v(q) at=124.8n
+      meas tran qd2 find v(q) at=144.5n
+      meas tran qn2 min v(q) from=125n to=144.5n
+      meas tran qx2 max v(q) from=125n to=144.5n
+      meas tran bn2 min v(qb) from=125n to=144.5n
+      meas tran bx2 max v(qb) from=125n to=144.5n
+      set sqp2 = "$&qp2"
+      set sqd2 = "$&qd2"
+      set sqn2 = "$&qn2"
+      set sqx2 = "$&qx2"
+      set sbn2 = "$&bn2"
+      set sbx2 = "$&bx2"
+      meas tran qp3 find v(q) at=144.8n
+      meas tran qd3 find v(q) at=164.5n
+      meas tran qn3 min v(q) from=145n to=164.5n
+      meas tran qx3 max v(q) from=145n to=164.5n
+      meas tran bn3 min v(qb) from=145n to=164.5n
+      meas tran bx3 max v(qb) from=145n to=164.5n
+      set sqp3 = "$&qp3"
+      set sqd3 = "$&qd3"
+      set sqn3 = "$&qn3"
+      set sqx3 = "$&qx3"
+      set sbn3 = "$&bn3"
+      set sbx3 = "$&bx3"
+      destroy
+      let dp = $sqp0 - half
+      let dd = $sqd0 - half
+      if dp*dd > 0
+        let ncyc = ncyc + 1
+        if dp > 0
+          let g1 = (vdv - $sqn0)/vdv*100
+          let g2 = $sbx0/vdv*100
+        else
+          let g1 = $sqx0/vdv*100
+          let g2 = (vdv - $sbn0)/vdv*100
+        end
+        if g2 > g1
+          let g1 = g2
+        end
+        if g1 > gworst
+          let gworst = g1
+        end
+      end
+      let dp = $sqp1 - half
+      let dd = $sqd1 - half
+      if dp*dd > 0
+        let ncyc = ncyc + 1
+        if dp > 0
+          let g1 = (vdv - $sqn1)/vdv*100
+          let g2 = $sbx1/vdv*100
+        else
+          let g1 = $sqx1/vdv*100
+          let g2 = (vdv - $sbn1)/vdv*100
+        end
+        if g2 > g1
+          let g1 = g2
+        end
+        if g1 > gworst
+          let gworst = g1
+        end
+      end
+      let dp = $sqp2 - half
+      let dd = $sqd2 - half
+      if dp*dd > 0
+        let ncyc = ncyc + 1
+        if dp > 0
+          let g1 = (vdv - $sqn2)/vdv*100
+          let g2 = $sbx2/vdv*100
+        else
+          let g1 = $sqx2/vdv*100
+          let g2 = (vdv - $sbn2)/vdv*100
+        end
+        if g2 > g1
+          let g1 = g2
+        end
+        if g1 > gworst
+          let gworst = g1
+        end
+      end
+      let dp = $sqp3 - half
+      let dd = $sqd3 - half
+      if dp*dd > 0
+        let ncyc = ncyc + 1
+        if dp > 0
+          let g1 = (vdv - $sqn3)/vdv*100
+          let g2 = $sbx3/vdv*100
+        else
+          let g1 = $sqx3/vdv*100
+          let g2 = (vdv - $sbn3)/vdv*100
+        end
+        if g2 > g1
+          let g1 = g2
+        end
+        if g1 > gworst
+          let gworst = g1
+        end
+      end
+      let sgn = sgn - 2
+    end
+    let m = m + 1
+  end
+  echo "q_glitch_cycles = $&ncyc"
+  if ncyc < 1
+    echo "delay: no repeated decision among the glitch cycles; q_glitch_pct not printed"
+  end
 end
 if ok = 1
   echo "clk_to_out_ns = $&tworst"
-  echo "clk_to_out_1mV_ns = $&tworst1"
-  if ncyc > 0
-    echo "q_glitch_pct = $&gworst"
+  if full
+    echo "clk_to_out_1mV_ns = $&tworst1"
+    if ncyc > 0
+      echo "q_glitch_pct = $&gworst"
+    end
+    let vm = vosr*1000
+    echo "offset_rep_c64_mV = $&vm"
   end
-  let vm = vosr*1000
-  echo "offset_rep_c64_mV = $&vm"
 else
   echo "delay: an offset search hit its bound or q did not start opposite; no figure printed"
 end
