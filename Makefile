@@ -1,22 +1,4 @@
-# aucal-expo: build, run and sign off the exposure channel.
-#
-#   make          build the calibration logic for co-simulation (build/cosim/)
-#   make typ      the channel at 1.8 V and 27 C with 1, 3 and 10 nA: trim code,
-#                 cycles to lock and crossing times (schematic, tt)
-#   make test     build from source, run the measurement code's tests, run
-#                 `signoff run` whole on each configuration in signoff/, and print
-#                 signoff/pending
-#   make lint     lint and synthesise the calibration logic
-#   make crossings  each block's shortest bench at eight corners beyond the
-#                 specification's (outside CI); writes doc/crossings.md
-#   make layout   draw the comparator core (build/gds/), print its area, extract it
-#                 with signoff (capacitance only, build/extracted/), print the wiring
-#                 on its inner nodes and render doc/comparator_layout.png
-#   make clean    remove build/
-#
-# Needs ngspice 45 (with XSPICE d_cosim and vlnggen), Verilator, Yosys, python3 with
-# numpy, scipy and pytest, and `signoff` (the project's sign-off tool) on PATH; the layout
-# needs a Python with the klayout module (LAYOUT_PYTHON, default $PYTHON_EXE).
+# aucal-expo: build, simulate and sign off the exposure channel (targets: README.md, Use).
 
 SHELL := /bin/bash
 PYTHON ?= python3
@@ -30,8 +12,13 @@ all: cosim
 
 include rtl/Makefile.inc
 
-typ: cosim
-	$(SIGNOFF) sim signoff/channel.toml channel --corner tt
+# the deck's progress lines are shown live from its run log
+TYP_OUT := build/typ
+typ: cosim build/gds/comparator.gds
+	@rm -rf $(TYP_OUT); mkdir -p build; \
+	$(SIGNOFF) sim signoff/channel.toml channel --corner tt --out $(TYP_OUT) > $(TYP_OUT).log 2>&1 & pid=$$!; \
+	tail -F --pid=$$pid $(TYP_OUT)/spec/channel/tt/run.log 2>/dev/null | grep --line-buffered '^progress:'; \
+	wait $$pid; rc=$$?; cat $(TYP_OUT).log; exit $$rc
 
 pytest:
 	$(PYTHON) -m pytest -q tests
