@@ -400,3 +400,50 @@ most 0.3 ns the mixed stretch was 0.4 mV, at 0.2 ns none (one firing edge, 0.67 
 at 2.5 mV, phase 7 at 4 mV above the coarse decision) to pay for the finer steps. The
 earlier notes that blamed the column's lag and the half unit's coupling for the fast_hot
 miss read figures of this scatter.
+
+# Comparator closure (issue 12)
+
+## Comparator noise above the stretch row: the integration charge sets it (noise, stretch)
+Seen: input_rms_mV 0.89 / 0.61 / 1.21 mV at tt / slow_cold / fast_hot against 0.5 (noise,
+extracted, CI run of a0e44d8); at tt 0.86 mV of it is the integration phase (33 nV/rtHz at
+100 MHz over t_int 0.76 ns) and 0.22 mV the sample's kT/C on C_loc (noise, tt, extracted).
+Cause: the integration nodes gather the pair's noise charge for t_int only, so
+sigma^2 = S / (2 t_int) with S ~ 8 kT gamma / gm, and t_int = C_node dV / I_D:
+sigma^2 ~ 8 kT gamma (I_D/gm) / (C_node dV). Halving sigma takes four times the charge
+each node integrates per decision; the tail current alone does not move it while the pair
+is near weak inversion (gm ~ I_D). Attempts (`signoff sim signoff/channel.toml noise` and
+`power --samples 0`, tt, schematic core, 1 ns power steps, one run each; schematic
+reference 0.98 mV, 25.9 uW):
+1. Tail halved (20 fingers): 0.96 mV (t_int 1.59 ns, but 52 nV/rtHz), 26.5 uW.
+2. A 20 fF MIM on each integration node: 0.71 mV (t_int 1.30 ns), 33.4 uW.
+3. A 64 fF MIM on each node: 0.55 mV (t_int 2.60 ns, integration 0.49 mV), 46.9 uW.
+Out of reach within the 32 uW power row: 0.5 mV needs about 80 fF more on each node, about
+26 uW more (each fF switched a cycle costs 0.16 uW at 1.8 V). The stretch row stays missed
+and printed; the majority of three carries the noise into the residual (R11, the model).
+
+## Delay bench: searches and timed edges at different steps disagreed (delay, fast_hot)
+Seen: with the offset searches at steps of at most 0.2 ns and the timed edges at 0.1 ns
+(to save time), the timed 1 mV edge at code 0 after a negative history decided the wrong
+way ("the measure tq found nothing"); all at 0.2 ns, the edges read 0.05 to 0.1 ns shorter
+than all at 0.1 ns. Cause: a decision within about 1 mV of the offset depends on the step
+of the transient that found the offset. Fix: the delay bench keeps 0.1 ns throughout; the
+comparator configuration runs its 10 mV edges alone (`delay_edges_only`), 109 s against
+210 s at tt.
+
+## A flat ramp passed the offset fit (measure.offset_from_ramp)
+Seen: tests/test_measure.py, the flat-ramp case: no error raised under the installed numpy.
+Cause: np.polyfit returned a slope of about -4e-16 for five equal reads, which passed the
+"reads must fall" check. Fix: the least-squares line about the means, whose slope is exactly
+0 for equal reads.
+
+## Time steps of the channel bench (R14)
+Seen: at 1 ns steps the channel locked at code 66 at fast_hot and its 1 nA crossing fired
+3.94 mV above vth (review R14). With `tran 1n T 0 0.2n` (channel, fast_hot, extracted,
+`signoff sim`): code 65, the 1 nA crossing decided at +0.96 mV with +1.54 mV at the edge
+before, latency 26.0 ns; 430 s against about 250 s at 1 ns. Cheaper settings tried on the
+cal bench (tt, nominal, extracted) against its figures at 0.2 ns (after 0.898, shorted
+0.975, before -0.382 mV) and at 0.1 ns (0.869, 0.976, -0.382 mV): 0.4 ns with reltol 5e-4
+read 0.952 / 1.058 / -0.381 in 54 s, 1 ns with reltol 2e-4 0.805 / 0.979 / -0.633 in 65 s,
+0.2 ns with ngspice's trtol left at 7 for the XSPICE devices (`set xtrtol=7`) 0.928 /
+1.065 / -0.634 in 60 s; 0.2 ns took 80 s and 0.1 ns 82 s. Kept: 0.2 ns, equal to 0.1 ns
+within 0.03 mV.
