@@ -11,7 +11,7 @@ aucal-expo cal bench: offset before and after start-up calibration
 *  3  fine ramp 0.08 mV a clock (<= 0.1, review R6) to the decision: offset_after
 *  4  inputs driven alike: pixel deselected, col from a 10 kohm source like vth's,
 *     coarse ramp 1 mV a clock from about vth + 7 mV
-*  5  fine ramp 0.08 mV a clock from 2.5 mV above the coarse decision: offset_shorted
+*  5  fine ramp 0.1 mV a clock from 2.5 mV above the coarse decision: offset_shorted
 *  6  FSM reset again with cal_en = 0 (lock at mid code 64), inputs driven alike, col
 *     held at vth + 20 mV, then a coarse ramp of 2 mV a clock
 *  7  ramp 0.25 mV a clock from 4 mV above that decision: offset_before
@@ -235,7 +235,7 @@ meas tran sco find v(cols) at=$&te
 let drop = sco - dco
 
 * phase 5: the source steps to 2.5 mV above the coarse decision; once out has cleared,
-* 0.08 mV a clock to one clock past the decision
+* 0.1 mV a clock to one clock past the decision
 let vstart = sco + 2.5e-3
 alter vra dc = vstart
 alter vrr dc = 0
@@ -244,7 +244,7 @@ resume
 delete all
 alter vph dc = 5
 let tnow = time[length(time) - 1]
-alter vrr dc = 0.08
+alter vrr dc = 0.1
 alter vrt dc = tnow * 1e6
 stop when v(out) > $vh
 resume
