@@ -7,6 +7,9 @@
 #                 `signoff run` whole on each configuration in signoff/, and print
 #                 signoff/pending
 #   make lint     lint and synthesise the calibration logic
+#   make logic    the logic's self-checking bench and reset test (Icarus, build/logic*)
+#   make flow     the logic through the stock OpenROAD flow, sky130hd (build/flow/):
+#                 route violations, slack at the slow and fast corners, area
 #   make crossings  each block's shortest bench at eight corners beyond the
 #                 specification's (outside CI); writes doc/crossings.md
 #   make layout   draw the comparator core (build/gds/), print its area, extract it
@@ -14,9 +17,10 @@
 #                 on its inner nodes and render doc/comparator_layout.png
 #   make clean    remove build/
 #
-# Needs ngspice 45 (with XSPICE d_cosim and vlnggen), Verilator, Yosys, python3 with
-# numpy, scipy and pytest, and `signoff` (the project's sign-off tool) on PATH; the layout
-# needs a Python with the klayout module (LAYOUT_PYTHON, default $PYTHON_EXE).
+# Needs ngspice 45 (with XSPICE d_cosim and vlnggen), Verilator, Yosys, Icarus Verilog,
+# OpenROAD with OpenROAD-flow-scripts at $FLOW_HOME, python3 with numpy, scipy and
+# pytest, and `signoff` (the project's sign-off tool) on PATH; the layout needs a Python
+# with the klayout module (LAYOUT_PYTHON, default $PYTHON_EXE).
 
 SHELL := /bin/bash
 PYTHON ?= python3
@@ -24,7 +28,7 @@ SIGNOFF ?= signoff
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all typ test pytest signoff pending crossings layout clean
+.PHONY: all typ test pytest signoff pending crossings layout logic flow clean
 
 all: cosim
 
@@ -57,6 +61,13 @@ build/gds/comparator.gds: layout/comparator.py cells/comparator.spice
 
 doc/comparator_layout.png: build/gds/comparator.gds layout/render.py
 	$(LAYOUT_PYTHON) layout/render.py $< $@ 640
+
+logic:
+	$(PYTHON) -m aucal.rtlbench logic
+	$(PYTHON) -m aucal.rtlbench reset
+
+flow:
+	bash flow/flow.sh
 
 pending:
 	@echo "== signoff/pending (open items)"; cat signoff/pending

@@ -5,8 +5,8 @@
 #                the d_cosim instance in the channel netlist
 #   make lint    verilator --lint-only -Wall, then yosys read_slang + synth; fails on error
 
-RTL_CAL_SRC   := rtl/aucal_cal.sv
-RTL_COSIM_SRC := rtl/aucal_cal.sv rtl/aucal_cal_cosim.sv
+RTL_CAL_SRC   := rtl/aucal_cal.sv rtl/aucal_cal_pick.sv
+RTL_COSIM_SRC := $(RTL_CAL_SRC) rtl/aucal_cal_cosim.sv
 COSIM_DIR     := build/cosim
 COSIM_SO      := $(COSIM_DIR)/aucal_cal_cosim.so
 
@@ -18,7 +18,7 @@ cosim: $(COSIM_SO)
 # writes ".so" into the current folder, so it runs in a folder of its own and the result is
 # renamed. The folder is emptied first so that a failed build leaves no old library behind
 # (ngspice exits 0 even when the script quits on an error: the test -f catches it).
-$(COSIM_SO): rtl/aucal_cal.sv rtl/aucal_cal_cosim.sv
+$(COSIM_SO): $(RTL_COSIM_SRC)
 	rm -rf $(COSIM_DIR)
 	mkdir -p $(COSIM_DIR)
 	cd $(COSIM_DIR) && ngspice vlnggen -- --top-module aucal_cal_cosim \

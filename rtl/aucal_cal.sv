@@ -1,30 +1,7 @@
-// aucal_cal: start-up offset calibration of the aucal exposure channel's comparator.
-//
-// A successive-approximation search on the comparator's 7-bit trim code (bit 6 = sign
-// node select, bits 5:0 = binary-weighted load array), MSB first, three comparator
-// decisions per bit with a majority vote, then lock.
-//
-// Timing. Every register changes on the FALLING clock edge. The comparator evaluates on
-// the rising edge and its output latch q (cmp) settles a few ns later, so a falling edge
-// samples the decision made half a period earlier, and a new code lands while the
-// comparator is in its reset phase (clk low), stable before the next evaluating edge.
-//
-// Per trial bit (4 falling edges):
-//   phase 0  settle: the decision from the edge just after the code change is discarded
-//   phase 1  first decision  -> votes[0]
-//   phase 2  second decision -> votes[1]
-//   phase 3  third decision, majority; cmp = 1 means "col below vth" with both inputs on
-//            vth, i.e. a positive offset: the code is too high, clear the bit; set the
-//            next lower trial bit in the same edge.
-// Lock cycle count, from reset release to done = 1 (rising edges, release with clk low):
-// 2 (synchroniser) + 7 x 4 (search) + 1 (hand-over) = 31; with cal_en = 0: 3.
-//
-// Conventions: the offset rises by one unit a code over all 128 codes. The code is
-// decoded here into the comparator's one-sided buses, registered with it: code c >= 64
-// loads the vth-side node with tn = c - 64 units; c <= 63 loads the col-side node with
-// tp = 63 - c units plus the sign unit ts. Reset code 64 loads nothing (mid scale).
-// cal_en is a static configuration pin, read once, at the first edge after the
-// synchroniser releases the FSM.
+// aucal_cal: start-up offset calibration of the comparator's 7-bit trim, by successive
+// approximation, MSB first, with a majority of three decisions a bit; then lock.
+// Registers change on the falling clock edge, between the comparator's evaluations; the
+// code is decoded here into the one-sided buses ts, tp, tn (doc/logic.md).
 
 module aucal_cal (
   input  logic       clk,     // channel clock (comparator evaluates on its rising edge)
@@ -57,28 +34,55 @@ module aucal_cal (
   logic [1:0] phase;     // 0 settle, 1..3 decisions
   logic [1:0] votes;     // first and second decision of the current bit
   logic       handover;  // last bit decided; lock on the next edge
-  logic       maj;       // majority of votes[1:0] and the present decision
+  logic       decide;    // this edge takes the bit's third decision
 
-  assign maj = (votes[0] & votes[1]) | (cmp & (votes[0] | votes[1]));
+  assign decide = !done && !handover && phase == 2'd3;
 
-  // Next code: at a bit's third decision, clear it on a majority "too high" and set the
-  // next lower trial bit.
-  logic [6:0] trim_d;
+  // Code and buses for each outcome: the bit stays set (0) or is cleared (1, "too
+  // high"); the next lower trial bit is set.
+  function automatic logic [19:0] decoded(input logic [6:0] c);
+    return {c, ~c[6], c[6] ? 6'd0 : ~c[5:0], c[6] ? c[5:0] : 6'd0};
+  endfunction
+
+  logic [6:0]  code_keep, code_clear;
+  logic [19:0] bus_q, bus_keep, bus_clear, bus_d;
 
   always_comb begin
-    trim_d = trim;
-    if (run_n && !done && !handover && phase == 2'd3) begin
-      trim_d[bit_idx] = ~maj;
-      if (bit_idx != 3'd0) trim_d[bit_idx - 3'd1] = 1'b1;
+    code_keep  = trim;
+    code_clear = trim;
+    code_keep[bit_idx]  = 1'b1;
+    code_clear[bit_idx] = 1'b0;
+    if (bit_idx != 3'd0) begin
+      code_keep[bit_idx - 3'd1]  = 1'b1;
+      code_clear[bit_idx - 3'd1] = 1'b1;
     end
+  end
+
+  assign bus_q     = {trim, ts, tp, tn};
+  assign bus_keep  = decide ? decoded(code_keep)  : bus_q;
+  assign bus_clear = decide ? decoded(code_clear) : bus_q;
+
+  // Next state for either present decision: with votes[1:0], the majority is their OR
+  // if cmp = 1 and their AND if cmp = 0. cmp arrives last (aucal_cal_pick).
+  logic [19:0] bus_if1, bus_if0;
+
+  assign bus_if1 = (votes[0] | votes[1]) ? bus_clear : bus_keep;
+  assign bus_if0 = (votes[0] & votes[1]) ? bus_clear : bus_keep;
+
+  aucal_cal_pick u_pick (
+    .cmp (cmp),
+    .if1 (bus_if1),
+    .if0 (bus_if0),
+    .d   (bus_d)
+  );
+
+  always_ff @(negedge clk or negedge run_n) begin
+    if (!run_n) {trim, ts, tp, tn} <= {MidCode, 1'b0, 6'd0, 6'd0};
+    else        {trim, ts, tp, tn} <= bus_d;
   end
 
   always_ff @(negedge clk or negedge run_n) begin
     if (!run_n) begin
-      trim     <= MidCode;
-      ts       <= 1'b0;
-      tp       <= 6'd0;
-      tn       <= 6'd0;
       cal      <= 1'b1;
       done     <= 1'b0;
       bit_idx  <= 3'd6;
@@ -110,10 +114,6 @@ module aucal_cal (
             phase    <= 2'd3;
           end
           2'd3: begin
-            trim  <= trim_d;
-            ts    <= ~trim_d[6];
-            tp    <= trim_d[6] ? 6'd0 : ~trim_d[5:0];
-            tn    <= trim_d[6] ? trim_d[5:0] : 6'd0;
             votes <= 2'b00;
             phase <= 2'd0;
             if (bit_idx == 3'd0) handover <= 1'b1;
