@@ -57,7 +57,10 @@ to the greatest over the seeds.
 | comparator noise, an estimate from .noise (stretch, <= 0.5 mV) | 0.89 mV | 0.61 mV | 1.21 mV | stretch, missed |
 | drawn core: DRC, LVS (comparator.toml) | zero errors (KLayout deck and Magic), match | | | met |
 | drawn core: clk_to_out on the core alone (<= 5 ns, locked) | 3.26 ns | 3.41 ns | 3.66 ns | met |
-| model, logic bench, reset test, flow | | | | not built yet |
+| logic bench: failed checks (= 0), largest residual without noise against LSB/2 + half-unit error | 0 of 301584; 0.88 / 0.88 mV | 0.63 / 0.63 mV | 0.96 / 0.96 mV | met (model with each corner's trim figures; `signoff sim signoff/channel.toml logic`, commit 73d6d18, not yet a CI run) |
+| logic reset test: unknown outputs (= 0) | 0 | | | met (`signoff sim ... logic_reset`, same commit) |
+| logic flow: route violations (= 0), setup / hold slack at 5 % derate (>= 0) | 0; 0.532 / 0.130 ns, worst of ss -40 C 1.60 V and ff -40 C 1.95 V Liberty | | | met (`signoff sim ... flow`, same commit; area 3013 um2) |
+| model | | | | not built yet |
 
 What stands: the whole channel locks in 31 clocks and crosses in order at all three
 corners, 1/t_sat within 0.4% of its line, with the drawn comparator extracted in every
@@ -128,9 +131,22 @@ and Magic's full rules), LVS match, 1271.5 um2 (45.86 x 27.73 um), clk_to_out 3.
 |---|---|---|---|---|---|---|
 | wiring, fF | 6.47 / 6.47 | 1.50 / 1.48 | 4.89 | 11.99 / 12.06 | 0.91 / 0.96 | 9.27 |
 
+## The calibration logic (rtl/)
+
+`aucal_cal` calibrates the trim by successive approximation on the falling clock edge,
+three decisions a bit with a majority vote, and decodes the code into ts, tp and tn;
+`aucal_cal_pick` lets the late decision cmp pick between the two precomputed next states
+(doc/logic.md: timing, conventions, benches). `make logic` runs its self-checking Icarus
+bench around a comparator and trim model and its reset test; `make flow` takes it
+through the stock OpenROAD flow (sky130hd, 50 MHz, slow and fast corners, 5 % derate).
+From `signoff sim signoff/channel.toml flow --corner tt` at commit 73d6d18: 3013 um2 of
+standard cells (die 8574 um2), no route violation, setup slack 0.532 ns (slow corner),
+hold slack 0.130 ns (fast corner).
+
 ## Use
 
 Tools the project needs: ngspice 45 (XSPICE, d_cosim, vlnggen), Verilator, Yosys,
+Icarus Verilog, OpenROAD with OpenROAD-flow-scripts at `$FLOW_HOME`,
 python3 with numpy, scipy and pytest, KLayout's Python module (`$PYTHON_EXE`), the SKY130
 kit under `$PDK_ROOT`, and **signoff**,
 the project's sign-off tool (`signoff help`), which judges every bench against the
@@ -142,6 +158,8 @@ check of its own for what signoff checks.
     make layout     # draw and extract the comparator core, print area and wiring
     make test       # build from source, pytest, `signoff run` on every configuration
                     # in signoff/, then print signoff/pending
+    make logic      # the logic's Icarus bench and reset test
+    make flow       # the logic through the stock OpenROAD flow (build/flow/)
     make crossings  # each block's shortest bench at eight corners beyond the
                     # specification's (outside CI): doc/crossings.md
 
@@ -152,15 +170,16 @@ check of its own for what signoff checks.
 | folder | what |
 |---|---|
 | cells/ | one subcircuit a file: pixel, colsink, comparator, outlatch (the leaf blocks), aucal_bias, and aucal_channel.spice (the level above: clock buffer, NOR3, bridges, the FSM's d_cosim instance) |
-| rtl/ | aucal_cal.sv (the calibration FSM), aucal_cal_cosim.sv (its d_cosim wrapper), Makefile.inc |
-| benches/ | one plain ngspice deck a row group |
-| aucal/ | measurement code of the benches' post scripts (crossing times, 1/t fit, offset from a fitted ramp, lock cycles) |
+| rtl/ | aucal_cal.sv (the calibration FSM), aucal_cal_pick.sv (its late select), aucal_cal_cosim.sv (its d_cosim wrapper), Makefile.inc |
+| benches/ | one plain ngspice deck a row group; logic_tb.sv and logic_reset_tb.sv (the logic's Icarus benches) |
+| flow/ | flow.sh (the logic through the stock OpenROAD flow), config.mk, aucal_cal.sdc, figures.tcl |
+| aucal/ | measurement code of the benches' post scripts (crossing times, 1/t fit, offset from a fitted ramp, lock cycles); rtlbench.py and flow.py (the logic benches' and the flow's figures) |
 | tests/ | pytest tests of the measurement code and tools; tests/cases/ their own inputs; tests/faults/ the planted faults of the sign-off |
 | tools/ | bench_cost.py (review R6 cost table), netcap.py (wiring capacitance of each net of an extracted netlist), crossings_table.py (doc/crossings.md) |
 | crossings/ | crossings.toml: the crossing corners' configuration (outside CI) |
 | signoff/ | channel.toml and comparator.toml (configurations), channel.limits.toml and comparator.limits.toml (the locked limits, copies), pending |
 | layout/ | comparator.py (the comparator core's layout script), render.py (PNG of a GDS) |
-| doc/ | review.md (review findings and their guarding runs), design_review.rst (second review's cases), failures.md, levels.md (DC levels and the step), crossings.md (generated), comparator_layout.png (generated by `make layout`) |
+| doc/ | review.md (review findings and their guarding runs), design_review.rst (second review's cases), failures.md, levels.md (DC levels and the step), logic.md (the logic's timing, conventions, benches and flow), crossings.md (generated), comparator_layout.png (generated by `make layout`) |
 
 ## Bench cost (review R6)
 
@@ -191,3 +210,6 @@ summed 51.9 + 4.3 (fault) + 5.7 (comparator) = 61.9, its comparator delay runs t
 its run folders (build/signoff/channel/faults/), which tools/bench_cost.py does not read.
 The cal bench (27 run-minutes, 30 seeds of about 5 us simulated) is the largest share;
 a simulated microsecond of the whole channel costs about 11 wall seconds alone.
+The logic's three command benches add about 3.1 run-minutes (logic 5.4 s, logic_reset
+1.2 s, flow 182 s, one run each; `signoff sim` on 2 cores at commit 73d6d18, not yet a CI
+run), and the fault majority_two_votes one logic run.

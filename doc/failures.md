@@ -400,3 +400,30 @@ most 0.3 ns the mixed stretch was 0.4 mV, at 0.2 ns none (one firing edge, 0.67 
 at 2.5 mV, phase 7 at 4 mV above the coarse decision) to pay for the finer steps. The
 earlier notes that blamed the column's lag and the half unit's coupling for the fast_hot
 miss read figures of this scatter.
+
+# Calibration logic: bench, reset test and flow
+
+## The comparator's decision missed the falling edge (stock flow, slow corner)
+Seen: setup slack -0.49 ns at the slow corner (ss -40 C 1.60 V Liberty, 5 % derate), 16
+endpoints, every one from cmp to trim, tp or tn (first run of flow/flow.sh's flow on the
+RTL of 6754e56; ORFS: "Unable to repair all setup violations"); -0.32 ns without port
+buffers and with sizing across footprints. Cause: cmp, valid 8 ns after the rising edge
+(R7), went through the majority, the next-code logic, the decode and each register's
+enable mux (five gates and three buffers) against the 2 ns left to the falling edge.
+Tried: the majority alone in a kept module ahead of a mux: -0.33 ns (the majority gate
+drove 20 loads). Fix: the next state computed for both values of cmp, and cmp selecting
+it in a kept 2:1 mux (rtl/aucal_cal_pick.sv): +0.53 ns; equal in behaviour to the old
+RTL (yosys equivalence, doc/logic.md), and the channel at tt co-simulates as before
+(`signoff sim signoff/channel.toml channel --corner tt`: lock in 31, code 65, crossings
+1.712 / 5.70 / 16.96 us, extracted comparator).
+
+## OpenSTA crashed counting fanout violations (flow figures script)
+Seen: openroad aborted in sta::max_fanout_violation_count (CheckFanouts::check) with the
+final odb and two corners loaded (flow/figures.tcl, first cut). Fix: the script counts
+slew and capacitance violations only; the SDC sets no fanout limit.
+
+## A test of the ramp offset does not raise on this machine (seen, outside this issue)
+Seen: tests/test_measure.py::test_ramp_offset_bad_input_raises[diff3-fired3] (flat
+reads) fails: numpy 2.4.6 fits the five equal reads with a slope of -4.5e-16, below 0,
+so aucal.measure.offset_from_ramp returns 3.0 instead of raising. Not mended here
+(aucal/measure.py belongs to the cal bench).

@@ -11,7 +11,8 @@ signoff/channel.toml`), whose spec/table.md and values.csv hold every figure by 
 | id | finding | guarding run or test | current figure (run, kind) | status |
 |---|---|---|---|---|
 | R1 | Kickback differs between calibration and operation | cal bench (`cal.cal_vs_op_mV <= 1.0`, own row; `offset_after_cal`, locked), 10 seeds at each corner; sampled inputs (the gates float on equal C_loc during evaluation) | see the README results (CI runs of 2026-12-23 08:20 (7508a8f) and 08:36 (e1b0ae1), equal figures, extracted) | cal_vs_op met; offset_after_cal met at all 30 seeds (0.00 to 1.25 mV) once the cal bench takes steps of at most 0.2 ns (`signoff sim signoff/channel.toml cal`, 2026-12-23 15:15, extracted; not yet a CI run) |
-| R2 | The SAR truncates; the lower half of a sign-magnitude code runs backwards | trim bench (`trim.monotonic = 1`, `trim.dnl_lsb <= 0.5`, own rows; `half_lsb` printed); the sign unit ts makes every step one unit; the half unit on dip while cal | monotonic at every corner; half_lsb 0.79 to 0.88 (CI runs of 2026-12-23 08:20 (7508a8f) and 08:36 (e1b0ae1), equal figures, extracted) | monotonic met; the drawn half unit is above 0.5 LSB (offset_shorted on signoff/pending); logic bench residual check not built yet |
+| R2 | The SAR truncates; the lower half of a sign-magnitude code runs backwards | trim bench (`trim.monotonic = 1`, `trim.dnl_lsb <= 0.5`, own rows; `half_lsb` printed); the sign unit ts makes every step one unit; the half unit on dip while cal | monotonic at every corner; half_lsb 0.79 to 0.88 (CI runs of 2026-12-23 08:20 (7508a8f) and 08:36 (e1b0ae1), equal figures, extracted) | monotonic met; the drawn half unit is above 0.5 LSB (offset_shorted on signoff/pending); logic bench residual check met (next line) |
+| R2 (logic) | The search must round to within LSB/2 (plus the half unit's error) | logic bench (`logic.failures = 0`, locked row logic_bench): the RTL against a comparator and trim model with each corner's LSB, half unit and DNL, 906 seeded offsets across the span and past it, noise off; rails past the span | 0 failed of 301584 checks; largest \|residual\| 0.879 / 0.628 / 0.960 mV against 0.883 / 0.634 / 0.964 at tt / slow_cold / fast_hot figures (`signoff sim signoff/channel.toml logic --corner tt`, commit 73d6d18, model) | met |
 | R3 | Trim gain spreads over corners | trim bench (`trim.lsb_mV <= 1.3`, own row; spans locked) | LSB 0.72 / 1.09 / 1.22 mV at slow_cold / tt / fast_hot; spans >= 44.8 mV (CI runs of 2026-12-23 08:20 (7508a8f) and 08:36 (e1b0ae1), equal figures, extracted) | met |
 | R4 | Column levels ignore body effect and the select | levels bench (doc/levels.md), sink bench (`sink_compliance`, locked), channel bench col_reset_V and col_min_V | compliance margin 143 mV at slow_cold; col_min 0.43 V at slow_cold (CI runs of 2026-12-23 08:20 (7508a8f) and 08:36 (e1b0ae1), equal figures) | met (model_agreement comes with the model) |
 | R5 | A repeated decision at tiny overdrive can glitch out and reset the pixel | delay bench (`delay.q_glitch_pct <= 10`, own row), channel bench (`channel.short_pulses = 0`, own row); output-latch inverters trip at 0.56 to 0.67 vdd | q_glitch 0.46 to 0.80 %; short_pulses 0 (CI runs of 2026-12-23 08:20 (7508a8f) and 08:36 (e1b0ae1), equal figures, extracted) | met |
