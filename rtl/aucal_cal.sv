@@ -38,8 +38,8 @@ module aucal_cal (
 
   assign decide = !done && !handover && phase == 2'd3;
 
-  // Code and buses for each outcome: the bit stays set (0) or is cleared (1, "too
-  // high"); the next lower trial bit is set.
+  // Code and buses for each outcome: the bit stays set (majority 0) or is cleared
+  // (majority 1, code too high); the next lower trial bit is set.
   function automatic logic [19:0] decoded(input logic [6:0] c);
     return {c, ~c[6], c[6] ? 6'd0 : ~c[5:0], c[6] ? c[5:0] : 6'd0};
   endfunction
