@@ -121,3 +121,9 @@ path: the synchroniser's second stage at the fast corner.
 Wall seconds of a run on this machine (2 cores, shared): logic 5.4 s, logic_reset 1.2 s,
 flow 182 s (3.0 run-minutes); 3.1 run-minutes together, against a budget of 10;
 the fault majority_two_votes reruns the logic bench once.
+
+Fault majority_two_votes (tests/faults/majority_two_votes.patch): the patched copy fails
+logic_bench with 40 failed checks, all in the flipped-vote sequences
+(`signoff run signoff/channel.toml --only faults -j 1`, commit 73d6d18, its run of the
+patched copy); that run's clean rerun of every row did not finish within signoff's
+60 minutes on one core, so its faults check ended in error, not in a verdict.
