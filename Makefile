@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all typ test pytest signoff pending crossings layout clean
+.PHONY: all typ test pytest signoff pending crossings layout logic flow clean
 
 all: cosim
 
@@ -44,6 +44,13 @@ build/gds/comparator.gds: layout/comparator.py cells/comparator.spice
 
 doc/comparator_layout.png: build/gds/comparator.gds layout/render.py
 	$(LAYOUT_PYTHON) layout/render.py $< $@ 640
+
+logic:
+	$(PYTHON) -m aucal.rtlbench logic
+	$(PYTHON) -m aucal.rtlbench reset
+
+flow:
+	bash flow/flow.sh
 
 pending:
 	@echo "== signoff/pending (open items)"; cat signoff/pending

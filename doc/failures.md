@@ -447,3 +447,24 @@ read 0.952 / 1.058 / -0.381 in 54 s, 1 ns with reltol 2e-4 0.805 / 0.979 / -0.63
 0.2 ns with ngspice's trtol left at 7 for the XSPICE devices (`set xtrtol=7`) 0.928 /
 1.065 / -0.634 in 60 s; 0.2 ns took 80 s and 0.1 ns 82 s. Kept: 0.2 ns, equal to 0.1 ns
 within 0.03 mV.
+
+# Calibration logic: bench, reset test and flow
+
+## The comparator's decision missed the falling edge (stock flow, slow corner)
+Seen: setup slack -0.49 ns at the slow corner (ss -40 C 1.60 V Liberty, 5 % derate), 16
+endpoints, every one from cmp to trim, tp or tn (first run of flow/flow.sh's flow on the
+RTL of 6754e56; ORFS: "Unable to repair all setup violations"); -0.32 ns without port
+buffers and with sizing across footprints. Cause: cmp, valid 8 ns after the rising edge
+(R7), went through the majority, the next-code logic, the decode and each register's
+enable mux (five gates and three buffers) against the 2 ns left to the falling edge.
+Tried: the majority alone in a kept module ahead of a mux: -0.33 ns (the majority gate
+drove 20 loads). Fix: the next state computed for both values of cmp, and cmp selecting
+it in a kept 2:1 mux (rtl/aucal_cal_pick.sv): +0.53 ns; equal in behaviour to the old
+RTL (yosys equivalence, doc/logic.md), and the channel at tt co-simulates as before
+(`signoff sim signoff/channel.toml channel --corner tt`: lock in 31, code 65, crossings
+1.712 / 5.70 / 16.96 us, extracted comparator).
+
+## OpenSTA crashed counting fanout violations (flow figures script)
+Seen: openroad aborted in sta::max_fanout_violation_count (CheckFanouts::check) with the
+final odb and two corners loaded (flow/figures.tcl, first cut). Fix: the script counts
+slew and capacitance violations only; the SDC sets no fanout limit.
