@@ -9,9 +9,10 @@
 #   make lint     lint and synthesise the calibration logic
 #   make crossings  each block's shortest bench at eight corners beyond the
 #                 specification's (outside CI); writes doc/crossings.md
-#   make layout   draw the comparator core (build/gds/), print its area, extract it
-#                 with signoff (capacitance only, build/extracted/), print the wiring
-#                 on its inner nodes and render doc/comparator_layout.png
+#   make layout   draw the comparator core (build/gds/), print its area and the input
+#                 pair's centroids, extract it with signoff (capacitance only,
+#                 build/extracted/), print the wiring on its inner nodes and render
+#                 doc/comparator_layout.png
 #   make clean    remove build/
 #
 # Needs ngspice 45 (with XSPICE d_cosim and vlnggen), Verilator, Yosys, python3 with
@@ -49,10 +50,11 @@ crossings: cosim layout
 layout: build/gds/comparator.gds doc/comparator_layout.png
 	@$(LAYOUT_PYTHON) -c "import klayout.db as k; l = k.Layout(); l.read('$<'); b = l.top_cell().dbbox(); \
 	  print(f'comparator: {b.width():.2f} x {b.height():.2f} um = {b.width() * b.height():.0f} um2')"
+	@cat build/gds/comparator_pair.txt
 	$(SIGNOFF) extract signoff/comparator.toml comparator
 	$(PYTHON) tools/netcap.py build/extracted/comparator.spice dip din outp outn s inp inn nt m mn
 
-build/gds/comparator.gds: layout/comparator.py cells/comparator.spice
+build/gds/comparator.gds build/gds/comparator_pair.txt &: layout/comparator.py cells/comparator.spice
 	$(LAYOUT_PYTHON) layout/comparator.py
 
 doc/comparator_layout.png: build/gds/comparator.gds layout/render.py

@@ -35,6 +35,7 @@ XMsw s clkb nt vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=2 ad=0.87 as=1.74 pd=7.
 * input pair: lvt, body at vdd
 XM1 dip inp s vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=8 ad=2.32 as=3.488 pd=24 ps=36 $ pair: its I/gm and the node set the LSB (0.72 to 1.22 mV drawn)
 XM2 din inn s vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=8 ad=2.32 as=3.488 pd=24 ps=36 $ pair
+XMd s vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=2 ad=0 as=1.44 pd=0 ps=9.44 $ pair dummies: one off finger of the pair's size at each end of its stripe; drain = the pair's end s regions (counted there)
 * latch
 XM3 outp outn dip vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cross PMOS: lvt, opens at a low node level
 XM4 outn outp din vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cross PMOS

@@ -1,5 +1,6 @@
 """Comparator core layout: comparator.py [SPICE [GDS]] draws the top cell comparator from its schematic."""
 import sys
+from fractions import Fraction
 from pathlib import Path
 
 import klayout.db as db
@@ -189,6 +190,13 @@ def via3(x, y):
     B("m4", x - 165, y - 165, x + 165, y + 165)
 
 
+def pad(x, y):
+    """mcon on li with the least met1 round it (0.06 on the sides along x)."""
+    sq("mcon", x, y, 170)
+    B("li", x - 85, y - 85, x + 85, y + 85)
+    B("m1", x - 145, y - 115, x + 145, y + 115)
+
+
 def wire(layer, pts, w=260):
     """Manhattan path through pts (x, y) of width w."""
     for (xa, ya), (xb, yb) in zip(pts, pts[1:]):
@@ -197,14 +205,15 @@ def wire(layer, pts, w=260):
         B(layer, min(xa, xb) - w // 2, min(ya, yb) - w // 2, max(xa, xb) + w // 2, max(ya, yb) + w // 2)
 
 
-def head(x, y, l=150):
-    """Poly licon with li, mcon and a met1 pad at (x, y)."""
+def head(x, y, l=150, m1=True):
+    """Poly licon with li (and mcon with a met1 pad) at (x, y)."""
     pw = max(l, 270)
     B("poly", x - pw // 2, y - 165, x + pw // 2, y + 165)
     sq("licon", x, y, 170)
     B("npc", x - 185, y - 185, x + 185, y + 185)
     B("li", x - 85, y - 165, x + 85, y + 165)
-    mcon(x, y)
+    if m1:
+        mcon(x, y)
 
 
 class Stripe:
@@ -213,7 +222,7 @@ class Stripe:
     def __init__(self, x0, y0, seq, sd=SD, zone=None):
         self.nets, devs = seq[0::2], [D(d) for d in seq[1::2]]
         self.w, self.y0, self.y1 = devs[0].w, y0, y0 + devs[0].w
-        self.rx, self.g = [], []                # region centres; gates (x0, x1, net)
+        self.rx, self.g, self.dev = [], [], []  # region centres; gates (x0, x1, net); their devices
         x, kind = x0, devs[0].kind
         for i, net in enumerate(self.nets):
             self.nets[i] = N(net)
@@ -227,6 +236,7 @@ class Stripe:
                 if (d.kind, d.w) != (kind, self.w):
                     fail(f"{d.name}: width or type differs from its stripe")
                 self.g.append((x, x + d.l, d.g))
+                self.dev.append(d.name)
                 FING[d.name] += 1
                 if d.lvt:
                     B("lvt", x, y0, x + d.l, self.y1)
@@ -258,37 +268,149 @@ def tap(kind, x0, y0, x1, y1, pitch=510):
     return [int(x) for x in xs]
 
 
-# --- floorplan (nm): the dip side in its own frame (x < 0); the din side is its mirror ---------
-DIP_Y, S_Y, NT_Y = 2430, -870, -1320                 # dip bar, s bar, nt bar
+# --- floorplan (nm): the dip side in its own frame (x < 0); the din side is its mirror; the pair whole ---
+DIP_Y, NT_Y = 2430, -1450                            # dip and din bars, nt bar
 VDD_Y, VBP_Y, VSSB_Y, MIM_Y = -4400, -5500, -6000, -10800
 HG_Y, HL_Y, INP_Y = 3750, 5000, 6150
 CLKB_Y, SMP_Y, CLK_Y, VDDT_Y, VTH_Y, VSS_Y = 9400, 10050, 10700, 11350, 12000, 12450  # vdd between clk and vth: a shield
-X_IN = -6530                                           # inner end of the trim rows
+S_LINE, LW = 300, 140                                 # pair: s line over the stripe; width of its lines
+D_LINE = {"dip": 1330, "din": 1700}                   # pair: drain cross lines, one height a node
+TRACK = {"XM1": -755, "XM2": -385}                    # pair: gate tracks below the stripe
 EDGE = 22800                                           # supply risers
+PAIRG = []                                             # pair fingers drawn: (device, box)
+
+
+def pair_order(n):
+    """n units (two fingers round a drain) each of XM1 (A) and XM2 (B), n even: common-centroid, and
+    antisymmetric (the mirror about the centre swaps A and B) where such an order exists."""
+    rest, flip = n * n // 2, set()
+    for k in range(n):                                 # A takes unit k or its mirror 2n-1-k
+        if 2 * n - 1 - 2 * k <= rest:
+            flip.add(k)
+            rest -= 2 * n - 1 - 2 * k
+    if rest:
+        order = "ABBA" * (n // 2)                      # n = 2
+    else:
+        a = {2 * n - 1 - k if k in flip else k for k in range(n)}
+        order = "".join("A" if i in a else "B" for i in range(2 * n))
+    return order if order[0] == "A" else order.translate(str.maketrans("AB", "BA"))
+
+
+def pair_plan():
+    """The pair's stripe (net, device, ... net) with a dummy at each end, its left edge (an s region on
+    x = 0) and the inner end of the trim rows beside it."""
+    a, b, dm = DEV.get("XM1"), DEV.get("XM2"), DEV.get("XMd")
+    if not (a and b and dm):
+        fail("the pair needs XM1, XM2 and their dummies XMd in the schematic")
+    if (a.w, a.l, a.nf, a.s, a.lvt) != (b.w, b.l, b.nf, b.s, b.lvt) or a.d == b.d:
+        fail("XM1 and XM2 differ in size, type or source, or share a drain")
+    nf, n = a.nf, a.nf // 2
+    if nf < 2 or nf % 2:
+        fail(f"XM1, XM2: nf={nf}; a common-centroid stripe of one source takes an even nf")
+    name, drain = {"A": "XM1", "B": "XM2"}, {"A": a.d, "B": b.d}
+    if n % 2 == 0:                                      # s at both ends
+        seq = [a.s]
+        for u in pair_order(n):
+            seq += [name[u], drain[u], name[u], a.s]
+    else:                                               # a single XM1 finger at each end, B unit in the middle
+        seq = [a.d, "XM1", a.s]
+        for j in range(2 * n - 1):
+            u = "B" if abs(j - (n - 1)) % 2 == 0 else "A"
+            seq += [name[u], drain[u], name[u], a.s]
+        seq += ["XM1", a.d]
+    if (dm.w, dm.l, dm.nf, dm.lvt) != (a.w, a.l, 2, a.lvt):
+        fail(f"XMd: the dummies are two fingers of the pair's finger (W={a.w} L={a.l} nm, lvt)")
+    ends = sorted((dm.d, dm.s))
+    if ends != sorted((seq[0], "vdd")) or dm.g != "vdd" or dm.b != a.b:
+        fail(f"XMd: for nf={nf} the stripe ends on {seq[0]}: the dummies are {seq[0]} vdd vdd {a.b} "
+             "(drain, gate, source, body)")
+    seq = ["vdd", "XMd"] + seq + ["XMd", "vdd"]
+    nets = seq[0::2]
+    mid = len(nets) // 2
+    js = mid if nets[mid] == a.s else mid - 1          # the s region nearest the middle sits on x = 0
+    x0 = -(js * (SD + a.l) + SD // 2)
+    x1 = x0 + len(nets) * SD + (len(nets) - 1) * a.l
+    if a.w != 2000 or not 5800 <= max(-x0, x1) <= 6600:
+        fail(f"XM1, XM2: nf={nf}, W/nf={a.w} nm give a stripe of {(x1 - x0) / 1000:.2f} x {a.w / 1000:.2f} um; "
+             "the floorplan round it (tail switch, trim rows, bars, gate tracks) takes 2 um fingers, "
+             "nf = 6 or 8 at L = 0.35")
+    return seq, x0, min(-max(-x0, x1) - 660, -7230)   # trim rows: licon.9 + psdm.5a; pocket and latch beside
+
+
+PAIR_SEQ, PAIR_X0, X_IN = pair_plan()
 
 
 def pair():
-    """XM1 | XM2 on one stripe: s outer and shared, drains up to the dip bar, gates on an inp poly bar below."""
-    d = D("XM1")
-    seq = ["s"] + ["XM1", "dip", "XM1", "s"] * (d.nf // 2)
-    cut = d.w * 2 // 5                                 # drains contacted from the top, sources from the bottom
-    st = Stripe(-d.nf * (SD + d.l) - SD // 2, 0, seq, zone=lambda n: (cut, d.w) if n == N("dip") else (0, d.w - cut))
-    gx = st.gates(lo=END + 150)
-    B("poly", st.g[0][0], -END - 150, st.g[-1][1], -END)
-    for x, net in zip(st.rx, st.nets):
-        y = DIP_Y if net == N("dip") else S_Y
-        li_col(x, st.y1 - 45 - cut if y > 0 else st.y0 + 45 + cut, y)
-        mcon(x, y, m1=False)
-    px = st.rx[1]                                      # inp contact under the first drain
-    B("poly", px - 135, -END - 150, px + 135, -HEAD)
-    head(px, -HEAD)
-    via1(px, -HEAD)
-    B("m2", gx[0] - 140, -HEAD - 185, px + 130, -HEAD + 185)
-    via2(gx[0], -HEAD)
+    """XM1 (A) and XM2 (B) interleaved on one stripe (common-centroid), an off dummy finger at each end.
+    Drains contacted from the top: those on their own side up to their node's bar, the others by a cross
+    line over the stripe to the innermost of their own; sources from the bottom to an s line over the
+    stripe. Gates of each run of one device on a poly piece below, its head on the device's gate track."""
+    a = D("XM1")
+    cut = a.w * 3 // 5                                 # drains contacted on the top 40%, sources on the bottom 40%
+    drains = (a.d, D("XM2").d)
+    st = Stripe(PAIR_X0, 0, list(PAIR_SEQ),
+                zone=lambda n: (cut, a.w) if n in drains else (0, a.w - cut) if n == a.s else (0, a.w))
     B("lvt", st.x0, st.y0, st.x1, st.y1)
-    B("m1", X_IN + 200, DIP_Y - 150, st.rx[-2] + 150, DIP_Y + 150)         # dip bar
-    B("m1", st.rx[0] - 150, S_Y - 150, 0, S_Y + 150)                      # s bar
-    return gx[0]
+    groups = []                                        # runs of one device: [device, x0, x1]
+    for i, dev in enumerate(st.dev):
+        x0, x1, _ = st.g[i]
+        if dev == "XMd":
+            st.gate(i, lo=END + 150)
+            xo = st.rx[0] if i == 0 else st.rx[-1]      # gate and outer region to the vdd rail
+            xg = (x0 + x1) // 2
+            head(xg, -HEAD, a.l, m1=False)
+            B("li", min(xg, xo) - 85, -HEAD - 85, max(xg, xo) + 85, -HEAD + 85)
+            li_col(xo, 45, -HEAD)
+            mcon(xo, -HEAD)
+            via1(xo, -HEAD)
+            wire("m2", [(xo, -HEAD), (xo, VDD_Y)])
+            via1(xo, VDD_Y)
+            continue
+        st.gate(i, lo=END + 150)
+        PAIRG.append((dev, (X(x0), st.y0, X(x1), st.y1)))
+        if groups and groups[-1][0] == dev and groups[-1][2] + SD == x0:
+            groups[-1][2] = x1
+        else:
+            groups.append([dev, x0, x1])
+    xr = (st.g[1][0] + st.g[1][1]) // 2                # inp riser over the first pair gate; inn over its mirror
+    track = {"XM1": [xr], "XM2": [-xr]}
+    for dev, x0, x1 in groups:
+        B("poly", x0, -END - 150, x1, -END)
+        c = (x0 + x1) // 2
+        head(c, -HEAD, a.l, m1=False)
+        li_col(c, -HEAD, TRACK[dev])
+        pad(c, TRACK[dev])
+        track[dev].append(c)
+    for dev, xs in track.items():
+        wire("m1", [(min(xs), TRACK[dev]), (max(xs), TRACK[dev])], LW)
+        for xa, xb in zip(sorted(xs), sorted(xs)[1:]):
+            if xb - xa < 500:                          # no notch between close pads
+                B("m1", xa, TRACK[dev] - 115, xb, TRACK[dev] + 115)
+        via1(xs[0], TRACK[dev])
+        via2(xs[0], TRACK[dev])
+    sx = [x for x, net in zip(st.rx, st.nets) if net == a.s]
+    for x in sx:
+        pad(x, S_LINE)
+    wire("m1", [(min(sx), S_LINE), (max(sx), S_LINE)], LW)                  # s line
+    for k, net in enumerate(drains):
+        sg = 1 if k == 0 else -1                       # dip's own side x < 0, din's x > 0
+        xs = [x for x, n in zip(st.rx, st.nets) if n == net]
+        own = [x for x in xs if sg * x < 0]
+        if not own:
+            fail(f"{net}: no pair drain on its own side")
+        for x in own:
+            li_col(x, st.y1 - 45 - cut, DIP_Y)
+            mcon(x, DIP_Y, m1=False)
+        inner = min(own, key=abs)
+        end = -sg * min(abs(inner) - 150, 960)            # the bar to the innermost own drain and the latch
+        B("m1", sg * (X_IN + 200), DIP_Y - 115, end, DIP_Y + 115)
+        cross = [x for x in xs if sg * x > 0]
+        if cross:
+            cross.append(inner)
+            for x in cross:
+                pad(x, D_LINE[net])
+            wire("m1", [(min(cross), D_LINE[net]), (max(cross), D_LINE[net])], LW)
+    return xr
 
 
 def trim_array():
@@ -373,13 +495,13 @@ def latch():
 def pocket():
     """p-substrate pocket above the dip bar: XHS (hl | clkb | hg) and XM7 (dip | clkb | vss) on one clkb
     poly bar; above the hg unit the half-unit switch PMOS XHSP (hl | clk | hg)."""
-    xhs = Stripe(-5000, 2800, ["hl", "XHS", "hg"])
-    xm7 = Stripe(-2820, 2800, ["vss", "XM7", "dip"])       # dip over a pair drain
+    xhs = Stripe(X_IN + 1530, 2800, ["hl", "XHS", "hg"])     # at its place beside the trim rows
+    xm7 = Stripe(-2820, 2800, ["vss", "XM7", "dip"])       # dip down to its bar
     xhs.gate(0, hi=END + 150)
     xm7.gate(0, hi=END + 150)
     yb = xhs.y1 + END + 75
     B("poly", xhs.g[0][0], yb - 75, xm7.g[0][1], yb + 75)
-    cx = (xhs.x1 + xm7.x0) // 2
+    cx = xm7.x0 - 655                                     # clkb head, under the clkb line
     head(cx, yb)
     via1(cx, yb)
     wire("m2", [(cx, yb), (cx, CLKB_Y)])
@@ -550,8 +672,7 @@ def fixed_cap():
     FING[d.name] += 1
 
 
-def side():
-    inp_x = pair()
+def side(inp_x):
     hg_unit = trim_array()
     latch()
     half_switch(hg_unit, pocket())
@@ -575,8 +696,7 @@ def centre():
     wire("m2", [(-1000, yc), (0, yc), (0, CLKB_Y)])
     via1(0, 8100 + D("XM9").w + HEAD)
     via2(0, CLKB_Y)
-    li_col(0, sw.y1 - 45, S_Y)
-    mcon(0, S_Y, m1=False)
+    li_col(0, sw.y1 - 45, 100)                           # s up into the pair's middle s region
     for x in (sw.rx[0], sw.rx[2]):
         li_col(x, sw.y1 - 45, NT_Y)
         mcon(x, NT_Y, m1=False)
@@ -611,18 +731,45 @@ def centre():
 
 
 def main():
+    inp_x = pair()
     for sg in (1, -1):
         SIDE["sg"] = sg
-        side()
+        side(inp_x)
     SIDE["sg"] = 1
     centre()
     finish()
+
+
+def centroids():
+    """Each pair device's finger centroid from the gates drawn (poly over diffusion); they must coincide."""
+    drawn = {}
+    for p in (R["poly"].merged() & KIND["pdiff"].merged()).each():
+        b = p.bbox()
+        drawn[(b.left, b.bottom, b.right, b.top)] = p.area() == b.area()
+    sums = {}
+    for dev, box in PAIRG:
+        if not drawn.get(box):
+            fail(f"{dev}: its finger at {box} nm is not a drawn gate")
+        a = (box[2] - box[0]) * (box[3] - box[1])
+        sx, sy, sa, k = sums.get(dev, (0, 0, 0, 0))
+        sums[dev] = (sx + a * (box[0] + box[2]), sy + a * (box[1] + box[3]), sa + a, k + 1)
+    c = {dev: (Fraction(sx, 2 * sa), Fraction(sy, 2 * sa)) for dev, (sx, sy, sa, _) in sums.items()}
+    if sorted(c) != ["XM1", "XM2"] or {k for *_, k in sums.values()} != {DEV["XM1"].nf}:
+        fail(f"pair fingers drawn {dict((d, v[3]) for d, v in sums.items())}, not {DEV['XM1'].nf} each")
+    line = "pair centroids from the drawn gates: " + ", ".join(
+        f"{dev} x = {float(x) / 1000:.3f} um y = {float(y) / 1000:.3f} um" for dev, (x, y) in sorted(c.items()))
+    line += f" ({DEV['XM1'].nf} fingers each)"
+    print(line)
+    if c["XM1"] != c["XM2"]:
+        fail(f"the pair's centroids differ: {line}")
+    return line
 
 
 def finish():
     for name, d in DEV.items():
         if FING[name] != d.nf:
             fail(f"{name}: {FING[name]} of its {d.nf} fingers drawn")
+    cc = centroids()
     pd, nd, pt, nt = (KIND[k].merged() for k in ("pdiff", "ndiff", "ptap", "ntap"))
     R["diff"] += pd + nd
     R["psdm"] += (pd + pt).sized(125).sized(190).sized(-190)
@@ -644,6 +791,7 @@ def finish():
         fail(f"ports without a label: {sorted(missing)}")
     GDS.parent.mkdir(parents=True, exist_ok=True)
     out.write(str(GDS))
+    GDS.with_name(GDS.stem + "_pair.txt").write_text(cc + "\n")
     b = top.bbox()
     print(f"comparator: {b.width() / 1000:.2f} x {b.height() / 1000:.2f} um = "
           f"{b.width() * b.height() / 1e6:.0f} um2 -> {GDS}")
