@@ -190,11 +190,11 @@ def via3(x, y):
     B("m4", x - 165, y - 165, x + 165, y + 165)
 
 
-def pad(x, y):
-    """mcon on li with the least met1 round it (0.06 on the sides along x)."""
+def pad(x, y, ax=145, ay=115):
+    """mcon on li with the least met1 round it (0.06 on the sides along x, or along y)."""
     sq("mcon", x, y, 170)
     B("li", x - 85, y - 85, x + 85, y + 85)
-    B("m1", x - 145, y - 115, x + 145, y + 115)
+    B("m1", x - ax, y - ay, x + ax, y + ay)
 
 
 def wire(layer, pts, w=260):
@@ -269,13 +269,14 @@ def tap(kind, x0, y0, x1, y1, pitch=510):
 
 
 # --- floorplan (nm): the dip side in its own frame (x < 0); the din side is its mirror; the pair whole ---
-DIP_Y, NT_Y = 2430, -1450                            # dip and din bars, nt bar
+DIP_Y, NT_Y = 2430, -1550                            # dip and din bars, nt bar
 VDD_Y, VBP_Y, VSSB_Y, MIM_Y = -4400, -5500, -6000, -10800
 HG_Y, HL_Y, INP_Y = 3750, 5000, 6150
 CLKB_Y, SMP_Y, CLK_Y, VDDT_Y, VTH_Y, VSS_Y = 9400, 10050, 10700, 11350, 12000, 12450  # vdd between clk and vth: a shield
 S_LINE, LW = 300, 140                                 # pair: s line over the stripe; width of its lines
 D_LINE = {"dip": 1330, "din": 1700}                   # pair: drain cross lines, one height a node
-TRACK = {"XM1": -755, "XM2": -385}                    # pair: gate tracks below the stripe
+TRACK = {"XM1": (-755, -385), "XM2": (-385, -755)}    # pair: gate tracks below the stripe, x < 0 and x > 0
+JUMP = (340, -1040)                                     # pair: XM2's poly jumper under the centre (x, y)
 EDGE = 22800                                           # supply risers
 PAIRG = []                                             # pair fingers drawn: (device, box)
 
@@ -344,7 +345,9 @@ def pair():
     """XM1 (A) and XM2 (B) interleaved on one stripe (common-centroid), an off dummy finger at each end.
     Drains contacted from the top: those on their own side up to their node's bar, the others by a cross
     line over the stripe to the innermost of their own; sources from the bottom to an s line over the
-    stripe. Gates of each run of one device on a poly piece below, its head on the device's gate track."""
+    stripe. Gates of each run of one device on a poly piece below, its head on the device's gate track; the
+    two tracks change places under the centre (XM1 by a met1 step, XM2 by a poly jumper), so that both
+    gates see the s line and the nt bar alike (a systematic offset otherwise)."""
     a = D("XM1")
     cut = a.w * 3 // 5                                 # drains contacted on the top 40%, sources on the bottom 40%
     drains = (a.d, D("XM2").d)
@@ -373,21 +376,32 @@ def pair():
         else:
             groups.append([dev, x0, x1])
     xr = (st.g[1][0] + st.g[1][1]) // 2                # inp riser over the first pair gate; inn over its mirror
-    track = {"XM1": [xr], "XM2": [-xr]}
+    track = {"XM1": ([xr, 0], [0]), "XM2": ([-JUMP[0]], [JUMP[0], -xr])}   # each device's points left and right
     for dev, x0, x1 in groups:
         B("poly", x0, -END - 150, x1, -END)
         c = (x0 + x1) // 2
+        y = TRACK[dev][c > 0]
         head(c, -HEAD, a.l, m1=False)
-        li_col(c, -HEAD, TRACK[dev])
-        pad(c, TRACK[dev])
-        track[dev].append(c)
-    for dev, xs in track.items():
-        wire("m1", [(min(xs), TRACK[dev]), (max(xs), TRACK[dev])], LW)
-        for xa, xb in zip(sorted(xs), sorted(xs)[1:]):
-            if xb - xa < 500:                          # no notch between close pads
-                B("m1", xa, TRACK[dev] - 115, xb, TRACK[dev] + 115)
-        via1(xs[0], TRACK[dev])
-        via2(xs[0], TRACK[dev])
+        li_col(c, -HEAD, y)
+        pad(c, y)
+        track[dev][c > 0].append(c)
+    for dev, parts in track.items():
+        for k, xs in enumerate(parts):
+            y = TRACK[dev][k]
+            wire("m1", [(min(xs), y), (max(xs), y)], LW)
+            for xa, xb in zip(sorted(xs), sorted(xs)[1:]):
+                if xb - xa < 500:                      # no notch between close pads
+                    B("m1", xa, y - 115, xb, y + 115)
+    wire("m1", [(0, TRACK["XM1"][0]), (0, TRACK["XM1"][1])], LW)
+    for x, y in ((-JUMP[0], TRACK["XM2"][0]), (JUMP[0], TRACK["XM2"][1])):
+        pad(x, y, 115, 145)
+        li_col(x, y, JUMP[1])
+        head(x, JUMP[1], m1=False)
+    B("poly", -JUMP[0], JUMP[1] - 75, JUMP[0], JUMP[1] + 75)
+    for x in (xr, -xr):
+        y = TRACK["XM1" if x < 0 else "XM2"][x > 0]
+        via1(x, y)
+        via2(x, y)
     sx = [x for x, net in zip(st.rx, st.nets) if net == a.s]
     for x in sx:
         pad(x, S_LINE)
