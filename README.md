@@ -112,21 +112,53 @@ every failure is on the pending list, `signoff/pending`, which `make test` print
 ## Comparator core layout
 
 `make layout` draws the comparator core (layout/comparator.py, klayout.db; every W, L,
-nf and MIM size read from cells/comparator.spice), prints its area, extracts it with
-`signoff extract` (capacitance only), prints the wiring on its inner nodes
-(tools/netcap.py) and renders doc/comparator_layout.png. The floorplan is mirrored about
-the vertical axis: the pair in the middle with a trim array on each side at its height
-(units of one bus line share their diffusions; no bus crosses the node), the latch above,
-the input switches above the arrays, the tail below in two halves, C_loc below the tail;
-clkb, smp, clk, vdd and vth on met3 across the top, vdd between clk and vth as a shield.
+nf and MIM size read from cells/comparator.spice), prints its area and the input pair's
+centroids, extracts it with `signoff extract` (capacitance only), prints the wiring on
+its inner nodes (tools/netcap.py) and renders doc/comparator_layout.png. The floorplan is
+mirrored about the vertical axis, the input pair aside: a trim array on each side of the
+pair at its height (units of one bus line share their diffusions; no bus crosses the
+node), the latch above, the input switches above the arrays, the tail below in two
+halves, C_loc below the tail; clkb, smp, clk, vdd and vth on met3 across the top, vdd
+between clk and vth as a shield.
 
-From the clean-clone CI run of 2026-12-23 08:36 UTC (commit e1b0ae1; `make test` via `.ci/run`) (`signoff run signoff/comparator.toml`, extracted): DRC zero errors (KLayout deck
-and Magic's full rules), LVS match, 1271.5 um2 (45.86 x 27.73 um), clk_to_out 3.26 /
-3.41 / 3.66 ns at tt / slow_cold / fast_hot. Wiring on the inner nodes (`make layout`):
+The input pair is common-centroid on one shared-source stripe (review R18). XM1 (A,
+drain dip) and XM2 (B, drain din) come in units of two fingers round a drain, ordered A
+B B A B A A B, so the mirror about the centre swaps A and B; across their sources the
+fingers of each device face one dummy, two of their own and five of the other's. An off
+dummy finger of the pair's size closes each end of the stripe (drain on the end s
+region, gate and outer region on vdd); LVS keeps such a dummy, so the schematic carries
+the two as XMd. Drains are contacted on the top 40% of the stripe: those on their own
+node's side rise to that node's bar (dip on the left, din on the right), the others join
+it by a cross line over the stripe. Sources are contacted on the bottom 40% and joined
+by an s line over the stripe, which meets the tail switch at the centre. The gates of
+each run of one device join on a poly piece below the stripe, its head on the device's
+gate track; the two tracks change places under the centre (XM1 by a met1 step, XM2 by a
+poly jumper), so both gates see the s line and the nt bar alike. The script computes
+each device's finger centroid from the gates it drew (poly over diffusion), prints it
+and stops when the two differ; it takes an even nf (6 or 8 at 2 um fingers, which the
+floorplan round the stripe holds) and stops with a message on any other.
+
+From `signoff run signoff/comparator.toml -j 2` on commit 8d8f405 (extracted, SIGNOFF
+PASS; a working-tree run, not a clean-clone CI run): DRC zero errors (KLayout deck and
+Magic's full rules), LVS match, 1271.5 um2 (45.86 x 27.73 um), the planted layout fault
+caught by lvs, clk_to_out 3.26 / 3.42 / 3.63 ns at tt / slow_cold / fast_hot (3.46 /
+3.83 / 3.75 ns at 1 mV). `make layout` at 8d8f405 prints "pair centroids from the drawn
+gates: XM1 x = 0.000 um y = 1.000 um, XM2 x = 0.000 um y = 1.000 um (8 fingers each)"
+and this wiring on the inner nodes:
 
 | node | dip / din | outp / outn | s | inp / inn | m / mn | nt |
 |---|---|---|---|---|---|---|
-| wiring, fF | 6.47 / 6.47 | 1.50 / 1.48 | 4.89 | 11.99 / 12.06 | 0.91 / 0.96 | 9.27 |
+| wiring, fF | 7.28 / 7.22 | 1.50 / 1.48 | 3.56 | 13.59 / 14.02 | 0.90 / 0.96 | 8.75 |
+
+dip and din carry 0.8 fF more than with the mirrored pair (6.47 each; 0.5 budgeted,
+open), 0.66 fF of dip's being to din, the two nodes rising together in evaluation; s
+carries 1.3 fF less (its bar beside the nt bar is gone). The channel on this extraction
+(`signoff sim signoff/channel.toml ... -j 1`, 8d8f405, other blocks schematic): cal at
+tt, nominal (`--samples 0`), offset 0.12 mV before and 0.09 mV after calibration at code
+64, 0.14 mV with the inputs driven alike, cal_vs_op 0.05 mV, lock in 31 cycles; trim at
+fast_hot, LSB 1.22 mV, DNL 0.48, half unit 0.78 LSB, spans +74.4 / -78.4 mV; power at
+tt, nominal, 31.84 uW (157.3 fF switched a cycle), against 31.91 uW on the mirrored pair
+(the same command at 6754e56).
 
 ## Use
 

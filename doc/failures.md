@@ -400,3 +400,57 @@ most 0.3 ns the mixed stretch was 0.4 mV, at 0.2 ns none (one firing edge, 0.67 
 at 2.5 mV, phase 7 at 4 mV above the coarse decision) to pay for the finer steps. The
 earlier notes that blamed the column's lag and the half unit's coupling for the fast_hot
 miss read figures of this scatter.
+
+## The interleaved pair's drains cost wiring on dip and din (comparator layout, R18)
+Seen: `make layout` (signoff extract, tools/netcap.py) on the first common-centroid GDS:
+dip 7.45 and din 7.54 fF against 6.47 on the mirrored pair, 0.70 fF of it between dip and
+din; inp 13.65 and inn 14.04 fF. Cause: with XM1 and XM2 interleaved, each node's bar
+(the dip bar over the left half, the din bar over the right) lies over drains of the
+other node, and those drains reach their own node through a cross line over the stripe,
+which couples to every gate, drain and source region it passes and to the other bar
+(about 0.15 fF a um of met1 there: a 2 um longer line added 0.32 fF to dip). The two gate
+tracks below the stripe ran 140 nm apart, the inn track 0.3 um from the nt bar. Tried:
+cross lines on met3 with their via stacks (dip 7.64 fF); jogs to keep the lines apart
+(no gain). Kept: drains contacted on the top 40% of the stripe and sources on the bottom
+40% (two licons each), lines 0.14 um wide between their contacts, one line height a node
+(dip 1.33, din 1.70 um), bars 0.23 um wide, the gate tracks 0.37 um apart, the nt bar
+lower: dip 7.28, din 7.22, s 3.56 fF (`make layout` at 8d8f405). dip and din stay 0.8 fF
+over the mirrored pair, above the 0.5 fF budgeted for each (open); 0.66 fF of dip is to din,
+the two nodes that rise together in evaluation (0.04 fF before); s lost 1.3 fF with the
+s bar (its 1.7 fF to nt) gone into the stripe.
+
+## One gate track nearer the stripe: 3.6 mV of systematic offset (comparator layout, R18)
+Seen: `signoff sim signoff/channel.toml cal --corner tt --samples 0` on the extraction of
+7c480d6: offset before calibration 3.62 mV (code 62 after calibration) against -0.38 mV
+(code 65) on the mirrored pair (same run, main line). Cause: XM2's gate track ran nearer
+the stripe all along and XM1's nearer the nt bar: inn had 0.36 fF more to s, inp 0.38 fF
+more to nt (netcap of the extraction), and s and nt swing in evaluation while the gates
+float on C_loc. Fix: the tracks change places under the centre, XM1 by a met1 step and
+XM2 by a poly jumper, so that each gate runs near on one half and far on the other:
+0.12 mV before calibration, code 64 (same run at 8d8f405). inn keeps 0.43 fF more than
+inp (the jumper's poly and li over the well), to static nodes.
+
+## Dummy gates left floating (comparator layout, R18)
+Seen: first `make layout` of the interleaved pair: "the layout does not match the
+schematic": two lvt gates on nets of their own. Cause: the dummy fingers' poly stopped at
+the 0.13 um endcap, 0.09 um short of their contact head. Fix: the dummy gates reach down
+to their heads like the pair's.
+
+## Heads and pads too close (comparator layout, R18)
+Seen: `signoff run signoff/comparator.toml --only drc,lvs`: KLayout m1.2 and Magic met1.2
+(24) between a gate track's contact pad and its riser via 0.36 um away, and licon.9 +
+psdm.5a (5) between the trim bars' heads and the dummies' outer diffusion. Fix: pads
+closer than 0.5 um are joined by one met1 box; the trim rows start 0.66 um outside the
+stripe. With the trim rows, the pocket's XHS moved out; its clkb head, midway to XM7,
+then met the end of the clkb met3 line by 20 nm (at nf = 12 it missed it: met3.6). The
+head now stays 0.655 um from XM7, as before.
+
+## Cross lines shared a height (comparator layout, R18)
+Seen: drawing the pair at nf = 4 (a copy of the schematic, `signoff run ... --only
+drc,lvs` in a scratch copy): LVS shorted dip to din. Cause: the first routing let both
+nodes' cross lines use one height away from the centre, which only the antisymmetric
+order (ABBABAAB at nf = 8) keeps apart; at nf = 4 (ABBA) the dip line ran through the din
+contacts. Fix: one line height a node. The rest of the floorplan is drawn for the
+present pair: at nf = 2, 4, 10 and 12 the stripe meets the tail switch, the input
+switches or C_loc (DRC), so the script now stops with a message outside nf = 6 or 8 at
+2 um fingers; nf = 6 passes DRC and LVS.
