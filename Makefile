@@ -36,10 +36,11 @@ crossings: cosim layout
 layout: build/gds/comparator.gds doc/comparator_layout.png
 	@$(LAYOUT_PYTHON) -c "import klayout.db as k; l = k.Layout(); l.read('$<'); b = l.top_cell().dbbox(); \
 	  print(f'comparator: {b.width():.2f} x {b.height():.2f} um = {b.width() * b.height():.0f} um2')"
+	@cat build/gds/comparator_pair.txt
 	$(SIGNOFF) extract signoff/comparator.toml comparator
 	$(PYTHON) tools/netcap.py build/extracted/comparator.spice dip din outp outn s inp inn nt m mn
 
-build/gds/comparator.gds: layout/comparator.py cells/comparator.spice
+build/gds/comparator.gds build/gds/comparator_pair.txt &: layout/comparator.py cells/comparator.spice
 	$(LAYOUT_PYTHON) layout/comparator.py
 
 doc/comparator_layout.png: build/gds/comparator.gds layout/render.py
