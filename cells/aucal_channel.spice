@@ -1,9 +1,13 @@
 * aucal-expo: the level above the four leaf blocks.
 *
-* aucal_clkbuf  the comparator's clock buffer: clk and its inverse clkb
+* aucal_clkgate the comparator's clock buffer: clk, its inverse clkb, and clkg, the
+*               clock of the half unit's refresh gates, which stops (high) after lock
+* aucal_clkbuf  the same buffer for benches of the comparator alone (no gated output)
 * aucal_channel one exposure channel: pixel, column sink, bias, comparator with its
 *               trim, output latch, pixel-reset NOR3, and the calibration FSM
 *               (SystemVerilog, co-simulated through d_cosim) with its bridges
+* aucal_channel_pwr  the same channel with one supply pin per block, so that a bench
+*               can read each block's charge (benches/power.sp)
 *
 * Benches .include this file; signoff supplies the leaf cells (pixel, colsink,
 * comparator, outlatch). The bench defines the FSM's model, built by `make cosim`:
@@ -13,13 +17,24 @@
 .include aucal_bias.spice
 
 * ---------------------------------------------------------------------------------
-* Clock buffer. The bench clock (100 ohm, 200 ps edges) sees one kit clkbuf input.
-* clkb drives the comparator's tail switch, resets and sampling switches (its smp pin;
-* about 10 fF); clk drives the half unit's refresh PMOS and the FSM's input bridge. The
-* smallest kit clock cells: every fF switched a cycle costs 0.16 uW (R8).
-.subckt aucal_clkbuf vdd vss clkin clk clkb
-Xbuf clkin vss vss vdd vdd clk sky130_fd_sc_hd__clkbuf_1
+* Clock buffer. The bench clock (100 ohm, 200 ps edges) sees one kit inv_1 input.
+* clkb drives the comparator's tail switch, resets and sampling switches (its smp pin),
+* about 30 fF with their wires; clk drives the FSM's input bridge and clkb's inverter.
+* clkg drives the comparator's clk pin, which reaches only the half unit's refresh PMOS
+* (and 8 fF of wire): it follows clk while cal is high and stays high after lock, when the
+* half unit's line is low and its refresh NMOS alone holds it (R8).
+* clkg is taken from xb, one gate after the input like clk, so it rises before clkb falls
+* (the refresh PMOS opens while the sampling switches still hold the inputs, as with clk).
+* The smallest kit cells: every fF switched a cycle costs 0.16 uW (R8).
+.subckt aucal_clkgate vdd vss clkin cal clk clkb clkg
+Xi1 clkin vss vss vdd vdd xb sky130_fd_sc_hd__inv_1
+Xi2 xb vss vss vdd vdd clk sky130_fd_sc_hd__inv_1
 Xinv clk vss vss vdd vdd clkb sky130_fd_sc_hd__clkinv_1
+Xg xb cal vss vss vdd vdd clkg sky130_fd_sc_hd__nand2_1
+.ends aucal_clkgate
+* the same buffer with its gate off (clkg unused): clk and clkb as in the channel
+.subckt aucal_clkbuf vdd vss clkin clk clkb
+Xb vdd vss clkin vss clk clkb clkg aucal_clkgate
 .ends aucal_clkbuf
 
 * ---------------------------------------------------------------------------------
@@ -66,9 +81,22 @@ Xi2 tb vss vss vdd vdd t sky130_fd_sc_hd__inv_4
 *                the column bus that the selected pixel drives)
 .subckt aucal_channel vdd vss clk vth ibias rst_n cal_en px_rst sel pd out done
 + trim6 trim5 trim4 trim3 trim2 trim1 trim0 col
+Xpwr vdd vdd vdd vdd vdd vss clk vth ibias rst_n cal_en px_rst sel pd out done
++ trim6 trim5 trim4 trim3 trim2 trim1 trim0 col rst_b aucal_channel_pwr
+.ends aucal_channel
+
+* The channel with its supplies split by block (all at vdd in use):
+*   vdd          pixel, column sink, bias, NOR3
+*   vddc         comparator core
+*   vddk         clock buffer
+*   vddb         trim and cal line drivers
+*   vddl         output latch
+*   rst_b        observation: the pixel's reset line
+.subckt aucal_channel_pwr vdd vddc vddk vddb vddl vss clk vth ibias rst_n cal_en px_rst
++ sel pd out done trim6 trim5 trim4 trim3 trim2 trim1 trim0 col rst_b
 
 * clock
-Xclk vdd vss clk clki clkbi aucal_clkbuf
+Xclk vddk vss clk cal clki clkbi clkgi aucal_clkgate
 
 * bias: 1 uA reference into the column sink; vbp for the comparator's tail
 Xbias vdd vss ibias vbp aucal_bias
@@ -84,9 +112,9 @@ Xccol col vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 Xcvth vth vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * comparator with its trim, and the output latch
-Xcmp vdd vss clki clkbi clkbi vth col cal calb cal ts tp5 tp4 tp3 tp2 tp1 tp0 tn5 tn4 tn3 tn2 tn1 tn0
+Xcmp vddc vss clkgi clkbi clkbi vth col cal calb cal ts tp5 tp4 tp3 tp2 tp1 tp0 tn5 tn4 tn3 tn2 tn1 tn0
 + vbp outp outn comparator
-Xol vdd vss outp outn out qb outlatch
+Xol vddl vss outp outn out qb outlatch
 
 * pixel reset: rst_b low while px_rst, cal or out is high (feedback auto-exposure)
 Xnor px_rst cal out vss vss vdd vdd rst_b sky130_fd_sc_hd__nor3_1
@@ -100,18 +128,18 @@ Adac [d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_ts d_p5 d_p4 d_p3 d_p2 d_p1 d_p0 d_n5
 + d_n2 d_n1 d_n0 d_cal d_done] [trim6 trim5 trim4 trim3 trim2 trim1 trim0 rts rp5 rp4 rp3 rp2 rp1 rp0 rn5 rn4
 + rn3 rn2 rn1 rn0 rcal done] aucal_dac
 * trim buses to the comparator
-Xls vdd vss rts ts tsb aucal_line
-Xlp5 vdd vss rp5 tp5 tpb5 aucal_line4
-Xlp4 vdd vss rp4 tp4 tpb4 aucal_line2
-Xlp3 vdd vss rp3 tp3 tpb3 aucal_line
-Xlp2 vdd vss rp2 tp2 tpb2 aucal_line
-Xlp1 vdd vss rp1 tp1 tpb1 aucal_line
-Xlp0 vdd vss rp0 tp0 tpb0 aucal_line
-Xln5 vdd vss rn5 tn5 tnb5 aucal_line4
-Xln4 vdd vss rn4 tn4 tnb4 aucal_line2
-Xln3 vdd vss rn3 tn3 tnb3 aucal_line
-Xln2 vdd vss rn2 tn2 tnb2 aucal_line
-Xln1 vdd vss rn1 tn1 tnb1 aucal_line
-Xln0 vdd vss rn0 tn0 tnb0 aucal_line
-Xlc vdd vss rcal cal calb aucal_line
-.ends aucal_channel
+Xls vddb vss rts ts tsb aucal_line
+Xlp5 vddb vss rp5 tp5 tpb5 aucal_line4
+Xlp4 vddb vss rp4 tp4 tpb4 aucal_line2
+Xlp3 vddb vss rp3 tp3 tpb3 aucal_line
+Xlp2 vddb vss rp2 tp2 tpb2 aucal_line
+Xlp1 vddb vss rp1 tp1 tpb1 aucal_line
+Xlp0 vddb vss rp0 tp0 tpb0 aucal_line
+Xln5 vddb vss rn5 tn5 tnb5 aucal_line4
+Xln4 vddb vss rn4 tn4 tnb4 aucal_line2
+Xln3 vddb vss rn3 tn3 tnb3 aucal_line
+Xln2 vddb vss rn2 tn2 tnb2 aucal_line
+Xln1 vddb vss rn1 tn1 tnb1 aucal_line
+Xln0 vddb vss rn0 tn0 tnb0 aucal_line
+Xlc vddb vss rcal cal calb aucal_line
+.ends aucal_channel_pwr

@@ -36,16 +36,16 @@ XMsw s clkb nt vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=2 ad=0.87 as=1.74 pd=7.
 XM1 dip inp s vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=8 ad=2.32 as=3.488 pd=24 ps=36 $ pair: its I/gm and the node set the LSB (0.72 to 1.22 mV drawn)
 XM2 din inn s vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=8 ad=2.32 as=3.488 pd=24 ps=36 $ pair
 * latch
-XM3 outp outn dip vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cross PMOS: lvt, opens at a low node level
-XM4 outn outp din vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cross PMOS
-XM5 outp outn vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ cross NMOS: regeneration
-XM6 outn outp vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ cross NMOS
+XM3 outp outn dip vdd sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ cross PMOS: lvt, opens at a low node level; W 1.5 (was 2): its gate is a third of the winning output's load and its channel charges with it (R8)
+XM4 outn outp din vdd sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ cross PMOS, equal
+XM5 outp outn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cross NMOS: regeneration; W 1 (was 1.5): less gate and drain on the outputs (R8), clk_to_out still well inside 5 ns (delay bench)
+XM6 outn outp vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cross NMOS, equal
 * resets (on while clkb is high)
 XM7 dip clkb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset: minimum, 10 ns is ample
 XM8 din clkb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset
 XM9 outp clkb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset
 XM10 outn clkb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset
-XMr s clkb vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ tail node reset: each evaluation starts from the same s, so no decision remembers the last
+XMr s clkb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail node reset: each evaluation starts from the same s, so no decision remembers the last; minimum like the other resets (was 0.84): a smaller gate on clkb and drain on s (R8)
 * half unit: a unit whose line hg floats in evaluation and is refreshed to hl in reset;
 * the unit in series with hg's own capacitance loads dip while hl is high: 0.6 unit in
 * the schematic, 0.8 drawn (hg's wiring; doc/failures.md)

@@ -400,3 +400,70 @@ most 0.3 ns the mixed stretch was 0.4 mV, at 0.2 ns none (one firing edge, 0.67 
 at 2.5 mV, phase 7 at 4 mV above the coarse decision) to pay for the finer steps. The
 earlier notes that blamed the column's lag and the half unit's coupling for the fast_hot
 miss read figures of this scatter.
+
+# Power at every seed (review R17)
+
+Figures: `signoff sim signoff/channel.toml BENCH --corner C` on the extracted core, unless a
+note names a scratch copy of a run folder (`build/`, not kept) with one change made by hand.
+
+## Power above the 5 % margin at every seed (R17)
+Seen: `power` at tt, 10 seeds, 0.2 ns steps (first deck of this branch): 31.73 to 32.35 uW,
+switched 282 to 289 fC a cycle. The charge by supply (scratch copy of seed 3 with one supply
+a block): comparator core 204 fC, clock buffer 72, output latch 12, the rest 0.6; of the
+core, dip and din 120, s 55, the outputs 30 (node sweep). Cause: after lock the clk line of
+the comparator (8 fF of wire and the half unit's refresh PMOS, with the inverter it fed)
+still toggled though the half unit's line is low; the vbp reference ran 0.5 uA; the cross
+pairs, and the s reset, were larger than their job. Fix: aucal_clkgate (clkg = NAND(xb,
+cal) on the comparator's clk pin, high after lock), the vbp reference at 1:4 (0.25 uA),
+XM3/XM4 W 1.5, XM5/XM6 W 1, XMr W 0.42: 29.24 to 29.67 uW, 260 to 265 fC (power, tt, 10
+seeds). Not taken: a narrower tail switch and a stronger clkb driver (below).
+
+## The node sweep counted charge twice (power bench)
+Seen: the first breakdown, with the clock held high and all six nodes (nt too) swept
+together to the far end of their swings, summed to 242 fC against the core supply's 198
+(a remainder of -44 fC; power, tt, nominal). Cause: nt is never reset: it lends charge to s
+at the clock edge and the tail source refills it, so it costs nothing of its own; the output
+that only peaks was swept against the others falling, which counts their coupling twice;
+and s was driven far from nt across the closed tail switch. Fix: the sweep runs in the reset
+state, from each node's reset level to its level at the end of an evaluation, the peaking
+output alone, nt not counted: remainder -1.6 to -4.0 fC (power, tt, 10 seeds).
+
+## An ideal switch closing stopped the transient (power bench)
+Seen: "Timestep too small ... bclk#branch" as the sweep's switches (ngspice sw, ron 0.1 ohm,
+roff 1e14 ohm) closed. Fix: each source reaches its node through a behavioural conductance,
+1 S times the control level, which is exactly 0 while open.
+
+## The sweep's triangle missed its peak (power bench)
+Seen: a test deck: 10 fF swept by 1.6 V read 15.76 fC, and beside 10 kohm to ground the two
+halves did not cancel (135 fC). Cause: a pulse altered in a stopped transient sets no
+breakpoints, so the steps straddled the peak. Fix: the sweep's pulses are in the netlist at
+fixed times (tsweep), with a 1 ns flat top: 16.00 fC, and 15.95 fC beside the 10 kohm.
+
+## Node vectors shadowed the deck's times (power bench)
+Seen: "no such vector vf" at every seed once the trim pins t6..t0 were saved. Cause: the
+saved nodes t1 and t2 took the names of the deck's window times. Fix: pins tr6..tr0.
+
+## A narrower tail switch leaves its well apart (layout)
+Seen: `make layout` with XMsw W 4 or 5 (was 6): "port vdd lacks 1 pfet_01v8 body; unmatched
+nets of the layout: well@(-0.87,-4.78)". Cause: layout/comparator.py draws the switch at
+fixed coordinates, and below W 6 its well no longer joins the tail's. Kept: W 6. At W 4 the
+worst seed read 0.66 uW less (scratch copy of the power run, the extracted netlist scaled),
+a lever for the layout script.
+
+## A faster clkb fall moved the trim LSB (clock buffer)
+Seen: clkb driven by an inv_1 in place of the clkinv_1: 0.33 uW less at the worst seed, but
+trim's LSB at fast_hot 1.280 mV against 1.236 (trim, fast_hot, default tolerance; 1.249 in
+the final run). Fix: clkinv_1 kept on clkb. (The inv_1 stages in front of it read
+slow_cold's LSB 0.80 against 0.75 mV with the former clkbuf_1, at the default tolerance
+only: 0.711 at reltol 1e-4, next note; scratch copies.)
+
+## Trim figures move with the solver's tolerance (trim bench, open)
+Seen: on this branch trim at tt read monotonic 0 and dnl_lsb 1 (codes 15 and 16 alike) and
+slow_cold dnl_lsb 0.517 at ngspice's default reltol (trim, tt and slow_cold). The same run
+folders with reltol 1e-4: tt LSB 1.043 mV, DNL 0.478; slow_cold 0.711, 0.416; fast_hot
+1.244, 0.455; monotonic at all three, each code moved by up to 3 mV. The main line's core
+at reltol 1e-4: tt 1.022 mV, DNL 0.448; fast_hot 1.207, 0.472. At reltol 0.8e-3 the tt run
+of this branch read DNL 0.46, monotonic 1 (scratch copies of the trim run folders). Cause:
+the bisection's decisions at the default tolerance scatter by more than the 0.06 mV step,
+as the 1 ns steps did in the cal bench. Open: the trim deck's tolerance is not this
+branch's to change.
