@@ -8,7 +8,7 @@ aucal-expo cal bench: offset before and after start-up calibration
 *     resets itself)
 *  2  the same approach to 14 mV above the coarse decision, then 1 mV a clock to 5 mV
 *     above it
-*  3  fine ramp 0.08 mV a clock (<= 0.1, review R6) to the decision: offset_after
+*  3  fine ramp 0.1 mV a clock (review R6) to the decision: offset_after
 *  4  inputs driven alike: pixel deselected, col from a 10 kohm source like vth's,
 *     coarse ramp 1 mV a clock from about vth + 7 mV
 *  5  fine ramp 0.1 mV a clock from 2.5 mV above the coarse decision: offset_shorted
@@ -134,7 +134,7 @@ while 1
 end
 let kcol = (cprev - cr) / 20e-9 / 100e-9
 let icoarse = 1e-3 / 20e-9 / kcol
-let ifine = 0.08e-3 / 20e-9 / kcol
+let ifine = 0.1e-3 / 20e-9 / kcol
 alter iph dc = 20n
 let lvl = vthv + 0.012
 while 1

@@ -1,9 +1,9 @@
-aucal-expo power bench: analog supply power over 50 clocks of integration at 3 nA, after lock
+aucal-expo power bench: analog supply power over 25 clocks of integration at 3 nA, after lock
 * The whole channel with its 50 MHz clock, one transient with steps of at most 0.2 ns (R14).
 * The FSM is held in reset while the column's reset level is read and the threshold set
 * (col reset - step); then reset is released, the channel calibrates and the pixel
 * integrates at 3 nA. Each block has its own supply (aucal_channel_pwr), all at vdd.
-* analog_uW: the average power of all supplies over the 50 clock periods that start two
+* analog_uW: the average power of all supplies over the 25 clock periods that start two
 * periods after done rises (the 1 uA bias reference is fed from vdd; the bench's clock
 * driver is not). Then the clock is held low: static_uW is the power without the clock
 * (0.1 us after 50 ns to settle), and switched_charge_fC = (clocked - static supply
@@ -31,7 +31,7 @@ aucal-expo power bench: analog supply power over 50 clocks of integration at 3 n
 .include $ROOT/cells/aucal_channel.spice
 .model aucal_cal_model d_cosim simulation="$ROOT/build/cosim/aucal_cal_cosim.so" delay=100p
 
-.param tsweep = 1.95u
+.param tsweep = 1.47u
 Vdd vdd 0 {vdd}
 Vddc vddc 0 {vdd}
 Vddk vddk 0 {vdd}
@@ -107,7 +107,7 @@ Bss fbs xch.xcmp.s I = (v(fbs) - v(xch.xcmp.s)) * v(swon)
 set num_threads=1
 * reset level and threshold, FSM held in reset
 stop when time > 90n
-tran 1n 2.05u 0 0.2n
+tran 1n 1.57u 0 0.2n
 delete all
 meas tran colr find v(col) at=85n
 let vthv = colr - v(nstep)[0]
@@ -123,10 +123,10 @@ stop when v(done) > $vh
 resume
 delete all
 let tdone = time[length(time) - 1]
-* 50 clocks from two periods after done, then the clock held low: 50 ns to settle,
+* 25 clocks from two periods after done, then the clock held low: 50 ns to settle,
 * 0.1 us of static current
 let t1 = 20e-9 * (floor((tdone - 10e-9) / 20e-9) + 2) + 10e-9
-let t2 = t1 + 1e-6
+let t2 = t1 + 0.5e-6
 let t3 = t2 + 0.05e-6
 let t4 = t3 + 0.1e-6
 let tsw = v(tswn)[0]

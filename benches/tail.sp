@@ -54,14 +54,14 @@ Vrn2 rn2 0 dc 0
 Vrn1 rn1 0 dc 0
 Vrn0 rn0 0 dc 0
 Xls vdd 0 rs ts tsb aucal_line
-Xlp5 vdd 0 rp5 tp5 tpb5 aucal_line4
-Xlp4 vdd 0 rp4 tp4 tpb4 aucal_line2
+Xlp5 vdd 0 rp5 tp5 tpb5 aucal_line8
+Xlp4 vdd 0 rp4 tp4 tpb4 aucal_line4
 Xlp3 vdd 0 rp3 tp3 tpb3 aucal_line
 Xlp2 vdd 0 rp2 tp2 tpb2 aucal_line
 Xlp1 vdd 0 rp1 tp1 tpb1 aucal_line
 Xlp0 vdd 0 rp0 tp0 tpb0 aucal_line
-Xln5 vdd 0 rn5 tn5 tnb5 aucal_line4
-Xln4 vdd 0 rn4 tn4 tnb4 aucal_line2
+Xln5 vdd 0 rn5 tn5 tnb5 aucal_line8
+Xln4 vdd 0 rn4 tn4 tnb4 aucal_line4
 Xln3 vdd 0 rn3 tn3 tnb3 aucal_line
 Xln2 vdd 0 rn2 tn2 tnb2 aucal_line
 Xln1 vdd 0 rn1 tn1 tnb1 aucal_line

@@ -36,7 +36,7 @@ Vcs cols 0 dc 0.6
 Rcol cols col 25k
 Xccol col 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * clock
-Vck ckr 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)
+Vck ckr 0 pulse(0 {vdd} 1n 200p 200p 9.8n 20n)
 Rck ckr ckin 100
 Xck vdd 0 ckin clk clkb aucal_clkbuf
 * cal = 0 (operation); trim buses as the logic decodes them (aucal_line drivers)
@@ -58,14 +58,14 @@ Vrn2 rn2 0 dc 0
 Vrn1 rn1 0 dc 0
 Vrn0 rn0 0 dc 0
 Xls vdd 0 rs ts tsb aucal_line
-Xlp5 vdd 0 rp5 tp5 tpb5 aucal_line4
-Xlp4 vdd 0 rp4 tp4 tpb4 aucal_line2
+Xlp5 vdd 0 rp5 tp5 tpb5 aucal_line8
+Xlp4 vdd 0 rp4 tp4 tpb4 aucal_line4
 Xlp3 vdd 0 rp3 tp3 tpb3 aucal_line
 Xlp2 vdd 0 rp2 tp2 tpb2 aucal_line
 Xlp1 vdd 0 rp1 tp1 tpb1 aucal_line
 Xlp0 vdd 0 rp0 tp0 tpb0 aucal_line
-Xln5 vdd 0 rn5 tn5 tnb5 aucal_line4
-Xln4 vdd 0 rn4 tn4 tnb4 aucal_line2
+Xln5 vdd 0 rn5 tn5 tnb5 aucal_line8
+Xln4 vdd 0 rn4 tn4 tnb4 aucal_line4
 Xln3 vdd 0 rn3 tn3 tnb3 aucal_line
 Xln2 vdd 0 rn2 tn2 tnb2 aucal_line
 Xln1 vdd 0 rn1 tn1 tnb1 aucal_line
@@ -82,6 +82,7 @@ Xcq q 0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 .control
 set num_threads=1
 option klu
+option reltol=1e-4
 op
 let vthv = v(cola) - v(stepn)
 alter vths dc = vthv
@@ -175,8 +176,8 @@ while i < 14
       let mid = (lo + hi)/2
       let vc = vthv + mid
       alter vcs dc = vc
-      tran 0.2n 35.5n
-      meas tran qv find v(q) at=35n
+      tran 0.2n 31.5n
+      meas tran qv find v(q) at=31n
       set qs = "$&qv"
       destroy
       if $qs > half
@@ -232,8 +233,8 @@ while n < 7
   let mid = (lo + hi)/2
   let vc = vthv + mid
   alter vcs dc = vc
-  tran 0.2n 35.5n
-  meas tran qv find v(q) at=35n
+  tran 0.2n 31.5n
+  meas tran qv find v(q) at=31n
   set qs = "$&qv"
   destroy
   if $qs > half

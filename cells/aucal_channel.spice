@@ -51,17 +51,15 @@ Xb vdd vss clkin vss clk clkb clkg aucal_clkgate
 Xi1 raw vss vss vdd vdd tb sky130_fd_sc_hd__inv_1
 Xi2 tb vss vss vdd vdd t sky130_fd_sc_hd__inv_1
 .ends aucal_line
-* Trim bus lines: bit 5 (32 units) gets inv_4 and bit 4 inv_2, the rest inv_1, so every
-* line's bounce under its units' channel current stays a small share of one unit at each
-* carry (R10: one inv_1 on 32 units made the 31 -> 32 step negative).
-.subckt aucal_line2 vdd vss raw t tb
-Xi1 raw vss vss vdd vdd tb sky130_fd_sc_hd__inv_1
-Xi2 tb vss vss vdd vdd t sky130_fd_sc_hd__inv_2
-.ends aucal_line2
+* Trim bus drivers sized to the line's units (R10, doc/failures.md): bit 5 inv_8, bit 4 inv_4
 .subckt aucal_line4 vdd vss raw t tb
 Xi1 raw vss vss vdd vdd tb sky130_fd_sc_hd__inv_1
 Xi2 tb vss vss vdd vdd t sky130_fd_sc_hd__inv_4
 .ends aucal_line4
+.subckt aucal_line8 vdd vss raw t tb
+Xi1 raw vss vss vdd vdd tb sky130_fd_sc_hd__inv_1
+Xi2 tb vss vss vdd vdd t sky130_fd_sc_hd__inv_8
+.ends aucal_line8
 
 * ---------------------------------------------------------------------------------
 * The channel. Pins:
@@ -129,14 +127,14 @@ Adac [d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_ts d_p5 d_p4 d_p3 d_p2 d_p1 d_p0 d_n5
 + rn3 rn2 rn1 rn0 rcal done] aucal_dac
 * trim buses to the comparator
 Xls vddb vss rts ts tsb aucal_line
-Xlp5 vddb vss rp5 tp5 tpb5 aucal_line4
-Xlp4 vddb vss rp4 tp4 tpb4 aucal_line2
+Xlp5 vddb vss rp5 tp5 tpb5 aucal_line8
+Xlp4 vddb vss rp4 tp4 tpb4 aucal_line4
 Xlp3 vddb vss rp3 tp3 tpb3 aucal_line
 Xlp2 vddb vss rp2 tp2 tpb2 aucal_line
 Xlp1 vddb vss rp1 tp1 tpb1 aucal_line
 Xlp0 vddb vss rp0 tp0 tpb0 aucal_line
-Xln5 vddb vss rn5 tn5 tnb5 aucal_line4
-Xln4 vddb vss rn4 tn4 tnb4 aucal_line2
+Xln5 vddb vss rn5 tn5 tnb5 aucal_line8
+Xln4 vddb vss rn4 tn4 tnb4 aucal_line4
 Xln3 vddb vss rn3 tn3 tnb3 aucal_line
 Xln2 vddb vss rn2 tn2 tnb2 aucal_line
 Xln1 vddb vss rn1 tn1 tnb1 aucal_line

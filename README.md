@@ -91,7 +91,7 @@ that guards it.
 
 How the cal bench reads an offset (benches/cal.sp): one calibration and one transient a
 seed; the pixel approaches the threshold in steps (100 nA, 20 nA, 1 mV a clock) and then
-ramps at about 0.08 mV a clock to the first decision; the column is read 0.3 ns before
+ramps at about 0.1 mV a clock to the first decision; the column is read 0.3 ns before
 each evaluating edge, and the offset is the midpoint, between the deciding edge and the
 one before, of a line fitted through the last 16 reads (`aucal/measure.py`). The same
 is done with the pixel deselected and the column driven from a 10 kohm source like the

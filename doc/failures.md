@@ -581,7 +581,7 @@ the final run). Fix: clkinv_1 kept on clkb. (The inv_1 stages in front of it rea
 slow_cold's LSB 0.80 against 0.75 mV with the former clkbuf_1, at the default tolerance
 only: 0.711 at reltol 1e-4, next note; scratch copies.)
 
-## Trim figures move with the solver's tolerance (trim bench, open)
+## Trim figures move with the solver's tolerance (trim bench)
 Seen: on this branch trim at tt read monotonic 0 and dnl_lsb 1 (codes 15 and 16 alike) and
 slow_cold dnl_lsb 0.517 at ngspice's default reltol (trim, tt and slow_cold). The same run
 folders with reltol 1e-4: tt LSB 1.043 mV, DNL 0.478; slow_cold 0.711, 0.416; fast_hot
@@ -589,5 +589,37 @@ folders with reltol 1e-4: tt LSB 1.043 mV, DNL 0.478; slow_cold 0.711, 0.416; fa
 at reltol 1e-4: tt 1.022 mV, DNL 0.448; fast_hot 1.207, 0.472. At reltol 0.8e-3 the tt run
 of this branch read DNL 0.46, monotonic 1 (scratch copies of the trim run folders). Cause:
 the bisection's decisions at the default tolerance scatter by more than the 0.06 mV step,
-as the 1 ns steps did in the cal bench. Open: the trim deck's tolerance is not this
-branch's to change.
+as the 1 ns steps did in the cal bench. After the merge the main line read DNL 0.581 at
+tt (trim, tt, default tolerance). Fix: `option reltol=1e-4` in benches/trim.sp: tt 1.040 mV,
+DNL 0.490; slow_cold 0.712, 0.398; fast_hot 1.254, 0.483 (trim, three corners); a run takes
+about 130 s against 85 s. The first clock edge moved from 5 to 1 ns (the second decision is
+read 10 ns after its edge, as before) takes 4 ns from each trial: fast_hot and slow_cold
+read the same codes to the last digit.
+
+# Comparator closure: crossing corners and run time (issue 12)
+
+## Trim rows at the crossing corners (crossings_trim, three attempts)
+Seen: trim.lsb_mV 1.38 at fs 1.8 V 27 C against 1.3, trim.dnl_lsb 0.62 at ff 1.98 V -40 C
+and 0.52 at fs (doc/crossings.md, make crossings at e1b0ae1, extracted). Attempts, each
+`signoff sim crossings/crossings.toml trim --corner C` on the extracted core after the power
+merge (6e89778), the three main corners with `signoff sim signoff/channel.toml trim`:
+1. The trim deck at reltol 1e-4 (note above): ff 1.98 V -40 C LSB 0.919 mV, DNL 0.451
+   (met); fs LSB 1.308 mV, DNL 0.757: the 111 -> 112 step read 0.31 mV, bit 4 (16 units
+   on inv_2) weighing less than bits 0 to 3 together.
+2. Bus drivers doubled, bit 4 on inv_4 and bit 5 on inv_8, so each line's bounce under its
+   units' channel current is a smaller share of a unit: fs LSB 1.308 mV, DNL 0.514 (the
+   64 -> 65 step, 1.90 mV, is 1.51 of its side's LSB); ff 1.98 V -40 C 0.921 mV, 0.449; at
+   the main corners tt DNL 0.437 (from 0.490), slow_cold 0.385, fast_hot 0.478. Kept.
+3. Tail current at 0.75 (the vbp diode of three tail fingers in series, not four; a scratch
+   copy): fs LSB 1.218 mV (met) but DNL 0.544 (64 -> 65 at 1.54 LSB); spans 41.3 / 42.2 mV
+   at slow_cold and 41.6 / 42.8 at ss 1.62 V -40 C against 40; clk_to_out 4.51 ns at
+   fast_hot against 3.66 (delay). Not kept. (Five fingers, 1.25 times the current, read fs
+   LSB 1.403 mV: the LSB follows the pair's I/gm.)
+Cause: the LSB follows the pair's I/gm, largest at fs (slow PMOS); the one-sided arrays
+load the node more as the code leaves mid code, so the steps shrink outwards and the centre
+step stands at 1.5 LSB where I/gm is largest. What would mend it: a fixed capacitance on
+each integration node (less compression; 1 fF on each node costs about 0.32 uW, with 0.36 uW
+left at the worst power seed), or arrays whose units move between dip and din (constant
+node load), a redesign of the arrays and their layout. Open on signoff/pending with the
+figures of attempt 2.
+
