@@ -6,7 +6,7 @@ aucal-expo cal bench: offset before and after start-up calibration
 *  1  in operation, through pixel and follower: 100 nA to vth + 150 mV, 20 nA to
 *     vth + 12 mV, then a coarse ramp of 1 mV a clock to the decision (the pixel
 *     resets itself)
-*  2  the same approach to 14 mV above the coarse decision, then 1 mV a clock to 5 mV
+*  2  the same approach to 20 mV above the coarse decision, then 1 mV a clock to 5 mV
 *     above it
 *  3  fine ramp 0.1 mV a clock (review R6) to the decision: offset_after
 *  4  inputs driven alike: pixel deselected, col from a 10 kohm source like vth's,
@@ -160,9 +160,9 @@ stop when v(out) < $vh
 resume
 delete all
 
-* phase 2: the pixel restarts from reset: the same approach to 14 mV above the coarse
-* decision (20 nA falls about 9 mV a clock), then 1 mV a clock to 5 mV above it (the
-* coarse decision lies up to 1 mV below the threshold)
+* phase 2: the pixel restarts from reset: the same approach to 20 mV above the coarse
+* decision (20 nA falls about 9 mV a clock, and the column lags by up to 6 mV more), then
+* 1 mV a clock to 5 mV above it (the coarse decision lies up to 1 mV below the threshold)
 alter vph dc = 2
 alter iph dc = 100n
 let tr = 20e-9 * (floor((time[length(time) - 1] - 10.1e-9) / 20e-9) + 1) + 9.8e-9
@@ -179,7 +179,7 @@ while 1
   end
 end
 alter iph dc = 20n
-let lvl = vthv + dfire + 0.014
+let lvl = vthv + dfire + 0.020
 while 1
   set trs = $&tr
   stop when time > $trs
