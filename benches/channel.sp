@@ -1,26 +1,18 @@
 aucal-expo channel bench: calibration lock, then one crossing each at 10, 3 and 1 nA
-* The whole channel (transistors, calibration FSM in d_cosim) in ONE transient (R12):
-* FSM in reset (cal holds the pixel in reset) until col has settled, vth = col - step,
-* release mid clock-low, one calibration; then integrations at 10, 3 and 1 nA, each
-* ended by out resetting the pixel (feedback, as in use); the current steps while
-* rst_b is low. Ends with the 1 nA out pulse. Caps by count: 50 reads, lock 1 us, 10 nA
-* 1.5 x (45 fF x step/0.75 / 10 nA), 3 and 1 nA 1.5 x the 10 nA lock-to-crossing time
-* scaled, reset and pulse end 3 clocks. v(iph): the photocurrent in nA. One record,
-* ch.txt, for the post script (python3 -m aucal.posts channel).
 .include $ROOT/cells/aucal_channel.spice
 .model aucal_cal_model d_cosim simulation="$ROOT/build/cosim/aucal_cal_cosim.so" delay=100p
 
 Vdd vdd 0 {vdd}
-* clock: 50 MHz, 200 ps edges, 100 ohm source
+* clock, 50 MHz
 Vclk clks 0 pulse(0 {vdd} 10n 200p 200p 9.8n 20n)
 Rclk clks clk 100
-* threshold: a 10 kohm source; its value is set at 100 ns
+* threshold: 10 kohm source
 Vth vths 0 dc 0.8
 Rth vths vth 10k
-* bias reference: 1 uA with 100 Mohm of output resistance, from the supply
+* bias reference, 1 uA
 Iib vdd ibias dc 1u
 Rib vdd ibias 100Meg
-* control pins from the array's drivers (1 kohm); rst_n stepped by the control block
+* control pins: 1 kohm drivers
 Vrst rsts 0 dc 0
 Rrst rsts rst_n 1k
 Crst rst_n 0 100f
@@ -30,14 +22,14 @@ Vpx pxs 0 dc 0
 Rpx pxs px_rst 1k
 Vsel sels 0 dc {vdd}
 Rsel sels sel 1k
-* photocurrent, pd to ground, v(iph) nA (the junction's own current is in the pixel)
+* photocurrent: v(iph) in nA
 Viph iph 0 dc 10
 Bph pd 0 I = v(iph) * 1e-9
-* out drives the array's readout: a gate and its wire
+* out load: readout gate, wire
 Cout out 0 5f
 Xch vdd 0 clk vth ibias rst_n cal_en px_rst sel pd out done t6 t5 t4 t3 t2 t1 t0 col
 + aucal_channel
-* the step, for the control section
+* the step, for .control
 .csparam stepv = {step}
 .option klu
 .save v(vdd) v(rst_n) v(out) v(done) v(col) v(vth) v(vths) v(clk) v(xch.rst_b) v(iph)
@@ -47,13 +39,12 @@ Xch vdd 0 clk vth ibias rst_n cal_en px_rst sel pd out done t6 t5 t4 t3 t2 t1 t0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* estimates; tstop only bounds the sum of the caps
+* estimates; tstop only bounds the caps' sum
 let est10 = 45e-15 * (stepv / 0.75) / 10e-9
 let tstop = 1.2e-6 + 1e-6 + 1.5 * 1.5 * est10 * (1 + 10 / 3 + 10) + 1e-6
 set tstops = $&tstop
-* reset level: col read once a clock, 0.3 ns before a rising edge, until it moves
-* less than 0.1 mV a clock (at most 50 reads); then vth, and the release 95 ns after
-* the read (mid clock-low, as cal.sp: 89.8 ns -> 185 ns)
+* reset level, read 0.3 ns before a rising edge
+* release mid clock-low (as cal.sp: 89.8 ns -> 185 ns)
 let tr = 89.8e-9
 set trs = $&tr
 stop when time > $trs
@@ -114,8 +105,7 @@ if going
   echo "progress: calibrated, trim code $&code, at $&tus us"
   let tprev = time[n]
 end
-* each integration: its start (rst_b high), the crossing (out high), the pixel in reset
-* (rst_b low: the current steps there), the end of the out pulse (out low)
+* each integration: start, crossing, reset (current steps), pulse end
 let iseq = vector(4)
 let iseq[0] = 10
 let iseq[1] = 3
@@ -127,8 +117,8 @@ while k < 3
   let icur = iseq[k]
   let inext = iseq[k + 1]
   if going
-* the integration starts (rst_b high) within 3 clocks: out may still hold the last
-* calibration decision at lock, and is not this integration's crossing
+* start within 3 clocks; out at lock may hold the last
+* calibration decision, not this crossing
     let tcap = time[length(time) - 1] + 60e-9
     set tcaps = $&tcap
     stop when v(xch.rst_b) > $vh

@@ -1,16 +1,4 @@
-* charge: the comparator's switched charge a cycle and the channel's power at trim codes 0, 64, 127
-* The channel's blocks as after lock, without the FSM: the trim buses and cal (= 0) driven
-* from bench levels through their line drivers, as in benches/trim.sp; the clock buffer with
-* its gated output (aucal_clkgate, cal low: the refresh clock held high); the pixel held in
-* reset on its column sink, so col sits at its reset level, a step above vth (each clock
-* decides col > vth, as in integration); the output latch with the NOR3 and 5 fF on q.
-* Each block has its own supply, all at vdd. Per code, one transient with steps of at
-* most 0.2 ns: three clocks to settle, three clocks averaged (50 to 110 ns), then the clock
-* held low from 125 ns and the static current averaged over 140 to 160 ns.
-*   q_cmp_codeC_fC      comparator core supply, (clocked - static) current x 20 ns
-*   q_channel_codeC_fC  all supplies, the same (core, clock buffer, lines, latch, rest)
-*   channel_codeC_uW    all supplies' power in the clocked window, the 1 uA bias
-*                       reference included: the channel's analog power at that code
+* charge: switched charge and channel power at trim codes 0, 64, 127
 .include $ROOT/cells/aucal_channel.spice
 
 Vdd vdd 0 {vdd}
@@ -30,17 +18,17 @@ Xpa vdd 0 rstb sel col pd pixel
 Xccol col 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 Vstep stepn 0 {step}
 Rstep stepn 0 1meg
-* threshold: col's reset level - step, through 10 kohm with C_vth
+* threshold: 10 kohm, C_vth
 Vths vths 0 dc 0.6
 Rth vths vth 10k
 Xcvth vth 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-* clock: 50 MHz, 200 ps edges, 100 ohm, held low from 125 ns
+* clock, held low from 125 ns
 Vck ck0 0 pulse(0 {vdd} 10n 200p 200p 9.8n 20n)
 Vcken cken 0 pwl(0 1 125n 1 125.1n 0)
 Bck ckr 0 V = v(ck0) * v(cken)
 Rck ckr ckin 100
 Xck vddk 0 ckin cal clk clkb clkg aucal_clkgate
-* cal = 0 (operation); trim buses as the logic decodes them (aucal_line drivers)
+* cal = 0; trim buses as decoded
 Vcal rcal 0 dc 0
 Xlc vddb 0 rcal cal calb aucal_line
 Vrs rs 0 dc 0
@@ -69,7 +57,7 @@ Xln3 vddb 0 rn3 tn3 tnb3 aucal_line
 Xln2 vddb 0 rn2 tn2 tnb2 aucal_line
 Xln1 vddb 0 rn1 tn1 tnb1 aucal_line
 Xln0 vddb 0 rn0 tn0 tnb0 aucal_line
-* the comparator (its clk pin on the gated clock, as in the channel) and the output latch
+* comparator (clk pin on clkg) and latch
 Xcmp vddc 0 clkg clkb clkb vth col cal calb cal ts tp5 tp4 tp3 tp2 tp1 tp0 tn5 tn4 tn3 tn2 tn1 tn0
 + vbp outp outn comparator
 Xol vddl 0 outp outn q qb outlatch

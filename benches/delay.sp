@@ -1,23 +1,4 @@
-* delay: clock-to-q of the comparator and output latch, and q glitches on repeated decisions
-* clk_to_out_ns: from the clock pin (ckin, before aucal_clkbuf) crossing vdd/2 on its rising
-* edge to q crossing vdd/2, at codes 0, 64 and 127, overdrive +/-10 mV about that code's
-* own offset, previous decision opposite: one evaluation at the opposite overdrive, then col
-* steps (during reset) and settles for 25 ns (the clock held low), then the timed edge.
-* clk_to_out_1mV_ns: the same at +/-1 mV (R7). Vos(code): a 10-step bisection over +/-250 mV
-* of single decisions, then for each history a 6-step bisection over +/-2 mV (0.06 mV) of
-* the timed edge itself, since the offset moves with the previous decision by up to ~2 mV. Printed
-* per case: t_cCODE_pos_ns, t_cCODE_neg_ns (10 mV), t1mV_cCODE_pos_ns, t1mV_cCODE_neg_ns
-* (1 mV); pos: q rises.
-* q_glitch_pct: at code 64, the same decision repeated for 8 clocks at 0.1 mV and at
-* 10 uV overdrive of both signs (50 MHz clock); the largest excursion of q and of qb from
-* the held level over clocks 5..8, in % of vdd. Vos for this (offset_rep_c64_mV): a
-* 12-step bisection (2.4 uV) over +/-5 mV on the eighth of eight decisions at 50 MHz, so the kick
-* history is that of repeated clocks (it has settled to ~0.2% by then). Only cycles whose
-* decision equals the previous one are glitch cycles (R5: q or qb moving while the decision
-* stays); a decision that genuinely flips at 10 uV is not a glitch. q_glitch_cycles counts
-* them; with none, q_glitch_pct is not printed (the row fails).
-* Inputs, bias, clock and lines as in benches/trim.sp (vth: 10 kohm + ~50 fF MIM; col: 25 kohm
-* + ~50 fF MIM, a bench source like the follower's output resistance; vbp from aucal_bias).
+* delay: clock to q, and q glitches on repeated decisions
 .include $ROOT/cells/aucal_channel.spice
 
 Vdd vdd 0 {vdd}
@@ -43,7 +24,7 @@ Xccol col 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 Vck ckr 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)
 Rck ckr ckin 100
 Xck vdd 0 ckin clk clkb aucal_clkbuf
-* cal = 0 (operation); trim buses as the logic decodes them (aucal_line drivers)
+* cal = 0; trim buses as decoded
 Vcal rcal 0 dc 0
 Xlc vdd 0 rcal cal calb aucal_line
 Vhl rhl 0 dc 0
@@ -78,7 +59,7 @@ Xln0 vdd 0 rn0 tn0 tnb0 aucal_line
 Xcmp vdd 0 clk clkb clkb vth col cal calb hl ts tp5 tp4 tp3 tp2 tp1 tp0 tn5 tn4 tn3 tn2 tn1 tn0
 + vbp outp outn comparator
 Xol vdd 0 outp outn q qb outlatch
-* q's load in the channel: a NOR3 input and a few fF of wire
+* q load: NOR3 input, wire
 Xnq q 0 0 0 0 vdd vdd nqo sky130_fd_sc_hd__nor3_1
 Xcq q 0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 .save v(q) v(qb) v(ckin) v(cola) v(stepn) v(vdd)
@@ -92,7 +73,7 @@ alter vths dc = vthv
 let vdv = v(vdd)
 let half = vdv/2
 set halfs = "$&half"
-* delay_edges_only (set by signoff/comparator.toml): the 10 mV edges alone, for its one row
+* delay_edges_only (signoff/comparator.toml): 10 mV edges only
 let full = 1
 if $?delay_edges_only
   let full = 0
@@ -146,7 +127,7 @@ while i < 3
   alter vrn4 dc = vv
   let vv = bit[5]*(vdv - sc)
   alter vrn5 dc = vv
-* this code's offset, coarse: single decisions at 5 ns from the operating point (0.5 mV)
+* coarse offset: single decisions, 0.5 mV
   alter @vck[pulse] = [ 0 $&vdv 5n 200p 200p 9.8n 20n ]
   let lo = -0.25
   let hi = 0.25
@@ -176,10 +157,8 @@ while i < 3
   if c = 64
     let vosm = vosc
   end
-* timed decisions: edge at 5 ns at 10 mV the other way, col steps at 20 ns, timed edge at
-* 45 ns (25 ns: over 5 time constants of the col source with C_col and C_loc). The offset
-* for this history: a 6-step bisection of the timed edge's decision over vosc +/- 2 mV
-* (0.06 mV); then the timed edges at 10 mV and at 1 mV.
+* timed edge at 45 ns, col stepped at 20 ns: 25 ns is over 5 time
+* constants of the col source with C_col and C_loc
   alter @vck[pulse] = [ 0 $&vdv 5n 200p 200p 9.8n 40n ]
   let sgn = 1
   while sgn > -2
@@ -327,9 +306,7 @@ if full
       let vc = vthv + vosr - sgn*od
       alter @vcs[pwl] = [ 0 $&vc 1 $&vc ]
       tran 0.1n 165n
-  * clocks 5..8 (edges at 85, 105, 125, 145 ns): a cycle counts when its decision (q 0.5 ns
-  * before the next edge) equals the previous one (q 0.2 ns before its own edge); the levels
-  * go to strings before the plot is destroyed, as above
+  * clocks 5..8; levels kept as strings before destroy
       meas tran qp0 find v(q) at=84.8n
       meas tran qd0 find v(q) at=104.5n
       meas tran qn0 min v(q) from=85n to=104.5n

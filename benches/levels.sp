@@ -1,36 +1,12 @@
 * levels: DC sweep of pixel, select and column sink; the threshold step's margins
-* A: pixel in reset (rst_b low from the level above's NOR3), on its sink: col_reset_V.
-* B: pixel with pd driven by a bench source (reset off), on its sink; pd swept from
-*    0 V up to vdd: col vs pd, the sink current vs col, C at pd (AC), follower output
-*    resistance at col (AC).
-* C: pixel released from reset with 10 nA from pd to vss (bench current source):
-*    the charge from reset release to the pd voltage where col = vth = col_reset - step.
-* Figures (schematic):
-*  col_reset_V   col of the pixel in reset (A)
-*  compliance_V  col where the sink current has fallen 1% below its value at col_reset_V (B)
-*  sel_vds_reset_mV  the select's drain-source drop with the pixel in reset (A): triode if a few mV
-*  margin_mV     (col_reset_V - step - 50 mV) - compliance_V
-*  gain_sf       dcol/dpd over the first 50 mV below reset (B)
-*  gain_mid      dcol/dpd over +/-25 mV of col around col_reset - step/2 (B)
-*  col_slow_mV   pd drop needed for the first 20 mV of col drop, less 20 mV / gain_mid (B)
-*  pd_cross_V    pd where col = col_reset - step (B)
-*  dark_fA       net leakage discharging pd at pd_cross_V, reset off (junction, reset PMOS)
-*  C_pd_fF       small-signal C at pd with pd at vdd, reset off, follower running (B, 100 kHz)
-*  q_cross_fC    charge from reset release (rst_b at vdd/2) to pd = pd_cross_V, at 10 nA (C)
-*  c_avg_fF      q_cross / (pd just after release - pd_cross_V)  (C)
-*  t_10nA_us, t_1nA_us  q_cross over 10 nA and 1 nA (leakage is fA: negligible)
-*  rout_col_kohm follower + sink output resistance at col with pd at reset level (B, 1 kHz)
-*  t_reset_ns    rst_b falling to pd within 1 mV of vdd, from pd = 1.0 V (E); the reset
-*                must fit in the ~20 ns that out holds rst_b low
-*  c_col_px_fF   C that one pixel (selected, pd at vdd) adds at col (D, 100 kHz)
 .include $ROOT/cells/aucal_bias.spice
 
 Vdd vdd 0 {vdd}
-* the threshold step from cells/aucal_bias.spice, read as a node voltage
+* step as a node voltage
 Vstep stepn 0 {step}
 Rstep stepn 0 1meg
 
-* --- A ---------------------------------------------------------------------------------
+* --- A: pixel in reset ----------------------------------------------------------------
 Iba vdd iba 1u
 Rba vdd iba 100meg
 Xba vdd 0 iba vbpa aucal_bias
@@ -40,7 +16,7 @@ Rpxa vdd pxa 1k
 Rsela vdd sela 1k
 Xpa vdd 0 rstba sela cola pda pixel
 
-* --- B ---------------------------------------------------------------------------------
+* --- B: pd swept ----------------------------------------------------------------------
 Ibb vdd ibb 1u
 Rbb vdd ibb 100meg
 Xbb vdd 0 ibb vbpb aucal_bias
@@ -52,7 +28,7 @@ Xpb vdd 0 rstbb selb colb pdb pixel
 Vpd pdb 0 dc {vdd} ac 0
 Icol 0 colb dc 0 ac 0
 
-* --- C ---------------------------------------------------------------------------------
+* --- C: release at 10 nA --------------------------------------------------------------
 Ibc vdd ibc 1u
 Rbc vdd ibc 100meg
 Xbc vdd 0 ibc vbpc aucal_bias
@@ -64,15 +40,14 @@ Rselc vdd selc 1k
 Xpc vdd 0 rstbc selc colc pdc pixel
 Iph pdc 0 10n
 
-* --- D: the pixel alone, col held at col_reset_V by a bench source (2 uA through the follower)
-* ---------------------------------------------------------------------------------
+* --- D: pixel alone, col held at col_reset_V -------------------------------------------
 Xnord 0 0 0 0 0 vdd vdd rstbd sky130_fd_sc_hd__nor3_1
 Rseld vdd seld 1k
 Xpd vdd 0 rstbd seld cold pdd pixel
 Vpdd pdd 0 dc {vdd}
 Vcold cold 0 dc 1 ac 0
 
-* --- E: reset from a discharged pd (1.0 V, below every corner's crossing) ------------
+* --- E: reset from pd at 1.0 V ---------------------------------------------------------
 Vpxe pxse 0 pulse(0 {vdd} 5n 200p 200p 1 2)
 Rpxe pxse pxe 100
 Xnore pxe 0 0 0 0 vdd vdd rstbe sky130_fd_sc_hd__nor3_1
@@ -88,10 +63,9 @@ Xse vdd 0 ibe cole colsink
 .control
 set num_threads=1
 option noinit
-* gmin 1e-15 S (default 1e-12 S sits across every junction: ~1 pA at pd, an artefact that
-* would swamp the real fA leakage at 27 C)
+* gmin 1e-15 S: the default 1e-12 S puts ~1 pA at pd, above the fA leakage
 option gmin=1e-15
-* ---- A: reset level; keep results as variables (vectors stay in their plot)
+* ---- A: reset level; results as variables (vectors stay in their plot)
 op
 let colr = v(cola)
 let vlow = colr - v(stepn) - 0.05

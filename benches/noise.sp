@@ -1,27 +1,4 @@
 * noise: input-referred noise of the comparator, an ESTIMATE from .noise
-* ngspice has no periodic noise analysis and its devices are silent in a transient, so
-* the noise of this clocked circuit is estimated in three passes:
-* 1. op: the column reset level; vth = col_reset - step, both inputs at vth, code 64.
-* 2. transient (50 MHz clock, col 1 mV below vth): the integration time T_int, from clkb
-*    falling through vdd/2 to the first comparator output reaching 0.1 vdd (the latch
-*    takes over; the noise that counts is integrated before that).
-* 3. .noise about a frozen integration-phase operating point: clock held high (tail on),
-*    outputs held near 0 V through 1 kohm each, output v(outp,outn), input the col bench
-*    source. The equivalent input density S_eq is the output density divided by the gain
-*    at 1 MHz (below the corner of the source resistors with C_loc, so noise made behind
-*    that RC is not blown up by it): it holds the col and vth source resistors and the
-*    transmission gates (their noise shaped by C_loc, as it reaches the pair), the pair,
-*    and the latch's devices (pessimistic: while integrating the loads are capacitors, not
-*    the held cross PMOS). Integrating over T_int weights the density by sinc^2(pi f T_int):
-*    input_rms_mV = sqrt( integral from 1 kHz to 10 GHz of S_eq(f) sinc^2(pi f T_int) df ).
-* 4. the sample: .noise with the clock low (sampling TGs on, tail off), the noise of
-*    inp - inn integrated over all frequencies: kT/C of C_loc behind the TGs and sources
-*    (sample_rms_mV). The inputs are sampled and float during evaluation, so this is the
-*    noise a decision sees from the input network; pass 3 holds the TGs on (mode 1: the
-*    sampling gates from a bench B-source) to reach the pair through the input, so it
-*    counts the source and TG noise once more: input_rms_mV = sqrt(pass 3^2 + pass 4^2)
-*    is pessimistic.
-* Also printed: integration_rms_mV, t_int_ns and the density at 100 MHz (in_100M_nV_rtHz).
 .include $ROOT/cells/aucal_channel.spice
 
 Vdd vdd 0 {vdd}
@@ -45,14 +22,14 @@ Rcol cols col 25k
 Xccol col 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * clock
 Vck ckr 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)
-* pass 3 holds the clock high (tail on) for the noise operating point
+* pass 3: clock held high
 Rck ckr ckin 100
 Xck vdd 0 ckin clk clkb aucal_clkbuf
-* sampling TG gates: from the clock (mode 0), or held on with the tail on (mode 1, pass 3)
+* sampling gates: clock (mode 0) or on (mode 1, pass 3)
 Vmode mode 0 dc 0
 Bsmp smpx 0 V = v(clkb) * (1 - v(mode)) + v(vdd) * v(mode)
 Bckx clkx 0 V = v(clk) * (1 - v(mode))
-* cal = 0 (operation); trim buses as the logic decodes them (aucal_line drivers)
+* cal = 0; trim buses as decoded
 Vcal rcal 0 dc 0
 Xlc vdd 0 rcal cal calb aucal_line
 Vhl rhl 0 dc 0
@@ -87,11 +64,10 @@ Xln0 vdd 0 rn0 tn0 tnb0 aucal_line
 Xcmp vdd 0 clkx clkb smpx vth col cal calb hl ts tp5 tp4 tp3 tp2 tp1 tp0 tn5 tn4 tn3 tn2 tn1 tn0
 + vbp outp outn comparator
 Xol vdd 0 outp outn q qb outlatch
-* q's load in the channel: a NOR3 input and a few fF of wire
+* q load: NOR3 input, wire
 Xnq q 0 0 0 0 vdd vdd nqo sky130_fd_sc_hd__nor3_1
 Xcq q 0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-* pass 3 only: the outputs held near 0 through 1 kohm each (the integration phase: the
-* cross PMOS conduct into outputs that have not risen yet); open (1 Tohm) in pass 2
+* outputs: 1 kohm to ground in pass 3, open (1 Tohm) in pass 2
 Rhp outp 0 1e12
 Rhn outn 0 1e12
 .save v(q) v(clkb) v(cola) v(stepn) v(vdd) v(outp) v(outn)
@@ -160,8 +136,7 @@ let d100 = sn[k]*1e9
 set rints = "$&rint"
 set tnss = "$&tns"
 set d100s = "$&d100"
-* pass 4: the sample itself: clock low (tail off, sampling TGs on), the noise of inp - inn
-* over all frequencies (kT/C of C_loc through the TGs and sources)
+* pass 4: the sample, clock low: kT/C of C_loc
 setplot const
 alter vmode dc = 0
 alter @vck[pulse] = [ 0 0 0 1n 1n 1 2 ]
@@ -169,7 +144,7 @@ alter vck dc = 0
 alter rhp = 1e12
 alter rhn = 1e12
 noise v(xcmp.inp,xcmp.inn) vcs dec 20 1k 100g
-* the current plot is now this run's integrated noise (onoise_total in V rms)
+* current plot: integrated noise (onoise_total, V rms)
 let rsmp = onoise_total*1000
 let rint = $rints
 let tns = $tnss

@@ -1,33 +1,4 @@
 aucal-expo power bench: analog supply power over 25 clocks of integration at 3 nA, after lock
-* The whole channel with its 50 MHz clock, one transient with steps of at most 0.2 ns (R14).
-* The FSM is held in reset while the column's reset level is read and the threshold set
-* (col reset - step); then reset is released, the channel calibrates and the pixel
-* integrates at 3 nA. Each block has its own supply (aucal_channel_pwr), all at vdd.
-* analog_uW: the average power of all supplies over the 25 clock periods that start two
-* periods after done rises (the 1 uA bias reference is fed from vdd; the bench's clock
-* driver is not). Then the clock is held low: static_uW is the power without the clock
-* (0.1 us after 50 ns to settle), and switched_charge_fC = (clocked - static supply
-* current) x 20 ns (switched_cap_fF = that over vdd; R8). Where that charge goes, in fC a
-* cycle, supply by supply (exact) or node by node (the sweep below):
-*   q_int_fC     integration nodes dip and din (the trim arrays, the pair's drains, wires)
-*   q_out_fC     comparator outputs outp and outn (the output latch's input gates included)
-*   q_tail_fC    tail node s (the pair's sources and channels). nt is not reset: it lends
-*                charge to s as the clock rises and the tail source refills it, so its own
-*                charge is counted in s
-*   q_clock_fC   clock buffer supply: clk, clkb, clkg with all their gates and wires
-*   q_bus_fC     trim and cal line drivers' supply (after lock the lines stand still)
-*   q_latch_fC   output latch supply (its input inverters' crossover, its own nodes)
-*   q_rest_fC    pixel, column sink, bias and NOR3 supply
-*   q_remainder_fC  switched_charge_fC less the seven above: the core's charge that the
-*                node sweep does not place (the latch's crossover, kicks on the inputs)
-*   q_core_fC    the comparator core's own supply, for reference
-* Node sweep: after the static window (the comparator in reset), each node is driven from a
-* source along a triangle from its reset level to its level at the end of an evaluation in
-* the clocked window and back, 10 ns each way; dip, din, s and the output that ends high
-* together, and the output that only peaks (to its highest level there) alone 30 ns later.
-* Half the difference of the source's charge out and back is the node's charge over its
-* swing: conduction through the resets is equal both ways and cancels. The sweep's times
-* are fixed (tsweep), after the static window. trim_code: the calibrated code.
 .include $ROOT/cells/aucal_channel.spice
 .model aucal_cal_model d_cosim simulation="$ROOT/build/cosim/aucal_cal_cosim.so" delay=100p
 
@@ -37,7 +8,7 @@ Vddc vddc 0 {vdd}
 Vddk vddk 0 {vdd}
 Vddb vddb 0 {vdd}
 Vddl vddl 0 {vdd}
-* clock: 50 MHz, 200 ps edges, 100 ohm; cken = 0 holds it low
+* clock; cken = 0 holds it low
 Vclk ck0 0 pulse(0 {vdd} 10n 200p 200p 9.8n 20n)
 Vcken cken 0 dc 1
 Bclk clks 0 V = v(ck0) * v(cken)
@@ -61,9 +32,8 @@ Xch vdd vddc vddk vddb vddl 0 clk vth ibias rst_n cal_en px_rst sel pd out done
 Vstepref nstep 0 {step}
 Vtsw tswn 0 {tsweep}
 
-* node sweep: two triangles 0 -> 1 -> 0 (10 ns, 1 ns flat, 10 ns), A at tsweep and B 30 ns
-* later; the source of each node runs from its reset level (Ve) to its far level (Vf) and
-* back, along A (nodes that swing past vdd/2) or B (the others); selA/selB pick one
+* node sweep: triangles A at tsweep, B 30 ns later; each node's source
+* runs Ve -> Vf -> Ve along A or B (Vsa<node> picks)
 Vtria tria 0 pulse(0 1 {tsweep} 10n 10n 1n 1)
 Vtrib trib 0 pulse(0 1 {tsweep + 30n} 10n 10n 1n 1)
 Vswon swon 0 pulse(0 1 {tsweep - 5n} 0.1n 0.1n 1 2)
@@ -123,8 +93,7 @@ stop when v(done) > $vh
 resume
 delete all
 let tdone = time[length(time) - 1]
-* 25 clocks from two periods after done, then the clock held low: 50 ns to settle,
-* 0.1 us of static current
+* windows: 25 clocks, 50 ns settle, 0.1 us static
 let t1 = 20e-9 * (floor((tdone - 10e-9) / 20e-9) + 2) + 10e-9
 let t2 = t1 + 0.5e-6
 let t3 = t2 + 0.05e-6
@@ -150,8 +119,8 @@ let n_din = v(xch.xcmp.din)
 let n_outp = v(xch.outp)
 let n_outn = v(xch.outn)
 let n_s = v(xch.xcmp.s)
-* e: reset level now; end: level at the end of the window's last evaluation; f: end, or
-* for a node that ends near its reset level, its extreme in the window
+* e: reset level; f: level at the window's last evaluation,
+* or the extreme in the window for a node that ends near e
 let tend = t2 - 10.1e-9
 foreach nd dip din outp outn s
   meas tran vlo min n_$nd from=$&t1 to=$&t2

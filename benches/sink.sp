@@ -1,17 +1,10 @@
 * sink: column sink compliance against the pixel's reset level (DC)
-* compliance_V: the col voltage where the sink current has fallen 1% below its value
-*   at the column reset level (col swept up from 0 V, first crossing).
-* col_reset_V: col of the real pixel in reset (pd held at vdd by the reset PMOS through
-*   the kit NOR3 of the level above), loaded by its own sink.
-* compliance_margin_mV: (col_reset_V - step - 50 mV) - compliance_V, i.e. the follower's
-*   lowest output minus the compliance. i_sink_uA: sink current at that lowest output.
-* The next stage on col (comparator TG, C_col) draws no DC current, so DC needs no model of it.
 .include $ROOT/cells/aucal_bias.spice
 
 Vdd vdd 0 {vdd}
 
 * --- A: pixel in reset on its column sink --------------------------------------------
-* ibias: 1 uA bench source with 100 Mohm in parallel
+* ibias: 1 uA, 100 Mohm
 Iba vdd iba 1u
 Rba vdd iba 100meg
 Xba vdd 0 iba vbpa aucal_bias
@@ -29,7 +22,7 @@ Xbb vdd 0 ibb vbpb aucal_bias
 Xsb vdd 0 ibb colb colsink
 Vcol colb 0 dc 0
 
-* the threshold step from cells/aucal_bias.spice, read as a node voltage
+* step as a node voltage
 Vstep stepn 0 {step}
 Rstep stepn 0 1meg
 
@@ -40,7 +33,7 @@ set num_threads=1
 op
 let colr = v(cola)
 let vlow = colr - v(stepn) - 0.05
-* keep the operating-point results as variables: vectors stay in the op plot
+* op results as variables: vectors stay in the op plot
 set colr_s = "$&colr"
 set vlow_s = "$&vlow"
 let vbpv = v(vbpa)

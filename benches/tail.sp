@@ -1,15 +1,4 @@
-* tail: saturation margin of the comparator's tail current source while it evaluates
-* sat_margin_mV: min over the integration window of (Vsd - Vdsat) of the tail source XMcs
-* (pfet_01v8, gate at vbp, source at vdd, drain at node nt), both inputs at the follower's
-* lowest output (vth - 50 mV, the locked row); sat_margin_vth_mV: both inputs at vth.
-* Vdsat is the model's own saturation voltage (BSIM4 vdsat) of a bench replica of one tail
-* finger at the tail's gate voltage and its least Vsd in the window, so it holds on the
-* extracted netlist too (whose devices are renumbered). Window: the second evaluation, from clkb falling through 0.1 vdd (the
-* clocked switch conducts) until either comparator output reaches 0.65 vdd (the output
-* latch trips: the decision is taken). col sits 1 mV below vth (a defined decision, the slowest there is
-* short of a tie), code 64. vth: pass 1 sets vth = col_reset - step; the threshold pin and
-* col are then driven through 10 kohm and 25 kohm with their ~50 fF MIM capacitors.
-* Also printed: the tail's Vsd at the end of the window and Vdsat, for each case.
+* tail: tail source saturation margin in evaluation
 .include $ROOT/cells/aucal_channel.spice
 
 Vdd vdd 0 {vdd}
@@ -35,7 +24,7 @@ Xccol col 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 Vck ckr 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)
 Rck ckr ckin 100
 Xck vdd 0 ckin clk clkb aucal_clkbuf
-* cal = 0 (operation); trim buses as the logic decodes them (aucal_line drivers)
+* cal = 0; trim buses as decoded
 Vcal rcal 0 dc 0
 Xlc vdd 0 rcal cal calb aucal_line
 Vhl rhl 0 dc 0
@@ -70,13 +59,12 @@ Xln0 vdd 0 rn0 tn0 tnb0 aucal_line
 Xcmp vdd 0 clk clkb clkb vth col cal calb hl ts tp5 tp4 tp3 tp2 tp1 tp0 tn5 tn4 tn3 tn2 tn1 tn0
 + vbp outp outn comparator
 Xol vdd 0 outp outn q qb outlatch
-* q's load in the channel: a NOR3 input and a few fF of wire
+* q load: NOR3 input, wire
 Xnq q 0 0 0 0 vdd vdd nqo sky130_fd_sc_hd__nor3_1
 Xcq q 0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 .save v(q) v(clkb) v(cola) v(stepn) v(vdd) v(outp) v(outn) v(xcmp.nt) v(vbp)
 + @m.xrep.msky130_fd_pr__pfet_01v8[vdsat]
-* replica of one tail finger (pfet_01v8 W=2 L=0.5, as XMcs's fingers), biased apart by two
-* bench sources at the tail's Vsg and Vsd: its model Vdsat is the tail's, on any netlist
+* tail-finger replica at the tail's Vsg and Vsd: its Vdsat on any netlist
 Vgr gr 0 dc 0.5
 Vdr dr 0 dc 1.0
 Xrep dr gr vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,19 +1,4 @@
 * trim: comparator offset against the trim code
-* Vos(c) = the col - vth at which the decision flips (q = 1 when col < vth + Vos), found
-* by bisection to 0.0625 mV at each measured code: over +/-128 mV (12 steps) at codes 0
-* and 15, then over a window about the offset that the codes so far predict (+/-4 mV, 7
-* steps, at an adjacent code; +/-8 mV, 8 steps, beyond), searched again over +/-128 mV
-* when the result lands at the window's edge. Each trial is a
-* transient of two clock periods from the operating point; the second decision is read at
-* q (the first, from the operating point's latch states, strays by up to 1 mV).
-* Codes: 0, 15, 16, 31, 32, 62, 63, 64, 65, 95, 96, 111, 112, 127 (the carries of both
-* arrays and the sign step 63 -> 64). span_pos_mV = Vos(127) - Vos(64), span_neg_mV =
-* Vos(64) - Vos(0); lsb_mV = max(span_pos/63, span_neg/64); monotonic = 1 when Vos rises at
-* every measured step; dnl_lsb = largest |step/LSB - 1| over the adjacent pairs;
-* half_lsb = the half unit's shift at code 64 (hl = 1) over the 63 -> 64 step.
-* vth: col reset level (a pixel in reset on its sink) - step, through 10 kohm with ~50 fF;
-* col: a bench source through 25 kohm (the follower's output resistance) with ~50 fF.
-* vbp from aucal_bias; clock 100 ohm, 200 ps edges, into aucal_clkbuf; lines by aucal_line.
 .include $ROOT/cells/aucal_channel.spice
 
 Vdd vdd 0 {vdd}
@@ -39,7 +24,7 @@ Xccol col 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 Vck ckr 0 pulse(0 {vdd} 1n 200p 200p 9.8n 20n)
 Rck ckr ckin 100
 Xck vdd 0 ckin clk clkb aucal_clkbuf
-* cal = 0 (operation); trim buses as the logic decodes them (aucal_line drivers)
+* cal = 0; trim buses as decoded
 Vcal rcal 0 dc 0
 Xlc vdd 0 rcal cal calb aucal_line
 Vhl rhl 0 dc 0
@@ -74,7 +59,7 @@ Xln0 vdd 0 rn0 tn0 tnb0 aucal_line
 Xcmp vdd 0 clk clkb clkb vth col cal calb hl ts tp5 tp4 tp3 tp2 tp1 tp0 tn5 tn4 tn3 tn2 tn1 tn0
 + vbp outp outn comparator
 Xol vdd 0 outp outn q qb outlatch
-* q's load in the channel: a NOR3 input and a few fF of wire
+* q load: NOR3 input, wire
 Xnq q 0 0 0 0 vdd vdd nqo sky130_fd_sc_hd__nor3_1
 Xcq q 0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 .save v(q) v(cola) v(stepn) v(vdd)
@@ -146,7 +131,7 @@ while i < 14
   alter vrn4 dc = vv
   let vv = bit[5]*(vdv - sc)
   alter vrn5 dc = vv
-* search window: full at the first two codes, else about the line through the codes so far
+* search window: full, then about the line so far
   let wfull = 1
   let ctr = 0
   let nstep = 12
@@ -271,9 +256,8 @@ while j < 14
   end
   let j = j + 1
 end
-* DNL over the adjacent measured pairs, each on its own side's LSB: 15-16, 31-32 (the
-* col side's largest carry), 62-63, 63-64 (sign unit against the first vth-side unit, on
-* the mean LSB), 64-65, 95-96 (the vth side's largest carry), 111-112
+* DNL over adjacent measured pairs, each on its side's LSB;
+* 63-64 (sign unit against the first vth-side unit) on the mean LSB
 let dnl = abs((vos[2]-vos[1])/lsbn - 1)
 let d2 = abs((vos[4]-vos[3])/lsbn - 1)
 if d2 > dnl

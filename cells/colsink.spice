@@ -1,15 +1,8 @@
-* colsink: 2.0 uA column current sink for the pixel's source follower.
-* 1 uA into ibias -> 1:2 self-cascode NMOS mirror. Each unit stack is a long bottom device
-* and a wider, shorter top device, both gates on ibias; the top is 32x stronger (W/L), so the
-* bottom sits near the edge of saturation (~0.2 V at tt) and the stack needs only ~0.25 V at col
-* (compliance, slow_cold) while its gain keeps the output resistance at 70..90 MOhm (schematic, corners).
-* The input stack is a diode at ibias: ibias alone is the mirror's reference, and the level
-* above mirrors it again (aucal_bias) with the same unit stack.
-* Ratio 1:2 by repeated unit stacks (no m=), so each copy has its own mismatch.
+* colsink: 2 uA column sink, 1:2 self-cascode mirror
 .subckt colsink vdd vss ibias col
 * input unit stack, diode-connected at ibias (1 uA)
-Xinb x0 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ bottom: W/L 1/8, long for matching and output resistance, sets the current
-Xint ibias ibias x0 vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ top: W/L 8/2 = 32x the bottom, so the bottom rests near the edge of saturation (~0.2 V)
+Xinb x0 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ bottom: long for matching and output resistance
+Xint ibias ibias x0 vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ top: 32x the bottom, which sits near saturation
 * output: two unit stacks in parallel at col (2 x 1 uA)
 Xo1b x1 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ copy 1 bottom, equal to the input's
 Xo1t col ibias x1 vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ copy 1 top (cascode), equal to the input's

@@ -1,22 +1,13 @@
-* comparator: PMOS StrongARM, sampled inputs, one-sided MOS-capacitor trim on each integration node.
-*
-* clkb high resets (dip, din, outp, outn, s to vss), clkb low evaluates; smp high
-* samples the inputs. outp resolves high when col < vth + Vos.
-* Trim, decoded by the logic from the code c: c >= 64 loads din (vth side) with tn = c - 64
-* units; c <= 63 loads dip (col side) with tp = 63 - c units and the sign unit ts, so Vos
-* rises one unit a code over all 128 codes. hl (= cal): about half a unit on dip (R2).
+* comparator: PMOS StrongARM, sampled inputs, one-sided trim
 
-* trim unit: PMOS capacitor, gate on the node, channel to its bus line (n-well at vdd).
-* Line high: channel on (about 0.5 fF); line low: off. No junction on the node.
+* trim unit: PMOS capacitor, on (~0.5 fF) with its line high
 .subckt comparator_unit a g vdd
 XM g a g vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 $ minimum device: the smallest step; diffusions shared in the row
 .ends comparator_unit
 
 .subckt comparator vdd vss clk clkb smp vth col cal calb hl ts tp5 tp4 tp3 tp2 tp1 tp0
 + tn5 tn4 tn3 tn2 tn1 tn0 vbp outp outn
-* input network: cal puts col (cal = 0) or vth (cal = 1) on m; a sampling switch puts m on
-* inp while smp (clkb in the channel) is high, so in evaluation both gates float on
-* equal C_loc and see neither line: calibration and operation decide alike (R1, R9).
+* input network: sampled; gates float in evaluation (R1, R9)
 XTsn col calb m vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ series TG n: R_TG ~10 kohm
 XTsp col cal m vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ series TG p
 XThn vth cal m vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ shunt TG n, equal
@@ -25,19 +16,19 @@ XTdn vth vdd mn vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2
 XTdp vth vss mn vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ dummy TG p, on
 XTon vth vss mn vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ dummy TG n, off
 XTop vth vdd mn vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ dummy TG p, off
-XSpn m smp inp vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 $ sampling switch: NMOS alone passes the inputs near vth (<= vdd - 0.7 V); ~5 kohm: C_loc settles in ~1 ns
+XSpn m smp inp vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 $ sampling switch: NMOS alone (inputs near vth); C_loc settles in ~1 ns
 XSnn mn smp inn vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 $ sampling switch, equal
-XClp inp vss sky130_fd_pr__cap_mim_m3_1 W=8 L=8 $ C_loc ~130 fF: 2x the pair's gate, so the common kick stays well inside the pair's range
+XClp inp vss sky130_fd_pr__cap_mim_m3_1 W=8 L=8 $ C_loc ~130 fF: 2x the pair's gate, small common kick
 XCln inn vss sky130_fd_pr__cap_mim_m3_1 W=8 L=8 $ C_loc, equal
-* tail: current source at vbp, clocked switch below it
-XMcs nt vbp vdd vdd sky130_fd_pr__pfet_01v8 W=80 L=0.5 nf=40 ad=11.6 as=11.6 pd=103.2 ps=103.2 $ 40 fingers of the bias diode (W=2 L=0.5): ~40 uA; L=0.5 keeps it saturated at slow_cold
+* tail: source and clocked switch
+XMcs nt vbp vdd vdd sky130_fd_pr__pfet_01v8 W=80 L=0.5 nf=40 ad=11.6 as=11.6 pd=103.2 ps=103.2 $ 40 fingers of the bias diode, ~40 uA; L=0.5: saturated at slow_cold
 XMsw s clkb nt vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=2 ad=0.87 as=1.74 pd=7.2 ps=13.8 $ clocked switch: < 0.1 V drop at 40 uA
 * input pair: lvt, body at vdd
 XM1 dip inp s vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=8 ad=2.32 as=3.488 pd=24 ps=36 $ pair: its I/gm and the node set the LSB (0.72 to 1.22 mV drawn)
 XM2 din inn s vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=8 ad=2.32 as=3.488 pd=24 ps=36 $ pair
-XMd s vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=2 ad=0 as=1.44 pd=0 ps=9.44 $ pair dummies: one off finger of the pair's size at each end of its stripe; drain = the pair's end s regions (counted there)
+XMd s vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=2 ad=0 as=1.44 pd=0 ps=9.44 $ pair dummies: off end fingers; drains counted in XM1/XM2
 * latch
-XM3 outp outn dip vdd sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ cross PMOS: lvt, opens at a low node level; 1.5 um: less output load (R8)
+XM3 outp outn dip vdd sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ cross PMOS: lvt, opens at a low node; 1.5 um: less load (R8)
 XM4 outn outp din vdd sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ cross PMOS, equal
 XM5 outp outn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cross NMOS: regeneration; 1 um: less output load (R8)
 XM6 outn outp vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cross NMOS, equal
@@ -46,10 +37,8 @@ XM7 dip clkb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 p
 XM8 din clkb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset
 XM9 outp clkb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset
 XM10 outn clkb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset
-XMr s clkb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail node reset: each evaluation starts from the same s; minimum (R8)
-* half unit: a unit whose line hg floats in evaluation and is refreshed to hl in reset;
-* the unit in series with hg's own capacitance loads dip while hl is high: 0.6 unit in
-* the schematic, 0.8 drawn (hg's wiring; doc/failures.md)
+XMr s clkb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail node reset: same s each time; minimum (R8)
+* half unit: line hg refreshed to hl in reset, floating in evaluation
 XHA dip hg vdd comparator_unit
 XHS hg clkb hl vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 $ refresh TG n
 XHSP hg clk hl vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 $ refresh TG p
@@ -59,7 +48,7 @@ XHSNP hgn clk vss vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.0609 as=0.0609 
 * sign unit and its dummy
 XSP dip ts vdd comparator_unit
 XSN din vss vdd comparator_unit
-* wire loads: from the extracted netlist of the drawn core (build/extracted/comparator.spice)
+* wire loads: from the extraction only
 * trim arrays: bit k = 2^k units (XU<side><bit>_<index>)
 XUP0_00 dip tp0 vdd comparator_unit
 XUP1_00 dip tp1 vdd comparator_unit

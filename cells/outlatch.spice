@@ -1,8 +1,4 @@
-* outlatch: NAND SR output latch behind skewed input inverters.
-* q = 1 set by outp high, q = 0 by outn high, holds while both are low (comparator reset).
-* The input inverters trip at 0.56 vdd slow_cold, 0.62 tt, 0.67 fast_hot (DC, schematic),
-* above the common rise of both StrongARM outputs before they resolve (R5, guarded by the
-* delay bench's q_glitch_pct); 0.65 at slow_cold needed 3x the gate load (R8).
+* outlatch: NAND SR latch behind skewed inverters
 .subckt outlatch vdd vss outp outn q qb
 * skewed input inverters: strong lvt PMOS, weak long NMOS
 XIpp sb outp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.75 L=0.35 ad=0.22 as=0.22 pd=2.08 ps=2.08 $ strong pull-up: lvt, W/L 2.1
@@ -10,7 +6,7 @@ XIpn sb outp vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1.5 ad=0.1218 as=0.1218 pd
 XInp rb outn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.75 L=0.35 ad=0.22 as=0.22 pd=2.08 ps=2.08 $ as on outp: equal load on both comparator outputs
 XInn rb outn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on outp
 * NAND2: q = NAND(sb, qb)
-XQp1 q sb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND pull-up: drives the NOR3, a bridge and wire (~10 fF) in < 0.3 ns
+XQp1 q sb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND pull-up: ~10 fF load in < 0.3 ns
 XQp2 q qb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND pull-up
 XQn1 q sb qm vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pull-down, 2x a minimum inverter's
 XQn2 qm qb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pull-down

@@ -20,12 +20,12 @@ to the codes instead, and the residual grows to 1/2 to 3/2 LSB (up to about 2 mV
 Held for the plan. Fixed in the comparator: codes 64 to 127 load the vth-side
 integration node, codes 0 to 63 the col-side node (ones' complement), and the half-LSB
 load sits on the col-side node, the one that codes 0 to 62 load
-(``cells/comparator.spice``, header). The logic's convention matches: a majority of
-``cmp = 1`` (positive offset) clears the trial bit (``rtl/aucal_cal.sv``). Guard: the
-project's row ``offset_shorted`` (``cal.offset_shorted_mV <= 1.15``, LSB/2 plus DNL),
-10 seeds at every corner; the logic bench's residual check (the model of comparator and
-trim must place the half load on the same node) comes with the logic bench and is on
-``signoff/pending`` until then.
+(``cells/comparator.spice``; its design notes in ``doc/cells.md``). The logic's
+convention matches: a majority of ``cmp = 1`` (positive offset) clears the trial bit
+(``rtl/aucal_cal.sv``). Guard: the project's row ``offset_shorted``
+(``cal.offset_shorted_mV <= 1.15``, LSB/2 plus DNL), 10 seeds at every corner; the logic
+bench's residual check (the model of comparator and trim must place the half load on the
+same node) comes with the logic bench and is on ``signoff/pending`` until then.
 
 Case 2: the 50 mV allowance in the tail saturation row
 ------------------------------------------------------

@@ -1,9 +1,4 @@
-# rtl/Makefile.inc: rules for the calibration logic, included by the top Makefile and run
-# from the project root.
-#
-#   make cosim   build build/cosim/aucal_cal_cosim.so (Verilator via ngspice vlnggen) for
-#                the d_cosim instance in the channel netlist
-#   make lint    verilator --lint-only -Wall, then yosys read_slang + synth; fails on error
+# rtl/Makefile.inc: the calibration logic's cosim and lint rules (doc/logic.md)
 
 RTL_CAL_SRC   := rtl/aucal_cal.sv rtl/aucal_cal_pick.sv
 RTL_COSIM_SRC := $(RTL_CAL_SRC) rtl/aucal_cal_cosim.sv
@@ -14,10 +9,8 @@ COSIM_SO      := $(COSIM_DIR)/aucal_cal_cosim.so
 
 cosim: $(COSIM_SO)
 
-# vlnggen names its library after the last argument ending in ".v"; with .sv sources it
-# writes ".so" into the current folder, so it runs in a folder of its own and the result is
-# renamed. The folder is emptied first so that a failed build leaves no old library behind
-# (ngspice exits 0 even when the script quits on an error: the test -f catches it).
+# with .sv sources vlnggen writes ".so" in the current folder: own folder, renamed;
+# emptied first, since ngspice exits 0 on a failed build (test -f catches it)
 $(COSIM_SO): $(RTL_COSIM_SRC)
 	rm -rf $(COSIM_DIR)
 	mkdir -p $(COSIM_DIR)

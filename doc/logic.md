@@ -40,6 +40,31 @@ it (commit 6754e56): yosys `equiv_make`, `equiv_simple -seq 2`, `equiv_induct` o
 (read_slang, proc, async2sync) proved 33 of 33 equivalence points; the same check with
 the two inputs of the pick swapped leaves 20 unproven.
 
+## Build rules (`rtl/Makefile.inc`)
+
+Included by the top Makefile and run from the project root:
+
+- `make cosim` builds build/cosim/aucal_cal_cosim.so (Verilator via ngspice vlnggen) for
+  the d_cosim instance in the channel netlist.
+- `make lint` runs verilator --lint-only -Wall, then yosys read_slang + synth; it fails on
+  error.
+
+vlnggen names its library after the last argument ending in ".v"; with .sv sources it
+writes ".so" into the current folder, so it runs in a folder of its own and the result is
+renamed. The folder is emptied first so that a failed build leaves no old library behind
+(ngspice exits 0 even when the script quits on an error: the test -f catches it).
+
+## d_cosim wrapper (`rtl/aucal_cal_cosim.sv`)
+
+aucal_cal as one input and one output vector for ngspice d_cosim: the ngspice vlnggen
+build reorders ports, so the channel sees a single vector each way. In
+`adut [n3 n2 n1 n0] [m8 ... m0] model` the first node of a vector is its MSB.
+
+| vector | bits |
+|---|---|
+| din = {clk, rst_n, cal_en, cmp} | din[3] = clk ... din[0] = cmp |
+| dout = {trim[6:0], ts, tp[5:0], tn[5:0], cal, done} | dout[21:15] = trim, dout[14] = ts, dout[13:8] = tp, dout[7:2] = tn, dout[1] = cal, dout[0] = done |
+
 ## Logic bench (`benches/logic_tb.sv`, row logic_bench)
 
 Icarus runs the RTL against a behavioural model of the comparator and trim
