@@ -199,19 +199,22 @@ def code_at(data, vdd, when):
 def cal(d, vdd):
     """The cal bench's one record, cal.txt, phases marked by v(ph) (benches/cal.sp)."""
     data = measure.read_wrdata(os.path.join(d, "cal.txt"), CAL_NAMES)
-    spans = phase_spans(data, range(8))
+    # phases 6 and 7 (offset before calibration) only with cal_before = 1
+    before_run = bool(np.any(np.rint(data["v(ph)"]) >= 6))
+    spans = phase_spans(data, range(8 if before_run else 6))
     cycles, t_rel, t_done = lock_of(data, vdd, "v(rst_n)")
     if t_done > spans[0][1]:
         raise ValueError("calibration locked after the operation phases began")
     check_held_in_reset(data, vdd, t_rel, t_done)
     code = code_at(data, vdd, spans[3][1])
     check_code_held(data, vdd, code, [spans[5][1]])
-    if code_at(data, vdd, spans[7][1]) != 64:
-        raise ValueError("cal_en = 0 did not lock at mid code")
     after, fall_after = ramp_offset(data, vdd, spans[3])
     shorted, fall_shorted = ramp_offset(data, vdd, spans[5])
-    before, _ = ramp_offset(data, vdd, spans[7])
-    print(f"offset_before_mV = {before * 1e3:.3f}")
+    if before_run:
+        if code_at(data, vdd, spans[7][1]) != 64:
+            raise ValueError("cal_en = 0 did not lock at mid code")
+        before, _ = ramp_offset(data, vdd, spans[7])
+        print(f"offset_before_mV = {before * 1e3:.3f}")
     print(f"offset_after_mV = {abs(after) * 1e3:.3f}")
     print(f"offset_after_signed_mV = {after * 1e3:.3f}")
     print(f"offset_shorted_mV = {abs(shorted) * 1e3:.3f}")

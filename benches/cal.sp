@@ -32,10 +32,13 @@ Xch vdd 0 clk vth ibias rst_n cal_en px_rst sel pd out done t6 t5 t4 t3 t2 t1 t0
 + aucal_channel
 * probes: step, phase marker
 Vstepref nstep 0 {step}
+* phases 6 and 7 (offset before calibration) with --at cal_before=1 (make corners)
+.param cal_before = 0
+Vbefore nbefore 0 {cal_before}
 Vph ph 0 dc 0
 .option klu
 .save v(vdd) v(out) v(done) v(col) v(vth) v(vths) v(cols) v(clk) v(rst_n) v(xch.rst_b) v(ph)
-+ v(nstep) v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
++ v(nstep) v(nbefore) v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
 
 .control
 set num_threads=1
@@ -228,6 +231,7 @@ stop when v(clk) > $vh
 resume
 delete all
 
+if v(nbefore)[0] > 0.5
 * phase 6: cal_en = 0 (mid code); col held 3 clocks past done (inputs settle)
 alter vph dc = 6
 alter vcalen dc = 0
@@ -278,6 +282,7 @@ delete all
 stop when v(clk) > $vh
 resume
 delete all
+end
 wrdata cal.txt v(rst_n) v(xch.rst_b) v(out) v(done) v(col) v(vth) v(vths) v(clk) v(ph) v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
 end
 .endc

@@ -298,7 +298,7 @@ KICK = (-60 * MV, -40 * MV)     # the reset's kick on col and on vth (kick_point
 def cal_record(*, vdd=VDD, lock=31, code=77, vth=0.8, ramps=None, fire=(3, 5, 7),
                kick=(0.0, 0.0), residue=None, noise=None, vth_shift=0.0, held=True,
                moved_code=None, before_code=64, phases=tuple(range(8)), cut=False,
-               out_delay=3 * NS):
+               out_delay=3 * NS, through=7):
     """The cal bench's one record (benches/cal.sp), phases marked by v(ph):
     0 reset released at 100 ns, calibration, done after `lock` rising edges (the pixel
       held in reset: rst_b low, unless held=False: high for two clocks mid-way);
@@ -316,6 +316,7 @@ def cal_record(*, vdd=VDD, lock=31, code=77, vth=0.8, ramps=None, fire=(3, 5, 7)
     moved_code: the code from phase 4 on. phases: the marker values in turn (to drop
     or swap one). cut: the record ends 4 ns after the before ramp's decision.
     out_delay: from a ramp's deciding edge to out's rise (3 ns; a slow decision more).
+    through=5: the record ends one clock after phase 5's decision (cal_before = 0).
     v(vths) is the threshold source at vth; v(vth) = v(vths) + vth_shift + its kick."""
     rp = {**RAMPS, **(ramps or {})}
     e = edge
@@ -352,15 +353,18 @@ def cal_record(*, vdd=VDD, lock=31, code=77, vth=0.8, ramps=None, fire=(3, 5, 7)
     starts[6] = e(n6) + 0.2 * NS
     if 5 in fire:
         pulses.append((e(n5 + jf5) + out_delay, e(n6 + 1) + 3 * NS))
-    pulses.append((e(n6 + 8) + 3 * NS, e(n6 + 10) + 3 * NS))
-    diff += [(e(n6 + 1), 60 * MV), (e(n6 + 9), 30 * MV)]
-    td1 = e(n6 + 4) + 10.2 * NS
-    n7 = n6 + 11
-    starts[7] = e(n6 + 10) + 3.2 * NS
-    jf7 = ramp(7, n7)
-    if 7 in fire:
-        pulses.append((e(n7 + jf7) + out_delay, None))
-    t_end = e(n7 + jf7) + 4 * NS if cut else e(n7 + jf7 + 1) + 1 * NS
+    if through == 7:
+        pulses.append((e(n6 + 8) + 3 * NS, e(n6 + 10) + 3 * NS))
+        diff += [(e(n6 + 1), 60 * MV), (e(n6 + 9), 30 * MV)]
+        td1 = e(n6 + 4) + 10.2 * NS
+        n7 = n6 + 11
+        starts[7] = e(n6 + 10) + 3.2 * NS
+        jf7 = ramp(7, n7)
+        if 7 in fire:
+            pulses.append((e(n7 + jf7) + out_delay, None))
+        t_end = e(n7 + jf7) + 4 * NS if cut else e(n7 + jf7 + 1) + 1 * NS
+    else:
+        t_end = e(n6) + 1 * NS
 
     res = residue or {}
     nz = {}
@@ -380,18 +384,24 @@ def cal_record(*, vdd=VDD, lock=31, code=77, vth=0.8, ramps=None, fire=(3, 5, 7)
     if not held:
         rstb = [(e(10), vdd), (e(12), 0.0)] + rstb
     later = [(starts[4], moved_code)] if moved_code is not None else []
-    later.append((starts[6] + 0.8 * NS, before_code))
+    if through == 7:
+        later.append((starts[6] + 0.8 * NS, before_code))
     tcode = trim_points(code, td0 - 40 * NS, vdd, mid_code=96, t_mid=td0 - 300 * NS,
                         later=later)
+    if through == 7:
+        rst_n = [(100 * NS, vdd), (starts[6] + 0.5 * NS, 0.0), (e(n6 + 1) + 25 * NS, vdd)]
+        done = [(td0, vdd), (starts[6] + 0.8 * NS, 0.0), (td1, vdd)]
+    else:
+        rst_n, done = [(100 * NS, vdd)], [(td0, vdd)]
     signals = {
-        "v(rst_n)": levels(0.0, [(100 * NS, vdd), (starts[6] + 0.5 * NS, 0.0),
-                                 (e(n6 + 1) + 25 * NS, vdd)]),
+        "v(rst_n)": levels(0.0, rst_n),
         "v(xch.rst_b)": levels(0.0, rstb),
         "v(out)": pulses_points(pulses, vdd),
-        "v(done)": levels(0.0, [(td0, vdd), (starts[6] + 0.8 * NS, 0.0), (td1, vdd)]),
+        "v(done)": levels(0.0, done),
         "v(vths)": [(0.0, vth), (t_end, vth)],
         "v(clk)": clock(t_end, vdd),
-        "v(ph)": levels(0.0, [(starts[p], v) for p, v in zip(range(1, 8), phases[1:])]),
+        "v(ph)": levels(0.0, [(starts[p], v) for p, v in zip(range(1, through + 1),
+                                                             phases[1:])]),
         "diff": sorted(diff),
         "kick col": kick_points(t_end, kick[0], lambda tf: residue_at(tf, 0)),
         "kick vth": kick_points(t_end, kick[1], lambda tf: residue_at(tf, 1)),
@@ -935,6 +945,31 @@ def test_cal_known(tmp_path, capsys):
     assert f["trim_code"] == 77
     assert f["ramp_after_mV_per_clock"] == pytest.approx(0.08, abs=1e-4)
     assert f["ramp_shorted_mV_per_clock"] == pytest.approx(0.08, abs=1e-4)
+
+
+def test_cal_without_the_before_phases(tmp_path, capsys):
+    # cal_before = 0 (the sign-off's form): phases 0 to 5, no offset before calibration
+    write_cal(str(tmp_path), through=5)
+    posts.cal(str(tmp_path), VDD)
+    f = figures(capsys, CAL_FIGURES - {"offset_before_mV"})
+    assert f["offset_after_signed_mV"] == pytest.approx(-0.5188, abs=1.5e-3)
+    assert f["offset_shorted_signed_mV"] == pytest.approx(0.3612, abs=1.5e-3)
+    assert f["cal_vs_op_mV"] == pytest.approx(0.88, abs=1.5e-3)
+    assert f["lock_cycles"] == 31
+    assert f["trim_code"] == 77
+
+
+def test_cal_without_the_before_phases_still_checks_the_code(tmp_path):
+    write_cal(str(tmp_path), through=5, moved_code=12)
+    with pytest.raises(ValueError):
+        posts.cal(str(tmp_path), VDD)
+
+
+def test_cal_phase_6_without_7_raises(tmp_path):
+    # a before run cut after phase 6 must not pass as the sign-off's form
+    write_cal(str(tmp_path), phases=(0, 1, 2, 3, 4, 5, 6, 6))
+    with pytest.raises(ValueError, match="phase 7 is missing|one stretch"):
+        posts.cal(str(tmp_path), VDD)
 
 
 def test_cal_one_calibration_feeds_both_offsets(tmp_path, capsys):

@@ -84,7 +84,7 @@ that guards it.
   decodes the code into tp[5:0] and the sign unit ts on the col-side node dip and tn[5:0]
   on the vth-side node din, so every code step is one unit. The half unit is a unit in
   series with its own line hg, refreshed to cal in each reset. Bus lines are driven by
-  kit inverters sized to their unit count (bit 5 inv_4, bit 4 inv_2).
+  kit inverters sized to their unit count (bit 5 inv_8, bit 4 inv_4).
 - Tail: 40 fingers (W 2, L 0.5) of the bias diode at 1 uA each, a 6 um clocked switch.
   Input pair lvt W 16 L 0.35, body at vdd. No fixed node capacitor: the array, the pair
   and the drawn wiring set the node (about 0.45 of the node is the array's 32 units).

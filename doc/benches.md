@@ -22,6 +22,11 @@ read loop or an out edge. v(ph) marks the phases for the post script:
 | 6 | FSM reset again with cal_en = 0 (lock at mid code 64), inputs driven alike, col held at vth + 20 mV to three clocks past done (the inputs settle), then a coarse ramp of 2 mV a clock |
 | 7 | the source steps to 4 mV above that decision; once out has cleared, a ramp of 0.25 mV a clock to one clock past the decision: offset_before |
 
+Phases 6 and 7 run only with the deck's parameter cal_before = 1
+(`signoff sim signoff/channel.toml cal --at cal_before=1`): the offset before calibration
+is a characterisation figure, not a row, so the sign-off's cal runs end after phase 5
+(about 14 % of a run; cal at tt, nominal, 64 s against 74 s, 2026-12-23).
+
 Each slow stretch is long enough for the column to settle from the faster one before it
 (the follower's and the input network's lag grow with the rate). Levels are read as the
 comparator reads them, 0.3 ns before a rising clock edge, once a clock (mid level at
@@ -36,7 +41,8 @@ decisions near the threshold scattered over about 3 mV (doc/failures.md).
 Around the channel: the control pins through 1 kohm drivers, rst_n and px_rst stepped by
 the control block; bench probes for the step and the phase marker.
 
-The post script (`python3 -m aucal.posts cal`) prints offset_before_mV,
+The post script (`python3 -m aucal.posts cal`) prints offset_before_mV (with phases 6
+and 7 only),
 offset_after_mV, offset_shorted_mV, cal_vs_op_mV, lock_cycles, trim_code and the fine
 ramps' rates. How it reads an offset from a ramp: README, "How the cal bench reads an
 offset".
