@@ -27,50 +27,58 @@ output latch resets the pixel. 1/t_sat is proportional to the photocurrent.
 
 ## Results
 
-From the clean-clone CI run of 2026-12-23 08:36 UTC (commit e1b0ae1; `make test` via `.ci/run`): `signoff run signoff/channel.toml` ends SIGNOFF OPEN (every failure is on
-`signoff/pending`), `signoff run signoff/comparator.toml` ends SIGNOFF PASS. Every channel
-row simulates the **extracted** comparator core (drawn with layout/comparator.py,
+From RUNREF: `signoff run signoff/channel.toml` ends SIGNOFF OPEN (every failure is on
+`signoff/pending`), `signoff run signoff/comparator.toml` ends SIGNOFF PASS. Every
+channel row simulates the **extracted** comparator core (drawn with layout/comparator.py,
 capacitance extracted by `signoff extract`); pixel, colsink, output latch and the level
-above are schematics. Mismatch rows: 10 fixed seeds at each corner; a range is the least
-to the greatest over the seeds.
+above are schematics, so signoff's own status column reads "on the schematic" for rows
+whose netlist mixes the two. Mismatch rows: 10 fixed seeds at each corner; a range is the
+least to the greatest over the seeds. Every bench whose figure rests on a comparator
+decision takes steps of at most 0.2 ns (review R14; doc/benches.md).
 
 | row (limit) | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|
 | channel works: lock, then 1, 3, 10 nA in order (= 1) | 1 | 1 | 1 | met |
-| crossing time at 10 nA (>= 1 us) | 1.712 us | 1.952 us | 1.473 us | met |
-| crossing time at 3 / 1 nA (printed) | 5.70 / 16.96 us | 6.48 / 19.38 us | 4.90 / 14.50 us | printed |
-| 1/t_sat nonlinearity over 1, 3, 10 nA (<= 3%) | 0.18% | 0.32% | 0.33% | met |
-| latency t_d of t = Q/I + t_d (R13, printed) | 35.2 ns | 20.8 ns | 49.7 ns | printed |
+| crossing time at 10 nA (>= 1 us) | 1.712 us | 1.952 us | 1.492 us | met |
+| crossing time at 3 / 1 nA (printed) | 5.68 / 17.00 us | 6.48 / 19.40 us | 4.90 / 14.64 us | printed |
+| 1/t_sat nonlinearity over 1, 3, 10 nA (<= 3%) | 0.39% | 0.34% | 1.39% (the 10 nA crossing's clock quantisation) | met |
+| latency t_d of t = Q/I + t_d (R13, printed) | 16.0 ns | 16.2 ns | 31.2 ns | printed |
+| R14 offset in use at the 1 nA crossing (<= 3 mV, own row) | 0.36 mV | 0.20 mV | 0.16 mV | met |
 | calibration lock (<= 48 cycles) | 31 | 31 | 31 | met |
-| offset after calibration, in operation (<= 3 mV) | 0.00 to 0.98 mV | 0.11 to 0.72 mV | 0.05 to 1.25 mV | met (cal bench with steps of at most 0.2 ns, `signoff sim` of the working tree after 31464b6, 2026-12-23 15:15, not yet a CI run) |
-| R1 cal_vs_op (<= 1.0 mV, own row) | 0.01 to 0.15 mV | 0.00 to 0.36 mV | 0.01 to 0.22 mV | met (same run) |
-| C1 offset, inputs driven alike (<= 1.15 mV, own row) | 0.01 to 0.99 mV | 0.09 to 0.87 mV | 0.01 to 1.22 mV (2 of 10 above) | open at fast_hot (same run) |
-| clock to output at 10 mV / 1 mV (<= 5 / 8 ns) | 3.26 / 3.46 ns | 3.41 / 3.83 ns | 3.66 / 3.78 ns | met |
-| analog power at tt (<= 32 uW) | 31.9 uW (158 fF switched a cycle, 6.3 uW static) | | | met |
-| trim span + / - (>= 40 mV) | 66.0 / 70.0 mV | 44.8 / 46.4 mV | 74.3 / 78.3 mV | met |
-| R3 trim LSB (<= 1.3 mV, own row) | 1.09 mV | 0.72 mV | 1.22 mV | met |
-| R2 trim monotonic (= 1) / R10 DNL (<= 0.5 LSB), own rows | 1 / 0.48 | 1 / 0.46 | 1 / 0.45 | met |
-| half unit, in LSB (printed; aim 0.5) | 0.81 | 0.88 | 0.79 | printed |
+| offset after calibration, in operation (<= 3 mV) | 0.04 to 0.97 mV | 0.04 to 0.87 mV | 0.07 to 1.33 mV | met |
+| R1 cal_vs_op (<= 1.0 mV, own row) | 0.02 to 0.46 mV | 0.00 to 0.32 mV | 0.00 to 0.21 mV | met |
+| C1 offset, inputs driven alike (<= 1.15 mV, own row) | 0.23 to 1.44 mV (1 of 10 above) | 0.02 to 0.94 mV | 0.07 to 1.37 mV (2 of 10 above) | open (signoff/pending) |
+| clock to output at 10 mV / 1 mV (<= 5 / 8 ns) | 3.18 / 3.43 ns | 3.27 / 3.75 ns | 3.55 / 3.67 ns | met |
+| analog power at tt, 10 seeds, each at its own code (<= 32 uW; R17 aims at 30.4) | 29.25 to 30.04 uW (worst at code 53: 268 fC switched a cycle, 5.9 uW static) | | | met |
+| trim span + / - (>= 40 mV) | 63.8 / 66.8 mV | 44.2 / 45.5 mV | 76.1 / 80.2 mV | met |
+| R3 trim LSB (<= 1.3 mV, own row) | 1.04 mV | 0.71 mV | 1.25 mV | met |
+| R2 trim monotonic (= 1) / R10 DNL (<= 0.5 LSB), own rows | 1 / 0.44 | 1 / 0.38 | 1 / 0.48 | met |
+| half unit, in LSB (printed; aim 0.5) | 0.80 | 0.91 | 0.76 | printed |
 | sink compliance margin (>= 0 mV) | 323 mV | 143 mV | 499 mV | met |
-| tail saturation margin at the follower's lowest output / at vth (>= 0, slow_cold) | | 108 / 28.6 mV | | met |
-| R5 q glitch (<= 10%) / short out pulses (= 0), own rows | 0.78% / 0 | 0.80% / 0 | 0.46% / 0 | met |
-| comparator noise, an estimate from .noise (stretch, <= 0.5 mV) | 0.89 mV | 0.61 mV | 1.21 mV | stretch, missed |
+| tail saturation margin at the follower's lowest output / at vth (>= 0, slow_cold) | | 53.7 / 53.8 mV | | met |
+| R5 q glitch (<= 10%) / short out pulses (= 0), own rows | 0.67% / 0 | 0.92% / 0 | 0.76% / 0 | met |
+| comparator noise, an estimate from .noise (stretch, <= 0.5 mV) | 0.93 mV | 0.68 mV | 1.26 mV | stretch, missed |
 | drawn core: DRC, LVS (comparator.toml) | zero errors (KLayout deck and Magic), match | | | met |
-| drawn core: clk_to_out on the core alone (<= 5 ns, locked) | 3.26 ns | 3.41 ns | 3.66 ns | met |
-| logic bench: failed checks (= 0), largest residual without noise against LSB/2 + half-unit error | 0 of 301584; 0.88 / 0.88 mV | 0.63 / 0.63 mV | 0.96 / 0.96 mV | met (model with each corner's trim figures; `signoff sim signoff/channel.toml logic`, commit 73d6d18, not yet a CI run) |
-| logic reset test: unknown outputs (= 0) | 0 | | | met (`signoff sim ... logic_reset`, same commit) |
-| logic flow: route violations (= 0), setup / hold slack at 5 % derate (>= 0) | 0; 0.532 / 0.130 ns, worst of ss -40 C 1.60 V and ff -40 C 1.95 V Liberty | | | met (`signoff sim ... flow`, same commit; area 3013 um2) |
-| model | | | | not built yet |
+| drawn core: clk_to_out on the core alone (<= 5 ns, locked) | 3.18 ns | 3.27 ns | 3.55 ns | met |
+| logic bench: failed checks (= 0) | 0 | | | met (model) |
+| logic reset test: unknown outputs (= 0) | 0 | | | met |
+| logic flow: route violations (= 0), setup / hold slack at 5 % derate (>= 0) | 0; 0.532 / 0.130 ns, worst of the slow and fast Liberty | | | met |
+| model | | | | not built yet (signoff/pending) |
+
+The comparator's switched charge at trim codes 0, 64 and 127, from the charge bench
+(`signoff sim signoff/channel.toml charge --corner tt`, 2e514c9, extracted; not a row, so
+not in the sign-off run): 216 / 189 / 216 fC a cycle, and the channel's analog power that
+follows, 31.56 / 29.05 / 31.56 uW. A seed calibrating near a rail stays within 32 uW but
+not within the 30.4 uW aim.
 
 What stands: the whole channel locks in 31 clocks and crosses in order at all three
-corners, 1/t_sat within 0.4% of its line, with the drawn comparator extracted in every
-row: clock-to-output under 3.7 ns (3.9 ns at 1 mV), trim monotonic with an LSB of 0.72
-to 1.22 mV and DNL under 0.5, 31.9 uW at tt. What does not: at fast_hot the calibration
-lands one or two codes high on the drawn core (offset after calibration above 3 mV at 3
-of 10 seeds), and the residual with the inputs driven alike is above 1.15 mV at tt and
-fast_hot: the drawn half unit is 0.8 LSB, and its refresh node and the cal line couple
-into the input network (doc/failures.md). At two of the eight crossing corners the trim
-DNL, and at one its LSB, exceed their rows (doc/crossings.md, extracted). `doc/review.md` follows each review finding to the run
+corners, with the drawn comparator extracted in every row: offset after calibration at
+most 1.33 mV over 30 seeds, offset in use at 1 nA at most 0.36 mV, clock-to-output under
+3.6 ns (3.8 ns at 1 mV), trim monotonic with an LSB of 0.71 to 1.25 mV and DNL under 0.5,
+at most 30.04 uW over 10 seeds at tt. What does not: with the inputs driven alike the
+residual is above 1.15 mV at 3 of 30 seeds (the drawn half unit is 0.76 to 0.91 LSB); at
+fs 1.8 V 27 C the trim LSB and DNL, and the comparator noise estimate at every corner,
+miss their rows (doc/failures.md). `doc/review.md` follows each review finding to the run
 that guards it.
 
 ## The comparator (cells/comparator.spice)
@@ -144,27 +152,20 @@ each device's finger centroid from the gates it drew (poly over diffusion), prin
 and stops when the two differ; it takes an even nf (6 or 8 at 2 um fingers, which the
 floorplan round the stripe holds) and stops with a message on any other.
 
-From `signoff run signoff/comparator.toml -j 2` on commit 8d8f405 (extracted, SIGNOFF
-PASS; a working-tree run, not a clean-clone CI run): DRC zero errors (KLayout deck and
-Magic's full rules), LVS match, 1271.5 um2 (45.86 x 27.73 um), the planted layout fault
-caught by lvs, clk_to_out 3.26 / 3.42 / 3.63 ns at tt / slow_cold / fast_hot (3.46 /
-3.83 / 3.75 ns at 1 mV). `make layout` at 8d8f405 prints "pair centroids from the drawn
+From RUNREF (`signoff run signoff/comparator.toml`, extracted, SIGNOFF PASS): DRC zero
+errors (KLayout deck and Magic's full rules), LVS match, 1271.5 um2 (45.86 x 27.73 um),
+the planted layout fault caught by lvs, clk_to_out 3.18 / 3.27 / 3.55 ns at tt /
+slow_cold / fast_hot. `make layout` at 2e514c9 prints "pair centroids from the drawn
 gates: XM1 x = 0.000 um y = 1.000 um, XM2 x = 0.000 um y = 1.000 um (8 fingers each)"
 and this wiring on the inner nodes:
 
 | node | dip / din | outp / outn | s | inp / inn | m / mn | nt |
 |---|---|---|---|---|---|---|
-| wiring, fF | 7.28 / 7.22 | 1.50 / 1.48 | 3.56 | 13.59 / 14.02 | 0.90 / 0.96 | 8.75 |
+| wiring, fF | 7.22 / 7.17 | 1.55 / 1.53 | 3.51 | 13.59 / 14.02 | 0.90 / 0.96 | 8.74 |
 
-dip and din carry 0.8 fF more than with the mirrored pair (6.47 each; 0.5 budgeted,
-open), 0.66 fF of dip's being to din, the two nodes rising together in evaluation; s
-carries 1.3 fF less (its bar beside the nt bar is gone). The channel on this extraction
-(`signoff sim signoff/channel.toml ... -j 1`, 8d8f405, other blocks schematic): cal at
-tt, nominal (`--samples 0`), offset 0.12 mV before and 0.09 mV after calibration at code
-64, 0.14 mV with the inputs driven alike, cal_vs_op 0.05 mV, lock in 31 cycles; trim at
-fast_hot, LSB 1.22 mV, DNL 0.48, half unit 0.78 LSB, spans +74.4 / -78.4 mV; power at
-tt, nominal, 31.84 uW (157.3 fF switched a cycle), against 31.91 uW on the mirrored pair
-(the same command at 6754e56).
+dip and din carry about 0.7 fF more than with the mirrored pair (6.47 each; 0.5
+budgeted), s 1.3 fF less (its bar beside the nt bar is gone).
+Every channel row of the results above runs on this extraction.
 
 ## The calibration logic (rtl/)
 
@@ -174,9 +175,8 @@ three decisions a bit with a majority vote, and decodes the code into ts, tp and
 (doc/logic.md: timing, conventions, benches). `make logic` runs its self-checking Icarus
 bench around a comparator and trim model and its reset test; `make flow` takes it
 through the stock OpenROAD flow (sky130hd, 50 MHz, slow and fast corners, 5 % derate).
-From `signoff sim signoff/channel.toml flow --corner tt` at commit 73d6d18: 3013 um2 of
-standard cells (die 8574 um2), no route violation, setup slack 0.532 ns (slow corner),
-hold slack 0.130 ns (fast corner).
+From RUNREF: 3013 um2 of standard cells (die 8574 um2), no route violation, setup slack
+0.532 ns (slow corner), hold slack 0.130 ns (fast corner).
 
 ## Use
 

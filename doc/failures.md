@@ -621,5 +621,31 @@ step stands at 1.5 LSB where I/gm is largest. What would mend it: a fixed capaci
 each integration node (less compression; 1 fF on each node costs about 0.32 uW, with 0.36 uW
 left at the worst power seed), or arrays whose units move between dip and din (constant
 node load), a redesign of the arrays and their layout. Open on signoff/pending with the
-figures of attempt 2.
+figures of attempt 2 in `make crossings` at 2e514c9 (trim trials 4 ns shorter): fs LSB
+1.307 mV, DNL 0.522; the seven other crossing corners meet both rows (doc/crossings.md).
 
+
+## Sign-off run time over the 80 run-minute budget (review R6)
+Seen: after the power merge and the fixes above the sign-off summed 85.7 run-minutes in
+the channel configuration alone (`make test` at 8db865d, 2026-12-23 22:43: cal 31.7,
+channel 24.9, delay 8.6, trim 6.9, bus_driver_min 5.4, power 5.4, flow 2.3), and one cal
+seed at slow_cold gave no value (next note). Tried: fewer runs side by side (delay at -j 3
+alone, 158 to 162 s a run, against 162 to 184 s at eight; channel 474 to 600 s either
+way): not the cause. The trim deck at reltol 3e-4 (86 to 116 s a run against 130): DNL
+0.531 at fast_hot and 0.675 at ff 1.98 V -40 C (scratch copy, trim and crossing trim):
+the scatter returns, not taken. `option bypass=1` in the power deck: 7 % faster, the
+power 0.02 uW off (a scratch copy of one power run): not taken. A breakpoint-free clock
+source (a B-source): slower. Kept: the cal bench's offset before calibration (phases 6
+and 7, about 14 % of a run) only with cal_before = 1, outside the sign-off (make
+corners will run it); the power bench averages 25 clocks instead of 50 (each seed at
+its same code read between 0.01 uW less and 0.12 uW more, the bus drivers also changed
+between the two runs); the trim trials 4 ns shorter. `make test` at 2e514c9: 77.6 run-minutes with the logic and flow
+benches, 75.6 without (README, bench cost).
+
+## A cal seed lagged into its fine ramp (cal bench, slow_cold)
+Seen: "comparator fired at edge 3: fewer than 4 reads of the ramp before it" at slow_cold
+sample 2 (`make test` at 8db865d). The 20 nA approach of phase 2 stopped at a read 7.3 mV
+above the threshold (its stop level 14 mV above the coarse decision), and the lagging
+column fell 5.6 mV more by the next read, so the 1 mV a clock stretch ended at once and
+the fine ramp began 1.7 mV above the decision. Fix: the 20 nA stretch stops 20 mV above
+the coarse decision (all 30 seeds gave values in `make test` at 2e514c9).
