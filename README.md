@@ -198,6 +198,15 @@ check of its own for what signoff checks.
     make crossings  # each block's shortest bench at eight corners beyond the
                     # specification's (outside CI): doc/crossings.md
 
+    signoff sim signoff/channel.toml charge --corner tt     # switched charge at codes 0, 64, 127
+    signoff sim signoff/channel.toml cal --at cal_before=1 --samples 10   # with the offset
+                    # before calibration (phases 6 and 7, outside the sign-off)
+
+Every target builds what it needs: `make typ` on a fresh clone (`git clone` of d2574fb,
+`HOME` an empty folder) built the co-simulation library and the comparator's GDS, then
+printed its progress (column reset level, calibration at code 64, each crossing with the
+simulated time) and the channel's figures at tt in 475 s (2026-12-23 23:45 UTC).
+
 `.ci/run` installs what the project uses and calls `make test`.
 
 ## Layout of the repository
