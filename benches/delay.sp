@@ -75,8 +75,11 @@ let half = vdv/2
 set halfs = "$&half"
 * delay_edges_only (signoff/comparator.toml): 10 mV edges only
 let full = 1
+* timed-edge offset to 0.125 mV for 1 mV edges, 0.5 mV for 10 mV edges alone
+let nhist = 5
 if $?delay_edges_only
   let full = 0
+  let nhist = 3
 end
 let ok = 1
 let codes = vector(3)
@@ -167,7 +170,7 @@ while i < 3
     let lo = vosc - 0.002
     let hi = vosc + 0.002
     let n = 0
-    while n < 6
+    while n < nhist
       let mid = (lo + hi)/2
       let v2 = vthv + mid
       alter @vcs[pwl] = [ 0 $&v1 20n $&v1 21n $&v2 ]
@@ -189,6 +192,13 @@ while i < 3
       let ok = 0
     end
     let vost = (lo + hi)/2
+    if c = 64
+      if sgn > 0
+        let vtp = vost
+      else
+        let vtn = vost
+      end
+    end
     let odv = vector(2)
     let odv[0] = 0.01
     let odv[1] = 0.001
@@ -268,23 +278,56 @@ if full
   alter vrn4 dc = 0
   alter vrn5 dc = 0
   alter @vck[pulse] = [ 0 $&vdv 5n 200p 200p 9.8n 20n ]
-  let lo = vosm - 0.005
-  let hi = vosm + 0.005
-  let n = 0
-  while n < 12
-    let mid = (lo + hi)/2
-    let vc = vthv + mid
-    alter @vcs[pwl] = [ 0 $&vc 1 $&vc ]
-    tran 0.1n 165n
-    meas tran qv find v(q) at=164.5n
-    set qs = "$&qv"
-    destroy
-    if $qs > half
-      let lo = mid
-    else
-      let hi = mid
+* repeated decisions: between the two history offsets of code 64, to <= 2.44 uV;
+* over vosm +/- 5 mV (12 steps) when the result lands at that window's edge
+  let lo0 = vtp - 0.0005
+  let hi0 = vtn + 0.0005
+  if vtn < vtp
+    let lo0 = vtn - 0.0005
+    let hi0 = vtp + 0.0005
+  end
+  let nst = 0
+  let wd = hi0 - lo0
+  while wd > 2.44e-6
+    let wd = wd/2
+    let nst = nst + 1
+  end
+  let again = 1
+  let wfull = 0
+  while again
+    let again = 0
+    let lo = lo0
+    let hi = hi0
+    let n = 0
+    while n < nst
+      let mid = (lo + hi)/2
+      let vc = vthv + mid
+      alter @vcs[pwl] = [ 0 $&vc 1 $&vc ]
+      tran 0.1n 165n
+      meas tran qv find v(q) at=164.5n
+      set qs = "$&qv"
+      destroy
+      if $qs > half
+        let lo = mid
+      else
+        let hi = mid
+      end
+      let n = n + 1
     end
-    let n = n + 1
+    if wfull = 0
+      if lo < lo0 + 1e-7
+        let again = 1
+      end
+      if hi > hi0 - 1e-7
+        let again = 1
+      end
+      if again
+        let wfull = 1
+        let lo0 = vosm - 0.005
+        let hi0 = vosm + 0.005
+        let nst = 12
+      end
+    end
   end
   if lo < vosm - 0.0049
     let ok = 0

@@ -123,9 +123,11 @@ Clock to q:
   C_col and C_loc). q must start opposite and end as decided, or tq is not this edge's.
 - **clk_to_out_1mV_ns**: the same at +/-1 mV (R7).
 - Vos(code): a 10-step bisection over +/-250 mV of single decisions (at 5 ns from the
-  operating point, 0.5 mV), then for each history a 6-step bisection over +/-2 mV
-  (0.06 mV) of the timed edge itself, since the offset moves with the previous decision
-  by up to ~2 mV.
+  operating point, 0.5 mV), then for each history a 5-step bisection over +/-2 mV
+  (0.125 mV, an eighth of the 1 mV overdrive) of the timed edge itself, since the offset
+  moves with the previous decision by up to ~2 mV. With `delay_edges_only` (the
+  comparator configuration, 10 mV edges alone) 3 steps (0.5 mV, a twentieth of the
+  overdrive).
 - Printed per case: t_cCODE_pos_ns, t_cCODE_neg_ns (10 mV), t1mV_cCODE_pos_ns,
   t1mV_cCODE_neg_ns (1 mV); pos: q rises.
 
@@ -134,9 +136,12 @@ Glitches:
 - **q_glitch_pct**: at code 64, the same decision repeated for 8 clocks at 0.1 mV and at
   10 uV overdrive of both signs (50 MHz clock); the largest excursion of q and of qb from
   the held level over clocks 5..8, in % of vdd.
-- **offset_rep_c64_mV**: Vos for this, a 12-step bisection (2.4 uV) over +/-5 mV on the
-  eighth of eight decisions at 50 MHz, so the kick history is that of repeated clocks (it
-  has settled to ~0.2% by then).
+- **offset_rep_c64_mV**: Vos for this, a bisection to 2.44 uV or finer on the eighth of
+  eight decisions at 50 MHz, so the kick history is that of repeated clocks (it has
+  settled to ~0.2% by then). The window runs from 0.5 mV below the lower to 0.5 mV above
+  the higher of code 64's two timed-edge offsets (repeated decisions see one of those two
+  histories); a result at the window's edge is searched again over +/-5 mV about the
+  coarse offset (12 steps).
 - Only cycles whose decision equals the previous one are glitch cycles (R5: q or qb moving
   while the decision stays); a decision that genuinely flips at 10 uV is not a glitch.
   Clocks 5..8 have their edges at 85, 105, 125 and 145 ns; a cycle counts when its
@@ -315,14 +320,17 @@ Also printed, for each case: the tail's Vsd at the end of the window and Vdsat.
 Vos(c) = the col - vth at which the decision flips (q = 1 when col < vth + Vos), found by
 bisection to 0.0625 mV at each measured code:
 
-- over +/-128 mV (12 steps) at codes 0 and 15;
-- then over a window about the offset that the codes so far predict (+/-4 mV, 7 steps, at
-  an adjacent code; +/-8 mV, 8 steps, beyond), searched again over +/-128 mV when the
-  result lands at the window's edge.
+- over +/-128 mV (12 steps) at code 0;
+- then over a window about the offset that the codes so far predict (code 15: on the line
+  from code 0 to zero at mid code, +/-8 mV, 8 steps; an adjacent code: +/-2 mV, 6 steps;
+  further codes: +/-8 mV, 8 steps), searched again over +/-128 mV when the result lands at
+  the window's edge.
 
-Each trial is a transient of two clock periods from the operating point; the second
-decision is read at q (the first, from the operating point's latch states, strays by up
-to 1 mV).
+Each trial is a transient of two clock periods from the operating point (first edge at
+1 ns); the second decision is read at q, 10 ns after its edge (the first, from the
+operating point's latch states, strays by up to 1 mV). The deck runs at reltol 1e-4:
+at the default tolerance the decisions within a fraction of a mV of the offset scatter
+(doc/failures.md).
 
 Codes: 0, 15, 16, 31, 32, 62, 63, 64, 65, 95, 96, 111, 112, 127 (the carries of both
 arrays and the sign step 63 -> 64).

@@ -639,8 +639,21 @@ source (a B-source): slower. Kept: the cal bench's offset before calibration (ph
 and 7, about 14 % of a run) only with cal_before = 1, outside the sign-off (make
 corners will run it); the power bench averages 25 clocks instead of 50 (each seed at
 its same code read between 0.01 uW less and 0.12 uW more, the bus drivers also changed
-between the two runs); the trim trials 4 ns shorter. `make test` at 2e514c9: 77.6 run-minutes with the logic and flow
-benches, 75.6 without (README, bench cost).
+between the two runs); the trim trials 4 ns shorter. `make test` at 2e514c9: 77.6
+run-minutes with the logic and flow benches, 75.6 without; the clean-clone CI run of
+2e91d20, the same benches, 82.4 and 80.5 (the machine's speed moved by about 6 %).
+Then, to keep a margin: the delay bench finds each history's offset to 0.125 mV (0.5 mV
+for the 10 mV edges alone, comparator configuration) instead of 0.06 mV, and the
+repeated-decision offset between code 64's two history offsets (12 steps over +/-5 mV
+before); the trim bench predicts code 15 and searches adjacent codes over +/-2 mV in 6
+steps (same 0.0625 mV). Figures: clk_to_out unchanged to 0.002 ns, at 1 mV within
+0.014 ns, q_glitch 0.73 to 0.94 % against 0.67 to 0.92 (delay, three corners); trim
+rows unchanged but slow_cold DNL 0.397 against 0.385 (the search paths differ by a step);
+bus_driver_min still caught (DNL 2.06 at tt). Tried and not kept: the glitch trials at
+0.2 ns steps (q_glitch 0.22 % at fast_hot against 0.76: the short spikes were
+undersampled). The doubled trim bus drivers (crossing trim, attempt 2) cost about 6 % of
+every channel deck's time (24 more kit transistors; one power run alone 23.9 s against
+22.6 s with the former drivers): kept for the DNL margin at tt (0.44 against 0.49).
 
 ## A cal seed lagged into its fine ramp (cal bench, slow_cold)
 Seen: "comparator fired at edge 3: fewer than 4 reads of the ramp before it" at slow_cold
