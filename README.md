@@ -10,7 +10,7 @@ output latch resets the pixel. 1/t_sat is proportional to the photocurrent.
 ```
  vdd ─┬──────────────┬─────────────────────────────┬─────────────┐
  rst_b│ NOR3(px_rst, │                             │             │
-  ──┤ PMOS reset    │ ibias ─► colsink (1:2,      │ clk ─► clkbuf ─► clk / clkb
+  ──┤ PMOS reset    │ ibias ─► colsink (1:2,      │ clk ─► clkgate ─► clk, clkb, clkg
  pd ●─┤ lvt follower │          self-cascode, 2 uA)│             │
  Iph↓ ═╡ C_add       │ aucal_bias ─► vbp (tail)    │             │
        │ lvt select  │                             │             │
@@ -27,7 +27,7 @@ output latch resets the pixel. 1/t_sat is proportional to the photocurrent.
 
 ## Results
 
-From RUNREF: `signoff run signoff/channel.toml` ends SIGNOFF OPEN (every failure is on
+From the clean-clone CI run of e56c77a (2026-12-24 00:12 UTC, `.ci/run` with an empty HOME): `signoff run signoff/channel.toml` ends SIGNOFF OPEN (every failure is on
 `signoff/pending`), `signoff run signoff/comparator.toml` ends SIGNOFF PASS. Every
 channel row simulates the **extracted** comparator core (drawn with layout/comparator.py,
 capacitance extracted by `signoff extract`); pixel, colsink, output latch and the level
@@ -48,15 +48,15 @@ decision takes steps of at most 0.2 ns (review R14; doc/benches.md).
 | offset after calibration, in operation (<= 3 mV) | 0.04 to 0.97 mV | 0.04 to 0.87 mV | 0.07 to 1.33 mV | met |
 | R1 cal_vs_op (<= 1.0 mV, own row) | 0.02 to 0.46 mV | 0.00 to 0.32 mV | 0.00 to 0.21 mV | met |
 | C1 offset, inputs driven alike (<= 1.15 mV, own row) | 0.23 to 1.44 mV (1 of 10 above) | 0.02 to 0.94 mV | 0.07 to 1.37 mV (2 of 10 above) | open (signoff/pending) |
-| clock to output at 10 mV / 1 mV (<= 5 / 8 ns) | 3.18 / 3.43 ns | 3.27 / 3.75 ns | 3.55 / 3.67 ns | met |
+| clock to output at 10 mV / 1 mV (<= 5 / 8 ns) | 3.18 / 3.43 ns | 3.27 / 3.77 ns | 3.55 / 3.67 ns | met |
 | analog power at tt, 10 seeds, each at its own code (<= 32 uW; R17 aims at 30.4) | 29.25 to 30.04 uW (worst at code 53: 268 fC switched a cycle, 5.9 uW static) | | | met |
-| trim span + / - (>= 40 mV) | 63.8 / 66.8 mV | 44.2 / 45.5 mV | 76.1 / 80.2 mV | met |
+| trim span + / - (>= 40 mV) | 63.8 / 66.8 mV | 44.3 / 45.5 mV | 76.1 / 80.2 mV | met |
 | R3 trim LSB (<= 1.3 mV, own row) | 1.04 mV | 0.71 mV | 1.25 mV | met |
-| R2 trim monotonic (= 1) / R10 DNL (<= 0.5 LSB), own rows | 1 / 0.44 | 1 / 0.38 | 1 / 0.48 | met |
-| half unit, in LSB (printed; aim 0.5) | 0.80 | 0.91 | 0.76 | printed |
+| R2 trim monotonic (= 1) / R10 DNL (<= 0.5 LSB), own rows | 1 / 0.44 | 1 / 0.40 | 1 / 0.48 | met |
+| half unit, in LSB (printed; aim 0.5) | 0.80 | 0.92 | 0.76 | printed |
 | sink compliance margin (>= 0 mV) | 323 mV | 143 mV | 499 mV | met |
 | tail saturation margin at the follower's lowest output / at vth (>= 0, slow_cold) | | 53.7 / 53.8 mV | | met |
-| R5 q glitch (<= 10%) / short out pulses (= 0), own rows | 0.67% / 0 | 0.92% / 0 | 0.76% / 0 | met |
+| R5 q glitch (<= 10%) / short out pulses (= 0), own rows | 0.73% / 0 | 0.94% / 0 | 0.76% / 0 | met |
 | comparator noise, an estimate from .noise (stretch, <= 0.5 mV) | 0.93 mV | 0.68 mV | 1.26 mV | stretch, missed |
 | drawn core: DRC, LVS (comparator.toml) | zero errors (KLayout deck and Magic), match | | | met |
 | drawn core: clk_to_out on the core alone (<= 5 ns, locked) | 3.18 ns | 3.27 ns | 3.55 ns | met |
@@ -76,7 +76,7 @@ corners, with the drawn comparator extracted in every row: offset after calibrat
 most 1.33 mV over 30 seeds, offset in use at 1 nA at most 0.36 mV, clock-to-output under
 3.6 ns (3.8 ns at 1 mV), trim monotonic with an LSB of 0.71 to 1.25 mV and DNL under 0.5,
 at most 30.04 uW over 10 seeds at tt. What does not: with the inputs driven alike the
-residual is above 1.15 mV at 3 of 30 seeds (the drawn half unit is 0.76 to 0.91 LSB); at
+residual is above 1.15 mV at 3 of 30 seeds (the drawn half unit is 0.76 to 0.92 LSB); at
 fs 1.8 V 27 C the trim LSB and DNL, and the comparator noise estimate at every corner,
 miss their rows (doc/failures.md). `doc/review.md` follows each review finding to the run
 that guards it.
@@ -93,8 +93,11 @@ that guards it.
   on the vth-side node din, so every code step is one unit. The half unit is a unit in
   series with its own line hg, refreshed to cal in each reset. Bus lines are driven by
   kit inverters sized to their unit count (bit 5 inv_8, bit 4 inv_4).
-- Tail: 40 fingers (W 2, L 0.5) of the bias diode at 1 uA each, a 6 um clocked switch.
-  Input pair lvt W 16 L 0.35, body at vdd. No fixed node capacitor: the array, the pair
+- Tail: 40 fingers (W 2, L 0.5) at about 1 uA each, mirrored from aucal_bias's diode of
+  four such fingers in series at 0.25 uA (a 1:4 copy of ibias); a 6 um clocked switch.
+  Input pair lvt W 16 L 0.35, body at vdd; cross pairs PMOS W 1.5, NMOS W 1 (R17).
+- Clock (R17): aucal_clkgate holds the comparator's refresh clock (clkg, the half unit's
+  refresh) high once cal falls, so after lock only clk and clkb toggle. No fixed node capacitor: the array, the pair
   and the drawn wiring set the node (about 0.45 of the node is the array's 32 units).
 
 How the cal bench reads an offset (benches/cal.sp): one calibration and one transient a
@@ -103,8 +106,9 @@ ramps at about 0.1 mV a clock to the first decision; the column is read 0.3 ns b
 each evaluating edge, and the offset is the midpoint, between the deciding edge and the
 one before, of a line fitted through the last 16 reads (`aucal/measure.py`). The same
 is done with the pixel deselected and the column driven from a 10 kohm source like the
-threshold's (inputs driven alike), and, after a second reset with `cal_en` = 0, at mid
-code (offset before calibration, 0.25 mV a clock).
+threshold's (inputs driven alike), and, with the deck's parameter cal_before = 1 only
+(outside the sign-off), after a second reset with `cal_en` = 0, at mid code (offset
+before calibration, 0.25 mV a clock).
 
 How the channel bench runs (benches/channel.sp): one calibration and one transient a
 run (review R12). The FSM is held in reset (its cal line holds the pixel in reset) until
@@ -152,10 +156,10 @@ each device's finger centroid from the gates it drew (poly over diffusion), prin
 and stops when the two differ; it takes an even nf (6 or 8 at 2 um fingers, which the
 floorplan round the stripe holds) and stops with a message on any other.
 
-From RUNREF (`signoff run signoff/comparator.toml`, extracted, SIGNOFF PASS): DRC zero
+From `signoff run signoff/comparator.toml` in the clean-clone CI run of e56c77a (2026-12-24 00:12 UTC; extracted, SIGNOFF PASS): DRC zero
 errors (KLayout deck and Magic's full rules), LVS match, 1271.5 um2 (45.86 x 27.73 um),
 the planted layout fault caught by lvs, clk_to_out 3.18 / 3.27 / 3.55 ns at tt /
-slow_cold / fast_hot. `make layout` at 2e514c9 prints "pair centroids from the drawn
+slow_cold / fast_hot (3.18 / 3.27 / 3.55 ns in the channel configuration). `make layout` at 2e514c9 prints "pair centroids from the drawn
 gates: XM1 x = 0.000 um y = 1.000 um, XM2 x = 0.000 um y = 1.000 um (8 fingers each)"
 and this wiring on the inner nodes:
 
@@ -175,7 +179,7 @@ three decisions a bit with a majority vote, and decodes the code into ts, tp and
 (doc/logic.md: timing, conventions, benches). `make logic` runs its self-checking Icarus
 bench around a comparator and trim model and its reset test; `make flow` takes it
 through the stock OpenROAD flow (sky130hd, 50 MHz, slow and fast corners, 5 % derate).
-From RUNREF: 3013 um2 of standard cells (die 8574 um2), no route violation, setup slack
+From the clean-clone CI run of e56c77a (2026-12-24 00:12 UTC, `.ci/run` with an empty HOME): 3013 um2 of standard cells (die 8574 um2), no route violation, setup slack
 0.532 ns (slow corner), hold slack 0.130 ns (fast corner).
 
 ## Use
@@ -227,33 +231,36 @@ simulated time) and the channel's figures at tt in 475 s (2026-12-23 23:45 UTC).
 
 ## Bench cost (review R6)
 
-Made by `python3 tools/bench_cost.py build/signoff/channel/spec` (and `.../comparator/spec`)
-from the clean-clone CI run of 2026-12-23 08:36 UTC (commit e1b0ae1): wall seconds of each
-run with up to eight runs side by side on the 8 cores, summed per bench. `.ci/run` took
-10.4 minutes in all.
+Made by `python3 tools/bench_cost.py build/signoff/channel build/signoff/comparator`
+from the clean-clone CI run of e56c77a (2026-12-24 00:12 UTC): wall seconds of each run,
+with up to eight runs side by side on the 8 cores, summed per bench; the fault rows are
+the runs of each planted fault. `.ci/run` took 13.3 minutes in all.
 
-| configuration | bench | runs | wall s | run-minutes |
-|---|---|---|---|---|
-| channel | cal | 30 | 1646 | 27.4 |
-| channel | channel | 3 | 759 | 12.7 |
-| channel | delay | 3 | 325 | 5.4 |
-| channel | noise | 3 | 9 | 0.2 |
-| channel | power | 1 | 22 | 0.4 |
-| channel | sink | 3 | 4 | 0.1 |
-| channel | tail | 1 | 4 | 0.1 |
-| channel | trim | 3 | 272 | 4.5 |
-| channel | fault bus_driver_min (trim) | 3 | 258 | 4.3 |
-| comparator | delay | 3 | 205 | 3.4 |
-| comparator | DRC, LVS, extraction, layout fault | | about 6 | 0.1 |
-| all | | 56 | 3510 | 58.5 |
+| configuration | bench | runs | s a run | wall s | run-minutes |
+|---|---|---|---|---|---|
+| channel | cal | 30 | 44 to 72 | 1683 | 28.0 |
+| channel | channel | 3 | 416 to 548 | 1445 | 24.1 |
+| channel | delay | 3 | 109 to 130 | 363 | 6.1 |
+| channel | trim | 3 | 98 to 126 | 340 | 5.7 |
+| channel | power | 10 | 25 to 29 | 260 | 4.3 |
+| channel | noise | 3 | 4 to 4 | 12 | 0.2 |
+| channel | sink | 3 | 2 to 3 | 7 | 0.1 |
+| channel | tail | 1 | 6 to 6 | 6 | 0.1 |
+| channel fault bus_driver_min | trim | 3 | 82 to 117 | 305 | 5.1 |
+| comparator | delay | 3 | 39 to 45 | 123 | 2.1 |
+| comparator | DRC, LVS, extraction, layout fault | | | about 7 | 0.1 |
+| closure part | | 62 | | 4551 | 75.9 |
+| channel | flow | 1 | 142 to 142 | 142 | 2.4 |
+| channel | logic | 1 | 3 to 3 | 3 | 0.1 |
+| channel | logic_reset | 1 | 0 to 0 | 0 | 0.0 |
+| channel fault majority_two_votes | logic | 1 | 3 to 3 | 3 | 0.1 |
+| all | | 66 | | 4702 | 78.4 |
 
-The sum, 58.5 run-minutes, is within the budget of 60, but with little to spare: the
-clean-clone run of the final commit 4eb9a0b (measurement-code and test clean-ups only)
-summed 51.9 + 4.3 (fault) + 5.7 (comparator) = 61.9, its comparator delay runs taking
-342 s against 205 s here, so the sum moves by a few run-minutes from run to run. The fault run's seconds are from
-its run folders (build/signoff/channel/faults/), which tools/bench_cost.py does not read.
-The cal bench (27 run-minutes, 30 seeds of about 5 us simulated) is the largest share;
-a simulated microsecond of the whole channel costs about 11 wall seconds alone.
-The logic's three command benches add about 3.1 run-minutes (logic 5.4 s, logic_reset
-1.2 s, flow 182 s, one run each; `signoff sim` on 2 cores at commit 73d6d18, not yet a CI
-run), and the fault majority_two_votes one logic run.
+Budgets: 80 run-minutes for the analog closure, 90 with the model, logic and flow
+benches. The same benches at the commit before (2e91d20, clean-clone CI run) summed 82.4
+in all; a `make test` of 2e514c9 on the same machine 77.6: the machine's speed moves a
+sum by about 6 % from run to run. Where the time went, and what was cut, is in
+doc/failures.md ("Sign-off run time over the 80 run-minute budget"). Run time is
+mostly time steps: benches whose figures rest on a decision take steps of at most
+0.2 ns (about 20 wall seconds a simulated microsecond of the whole channel); the cal
+bench is 30 seeds of about 2.5 us, the channel bench 22 to 27 us at each corner.

@@ -642,6 +642,7 @@ its same code read between 0.01 uW less and 0.12 uW more, the bus drivers also c
 between the two runs); the trim trials 4 ns shorter. `make test` at 2e514c9: 77.6
 run-minutes with the logic and flow benches, 75.6 without; the clean-clone CI run of
 2e91d20, the same benches, 82.4 and 80.5 (the machine's speed moved by about 6 %).
+After the changes below, the clean-clone CI run of e56c77a: 78.4 and 75.9.
 Then, to keep a margin: the delay bench finds each history's offset to 0.125 mV (0.5 mV
 for the 10 mV edges alone, comparator configuration) instead of 0.06 mV, and the
 repeated-decision offset between code 64's two history offsets (12 steps over +/-5 mV
