@@ -117,7 +117,7 @@ def channel(d, vdd):
     at_edges = {}
     for (_, end), amps in zip(spans, CH_CURRENTS_NA):
         t_read = np.array(measure.deciding_edges(clk, end)) - READ_AHEAD
-        at_edges[amps] = np.interp(t_read, t, data["v(col)"]) - np.interp(t_read, t, data["v(vths)"])
+        at_edges[amps] = col_minus_vths(data, t_read)
     integrating = after & (rst_b > vdd / 2)
     col_min = float(np.min(data["v(col)"][integrating]))
     shorts = measure.short_pulses(t[after], data["v(out)"][after], vdd, SHORT_PULSE)
@@ -167,6 +167,12 @@ def phase_spans(data, phases):
     return spans
 
 
+def col_minus_vths(data, t_read):
+    """col minus the threshold source behind its 10 kohm, at the times t_read."""
+    t = data["time"]
+    return np.interp(t_read, t, data["v(col)"]) - np.interp(t_read, t, data["v(vths)"])
+
+
 def ramp_offset(data, vdd, span):
     """Offset (V) at the first decision of a slow falling ramp inside `span`.
 
@@ -187,7 +193,7 @@ def ramp_offset(data, vdd, span):
     if rise.size < 2:
         raise ValueError("fewer than two evaluating edges in the ramp")
     t_read = rise - READ_AHEAD
-    diff = np.interp(t_read, t, data["v(col)"]) - np.interp(t_read, t, data["v(vths)"])
+    diff = col_minus_vths(data, t_read)
     fired = np.interp(rise + FIRE_CHECK, t, data["v(out)"]) > vdd / 2
     return measure.offset_from_ramp(diff, fired)
 

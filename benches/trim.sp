@@ -134,32 +134,29 @@ while i < 14
 * search window: full, then about the line so far
   let wfull = 1
   let ctr = 0
+  let w = 0.128
   let nstep = 12
 * code 15: on the line from code 0 to zero offset at mid code
   if i = 1
     let wfull = 0
     let ctr = 1e-3*vos[0]*(64 - c)/64
+    let w = 0.008
     let nstep = 8
   end
   if i > 1
     let wfull = 0
     let gap = c - codes[i-1]
     let ctr = 1e-3*(vos[i-1] + gap*(vos[i-1] - vos[0])/(codes[i-1] - codes[0]))
+    let w = 0.008
     let nstep = 8
     if gap = 1
+      let w = 0.002
       let nstep = 6
     end
   end
   let again = 1
   while again
     let again = 0
-    let w = 0.128
-    if nstep = 8
-      let w = 0.008
-    end
-    if nstep = 6
-      let w = 0.002
-    end
     let lo = ctr - w
     let hi = ctr + w
     let n = 0
@@ -188,6 +185,7 @@ while i < 14
       if again
         let wfull = 1
         let ctr = 0
+        let w = 0.128
         let nstep = 12
       end
     end
