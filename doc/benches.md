@@ -25,7 +25,8 @@ read loop or an out edge. v(ph) marks the phases for the post script:
 Phases 6 and 7 run only with the deck's parameter cal_before = 1
 (`signoff sim signoff/channel.toml cal --at cal_before=1`): the offset before calibration
 is a characterisation figure, not a row, so the sign-off's cal runs end after phase 5
-(about 14 % of a run; cal at tt, nominal, 64 s against 74 s, 2026-12-23).
+(about 14 % of a run: `signoff sim signoff/channel.toml cal --corner tt --samples 0`
+with and without `--at cal_before=1`, the deck of 2e514c9, extracted: 64 s against 74 s).
 
 Each slow stretch is long enough for the column to settle from the faster one before it
 (the follower's and the input network's lag grow with the rate). Levels are read as the
