@@ -56,6 +56,17 @@ flow:
 pending:
 	@echo "== signoff/pending (open items)"; cat signoff/pending
 
+# the datasheet's plots from make corners and the model bench's runs; simulates nothing
+DATASHEET_RUNS ?= build/corners
+DATASHEET_MODEL ?= build/model
+.PHONY: datasheet
+datasheet:
+	@for d in $(DATASHEET_RUNS) $(DATASHEET_MODEL); do \
+	  test -d $$d/spec || { echo "datasheet: no run folder $$d/spec (make corners and the model bench write it)"; exit 1; }; \
+	done
+	$(PYTHON) tools/datasheet_plots.py --channel $(DATASHEET_RUNS) --cal $(DATASHEET_RUNS) \
+	  --trim $(DATASHEET_RUNS) --model $(DATASHEET_MODEL)
+
 test: cosim lint pytest signoff pending
 
 clean:
