@@ -47,7 +47,8 @@ def _channel_tree(tmp_path, times_us):
         d = tmp_path / "spec" / "channel" / corner
         d.mkdir(parents=True)
         (d / "post.log").write_text(f"works = 1\nt_cross_1nA_us = {t1!r}\n"
-                                    f"t_cross_3nA_us = {t3!r}\nt_cross_10nA_us = {t10!r}\n")
+                                    f"t_cross_3nA_us = {t3!r}\nt_cross_10nA_us = {t10!r}\n"
+                                    "inv_tsat_nonlin_pct = 0.000\n")
         (d / "cells.spice").write_text("* The cells of bench channel\n* comparator\n")
     return str(tmp_path)
 
@@ -66,9 +67,10 @@ def test_post_log_figures_read_back_exactly():
 
 
 def test_channel_points_in_amperes_and_seconds():
-    i, ts = dp.channel_points(_case(SIGNOFF, "spec", "channel", "fast_hot"))
+    i, ts, nonlin = dp.channel_points(_case(SIGNOFF, "spec", "channel", "fast_hot"))
     assert list(i) == pytest.approx([1e-9, 3e-9, 10e-9], rel=1e-12)
     assert list(ts) == pytest.approx([14.6408e-6, 4.9008e-6, 1.4924e-6], rel=1e-12)
+    assert nonlin == 1.392
 
 
 def test_missing_figure_raises():

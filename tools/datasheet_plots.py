@@ -183,11 +183,13 @@ def sample_runs(root, bench, corner):
 
 
 def channel_points(run):
-    """(currents in A, t_sat in s) of one channel run's post.log, by rising current."""
+    """(currents in A, t_sat in s, nonlinearity in %) of one channel run's post.log, by
+    rising current."""
     path = os.path.join(run, "post.log")
     figs = read_figures(path)
     tsat = [figure(figs, f"t_cross_{i:g}nA_us", path) * 1e-6 for i in CHANNEL_NA]
-    return np.array(CHANNEL_NA) * 1e-9, np.array(tsat)
+    nonlin = figure(figs, "inv_tsat_nonlin_pct", path)
+    return np.array(CHANNEL_NA) * 1e-9, np.array(tsat), nonlin
 
 
 def cal_offsets(runs, after_only=False):
@@ -266,9 +268,8 @@ def plot_tsat_fit(channel_root, out_png, corners=CORNERS, model_root=None, label
     fig, (ax,) = _figure(plt)
     drawn = {}
     x_fit = np.linspace(0.0, 1.05 * max(CHANNEL_NA), 50) * 1e-9
-    for k, (corner, (i, ts)) in enumerate(zip(corners, points)):
+    for k, (corner, (i, ts, nonlin)) in enumerate(zip(corners, points)):
         col = _colour(k)
-        nonlin = measure.inv_tsat_nonlin_pct(i, ts)
         y_fit = fit_line(i, ts, x_fit) * 1e-6
         ax.plot(i * 1e9, 1e-6 / ts, "o", color=col,
                 label=f"{corner}: {nonlin:.2f} % off its line")
