@@ -4,9 +4,10 @@ SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+comma := ,
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all typ test pytest signoff pending crossings layout logic flow clean
+.PHONY: all typ test pytest signoff pending crossings layout logic flow model clean
 
 all: cosim
 
@@ -19,6 +20,18 @@ typ: cosim build/gds/comparator.gds
 	$(SIGNOFF) sim signoff/channel.toml channel --corner tt --out $(TYP_OUT) > $(TYP_OUT).log 2>&1 & pid=$$!; \
 	tail -F --pid=$$pid $(TYP_OUT)/spec/channel/tt/run.log 2>/dev/null | grep --line-buffered '^progress:'; \
 	wait $$pid; rc=$$?; cat $(TYP_OUT).log; exit $$rc
+
+# the model bench at the three corners, its progress live; then its tables
+MODEL_OUT := build/model
+MODEL_CORNERS := tt,slow_cold,fast_hot
+model: cosim build/gds/comparator.gds
+	@rm -rf $(MODEL_OUT); mkdir -p build; \
+	$(SIGNOFF) sim signoff/channel.toml model --corner $(MODEL_CORNERS) \
+	  -j 3 --out $(MODEL_OUT) > $(MODEL_OUT).log 2>&1 & pid=$$!; \
+	tail -F --pid=$$pid $(foreach c,$(subst $(comma), ,$(MODEL_CORNERS)),$(MODEL_OUT)/spec/model/$(c)/command.log) \
+	  2>/dev/null | grep --line-buffered '^progress:\|^==>'; \
+	wait $$pid; rc=$$?; cat $(MODEL_OUT).log; [ $$rc = 0 ] || exit $$rc; \
+	$(PYTHON) tools/model_table.py $(MODEL_OUT) $(MODEL_CORNERS)
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -102,7 +102,7 @@ def _flow(i_ph, lo, hi, v_c, c_f, i_leak, v_leak):
 def _quad(f, lo, hi, pts):
     """integral of f from lo to hi by scipy quad, with the tables' points as breaks."""
     val, _ = integrate.quad(f, lo, hi, points=pts[1:-1] if pts.size > 2 else None,
-                            epsabs=0.0, epsrel=1e-10, limit=200)
+                            epsabs=0.0, epsrel=1e-10, limit=max(200, 2 * pts.size))
     return float(val)
 
 

@@ -466,7 +466,7 @@ LAT_I = np.array([1, 3, 10]) * NA
 def test_tsat_latency_fit_known(q, t_d, order):
     tsat = q / LAT_I + t_d
     got_q, got_td = m.tsat_latency_fit(LAT_I[order], tsat[order])
-    assert got_q == pytest.approx(q, rel=1e-9)
+    assert got_q == pytest.approx(q, rel=1e-9, abs=0)
     assert got_td == pytest.approx(t_d, abs=1e-15)
 
 
@@ -476,7 +476,7 @@ def test_tsat_latency_fit_residual_is_least_squares():
     r = np.array([7 / 30, -0.9, 2 / 3]) * 30 * NS
     tsat = 15e-15 / LAT_I + 63 * NS + r
     q, t_d = m.tsat_latency_fit(LAT_I, tsat)
-    assert q == pytest.approx(15e-15, rel=1e-9)
+    assert q == pytest.approx(15e-15, rel=1e-9, abs=0)
     assert t_d == pytest.approx(63 * NS, abs=1e-15)
 
 

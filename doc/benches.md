@@ -192,6 +192,75 @@ Figures (schematic):
 | t_reset_ns | rst_b falling to pd within 1 mV of vdd, from pd = 1.0 V (E); the reset must fit in the ~20 ns that out holds rst_b low |
 | c_col_px_fF | C that one pixel (selected, pd at vdd) adds at col (D, 100 kHz) |
 
+## model (aucal/modelbench.py, a command bench): the model's parameters, its figures, and the transistor channel at 3 nA
+
+One run a corner, `cell = "comparator"`: $SIGNOFF_NETLIST holds the extracted core; the
+pixel, colsink and output latch are included as schematics from cells/, as in every other
+bench. The script composes each deck below with the corner's header and runs it in the
+run folder, one at a time, one thread each; a deck that fails or a figure that is missing
+fails the run. Benches share no results: every parameter of the model comes from these
+decks, at this corner. The model is aucal/model.py (its docstrings hold the equations).
+
+Decks, in the order they run:
+- **model_pixel.sp** (gmin 1e-15 S, as the levels bench): the pixel in reset on its sink
+  gives col_reset and vth = col_reset - step; with pd forced by a source, reset off and no
+  photocurrent, a DC sweep from 0 to vdd + 60 mV gives col(pd) (the crossing level
+  v_cross where col = vth, and the follower's gain there) and the current the source
+  supplies (the leakage at pd, positive where it discharges pd like the photocurrent); a
+  ramp of pd from vdd + 50 mV down to 0.3 V at 0.8 V/us gives C(V) = -I / (dV/dt),
+  averaged in 10 mV bins; a reset release through the NOR3 with no photocurrent gives
+  v_release, pd 10 ns after rst_b rises (the reset device's gate kick lifts it above vdd).
+- **model_latency.sp**: the clock gate, the comparator at mid code and the output latch
+  with out's loads, as in the channel. The column steps to 1 mV below the threshold just
+  after an evaluating edge; the first decision after it gives t_d, the pin's rising edge
+  to out's rise, with its overdrive read 0.3 ns before the edge (C_loc's memory of the
+  step leaves it at 0.6 to 0.8 mV). A NOR3 on the cal line alone, cal falling 0.25 ns
+  after a falling clock edge with a 200 ps edge (the FSM's d_cosim delay and bridge),
+  gives t_start, the integration's start after the last rising edge.
+- **noise.sp**: the comparator's input-referred noise, an estimate from .noise (as the
+  noise bench).
+- **model_trim.sp** (steps of 0.2 ns, reltol 1e-4, as the trim bench): offsets found by
+  bisection at codes 64, 127, 0, 63 and 65 and with the half unit on at code 64, at the
+  corner's temperature; then, after `option temp`, at codes 64, 127 and 0 at a second
+  temperature (27 C, or 85 C at tt). Each window is centred on the offsets found so far;
+  a result at a window's edge repeats the search over +/-128 mV.
+- **model_clockless.sp** (gmin 1e-15 S): pixel, follower, sink and C_col, no clock, no
+  comparator: the time from rst_b's rise to col = vth at 1 pA, 10 pA, 100 pA, 1 nA, 3 nA
+  and 10 nA (steps of at most 1/2000 of the run).
+- **model_ref.sp**: the transistor channel as the channel bench runs it (steps of at most
+  0.2 ns, one transient, R12): the column's reset level, vth, calibration, then one
+  integration at 3 nA from lock to out's rise.
+
+The model at each current: t_cross = integral from v_cross to v_release of C(V) /
+(I + i_leak(V)) dV; t_sat = the first rising edge at or after t_start + t_cross, minus
+t_start, plus t_d. Printed:
+- `tsat_error_3nA_pct` (locked row model_agreement): |model - transistors| / transistors
+  at 3 nA, the transistors' t_sat from model_ref.sp (rst_b's rise to out's rise).
+- `range_error_pct` (stretch row model_range, at tt): the largest error from 1 pA to
+  10 nA; below the currents a clocked transient can reach, the reference is the clockless
+  transient's crossing time with the comparator's latency and the clock's quantisation
+  from the block figures above (t_start, t_d); at 3 nA both references count.
+  `error_<I>_pct` each current; model_curve.csv holds the curve.
+- `t_cross_10nA_us` (own row pixel_charge_margin at fast_hot, R4): the model's t_sat at
+  10 nA.
+- Parameters: q_cross_fC, c_release_fF, c_cross_fF, v_release_V, v_cross_V, col_reset_V,
+  gain_cross, i_leak_cross_fA, t_d_ns, t_start_ns.
+- `noise_<term>_<I>_pct` at 1 pA, 1 nA and 10 nA: the relative rms noise of t_sat from
+  reset kT/C, photon shot, dark (leakage) shot noise, the comparator (its .noise estimate
+  at the column, referred to pd by the follower's gain) and quantisation, and their total.
+- `residual_p99_mV` (own row residual_with_noise, R11): the p99 of |offset after
+  calibration| over 20000 simulated calibrations (seed 1) of dies whose offset is uniform
+  within the trim's reach less 2 LSB: the RTL's search, three decisions a bit with the
+  comparator's noise estimate drawn for each, on the trim transfer through the measured
+  codes, the half unit as measured, and a step error at the unmeasured major carries
+  (31 -> 32, 95 -> 96) equal to the larger measured one (63 -> 64, 64 -> 65);
+  `residual_p99_noiseless_mV` the same without noise.
+- Drift (R15): a die calibrated to code c keeps its intrinsic offset (threshold mismatch,
+  taken as independent of temperature), so its calibrated offset drifts as the offset at
+  the held code, offset_mid(T) + (c - 64) LSB(T): `drift_code84_uV_per_K`,
+  `drift_code44_uV_per_K` (20 units either side of mid), `drift_mV_per_K` the larger,
+  `recal_step_K` = (3 mV - residual_p99) / drift_mV_per_K.
+
 ## noise (benches/noise.sp): input-referred noise of the comparator, an estimate from .noise
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the
