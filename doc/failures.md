@@ -663,3 +663,34 @@ above the threshold (its stop level 14 mV above the coarse decision), and the la
 column fell 5.6 mV more by the next read, so the 1 mV a clock stretch ended at once and
 the fine ramp began 1.7 mV above the decision. Fix: the 20 nA stretch stops 20 mV above
 the coarse decision (all 30 seeds gave values in `make test` at 2e514c9).
+
+# The model and its bench (issue 14)
+
+## The column step had not settled by the next edge (model bench, latency deck)
+Seen: model_latency.sp at tt, first version: with the column stepped to 1 mV below the
+threshold 9 ns before an evaluating edge, that edge did not decide. Cause: in each reset
+phase the sampling switch shares C_loc's 130 fF, still holding the earlier sample, with
+the column behind its 25 kohm; at the edge the column was 0.5 mV above the threshold.
+Fix: the step comes just after an edge, and the deck takes the first decision after it
+and reads its overdrive 0.3 ns before that edge (0.71 mV at tt).
+
+## Latency printed in seconds under a name in ns (model bench)
+Seen: the first tt run printed t_d_ns = 2.8e-9, so every model time fell on the clock's
+20 ns grid, and the error at 10 nA read 0.000 %. Cause: model_latency.sp echoed the
+difference of two times in seconds. Fix: the deck scales to ns. The figures then match
+the transistor reference's own record at tt: the integration starts 10.62 ns after a
+rising edge (deck 10.65 ns) and out rises 2.88 ns after its edge (deck 2.82 ns).
+
+## Table points beyond the integrator's limit (model)
+Seen: the first model bench run at tt stopped in scipy's quad with "The input is
+invalid". Cause: the leakage table from the 2 mV sweep gave over 200 break points, quad's
+default limit. Fix: quad's limit follows the number of points (aucal/model.py), and the
+bench takes the leakage every 10 mV and C(V) in 10 mV bins.
+
+## Absolute tolerances that passed wrong femto-scale values (tests)
+Seen: while writing tests/test_model.py, `30e-15 == pytest.approx(15e-15, rel=1e-9)` is
+true: pytest.approx's default absolute tolerance is 1e-12, so two wrong noise terms
+passed. The same default sat in the checks of Q in tests/test_measure.py and of the
+capacitances in tests/test_netcap.py, and np.allclose's default absolute tolerance (1e-8)
+let the model bench's reader accept 20 nA for 10 nA (caught by its garbled-input test).
+Fix: `abs=0` and `atol=0` wherever the values are that small.

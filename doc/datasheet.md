@@ -1,0 +1,151 @@
+# aucal-expo: self-calibrating time-to-saturation exposure channel (SKY130)
+
+One channel of a focal-plane array with feedback auto-exposure: a 3T pixel, its column
+sink, a PMOS-input StrongARM comparator with a 7-bit trim, a NAND SR output latch and a
+calibration FSM, on SKY130 1.8 V devices. The pixel integrates from reset; at the first
+rising clock edge after its column falls below the threshold vth, the output `out` rises
+and resets the pixel. 1/t_sat is proportional to the photocurrent, from 1 pA to 10 nA
+(80 dB). At reset release the FSM calibrates the comparator's offset (a successive
+approximation with three decisions a bit, 31 clocks); the offset left after calibration
+is at most 1.33 mV over 30 mismatch seeds at the three corners.
+
+Figures name their run and their kind: **extracted** (the drawn comparator core,
+capacitance extracted, in the channel; pixel, sink, latch and the level above are
+schematics), **schematic**, or **model** (aucal/model.py with parameters from block
+simulations at the same corner). Runs: "CI e56c77a" is the clean-clone CI run of that
+commit (`signoff run` of signoff/channel.toml and signoff/comparator.toml); "make model at
+2e5653f" and "make corners at ..." are the make targets of README, Use, at those commits.
+
+## Use
+
+- **Start-up and every frame.** Hold `rst_n` low, then release it: the FSM holds the
+  pixel in reset, ties both comparator inputs to vth and searches the trim code, then
+  locks (`done` = 1) 31 rising clock edges after the release (limit 48). Release `rst_n`
+  mid clock-low. **Pulse `rst_n` at every frame start** (31 clocks, 0.62 us at 50 MHz):
+  the code found holds only near the temperature at which it was found (see Drift).
+- **Threshold.** vth = the column's reset level minus 0.4 V, set per array from a reset
+  column; drive it through at most the source impedance in Operating conditions. In
+  calibration both comparator inputs sample vth, so a kick left on the line cancels; in
+  use only one input does.
+- **Exposure.** With `px_rst` low after lock the pixel integrates; `out` rises at the
+  first rising edge after the crossing (t_sat from rst_b's release to out's rise), resets
+  the pixel through the NOR3 and clears at the next edge. Count clocks between out pulses
+  for 1/t_sat.
+- `cal_en` = 0 locks at mid code at once (the offset before calibration, for test).
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V core supply |
+| clk | in | 50 MHz clock; the comparator evaluates on the rising edge, the FSM acts on the falling edge |
+| vth | in | threshold; C_vth (a 5 x 5 um MIM) on chip |
+| ibias | in | 1 uA bias current into the column sink's diode |
+| rst_n | in | FSM reset, active low; its release starts the calibration |
+| cal_en | in | 1: calibrate after rst_n; 0: lock at mid code 64 |
+| px_rst | in | 1 holds the pixel in reset (array control) |
+| sel | in | row select of the pixel |
+| pd | analog | the photodiode node (benches put the photocurrent here) |
+| col | analog | the column line that the selected pixel drives (C_col, a 5 x 5 um MIM, on chip) |
+| out | out | output latch q: 1 = the pixel crossed; resets the pixel |
+| done | out | calibration locked (observation) |
+| trim6..trim0 | out | the trim code (observation) |
+
+## Operating conditions
+
+| parameter | min | typ | max | note |
+|---|---|---|---|---|
+| supply vdd | 1.62 | 1.8 | 1.98 V | |
+| temperature | -40 | 27 | 85 C | |
+| clock | | 50 MHz | | 200 ps edges through 100 ohm in every bench |
+| ibias | | 1 uA | | finite output resistance (100 Mohm) in every bench |
+| photocurrent | 1 pA | | 10 nA | the model's range (80 dB); the binding rows at 1, 3 and 10 nA |
+| threshold step below the column's reset level | | 0.4 V | | doc/levels.md |
+| threshold source impedance, per channel | | 10 kohm | THRESHOLD_MAX | doc/threshold_line.md |
+
+## Results per corner
+
+tt: tt, 1.8 V, 27 C. slow_cold: ss, 1.62 V, -40 C. fast_hot: ff, 1.98 V, 85 C. Ranges
+over mismatch seeds are the least to the greatest of 10 fixed seeds.
+
+| figure (limit) | tt | slow_cold | fast_hot | run, kind |
+|---|---|---|---|---|
+| offset before calibration, signed | OFFB_TT | OFFB_SC | OFFB_FH | CORNERS_RUN, extracted |
+| offset after calibration, in operation (<= 3 mV) | 0.04 to 0.97 mV | 0.04 to 0.87 mV | 0.07 to 1.33 mV | CI e56c77a, extracted |
+| residual with the inputs driven alike (own row, <= 1.15 mV) | 0.23 to 1.44 mV | 0.02 to 0.94 mV | 0.07 to 1.37 mV | CI e56c77a, extracted (3 of 30 seeds above: open) |
+| offset after calibration with the comparator's noise, p99 of 20000 calibrations (own row, <= 3 mV) | 2.13 mV | 1.52 mV | 2.73 mV | make model at 2e5653f, model |
+| calibration lock (<= 48 clocks) | 31 | 31 | 31 | CI e56c77a, extracted |
+| trim codes over the seeds | 51 to 73 | 43 to 78 | 53 to 72 | CORNERS_RUN, extracted |
+| trim span + / - (>= 40 mV) | 63.8 / 66.8 mV | 44.3 / 45.5 mV | 76.1 / 80.2 mV | CI e56c77a, extracted |
+| trim LSB (own row, <= 1.3 mV) / DNL (own row, <= 0.5 LSB) | 1.04 mV / 0.44 | 0.71 mV / 0.40 | 1.25 mV / 0.48 | CI e56c77a, extracted |
+| clock to out at 10 mV / 1 mV (<= 5 / 8 ns) | 3.18 / 3.43 ns | 3.27 / 3.77 ns | 3.55 / 3.67 ns | CI e56c77a, extracted |
+| crossing time at 1 / 3 / 10 nA (10 nA >= 1 us) | 17.00 / 5.68 / 1.712 us | 19.40 / 6.48 / 1.952 us | 14.64 / 4.90 / 1.492 us | CI e56c77a, extracted |
+| 1/t_sat off its line over 1, 3, 10 nA (<= 3 %) | 0.39 % | 0.34 % | 1.39 % | CI e56c77a, extracted |
+| latency t_d of t_sat = Q/I + t_d (1, 3, 10 nA) | 16.0 ns | 16.2 ns | 31.2 ns | CI e56c77a, extracted |
+| model against the channel, crossing time at 3 nA (<= 3 %) | 0.001 % | 0.31 % | 0.41 % | make model at 2e5653f, model and extracted |
+| model's largest error, 1 pA to 10 nA (stretch, <= 5 % at tt) | 0.12 % | 0.31 % | 0.41 % | make model at 2e5653f, model |
+| charge from reset release to the crossing, Q_cross | 16.96 fC | 19.34 fC | 14.61 fC | make model at 2e5653f, schematic pixel |
+| leakage at pd at the crossing (positive discharges pd) | 0.7 fA | 0.7 fA | 703 fA | make model at 2e5653f, schematic (gmin 1e-15 S) |
+| t_sat noise, rms, at 1 pA / 1 nA / 10 nA | 0.39 / 0.39 / 0.51 % | 0.34 / 0.34 / 0.45 % | 0.46 / 0.46 / 0.60 % | make model at 2e5653f, model (comparator term an estimate from .noise) |
+| comparator input-referred noise (stretch, <= 0.5 mV) | 0.93 mV | 0.68 mV | 1.26 mV | CI e56c77a, extracted, an estimate from .noise (missed) |
+| analog power at tt, every seed at its own code (<= 32 uW) | 29.25 to 30.04 uW | | | CI e56c77a, extracted |
+| analog power at codes 0 / 64 / 127 | 31.56 / 29.05 / 31.56 uW | | | charge bench at 2e514c9, tt, extracted |
+| sink compliance margin (>= 0) | 323 mV | 143 mV | 499 mV | CI e56c77a, schematic |
+| tail saturation margin at slow_cold (>= 0) | | 53.7 mV | | CI e56c77a, extracted |
+
+t_sat noise terms at 1 nA (make model at 2e5653f, model): reset kT/C 0.07 %, photon shot
+0.31 %, dark shot 0.0003 %, comparator 0.23 %, quantisation 0.03 % at tt; the comparator
+term uses the .noise estimate of the comparator's input-referred noise.
+
+## Drift and the recalibration rule (review R15)
+
+The trim is a load imbalance on the comparator's integration nodes: its step follows the
+input pair's I/gm, which rises with temperature, while the offset it cancels (threshold
+mismatch) hardly moves. A die calibrated at one temperature to a code c units from mid
+therefore drifts as the offset at the held code.
+
+| figure | tt | slow_cold | fast_hot | run, kind |
+|---|---|---|---|---|
+| drift at code 84 / code 44 (20 units from mid) | 45.7 / -51.3 uV/K | 66.5 / -71.5 uV/K | 43.2 / -49.4 uV/K | make model at 2e5653f, model (27 and 85 C at tt; the corner's and 27 C elsewhere) |
+| drift per unit of code from mid | 2.37 uV/K | 3.35 uV/K | 2.24 uV/K | make model at 2e5653f, model |
+| temperature change after which the p99 offset reaches 3 mV, 20 units from mid | 17 K | 20.6 K | 5.5 K | make model at 2e5653f, model |
+| drift at a held code, transistors | DRIFT_TT | DRIFT_SC | DRIFT_FH | DRIFT_RUN, extracted |
+
+Rule: recalibrate (pulse `rst_n`, 31 clocks) at every frame start. Within a frame the
+die's temperature may move by the last row's figure before the offset leaves 3 mV; at
+fast_hot, where the noise already takes most of the budget, that is 5.5 K for a die 20
+units from mid.
+
+## Threshold line (review R16)
+
+THRESHOLD_TEXT
+
+## Areas
+
+| block | area | run, kind |
+|---|---|---|
+| comparator core with its trim arrays (drawn) | 1271.5 um2 (45.86 x 27.73 um) | CI e56c77a, comparator.toml, DRC clean, LVS match |
+| calibration logic (stock OpenROAD flow, sky130hd) | 3013 um2 of standard cells, die 8574 um2 | CI e56c77a, flow |
+| pixel, sink, output latch, the level above | not drawn | |
+
+## Plots
+
+Made by `make datasheet` (tools/datasheet_plots.py) from the runs named in each plot's
+note; the layout by `make layout`.
+
+![1/t_sat against photocurrent](tsat_fit.png)
+
+![offset before and after calibration](offset_cal.png)
+
+![trim transfer](trim_transfer.png)
+
+![model crossing-time error](model_error.png)
+
+![comparator core layout](comparator_layout.png)
+
+## Open items
+
+signoff/pending lists what is not met: the residual with the inputs driven alike at 3 of
+30 seeds (the drawn half unit is 1.10 to 1.16 of the mean LSB, so the residual sits on one
+side of zero), the trim LSB and DNL at fs 1.8 V 27 C (doc/crossings.md), and the
+comparator noise stretch row. doc/failures.md holds each attempt.
