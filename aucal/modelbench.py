@@ -203,9 +203,9 @@ def reference_tsat(d, vdd):
 
 
 def trim_params(log):
-    names = ["vos_code0_mV", "vos_code63_mV", "vos_code64_mV", "vos_code65_mV",
-             "vos_code127_mV", "vos_half64_mV", "vos_other_code0_mV",
-             "vos_other_code64_mV", "vos_other_code127_mV"]
+    names = ["vos_code0_mV", "vos_code44_mV", "vos_code63_mV", "vos_code64_mV",
+             "vos_code65_mV", "vos_code84_mV", "vos_code127_mV", "vos_half64_mV",
+             "vos_other_code44_mV", "vos_other_code64_mV", "vos_other_code84_mV"]
     f = figures(log, names, "model_trim")
     return {k: v * 1e-3 for k, v in f.items()}
 
@@ -279,11 +279,12 @@ def evaluate(d, vdd, temp):
              for i in (1e-12, 1e-9, 1e-8)}
 
     # --- trim residual with noise, through the majority vote (R11)
-    codes = [0, 63, 64, 65, 127]
+    codes = [0, 44, 63, 64, 65, 84, 127]
     offs = [tr[f"vos_code{c}_mV"] for c in codes]
     plain = model.TrimTransfer(codes, offs)
-    local = [abs((offs[2] - offs[1]) / ((offs[4] - offs[0]) / 127) - 1),
-             abs((offs[3] - offs[2]) / plain.lsb_pos - 1)]
+    o = dict(zip(codes, offs))
+    local = [abs((o[64] - o[63]) / ((o[127] - o[0]) / 127) - 1),
+             abs((o[65] - o[64]) / plain.lsb_pos - 1)]
     dnl = max(local)
     trim = model.TrimTransfer(codes, offs, dnl_lsb=dnl)
     half = tr["vos_code64_mV"] - tr["vos_half64_mV"]
@@ -293,14 +294,14 @@ def evaluate(d, vdd, temp):
     _, _, res0 = model.calibrations(trim, half, 0.0, N_CAL, SEED, x_lo, x_hi)
     p99 = model.p99_abs(res)
 
-    # --- drift at held codes (R15)
+    # --- drift at held codes (R15): their offsets at two temperatures
     temps = sorted([temp, t_other])
-    at = {temp: (tr["vos_code0_mV"], tr["vos_code64_mV"], tr["vos_code127_mV"]),
-          t_other: (tr["vos_other_code0_mV"], tr["vos_other_code64_mV"],
-                    tr["vos_other_code127_mV"])}
+    at = {temp: (tr["vos_code44_mV"], tr["vos_code64_mV"], tr["vos_code84_mV"]),
+          t_other: (tr["vos_other_code44_mV"], tr["vos_other_code64_mV"],
+                    tr["vos_other_code84_mV"])}
     mid = [at[t][1] for t in temps]
-    lsb_pos = [(at[t][2] - at[t][1]) / 63 for t in temps]
-    lsb_neg = [(at[t][1] - at[t][0]) / 64 for t in temps]
+    lsb_pos = [(at[t][2] - at[t][1]) / (HELD[0] - model.MID) for t in temps]
+    lsb_neg = [(at[t][1] - at[t][0]) / (model.MID - HELD[1]) for t in temps]
     drift = {c: model.held_drift_v_per_k(c, temps, mid, lsb_pos, lsb_neg) for c in HELD}
     worst = max(abs(drift[c]) for c in HELD)
 

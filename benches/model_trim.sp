@@ -1,4 +1,4 @@
-aucal-expo model bench, trim: offsets at codes 0, 63, 64, 65, 127 and the half unit, then 0, 64, 127 at a second temperature
+aucal-expo model bench, trim: offsets at codes 0, 44, 63, 64, 65, 84, 127 and the half unit, then 44, 64, 84 at a second temperature
 .include $ROOT/cells/aucal_channel.spice
 Vdd vdd 0 {vdd}
 * bias and the column reset level (pass 1)
@@ -70,22 +70,24 @@ set num_threads=1
 option klu
 option reltol=1e-4
 * entries: code, temperature (0 corner, 1 other), half unit on
-let codes = vector(9)
+let codes = vector(11)
 let codes[0] = 64
 let codes[1] = 127
 let codes[2] = 0
 let codes[3] = 63
 let codes[4] = 65
 let codes[5] = 64
-let codes[6] = 64
-let codes[7] = 127
-let codes[8] = 0
-let vos = vector(9)
+let codes[6] = 84
+let codes[7] = 44
+let codes[8] = 64
+let codes[9] = 84
+let codes[10] = 44
+let vos = vector(11)
 let vdv = 0
 let vthv = 0
 let ok = 1
 let i = 0
-while i < 9
+while i < 11
   if i = 0
     op
     let vthv = v(cola) - v(stepn)
@@ -93,7 +95,7 @@ while i < 9
     alter vths dc = vthv
     echo "vth_corner_V = $&vthv"
   end
-  if i = 6
+  if i = 8
     option temp = $&tother
     op
     let vthv = v(cola) - v(stepn)
@@ -176,19 +178,29 @@ while i < 9
     let nstep = 7
   end
   if i = 6
+    let ctr = 1e-3*(vos[0] + 20*(vos[4] - vos[0]))
+    let w = 0.006
+    let nstep = 8
+  end
+  if i = 7
+    let ctr = 1e-3*(vos[0] - 20*(vos[0] - vos[3]))
+    let w = 0.006
+    let nstep = 8
+  end
+  if i = 8
     let ctr = 1e-3*vos[0]
     let w = 0.008
     let nstep = 8
   end
-  if i = 7
-    let ctr = 1e-3*(vos[6] + vos[1] - vos[0])
-    let w = 0.024
-    let nstep = 10
+  if i = 9
+    let ctr = 1e-3*(vos[8] + vos[6] - vos[0])
+    let w = 0.012
+    let nstep = 9
   end
-  if i = 8
-    let ctr = 1e-3*(vos[6] - 64*(vos[7] - vos[6])/63)
-    let w = 0.008
-    let nstep = 8
+  if i = 10
+    let ctr = 1e-3*(vos[8] - (vos[0] - vos[7]))
+    let w = 0.012
+    let nstep = 9
   end
   if i = 0
     let wfull = 1
@@ -252,11 +264,15 @@ if ok = 1
   let vk = vos[5]
   echo "vos_half64_mV = $&vk"
   let vk = vos[6]
-  echo "vos_other_code64_mV = $&vk"
+  echo "vos_code84_mV = $&vk"
   let vk = vos[7]
-  echo "vos_other_code127_mV = $&vk"
+  echo "vos_code44_mV = $&vk"
   let vk = vos[8]
-  echo "vos_other_code0_mV = $&vk"
+  echo "vos_other_code64_mV = $&vk"
+  let vk = vos[9]
+  echo "vos_other_code84_mV = $&vk"
+  let vk = vos[10]
+  echo "vos_other_code44_mV = $&vk"
 else
   echo "model_trim: an offset reached the +/-128 mV search bound"
 end
