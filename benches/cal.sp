@@ -6,7 +6,9 @@ Vdd vdd 0 {vdd}
 Vclk clks 0 pulse(0 {vdd} 10n 200p 200p 9.8n 20n)
 Rclk clks clk 100
 Vth vths 0 dc 0.8
-Rth vths vth 10k
+* threshold source; make threshold_line sweeps it (R16)
+.param rth = 10k
+Rth vths vth {rth}
 Iib vdd ibias dc 1u
 Rib vdd ibias 100Meg
 * control pins: 1 kohm drivers
