@@ -6,7 +6,8 @@ SIGNOFF ?= signoff
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all typ test pytest signoff pending crossings layout logic flow clean
+.PHONY: all typ test pytest signoff pending crossings corners threshold_line drift layout logic flow \
+	clean
 
 all: cosim
 
@@ -19,6 +20,61 @@ typ: cosim build/gds/comparator.gds
 	$(SIGNOFF) sim signoff/channel.toml channel --corner tt --out $(TYP_OUT) > $(TYP_OUT).log 2>&1 & pid=$$!; \
 	tail -F --pid=$$pid $(TYP_OUT)/spec/channel/tt/run.log 2>/dev/null | grep --line-buffered '^progress:'; \
 	wait $$pid; rc=$$?; cat $(TYP_OUT).log; exit $$rc
+
+# the commit and uncommitted changes a run starts from, for the generated docs
+RUN_COMMIT = { git rev-parse --short HEAD && git status --porcelain --untracked-files=no; }
+
+# process, supply and temperature corners and fixed-seed mismatch (doc/corners.md):
+# two signoff calls, since --at sets cal_before in every deck named. signoff's exit
+# code reports missed rows too: the table fails on a failed run or a missing figure.
+CORNERS := tt,slow_cold,fast_hot
+CORNERS_OUT := build/corners
+corners: cosim layout
+	@rm -rf $(CORNERS_OUT); mkdir -p $(CORNERS_OUT); $(RUN_COMMIT) > $(CORNERS_OUT)/commit.txt; \
+	{ $(SIGNOFF) sim signoff/channel.toml channel trim --corner $(CORNERS) \
+	    --out $(CORNERS_OUT)/channel_trim -j 3 > $(CORNERS_OUT)/channel_trim.log 2>&1; \
+	  echo "signoff sim channel trim: exit $$?" >> $(CORNERS_OUT)/channel_trim.log; \
+	  $(SIGNOFF) sim signoff/channel.toml cal --corner $(CORNERS) --at cal_before=1 \
+	    --out $(CORNERS_OUT)/cal -j 3 > $(CORNERS_OUT)/cal.log 2>&1; \
+	  echo "signoff sim cal: exit $$?" >> $(CORNERS_OUT)/cal.log; } & pid=$$!; \
+	bash tools/runs_progress.sh $$pid $(CORNERS_OUT) \
+	  'offset_(before|after)_mV|trim_code|t_cross_1nA_us|lsb_mV|dnl_lsb'; \
+	wait $$pid; cat $(CORNERS_OUT)/channel_trim.log $(CORNERS_OUT)/cal.log; \
+	$(PYTHON) tools/corners_table.py --command "make corners" \
+	  --commit-file $(CORNERS_OUT)/commit.txt doc/corners.md \
+	  $(CORNERS_OUT)/channel_trim $(CORNERS_OUT)/cal
+
+# review R16: the cal bench with its threshold source at 1, 4 and 16 x 10 kohm
+# (doc/threshold_line.md; outside CI). Six seeds hold the largest and the least
+# offset after calibration of the ten at two of the three corners (make corners).
+THRESHOLD_OUT := build/threshold_line
+THRESHOLD_SEEDS := 6
+THRESHOLD_MARGIN := 0.5
+THRESHOLD_WHY := the unrun seeds 7 to 10 (at 10 kohm up to 0.16 mV above the worst of seeds \
+  1 to 6, tt seed 9, doc/corners.md), the spread of the shift over the seeds and the \
+  fine ramp's 0.1 mV a clock
+threshold_line: cosim layout
+	@rm -rf $(THRESHOLD_OUT); mkdir -p $(THRESHOLD_OUT); $(RUN_COMMIT) > $(THRESHOLD_OUT).commit; \
+	$(SIGNOFF) sim signoff/channel.toml cal --corner $(CORNERS) --at rth=10k,40k,160k \
+	  --samples $(THRESHOLD_SEEDS) --out $(THRESHOLD_OUT) -j 3 > $(THRESHOLD_OUT).log 2>&1 & pid=$$!; \
+	bash tools/runs_progress.sh $$pid $(THRESHOLD_OUT) 'offset_after_signed_mV|cal_vs_op_mV|trim_code'; \
+	wait $$pid; echo "signoff sim cal: exit $$?" >> $(THRESHOLD_OUT).log; cat $(THRESHOLD_OUT).log; \
+	$(PYTHON) tools/threshold_table.py --command "make threshold_line" \
+	  --commit-file $(THRESHOLD_OUT).commit --seeds $(THRESHOLD_SEEDS) \
+	  --margin $(THRESHOLD_MARGIN) --margin-why "$(THRESHOLD_WHY)" doc/threshold_line.md $(THRESHOLD_OUT)
+
+# review R15: offset at held codes 44, 64, 84 over -40, 27, 85 C (doc/drift.md)
+DRIFT_OUT := build/drift
+drift: layout
+	@rm -rf $(DRIFT_OUT); mkdir -p build; $(RUN_COMMIT) > $(DRIFT_OUT).commit; \
+	$(SIGNOFF) sim signoff/channel.toml drift --corner $(CORNERS) --out $(DRIFT_OUT) -j 3 \
+	  > $(DRIFT_OUT).log 2>&1 & pid=$$!; \
+	bash tools/runs_progress.sh $$pid $(DRIFT_OUT) 'drift_code(44|64|84)_uV_per_K'; \
+	wait $$pid; rc=$$?; cat $(DRIFT_OUT).log $(DRIFT_OUT).commit; \
+	for c in tt slow_cold fast_hot; do echo "== drift at $$c"; \
+	  grep -E '^(col_reset|lsb_mid|vos_code|drift_code|shift_code)\w* = ' \
+	    $(DRIFT_OUT)/spec/drift/$$c/run.log || { echo "drift at $$c: no figures"; rc=1; }; \
+	done; exit $$rc
 
 pytest:
 	$(PYTHON) -m pytest -q tests
