@@ -126,3 +126,16 @@ def test_run_without_rth_raises(tmp_path):
     os.rename(tree / "spec" / "cal" / "tt_rth_10000.0_sample_1", tree / "spec" / "cal" / "tt_sample_1")
     with pytest.raises(ValueError, match="rth"):
         tt.collect(str(tree), seeds=2)
+
+
+def test_moved_codes_are_named(tmp_path):
+    tree = tmp_path / "tree"
+    shutil.copytree(OK, tree)
+    post = tree / "spec" / "cal" / "slow_cold_rth_160000.0_sample_1" / "post.log"
+    post.write_text(post.read_text().replace("trim_code = 61", "trim_code = 55"))
+    figs, caps = tt.collect(str(tree), seeds=2)
+    assert tt.moved_codes(figs) == {10e3: [], 40e3: [], 160e3: [("slow_cold", 1, 61, 55)]}
+    text, _ = tt.document(figs, caps, "Run: test.", 2, 3.0, 0.5)
+    assert "At 40 kohm the calibrated code moved from its 10 kohm code at no seed." in text
+    assert "At 160 kohm the calibrated code moved from its 10 kohm code at slow_cold seed 1 (61 -> 55)." in text
+    assert "| 160 kohm | slow_cold | 1 | 3.100 | 3.100 | +3.140 | 0.310 | 55 (61 at 10 kohm) |" in text

@@ -307,6 +307,10 @@ def provenance(command, roots, commit_file=None):
             + "; ".join(f"{b}: {n} runs of {lo:.0f} to {hi:.0f} s, {s / 60:.1f} run-minutes"
                         for b, (n, lo, hi, s) in sorted(per.items()))
             + ").")
+    if commit_file is not None:
+        now = git("rev-parse", "--short", "HEAD").strip()
+        if now != commit:
+            text += f" Tables written from these runs by the generator at commit {now}."
     return text
 
 

@@ -129,6 +129,23 @@ def allowed(figs, limit, margin):
     return ok
 
 
+def moved_codes(figs):
+    """{R: [(corner, seed, code at the least R, code at R)]} of the seeds whose calibrated
+    code differs from the one at the least R."""
+    r0 = min(figs)
+    out = {}
+    for r in sorted(figs):
+        out[r] = []
+        for c in ct.CORNERS:
+            for k in sorted(figs[r][c]):
+                f, f0 = figs[r][c][k], figs[r0][c][k]
+                if isinstance(f, ct.Failed) or isinstance(f0, ct.Failed):
+                    continue
+                if f["trim_code"] != f0["trim_code"]:
+                    out[r].append((c, k, int(f0["trim_code"]), int(f["trim_code"])))
+    return out
+
+
 def kohm(r):
     return f"{r / 1e3:g} kohm"
 
@@ -147,9 +164,12 @@ def seed_table(figs):
                     continue
                 shift = ("failed" if isinstance(f0, ct.Failed)
                          else f"{f['offset_after_signed_mV'] - f0['offset_after_signed_mV']:+.3f}")
+                code = f"{f['trim_code']:.0f}"
+                if not isinstance(f0, ct.Failed) and f0["trim_code"] != f["trim_code"]:
+                    code += f" ({f0['trim_code']:.0f} at {kohm(r0)})"
                 lines.append(f"| {kohm(r)} | {c} | {k} | {f['offset_after_signed_mV']:.3f} | "
                              f"{f['offset_after_mV']:.3f} | {shift} | {f['cal_vs_op_mV']:.3f} | "
-                             f"{f['trim_code']:.0f} |")
+                             f"{code} |")
     return lines
 
 
@@ -196,6 +216,11 @@ def document(figs, caps, head, seeds, limit, margin, why=""):
             wb = worst(figs, bigger[0])
             verdict += (f" At {kohm(bigger[0])} " + ("a run failed." if wb is None else
                         f"the worst is {wb[0]:.2f} mV ({wb[1]} seed {wb[2]})."))
+    moved = moved_codes(figs)
+    for r in sorted(figs)[1:]:
+        verdict += (f" At {kohm(r)} the calibrated code moved from its {kohm(min(figs))} code "
+                    + ("at no seed." if not moved[r] else "at " + ", ".join(
+                        f"{c} seed {k} ({a} -> {b})" for c, k, a, b in moved[r]) + "."))
     cap_lines = ["| corner | C_vth (fF) | C_loc (fF) | C_vth + C_loc (fF) |", "|---|---|---|---|"]
     for c in ct.CORNERS:
         cap_lines.append(f"| {c} | {caps[c]['C_vth']:.1f} | {caps[c]['C_loc']:.1f} | "
@@ -218,7 +243,7 @@ def document(figs, caps, head, seeds, limit, margin, why=""):
         verdict,
         "",
         f"Margin: {margin:g} mV below the {limit:g} mV limit of offset_after_cal"
-        + (f": {why}" if why else "."),
+        + (f": {why}." if why else "."),
         "",
         "Worst over the seeds, and the shift of each seed's signed offset from the least R:",
         "",
