@@ -133,7 +133,7 @@ datasheet:
 	  test -d $$d/spec || { echo "datasheet: no run folder $$d/spec (make corners and make model write them)"; exit 1; }; \
 	done
 	$(PYTHON) tools/datasheet_plots.py --channel $(DATASHEET_CORNERS)/channel_trim \
-	  --cal $(DATASHEET_CORNERS)/cal --trim $(DATASHEET_CORNERS)/channel_trim \
+	  --cal $(DATASHEET_CORNERS)/cal --cal-at cal_before_1.0 --trim $(DATASHEET_CORNERS)/channel_trim \
 	  --model $(DATASHEET_MODEL) \
 	  --label "make corners at $$(head -1 $(DATASHEET_CORNERS)/commit.txt), make model at $$(cat $(DATASHEET_MODEL).commit)"
 

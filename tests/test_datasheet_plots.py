@@ -273,3 +273,17 @@ def test_main_fails_on_a_missing_folder_or_before(tmp_path, capsys):
     assert dp.main(["--channel", SIGNOFF, "--cal", SIGNOFF, "--doc", str(tmp_path)]) == 1
     assert "offset_before_mV" in capsys.readouterr().err
     assert not os.listdir(tmp_path)
+
+
+def test_sample_runs_of_an_at_run(tmp_path):
+    root = tmp_path / "runs"
+    src = os.path.join(SIGNOFF, "spec", "cal")
+    for name in os.listdir(src):
+        corner, k = name.rsplit("_sample_", 1)
+        shutil.copytree(os.path.join(src, name),
+                        root / "spec" / "cal" / f"{corner}_cal_before_1.0_sample_{k}")
+    runs = dp.sample_runs(str(root), "cal", "tt", "cal_before_1.0")
+    assert [os.path.basename(r) for r in runs][:2] == ["tt_cal_before_1.0_sample_1",
+                                                      "tt_cal_before_1.0_sample_2"]
+    with pytest.raises(FileNotFoundError):
+        dp.sample_runs(str(root), "cal", "tt")

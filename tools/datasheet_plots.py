@@ -165,8 +165,11 @@ def corner_run(root, bench, corner):
     return path
 
 
-def sample_runs(root, bench, corner):
-    """<root>/spec/<bench>/<corner>_sample_<k> for k = 1 .. n, none missing."""
+def sample_runs(root, bench, corner, at=None):
+    """<root>/spec/<bench>/<corner>_sample_<k> for k = 1 .. n, none missing; with `at`
+    (a run made with signoff sim --at, e.g. "cal_before_1.0"), <corner>_<at>_sample_<k>."""
+    if at is not None:
+        corner = f"{corner}_{at}"
     bench_dir = os.path.join(root, "spec", bench)
     if not os.path.isdir(bench_dir):
         raise FileNotFoundError(f"no run folder {bench_dir}")
@@ -300,10 +303,11 @@ def plot_tsat_fit(channel_root, out_png, corners=CORNERS, model_root=None, label
     return drawn
 
 
-def plot_offset_cal(cal_root, out_png, corners=CORNERS, after_only=False, label=None):
+def plot_offset_cal(cal_root, out_png, corners=CORNERS, after_only=False, label=None,
+                    cal_at=None):
     """Signed offset before (unless after_only) and after calibration over the seeds, a
     strip per corner, with the 3 mV limit. Returns {corner: (before, after)} in mV."""
-    runs = {c: sample_runs(cal_root, "cal", c) for c in corners}
+    runs = {c: sample_runs(cal_root, "cal", c, cal_at) for c in corners}
     data = {c: cal_offsets(runs[c], after_only) for c in corners}
     netlist = netlist_of([r for c in corners for r in runs[c]])
     plt = _pyplot()
@@ -418,6 +422,8 @@ def main(argv=None):
                    "doc/model_error.png, and the model's curve in doc/tsat_fit.png")
     p.add_argument("--after-only", action="store_true",
                    help="offset after calibration alone (runs without --at cal_before=1)")
+    p.add_argument("--cal-at", metavar="AT", help="the cal runs' --at folder part, e.g. "
+                   "cal_before_1.0 (make corners)")
     p.add_argument("--corners", default=",".join(CORNERS), help="default: %(default)s")
     p.add_argument("--label", help="the runs' name in each plot's note (default: ROOT)")
     p.add_argument("--doc", default="doc", help="output folder (default: %(default)s)")
@@ -435,7 +441,7 @@ def main(argv=None):
             a.channel, out, corners, a.model, a.label, a.label)))
     if a.cal:
         jobs.append(("offset_cal.png", lambda out: plot_offset_cal(
-            a.cal, out, corners, a.after_only, a.label)))
+            a.cal, out, corners, a.after_only, a.label, a.cal_at)))
     if a.trim:
         jobs.append(("trim_transfer.png", lambda out: plot_trim_transfer(
             a.trim, out, corners, a.label)))

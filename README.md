@@ -67,11 +67,12 @@ decision takes steps of at most 0.2 ns (review R14; doc/benches.md).
 | logic bench: failed checks (= 0) | 0 | | | met (model) |
 | logic reset test: unknown outputs (= 0) | 0 | | | met |
 | logic flow: route violations (= 0), setup / hold slack at 5 % derate (>= 0) | 0; 0.532 / 0.130 ns, worst of the slow and fast Liberty | | | met |
-| model against the channel, crossing time at 3 nA (<= 3%) | 0.001% | 0.31% | 0.41% | met (model, make model at 2e5653f) |
+| model against the channel, crossing time at 3 nA (<= 3%) | 0.001% | 0.31% | 0.41% | met (model, make model at 6c04bfe) |
 | model's largest error 1 pA to 10 nA (stretch, <= 5% at tt) | 0.12% | 0.31% | 0.41% | stretch, met (model) |
-| R11 offset after calibration with the comparator's noise, p99 of 20000 calibrations (<= 3 mV, own row) | 2.13 mV | 1.52 mV | 2.73 mV | met (model) |
+| R11 offset after calibration with the comparator's noise, p99 of 20000 calibrations (<= 3 mV, own row) | 2.15 mV | 1.52 mV | 2.69 mV | met (model) |
 | R4 the model's 10 nA crossing (>= 1.3 us at fast_hot, own row) | 1.712 us | 1.953 us | 1.472 us | met (model) |
-| R15 drift of the calibrated offset 20 units from mid (printed) | 51 uV/K | 72 uV/K | 49 uV/K | printed (model); doc/datasheet.md |
+| R15 drift of the calibrated offset 20 units from mid (printed) | 63 uV/K | 97 uV/K | 59 uV/K | printed (model); transistors 67 to 87 uV/K over -40 to 85 C (make drift, doc/drift.md); recalibrate every frame (doc/datasheet.md) |
+| R16 threshold source resistance x channels on one line, largest with every seed inside 3 - 0.5 mV | 40 kohm | | | make threshold_line (outside CI), doc/threshold_line.md |
 
 The comparator's switched charge at trim codes 0, 64 and 127, from the charge bench
 (`signoff sim signoff/channel.toml charge --corner tt`, 2e514c9, extracted; not a row, so
@@ -210,6 +211,11 @@ check of its own for what signoff checks.
     make crossings  # each block's shortest bench at eight corners beyond the
                     # specification's (outside CI): doc/crossings.md
 
+    make corners    # channel, cal (with the offset before calibration) and trim at
+                    # tt, slow_cold, fast_hot, 10 seeds: doc/corners.md (about 20 min)
+    make threshold_line  # R16: cal at threshold source 10, 40, 160 kohm, 6 seeds a
+                    # corner (outside CI): doc/threshold_line.md
+    make drift      # R15: offset at codes 44, 64, 84 over -40, 27, 85 C: doc/drift.md
     make model      # the model bench at the three corners: crossing-time error
                     # against intensity, 1 pA to 10 nA, residual with noise, drift
     make datasheet  # the datasheet's plots (doc/*.png) from build/corners and

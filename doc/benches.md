@@ -40,7 +40,9 @@ vth's; 1 Tohm (off) before. Time steps are at most 0.2 ns: with the 1 ns default
 decisions near the threshold scattered over about 3 mV (doc/failures.md).
 
 Around the channel: the control pins through 1 kohm drivers, rst_n and px_rst stepped by
-the control block; bench probes for the step and the phase marker.
+the control block; bench probes for the step and the phase marker. The threshold's
+source resistance is the parameter rth (10 kohm; `make threshold_line` runs 40 and
+160 kohm, review R16).
 
 The post script (`python3 -m aucal.posts cal`) prints offset_before_mV (with phases 6
 and 7 only),
@@ -153,6 +155,16 @@ Glitches:
 With `delay_edges_only` set (by signoff/comparator.toml) the deck runs the 10 mV edges
 alone, for that configuration's one row.
 
+## drift (benches/drift.sp): offset at held codes over temperature (review R15)
+
+The trim bench's circuit (benches/trim.sp), no mismatch, steps of at most 0.2 ns, reltol
+1e-4. The deck holds codes 44, 64 and 84 and sets the temperature itself (`option temp`)
+to -40, 27 and 85 C; at each it reads vth = col reset - step from the operating point and
+bisects the offset at each code over +/-128 mV (14 steps, 16 uV). Prints
+vos_codeC_tT_mV, lsb_mid_tT_mV = (Vos(84) - Vos(44)) / 40, drift_codeC_uV_per_K (the
+least-squares slope over the three temperatures) and shift_codeC_mV (85 C less -40 C).
+No row uses it: `make drift` runs it at the corners' process and supply (doc/drift.md).
+
 ## levels (benches/levels.sp): DC sweep of pixel, select and column sink; the threshold step's margins
 
 Parts of the deck:
@@ -220,10 +232,10 @@ Decks, in the order they run:
 - **noise.sp**: the comparator's input-referred noise, an estimate from .noise (as the
   noise bench).
 - **model_trim.sp** (steps of 0.2 ns, reltol 1e-4, as the trim bench): offsets found by
-  bisection at codes 64, 127, 0, 63 and 65 and with the half unit on at code 64, at the
-  corner's temperature; then, after `option temp`, at codes 64, 127 and 0 at a second
-  temperature (27 C, or 85 C at tt). Each window is centred on the offsets found so far;
-  a result at a window's edge repeats the search over +/-128 mV.
+  bisection at codes 64, 127, 0, 63, 65, 84 and 44 and with the half unit on at code 64,
+  at the corner's temperature; then, after `option temp`, at codes 64, 84 and 44 at a
+  second temperature (27 C, or 85 C at tt). Each window is centred on the offsets found
+  so far; a result at a window's edge repeats the search over +/-128 mV.
 - **model_clockless.sp** (gmin 1e-15 S): pixel, follower, sink and C_col, no clock, no
   comparator: the time from rst_b's rise to col = vth at 1 pA, 10 pA, 100 pA, 1 nA, 3 nA
   and 10 nA (steps of at most 1/2000 of the run).
@@ -257,7 +269,8 @@ t_start, plus t_d. Printed:
   `residual_p99_noiseless_mV` the same without noise.
 - Drift (R15): a die calibrated to code c keeps its intrinsic offset (threshold mismatch,
   taken as independent of temperature), so its calibrated offset drifts as the offset at
-  the held code, offset_mid(T) + (c - 64) LSB(T): `drift_code84_uV_per_K`,
+  the held code, measured at codes 44 and 84 at both temperatures (the trim is not linear
+  about mid: 1.29 mV a unit there against 1.04 mV mean at tt): `drift_code84_uV_per_K`,
   `drift_code44_uV_per_K` (20 units either side of mid), `drift_mV_per_K` the larger,
   `recal_step_K` = (3 mV - residual_p99) / drift_mV_per_K.
 
