@@ -1,13 +1,4 @@
-"""Model bench: block simulations, the Python model, and the transistor channel at 3 nA.
-
-signoff runs `python3 -m aucal.modelbench` once a corner (a command bench, cell
-comparator: $SIGNOFF_NETLIST holds the extracted core), from the project root. The
-decks (benches/model_*.sp, benches/noise.sp) are written into $SIGNOFF_DIR with the
-corner's header, the extracted comparator and the schematic leaf cells, and run one at a
-time, one thread each. Benches share no results: every model parameter comes from the
-blocks simulated here, at this corner. Figures are printed as `name = number`; a deck
-that fails, or a figure that is missing, raises, so the run fails.
-"""
+"""Model bench: block simulations, the Python model, and the transistor channel at 3 nA."""
 
 import math
 import os

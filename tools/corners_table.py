@@ -1,13 +1,4 @@
-"""Writes doc/corners.md from the run folders of `make corners`.
-
-corners_table.py [--command CMD] [--seeds N] OUT.md RUN_DIR...: each RUN_DIR is the
---out of one `signoff sim` call; a bench's runs are RUN_DIR/spec/BENCH/RUN, RUN being
-<corner>[_<parameter>_<value>][_sample_<k>]. Figures are the `name = number` lines of
-each run's post.log (benches with a post script) or run.log (the deck's own echoes).
-A missing folder, file or figure, a garbled figure line or a figure printed twice with
-two values raises; a run that failed (a traceback in post.log, an ngspice error or the
-deck's own failure line in run.log) is written as failed with its reason.
-"""
+"""Writes doc/corners.md from the run folders of `make corners`."""
 
 import argparse
 import math

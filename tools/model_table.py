@@ -1,12 +1,4 @@
-"""Tables of `make model`: the model's crossing-time error against intensity per corner.
-
-Reads the model bench's run folders, ROOT/spec/model/CORNER/ (model_curve.csv and
-command.log, as `signoff sim ... model` leaves them), and prints one table of the
-crossing time (model and reference) and the error at each current, then the bench's
-main figures per corner. A missing folder, file or figure, or a garbled line, fails.
-
-    python3 tools/model_table.py build/model [tt,slow_cold,fast_hot]
-"""
+"""Tables of `make model`: the model's crossing-time error against intensity per corner."""
 
 import csv
 import math

@@ -1,15 +1,4 @@
-"""Writes doc/threshold_line.md from the cal runs of `make threshold_line` (review R16).
-
-threshold_table.py [--command CMD] [--seeds N] [--limit MV] [--margin MV] OUT.md RUN_DIR:
-the runs are RUN_DIR/spec/cal/<corner>_rth_<value>_sample_<k> (signoff sim cal
---at rth=...). Per threshold source resistance R, corner and seed: the offset after
-calibration (signed and magnitude), its shift from the least R, cal_vs_op, the trim
-code; per R the worst over seeds and corners, the time constant R x (C_vth + C_loc)
-with both MIM capacitors from the kit's capacitance per area at the run's corner, and
-the largest R at which every seed's offset after calibration is within limit - margin.
-Folders, files and figures are read as by corners_table.py (missing or garbled raises;
-a failed run is written as failed, and an R with a failed run is not allowed).
-"""
+"""Writes doc/threshold_line.md from the cal runs of `make threshold_line` (review R16)."""
 
 import argparse
 import os
