@@ -31,7 +31,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), holds these figures per cor
 the pins, operating conditions, drift and recalibration rule, the threshold line's source
 impedance, areas and plots; doc/corners.md has every seed.
 
-From the clean-clone CI run of e56c77a (2026-12-24 00:12 UTC, `.ci/run` with an empty HOME): `signoff run signoff/channel.toml` ends SIGNOFF OPEN (every failure is on
+From the clean-clone CI run of e56c77a (2026-12-24 00:12 UTC, `.ci/run` with an empty HOME); the clean-clone CI run of 7acd66a (02:44 UTC) gave every one of these figures again to the last digit, and the model's rows. `signoff run signoff/channel.toml` ends SIGNOFF OPEN (every failure is on
 `signoff/pending`), `signoff run signoff/comparator.toml` ends SIGNOFF PASS. Every
 channel row simulates the **extracted** comparator core (drawn with layout/comparator.py,
 capacitance extracted by `signoff extract`); pixel, colsink, output latch and the level
@@ -251,34 +251,39 @@ simulated time) and the channel's figures at tt in 475 s (2026-12-23 23:45 UTC).
 ## Bench cost (review R6)
 
 Made by `python3 tools/bench_cost.py build/signoff/channel build/signoff/comparator`
-from the clean-clone CI run of e56c77a (2026-12-24 00:12 UTC): wall seconds of each run,
+from the clean-clone CI run of 7acd66a (2026-12-24 02:44 UTC): wall seconds of each run,
 with up to eight runs side by side on the 8 cores, summed per bench; the fault rows are
-the runs of each planted fault. `.ci/run` took 13.3 minutes in all.
+the runs of each planted fault. `.ci/run` took 14.6 minutes in all.
 
 | configuration | bench | runs | s a run | wall s | run-minutes |
 |---|---|---|---|---|---|
-| channel | cal | 30 | 44 to 72 | 1683 | 28.0 |
-| channel | channel | 3 | 416 to 548 | 1445 | 24.1 |
-| channel | delay | 3 | 109 to 130 | 363 | 6.1 |
-| channel | trim | 3 | 98 to 126 | 340 | 5.7 |
-| channel | power | 10 | 25 to 29 | 260 | 4.3 |
-| channel | noise | 3 | 4 to 4 | 12 | 0.2 |
-| channel | sink | 3 | 2 to 3 | 7 | 0.1 |
-| channel | tail | 1 | 6 to 6 | 6 | 0.1 |
-| channel fault bus_driver_min | trim | 3 | 82 to 117 | 305 | 5.1 |
-| comparator | delay | 3 | 39 to 45 | 123 | 2.1 |
+| channel | cal | 30 | 41 to 55 | 1434 | 23.9 |
+| channel | channel | 3 | 356 to 475 | 1235 | 20.6 |
+| channel | delay | 3 | 108 to 118 | 334 | 5.6 |
+| channel | trim | 3 | 84 to 106 | 287 | 4.8 |
+| channel | power | 10 | 24 to 26 | 246 | 4.1 |
+| channel | noise | 3 | 3 to 4 | 11 | 0.2 |
+| channel | sink | 3 | 1 to 3 | 6 | 0.1 |
+| channel | tail | 1 | 5 to 5 | 5 | 0.1 |
+| channel fault bus_driver_min | trim | 3 | 78 to 112 | 288 | 4.8 |
+| comparator | delay | 3 | 44 to 50 | 140 | 2.3 |
 | comparator | DRC, LVS, extraction, layout fault | | | about 7 | 0.1 |
-| closure part | | 62 | | 4551 | 75.9 |
-| channel | flow | 1 | 142 to 142 | 142 | 2.4 |
-| channel | logic | 1 | 3 to 3 | 3 | 0.1 |
+| closure part | | 62 | | 3993 | 66.6 |
+| channel | model | 3 | 180 to 225 | 611 | 10.2 |
+| channel fault cadd_half | model | 1 | 165 to 165 | 165 | 2.7 |
+| channel | flow | 1 | 113 to 113 | 113 | 1.9 |
+| channel | logic | 1 | 2 to 2 | 2 | 0.0 |
 | channel | logic_reset | 1 | 0 to 0 | 0 | 0.0 |
-| channel fault majority_two_votes | logic | 1 | 3 to 3 | 3 | 0.1 |
-| all | | 66 | | 4702 | 78.4 |
+| channel fault majority_two_votes | logic | 1 | 2 to 2 | 2 | 0.0 |
+| all | | 70 | | 4887 | 81.5 |
 
 Budgets: 80 run-minutes for the analog closure, 90 with the model, logic and flow
-benches. The same benches at the commit before (2e91d20, clean-clone CI run) summed 82.4
-in all; a `make test` of 2e514c9 on the same machine 77.6: the machine's speed moves a
-sum by about 6 % from run to run. Where the time went, and what was cut, is in
+benches. The closure's benches, unchanged since, summed 75.9 run-minutes in the
+clean-clone CI run of e56c77a, 67.0 in that of 29dd97f and 66.6 here: the machine's speed
+moves a sum by up to 14 % from run to run; at the slowest recorded closure sum the whole
+would have read 90.8. The model bench's three runs cost 10.2 run-minutes: of each, its
+transistor channel at 3 nA (steps of at most 0.2 ns) takes 97 to 126 s and its trim
+searches at two temperatures 68 to 79 s (this run's command logs). Where the time went, and what was cut, is in
 doc/failures.md ("Sign-off run time over the 80 run-minute budget"). Run time is
 mostly time steps: benches whose figures rest on a decision take steps of at most
 0.2 ns (about 20 wall seconds a simulated microsecond of the whole channel); the cal

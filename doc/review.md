@@ -18,7 +18,7 @@ greatest of 10 fixed seeds at each corner.
 | R3 | Trim gain spreads over corners | trim bench (`trim.lsb_mV <= 1.3`, own row; spans locked) | LSB 1.04 / 0.71 / 1.25 mV; spans >= 44.3 mV (CI e56c77a, extracted) | met at the three corners; 1.307 mV at fs 1.8 V 27 C (crossings_trim on signoff/pending) |
 | R4 | Column levels ignore body effect and the select | levels bench (doc/levels.md), sink bench (`sink_compliance`, locked), channel bench col_reset_V and col_min_V; the model takes the charge between the measured pd levels (model bench: C(V) from a pd ramp, v_release after the reset's kick, v_cross from col(pd)), `model_agreement` (locked); own row `pixel_charge_margin`: the model's 10 nA crossing >= 1.3 us at fast_hot, the budget C_add was sized for (planted fault cadd_half) | compliance margin 143 mV at slow_cold (CI e56c77a); model t_sat at 10 nA 1.712 / 1.953 / 1.472 us, Q_cross 16.96 / 19.34 / 14.61 fC (make model at 6c04bfe, model from block simulations with the extracted comparator) | met |
 | R5 | A repeated decision at tiny overdrive can glitch out and reset the pixel | delay bench (`delay.q_glitch_pct <= 10`, own row), channel bench (`channel.short_pulses = 0`, own row); output-latch inverters trip at 0.56 to 0.67 vdd | q_glitch 0.73 / 0.94 / 0.76 %; short_pulses 0 (CI e56c77a, extracted) | met |
-| R6 | Run length and CI time were not budgeted | transients stop at their figure; cal bench one calibration, short approaches, and the offset before calibration only outside the sign-off; README bench-cost table (tools/bench_cost.py) | 78.4 run-minutes in all, 75.9 without the logic and flow benches; `.ci/run` took 13.3 minutes on 8 cores (CI e56c77a, README bench-cost table); 82.4 and 80.5 in the clean-clone run of 2e91d20, before the last delay and trim search changes | met: within 80 (closure) and 90 (with logic and flow); the machine's speed moves a sum by about 6 % from run to run |
+| R6 | Run length and CI time were not budgeted | transients stop at their figure; cal bench one calibration, short approaches, and the offset before calibration only outside the sign-off (make corners); README bench-cost table (tools/bench_cost.py) | 81.5 run-minutes in all, 66.6 for the closure, 12.9 for the model bench and its fault; `.ci/run` took 14.6 minutes on 8 cores (clean-clone CI run of 7acd66a, README bench-cost table); the closure summed 75.9 in the run of e56c77a | met: within 80 (closure) and 90 (all); the machine's speed moves a sum by up to 14 % from run to run |
 | C1 | The half-LSB load's node decides whether the SAR rounds | cal bench `cal.offset_shorted_mV <= 1.15` (own row), 10 seeds at each corner | 0.23 to 1.44 / 0.02 to 0.94 / 0.07 to 1.37 mV, 3 of 30 seeds above (CI e56c77a, extracted) | open (signoff/pending): the drawn half unit is 0.76 to 0.92 LSB |
 | C2 | The 50 mV allowance made the tail row easier than use | tail bench `tail.sat_margin_vth_mV >= 0` at slow_cold (own row); Vdsat from a bench replica of a tail finger | 53.8 mV at vth and 53.7 mV at the follower's lowest output, both the dip as the tail switch closes (CI e56c77a, extracted) | met |
 | R7 | A slow decision is lost, not late | delay bench (`clk_to_out`, locked; `delay.clk_to_out_1mV_ns <= 8`, own row), codes 0, 64, 127, previous decision opposite, each code's offset found with the timed edge; comparator.toml runs the same on the core alone | clk_to_out 3.18 / 3.27 / 3.55 ns, at 1 mV 3.43 / 3.77 / 3.67 ns; the core alone 3.18 / 3.27 / 3.55 ns, SIGNOFF PASS (CI e56c77a, extracted) | met |
