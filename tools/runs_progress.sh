@@ -1,6 +1,4 @@
-# Prints a line as each signoff run under DIR ends: runs_progress.sh PID DIR 'FIGURE_REGEX'
-# (until process PID ends). A run has ended when its post.log is written, or, for a bench
-# without a post script, once ngspice's closing note has stood in run.log for one poll.
+# A line as each signoff run under DIR ends, while PID runs: runs_progress.sh PID DIR 'FIGURE_REGEX'
 pid=$1 dir=$2 figs=$3
 declare -A seen noted
 t0=$(date +%s)
@@ -14,6 +12,7 @@ poll() {
   for rdir in $(find "$dir" -mindepth 3 -name run.sp -printf '%h\n' 2>/dev/null | sort); do
     run=${rdir#"$dir"/}; run=${run//\/spec\// }
     [[ -n ${seen[$rdir]} ]] && continue
+    # ended: post.log written, or (no post script) ngspice's closing note seen twice
     if [[ -s $rdir/post.log ]]; then
       seen[$rdir]=1; report "$run" "$rdir" "$rdir/post.log"
     elif grep -q 'Simulation executed from .control section' "$rdir/run.log" 2>/dev/null; then
