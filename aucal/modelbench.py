@@ -248,18 +248,17 @@ def evaluate(d, vdd, temp):
     swing = (px["v_cross"], px["v_release_V"], px["v_c"], px["c_f"])
     leak = dict(i_leak=px["i_leak"], v_leak=px["v_leak"])
 
-    def t_model(i):
-        return model.t_sat(model.t_cross(i, *swing, **leak), t_start, t_d)
+    # t_sat of the model, and of the clockless crossings with the same latency
+    t_model = {i: model.t_sat(model.t_cross(i, *swing, **leak), t_start, t_d)
+               for i in CURRENTS}
+    t_clockless = {i: model.t_sat(cl[i], t_start, t_d) for i in CURRENTS}
 
-    def t_clockless(i):
-        return model.t_sat(cl[i], t_start, t_d)
-
-    err3 = model.error_pct(t_model(I_REF), t_ref)
+    err3 = model.error_pct(t_model[I_REF], t_ref)
     rows = []
     for i in CURRENTS:
-        ref, kind = (t_ref, "clocked") if i == I_REF else (t_clockless(i), "clockless")
-        rows.append((i, t_model(i), ref, kind, model.error_pct(t_model(i), ref)))
-    errs = [r[4] for r in rows] + [model.error_pct(t_model(I_REF), t_clockless(I_REF))]
+        ref, kind = (t_ref, "clocked") if i == I_REF else (t_clockless[i], "clockless")
+        rows.append((i, t_model[i], ref, kind, model.error_pct(t_model[i], ref)))
+    errs = [r[4] for r in rows] + [model.error_pct(t_model[I_REF], t_clockless[I_REF])]
     with open(os.path.join(d, "model_curve.csv"), "w") as f:
         f.write("i_A,t_model_s,t_reference_s,reference,error_pct\n")
         for i, tm, ref, kind, e in rows:
@@ -300,11 +299,11 @@ def evaluate(d, vdd, temp):
     out = [
         ("tsat_error_3nA_pct", err3, 3),
         ("range_error_pct", max(errs), 3),
-        ("tsat_3nA_us", t_model(I_REF) * 1e6, 4),
+        ("tsat_3nA_us", t_model[I_REF] * 1e6, 4),
         ("tsat_3nA_transistors_us", t_ref * 1e6, 4),
         ("reference_trim_code", ref_code, 0),
         ("reference_lock_cycles", ref_cycles, 0),
-        ("t_cross_10nA_us", t_model(1e-8) * 1e6, 4),
+        ("t_cross_10nA_us", t_model[1e-8] * 1e6, 4),
         ("q_cross_fC", model.q_cross(*swing) * 1e15, 3),
         ("c_release_fF", np.interp(px["v_release_V"], px["v_c"], px["c_f"]) * 1e15, 2),
         ("c_cross_fF", np.interp(px["v_cross"], px["v_c"], px["c_f"]) * 1e15, 2),
