@@ -3,8 +3,13 @@
 import csv
 import math
 import os
-import re
 import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+if ROOT not in sys.path:
+    sys.path.insert(0, ROOT)
+
+from aucal.modelbench import figures  # noqa: E402
 
 HEADER = ["i_A", "t_model_s", "t_reference_s", "reference", "error_pct"]
 KINDS = ("clocked", "clockless")
@@ -17,7 +22,6 @@ SUMMARY = [("tsat_error_3nA_pct", "error at 3 nA against the channel, %"),
            ("residual_p99_mV", "residual offset with noise, p99, mV"),
            ("drift_mV_per_K", "calibrated offset drift, 20 units from mid, mV/K"),
            ("recal_step_K", "temperature step to recalibrate, K")]
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
 def read_curve(path):
@@ -51,20 +55,8 @@ def read_figures(path, names):
     """The named `name = number` figures of a log; a missing or garbled one fails."""
     if not os.path.isfile(path):
         raise ValueError(f"{path}: missing")
-    found = {}
     with open(path) as f:
-        for line in f:
-            m = FIGURE.match(line)
-            if m and m.group(1) in names:
-                try:
-                    found[m.group(1)] = float(m.group(2))
-                except ValueError:
-                    raise ValueError(f"{path}: {m.group(1)} is garbled: "
-                                     f"{m.group(2)!r}") from None
-    missing = [n for n in names if n not in found]
-    if missing:
-        raise ValueError(f"{path}: no figure {', '.join(missing)}")
-    return found
+        return figures(f.read(), names, path)
 
 
 def amps(i):
