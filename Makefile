@@ -5,6 +5,8 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 comma := ,
+# the three corners of the specification, for the make targets that run them all
+CORNERS := tt,slow_cold,fast_hot
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all typ test pytest signoff pending crossings corners threshold_line drift model datasheet \
@@ -24,15 +26,14 @@ typ: cosim build/gds/comparator.gds
 
 # the model bench at the three corners, its progress live; then its tables
 MODEL_OUT := build/model
-MODEL_CORNERS := tt,slow_cold,fast_hot
 model: cosim build/gds/comparator.gds
 	@rm -rf $(MODEL_OUT); mkdir -p build; git rev-parse --short HEAD > $(MODEL_OUT).commit; \
-	$(SIGNOFF) sim signoff/channel.toml model --corner $(MODEL_CORNERS) \
+	$(SIGNOFF) sim signoff/channel.toml model --corner $(CORNERS) \
 	  -j 3 --out $(MODEL_OUT) > $(MODEL_OUT).log 2>&1 & pid=$$!; \
-	tail -F --pid=$$pid $(foreach c,$(subst $(comma), ,$(MODEL_CORNERS)),$(MODEL_OUT)/spec/model/$(c)/command.log) \
+	tail -F --pid=$$pid $(foreach c,$(subst $(comma), ,$(CORNERS)),$(MODEL_OUT)/spec/model/$(c)/command.log) \
 	  2>/dev/null | grep --line-buffered '^progress:\|^==>'; \
 	wait $$pid; rc=$$?; cat $(MODEL_OUT).log; [ $$rc = 0 ] || exit $$rc; \
-	$(PYTHON) tools/model_table.py $(MODEL_OUT) $(MODEL_CORNERS)
+	$(PYTHON) tools/model_table.py $(MODEL_OUT) $(CORNERS)
 
 # the commit and uncommitted changes a run starts from, for the generated docs
 RUN_COMMIT = { git rev-parse --short HEAD && git status --porcelain --untracked-files=no; }
@@ -40,7 +41,6 @@ RUN_COMMIT = { git rev-parse --short HEAD && git status --porcelain --untracked-
 # process, supply and temperature corners and fixed-seed mismatch (doc/corners.md):
 # two signoff calls, since --at sets cal_before in every deck named. signoff's exit
 # code reports missed rows too: the table fails on a failed run or a missing figure.
-CORNERS := tt,slow_cold,fast_hot
 CORNERS_OUT := build/corners
 corners: cosim layout
 	@rm -rf $(CORNERS_OUT); mkdir -p $(CORNERS_OUT); $(RUN_COMMIT) > $(CORNERS_OUT)/commit.txt; \
