@@ -694,3 +694,11 @@ passed. The same default sat in the checks of Q in tests/test_measure.py and of 
 capacitances in tests/test_netcap.py, and np.allclose's default absolute tolerance (1e-8)
 let the model bench's reader accept 20 nA for 10 nA (caught by its garbled-input test).
 Fix: `abs=0` and `atol=0` wherever the values are that small.
+
+## The model's drift read a quarter low (model bench, R15)
+Seen: the first model bench took each held code's offset as mid + (c - 64) x the mean
+LSB (from codes 0, 64, 127): 45.7 uV/K at code 84 at tt (make model at 2e5653f), against
+59.8 uV/K from 27 to 85 C on transistors (make drift at aaa20d3). Cause: the trim is not
+linear about mid: 1.29 mV a unit over codes 44 to 84 against 1.04 mV mean at tt. Fix:
+the model bench measures codes 44 and 84 at both temperatures; the model then reads
+57.8 uV/K (make model at 6c04bfe).
