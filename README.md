@@ -281,7 +281,8 @@ Budgets: 80 run-minutes for the analog closure, 90 with the model, logic and flo
 benches. The closure's benches, unchanged since, summed 75.9 run-minutes in the
 clean-clone CI run of e56c77a, 67.0 in that of 29dd97f and 66.6 here: the machine's speed
 moves a sum by up to 14 % from run to run; at the slowest recorded closure sum the whole
-would have read 90.8. The model bench's three runs cost 10.2 run-minutes: of each, its
+would have read 90.8. The clean-clone CI run of d0445ac (the same benches) summed 86.6
+in all and took 15.4 minutes. The model bench's three runs cost 10.2 run-minutes: of each, its
 transistor channel at 3 nA (steps of at most 0.2 ns) takes 97 to 126 s and its trim
 searches at two temperatures 68 to 79 s (this run's command logs). Where the time went, and what was cut, is in
 doc/failures.md ("Sign-off run time over the 80 run-minute budget"). Run time is
