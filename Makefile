@@ -9,8 +9,8 @@ comma := ,
 CORNERS := tt,slow_cold,fast_hot
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all typ test pytest signoff pending crossings corners threshold_line drift model datasheet \
-	layout logic flow clean
+.PHONY: all typ test pytest signoff pending crossings corners threshold_line drift powerup model \
+	datasheet layout logic flow clean
 
 all: cosim
 
@@ -88,6 +88,19 @@ drift: layout
 	  grep -E '^(col_reset|lsb_mid|vos_code|drift_code|shift_code)\w* = ' \
 	    $(DRIFT_OUT)/spec/drift/$$c/run.log || { echo "drift at $$c: no figures"; rc=1; }; \
 	done; exit $$rc
+
+# the start-up wait (doc/datasheet.md, Use): the channel from a 100 ns supply ramp, rst_n
+# released POWERUP_WAIT us after vdd is up (a comma list sweeps), its code against a
+# calibration with a settled bias in the same run, 10 seeds at tt; outside CI
+POWERUP_OUT := build/powerup
+POWERUP_WAIT := 10
+POWERUP_CORNER := tt
+powerup: cosim layout
+	@rm -rf $(POWERUP_OUT); mkdir -p build; $(RUN_COMMIT) > $(POWERUP_OUT).commit; \
+	$(SIGNOFF) sim powerup/powerup.toml powerup --corner $(POWERUP_CORNER) \
+	  --at wait_us=$(POWERUP_WAIT) --out $(POWERUP_OUT) -j 5 > $(POWERUP_OUT).log 2>&1 & pid=$$!; \
+	bash tools/runs_progress.sh $$pid $(POWERUP_OUT) 'trim_code|trim_code_settled|vbp_error_mV'; \
+	wait $$pid; rc=$$?; cat $(POWERUP_OUT).log $(POWERUP_OUT).commit; exit $$rc
 
 pytest:
 	$(PYTHON) -m pytest -q tests

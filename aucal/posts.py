@@ -1,4 +1,4 @@
-"""Post scripts of the channel and cal benches.
+"""Post scripts of the channel, cal and power-up benches.
 
 signoff runs `python3 -m aucal.posts BENCH` after each run of the bench's deck, from
 the project root, with SIGNOFF_DIR naming the run folder where the deck wrote its
@@ -232,10 +232,82 @@ def cal(d, vdd):
     print(f"ramp_shorted_mV_per_clock = {fall_shorted * 1e3:.4f}")
 
 
+PU_NAMES = ["v(vdd)", "v(rst_n)", "v(xch.rst_b)", "v(out)", "v(done)", "v(col)", "v(vth)",
+            "v(clk)", "v(xch.xpwr.vbp)", "v(ibias)"] + TRIM
+SUPPLY_UP = 0.999  # vdd is up at this fraction of its value
+REF_SETTLED = 0.5e-3  # most vbp may move from the reference release to the record's end
+PERIOD = 20e-9  # the bench clock; vbp is compared at one clock phase (the tail kicks it)
+
+
+def release_lock(data, vdd, t_rel, t_until, which):
+    """Lock cycles, done time and code of the calibration released at t_rel, whose done
+    rises before t_until; raises if it does not, or if the pixel left reset."""
+    t = data["time"]
+    done = measure.edges(t, data["v(done)"], vdd / 2, "rise")
+    done = done[(done > t_rel) & (done < t_until)]
+    if done.size == 0:
+        raise ValueError(f"the {which} calibration did not lock")
+    clk = measure.edges(t, data["v(clk)"], vdd / 2, "rise")
+    cycles = measure.lock_cycles(clk, t_rel, done[0])
+    check_held_in_reset(data, vdd, t_rel, done[0])
+    return cycles, done[0], code_at(data, vdd, done[0])
+
+
+def powerup(d, vdd):
+    """The power-up bench's one record, pu.txt (benches/powerup.sp): the supply ramps up;
+    rst_n rises (power-up calibration, then a 10 nA integration), falls, and rises again
+    (the reference calibration, bias settled). Figures compare the two calibrations."""
+    data = measure.read_wrdata(os.path.join(d, "pu.txt"), PU_NAMES)
+    t = data["time"]
+    up = measure.edges(t, data["v(vdd)"], SUPPLY_UP * vdd, "rise")
+    if up.size != 1:
+        raise ValueError(f"the supply rises through {SUPPLY_UP:g} x vdd {up.size} times, "
+                         "not once")
+    rises = measure.edges(t, data["v(rst_n)"], vdd / 2, "rise")
+    falls = measure.edges(t, data["v(rst_n)"], vdd / 2, "fall")
+    if rises.size != 2 or falls.size != 1 or not rises[0] < falls[0] < rises[1]:
+        raise ValueError(f"rst_n rises {rises.size} and falls {falls.size} times, not "
+                         "rise, fall, rise: the bench's two calibrations are missing")
+    t_up, (t_rel, t_ref), t_low = up[0], rises, falls[0]
+    if t_rel < t_up:
+        raise ValueError("rst_n was released before the supply was up")
+    cycles, t_done, code = release_lock(data, vdd, t_rel, t_low, "power-up")
+    cycles_ref, _, code_ref = release_lock(data, vdd, t_ref, np.inf, "reference")
+    if code_ref in (0, 127):
+        raise ValueError(f"the reference calibration locked at the rail code {code_ref}")
+    vbp = data["v(xch.xpwr.vbp)"]
+    vbp_ref = float(np.interp(t_ref, t, vbp))
+    t_last = t_ref + PERIOD * np.floor((t[-1] - t_ref) / PERIOD)
+    if t_last <= t_ref or abs(float(np.interp(t_last, t, vbp)) - vbp_ref) > REF_SETTLED:
+        raise ValueError("vbp still moved after the reference release: release it later")
+    after = (t >= t_done - LOCK_EDGE) & (t < t_low)
+    spans = measure.integrations(t[after], data["v(xch.rst_b)"][after],
+                                 data["v(out)"][after], vdd)
+
+    def at(name, when):
+        return float(np.interp(when, t, data[name]))
+
+    vbp_err = at("v(xch.xpwr.vbp)", t_rel) - vbp_ref
+    print(f"wait_us = {(t_rel - t_up) * 1e6:.4f}")
+    print(f"trim_code = {code}")
+    print(f"trim_code_settled = {code_ref}")
+    print(f"code_error = {abs(code - code_ref)}")
+    print(f"lock_cycles = {cycles}")
+    print(f"lock_cycles_settled = {cycles_ref}")
+    print(f"vbp_error_mV = {vbp_err * 1e3:.3f}")
+    print(f"vbp_settled_V = {vbp_ref:.4f}")
+    print(f"ibias_error_mV = {(at('v(ibias)', t_rel) - at('v(ibias)', t_ref)) * 1e3:.3f}")
+    print(f"col_reset_error_mV = {(at('v(col)', t_rel) - at('v(col)', t_ref)) * 1e3:.3f}")
+    if spans.shape[0] == 0:
+        raise ValueError("no 10 nA crossing after the power-up lock")
+    print(f"t_cross_10nA_us = {(spans[0, 1] - spans[0, 0]) * 1e6:.4f}")
+
+
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("channel", "cal"):
-        raise SystemExit("usage: python3 -m aucal.posts channel|cal")
-    {"channel": channel, "cal": cal}[argv[1]](run_dir(), vdd_of())
+    benches = {"channel": channel, "cal": cal, "powerup": powerup}
+    if len(argv) != 2 or argv[1] not in benches:
+        raise SystemExit("usage: python3 -m aucal.posts channel|cal|powerup")
+    benches[argv[1]](run_dir(), vdd_of())
 
 
 if __name__ == "__main__":

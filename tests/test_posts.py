@@ -1,4 +1,5 @@
-"""Tests of aucal.posts (the channel and cal benches' post scripts) on synthetic waveforms.
+"""Tests of aucal.posts (the channel, cal and power-up benches' post scripts) on synthetic
+waveforms.
 
 The waveforms are built here as piecewise-linear signals on the bench's time base (50 MHz
 clock rising at 10 ns + k x 20 ns with 200 ps edges, reset released at 100 ns (185 ns,
@@ -1125,6 +1126,199 @@ def test_cal_garbled_file_raises(tmp_path):
         posts.cal(str(tmp_path), VDD)
 
 
+# =========================================================================== powerup
+
+PU_NAMES = ["v(vdd)", "v(rst_n)", "v(xch.rst_b)", "v(out)", "v(done)", "v(col)", "v(vth)",
+            "v(clk)", "v(xch.xpwr.vbp)", "v(ibias)"] + TRIM
+PU_FIGURES = {"wait_us", "trim_code", "trim_code_settled", "code_error", "lock_cycles",
+              "lock_cycles_settled", "vbp_error_mV", "vbp_settled_V", "ibias_error_mV",
+              "col_reset_error_mV", "t_cross_10nA_us"}
+PU_UP = 109.9 * NS       # vdd ramps 0 to VDD from 10 to 110 ns: 99.9 % at 109.9 ns
+VBP = 0.8
+IBIAS = 0.83
+
+
+def pu_done_mid(t_rel, lock):
+    """done's mid level: the n-th rising clock edge after a release mid clock-low at
+    t_rel lies at t_rel + 5.1 ns + (n - 1) x 20 ns; done rises 10.3 ns after edge `lock`."""
+    return t_rel + (5.1 + 20.0 * (lock - 1) + 10.3) * NS
+
+
+def powerup_record(*, vdd=VDD, wait=10 * US, ref=14 * US, lock=31, lock_ref=31, code=51,
+                   code_ref=51, tsat=1.712 * US, vbp_err=0.0, vbp_drift=0.0, ibias_err=0.0,
+                   col_err=0.0, crosses=True, locks=True, locks_ref=True, held=True,
+                   released=2, ramp=True):
+    """The power-up bench's one record (benches/powerup.sp): vdd ramps from 10 to 110 ns;
+    rst_n's mid levels at t_rel = 125 ns + wait (release), t_low (low again, 100 ns
+    after the 10 nA out pulse) and t_ref = 125 ns + ref (reference release); done
+    lock / lock_ref edges after each release, low from t_low; the trim at code, mid
+    code 64 from t_low, code_ref. rst_b rises 0.4 ns after done (mid levels), out
+    rises tsat later for 20 ns. vbp, ibias and col read vbp_err, ibias_err and col_err
+    above their settled levels at t_rel, settled 0.3 us later; vbp moves by vbp_drift
+    from t_ref to the record's end (t_ref + 1.2 us). Points sorted where a release
+    before the supply's ramp ends puts them out of order."""
+    h = EDGE / 2
+    t_rel, t_ref = 125 * NS + wait, 125 * NS + ref
+    td1 = pu_done_mid(t_rel, lock)
+    t_rb = td1 + 0.4 * NS
+    t_out = t_rb + tsat
+    t_low = t_out + 120 * NS
+    td2 = pu_done_mid(t_ref, lock_ref)
+    t_end = t_ref + 1.2 * US
+    rst = [(t_rel - h, vdd), (t_low - h, 0.0), (t_ref - h, vdd)][:{2: 3, 1: 1}[released]]
+    done = ([(td1 - h, vdd)] if locks else []) + [(t_low + 0.3 * NS, 0.0)] + \
+        ([(td2 - h, vdd)] if locks_ref else [])
+    rb = [] if held else [(t_rel + 100 * NS, vdd), (t_rel + 140 * NS, 0.0)]
+    out = []
+    if crosses:
+        rb += [(t_rb - h, vdd), (t_out - h + 0.3 * NS, 0.0), (t_out + 20 * NS + 0.3 * NS, vdd)]
+        out = [(t_out - h, t_out - h + 20 * NS)]
+    else:
+        rb += [(t_rb - h, vdd)]
+    rb.append((t_low + 0.5 * NS, 0.0))
+    settle = t_rel + 0.3 * US
+    up = [(0.0, 0.0), (10 * NS, 0.0), (110 * NS, vdd)] if ramp else [(0.0, vdd)]
+    signals = {
+        "v(vdd)": up + [(t_end, vdd)],
+        "v(rst_n)": levels(0.0, rst),
+        "v(xch.rst_b)": levels(0.0, rb),
+        "v(out)": pulses_points(out, vdd),
+        "v(done)": levels(0.0, done),
+        "v(col)": sorted([(0.0, 0.0), (110 * NS, COL_RESET + col_err),
+                          (t_rel, COL_RESET + col_err), (settle, COL_RESET), (t_rb, COL_RESET),
+                          (t_out, 0.8), (t_out + 5 * NS, COL_RESET), (t_end, COL_RESET)]),
+        "v(vth)": [(0.0, 0.8), (t_end, 0.8)],
+        "v(clk)": clock(t_end, vdd),
+        "v(xch.xpwr.vbp)": sorted([(0.0, 0.0), (110 * NS, vdd - 0.03), (t_rel, VBP + vbp_err),
+                                   (settle, VBP), (t_ref, VBP), (t_end, VBP + vbp_drift)]),
+        "v(ibias)": sorted([(0.0, 0.0), (110 * NS, 0.5), (t_rel, IBIAS + ibias_err),
+                            (settle, IBIAS), (t_end, IBIAS)]),
+    }
+    signals.update(trim_points(code, td1 - 40 * NS, vdd,
+                               later=[(t_low + 0.3 * NS, 64), (td2 - 40 * NS, code_ref)]))
+    return sample(signals, t_end)
+
+
+def write_powerup(d, names=PU_NAMES, **kw):
+    return write_wrdata(os.path.join(d, "pu.txt"), powerup_record(**kw), names)
+
+
+def run_powerup(tmp_path, capsys, **kw):
+    write_powerup(str(tmp_path), **kw)
+    posts.powerup(str(tmp_path), VDD)
+    return figures(capsys, PU_FIGURES)
+
+
+def powerup_raises(tmp_path, match, **kw):
+    write_powerup(str(tmp_path), **kw)
+    with pytest.raises(ValueError, match=match):
+        posts.powerup(str(tmp_path), VDD)
+
+
+def test_powerup_known(tmp_path, capsys):
+    f = run_powerup(tmp_path, capsys)
+    assert f["wait_us"] == pytest.approx(10.0151, abs=1e-4)   # from 99.9 % of vdd
+    assert f["trim_code"] == 51
+    assert f["trim_code_settled"] == 51
+    assert f["code_error"] == 0
+    assert f["lock_cycles"] == 31
+    assert f["lock_cycles_settled"] == 31
+    assert f["t_cross_10nA_us"] == pytest.approx(1.712, abs=1e-4)
+    assert f["vbp_error_mV"] == pytest.approx(0.0, abs=1e-3)
+    assert f["vbp_settled_V"] == pytest.approx(VBP, abs=1e-4)
+    assert f["ibias_error_mV"] == pytest.approx(0.0, abs=1e-3)
+    assert f["col_reset_error_mV"] == pytest.approx(0.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("wait, want", [(0.3 * US, 0.3151), (5 * US, 5.0151)])
+def test_powerup_wait_known(tmp_path, capsys, wait, want):
+    assert run_powerup(tmp_path, capsys, wait=wait)["wait_us"] == pytest.approx(want,
+                                                                                abs=1e-4)
+
+
+@pytest.mark.parametrize("code, code_ref, error", [(0, 51, 51), (77, 51, 26), (51, 77, 26),
+                                                   (127, 67, 60)])
+def test_powerup_code_error_either_side(tmp_path, capsys, code, code_ref, error):
+    f = run_powerup(tmp_path, capsys, code=code, code_ref=code_ref)
+    assert f["trim_code"] == code
+    assert f["trim_code_settled"] == code_ref
+    assert f["code_error"] == error
+
+
+@pytest.mark.parametrize("lock, lock_ref", [(33, 29), (29, 33)])
+def test_powerup_lock_cycles_each_release(tmp_path, capsys, lock, lock_ref):
+    f = run_powerup(tmp_path, capsys, lock=lock, lock_ref=lock_ref)
+    assert f["lock_cycles"] == lock
+    assert f["lock_cycles_settled"] == lock_ref
+
+
+@pytest.mark.parametrize("err", [0.451, -0.020])
+def test_powerup_errors_keep_their_sign(tmp_path, capsys, err):
+    f = run_powerup(tmp_path, capsys, vbp_err=err, ibias_err=-err / 10, col_err=err / 20)
+    assert f["vbp_error_mV"] == pytest.approx(err * 1e3, abs=1e-3)
+    assert f["ibias_error_mV"] == pytest.approx(-err * 1e2, abs=1e-3)
+    assert f["col_reset_error_mV"] == pytest.approx(err * 50, abs=1e-3)
+    assert f["vbp_settled_V"] == pytest.approx(VBP, abs=1e-4)
+
+
+@pytest.mark.parametrize("tsat", [0.5 * US, 2.75 * US])
+def test_powerup_crossing_known(tmp_path, capsys, tsat):
+    f = run_powerup(tmp_path, capsys, tsat=tsat)
+    assert f["t_cross_10nA_us"] == pytest.approx(tsat / US, abs=1e-4)
+
+
+def test_powerup_reference_drift_within_the_bound(tmp_path, capsys):
+    # 0.3 mV over the reference's 1.2 us: below REF_SETTLED (0.5 mV)
+    assert run_powerup(tmp_path, capsys, vbp_drift=0.3e-3)["code_error"] == 0
+
+
+@pytest.mark.parametrize("drift", [1e-3, -1e-3])
+def test_powerup_reference_still_settling_raises(tmp_path, drift):
+    powerup_raises(tmp_path, "vbp still moved", vbp_drift=drift)
+
+
+def test_powerup_no_crossing_raises_after_the_codes(tmp_path, capsys):
+    write_powerup(str(tmp_path), crosses=False, code=0)
+    with pytest.raises(ValueError, match="no 10 nA crossing"):
+        posts.powerup(str(tmp_path), VDD)
+    out = capsys.readouterr().out
+    assert "code_error = 51" in out.splitlines()
+    assert "t_cross_10nA_us" not in out
+
+
+@pytest.mark.parametrize("kw, match", [
+    ({"locks": False}, "power-up calibration did not lock"),
+    ({"locks_ref": False}, "reference calibration did not lock"),
+    ({"code_ref": 0}, "rail code 0"),
+    ({"code_ref": 127}, "rail code 127"),
+    ({"held": False}, "not held in reset"),
+    ({"released": 1}, "rises 1 and falls 0 times"),
+    ({"ramp": False}, "supply rises"),
+    ({"wait": -0.1 * US}, "before the supply was up"),
+])
+def test_powerup_bad_run_raises(tmp_path, kw, match):
+    powerup_raises(tmp_path, match, **kw)
+
+
+def test_powerup_missing_file_raises(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        posts.powerup(str(tmp_path), VDD)
+
+
+@pytest.mark.parametrize("missing", ["v(xch.xpwr.vbp)", "v(vdd)", "v(t3)", "v(ibias)"])
+def test_powerup_missing_column_raises(tmp_path, missing):
+    names = [n for n in PU_NAMES if n != missing]
+    write_powerup(str(tmp_path), names=names)
+    with pytest.raises(ValueError, match="no column"):
+        posts.powerup(str(tmp_path), VDD)
+
+
+def test_powerup_garbled_file_raises(tmp_path):
+    garble(write_powerup(str(tmp_path)), 40)
+    with pytest.raises(ValueError, match="non-numeric"):
+        posts.powerup(str(tmp_path), VDD)
+
+
 # =========================================================================== main
 
 @pytest.mark.parametrize("argv", [["posts"], ["posts", "power"], ["posts", "Cal"],
@@ -1137,7 +1331,7 @@ def test_main_wrong_arguments_exit(argv, monkeypatch, tmp_path):
     assert exc.value.code not in (0, None)      # a usage message: a failing exit
 
 
-@pytest.mark.parametrize("bench", ["channel", "cal"])
+@pytest.mark.parametrize("bench", ["channel", "cal", "powerup"])
 def test_main_without_signoff_dir_raises(bench, monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
@@ -1148,7 +1342,7 @@ def test_main_without_signoff_dir_raises(bench, monkeypatch):
         posts.main(["posts", bench])
 
 
-@pytest.mark.parametrize("bench", ["channel", "cal"])
+@pytest.mark.parametrize("bench", ["channel", "cal", "powerup"])
 def test_main_without_signoff_vdd_raises(bench, monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)

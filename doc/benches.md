@@ -315,6 +315,37 @@ pass 3).
 | t_int_ns | T_int, pass 2 |
 | in_100M_nV_rtHz | the density at 100 MHz |
 
+## powerup (benches/powerup.sp): calibration after a supply ramp, against one with a settled bias
+
+The whole channel (transistors, calibration FSM in d_cosim) in **one** transient from no
+initial condition (`uic`): vdd rises from 0 at 10 ns to vdd at 110 ns; the clock runs
+from the start; 1 uA at ibias (100 Mohm) and 10 nA at pd come with the supply; cal_en and
+sel are tied to vdd through 1 kohm, px_rst to ground. rst_n (1 kohm, 100 fF) is low from
+the start.
+
+- Power-up calibration: 20 ns before the release, vth = col - step (the pixel is in reset:
+  the FSM's cal); rst_n is released 125 ns + wait_us after time 0 (wait_us + 15 ns after
+  vdd is up, mid clock-low); lock capped at 1 us; then the pixel's release (3 clocks) and
+  its 10 nA crossing (capped at 4 us), and 100 ns for the out pulse.
+- Reference calibration: rst_n low; vth set again 20 ns before its release, at
+  125 ns + ref_us, or the first mid clock-low 1 us after rst_n fell if that is later; the
+  run ends 1.2 us (60 clocks) after it.
+- Steps of at most 0.2 ns (R14). Parameters wait_us (10) and ref_us (14); `make powerup`
+  sets wait_us, and a comma list sweeps it.
+
+One record, pu.txt, for the post script (`python3 -m aucal.posts powerup`), which prints
+wait_us (from vdd at 99.9 % to rst_n's first rise), trim_code and lock_cycles of the
+power-up calibration, trim_code_settled and lock_cycles_settled of the reference,
+code_error = |trim_code - trim_code_settled|, vbp_error_mV, ibias_error_mV and
+col_reset_error_mV (each at the power-up release less at the reference release, both mid
+clock-low), vbp_settled_V, and t_cross_10nA_us (rst_b's rise to out's rise). It fails the
+run on rst_n not rising, falling and rising once each, a release before the supply is up,
+either calibration not locking or the pixel out of reset during it, the reference at a
+rail code, vbp moving more than 0.5 mV between the reference release and the same clock
+phase at the run's end (the reference's bias not settled), or no crossing after the
+power-up lock (printed after the codes). Rows (powerup/powerup.toml, outside CI, 10 seeds
+at tt): code_error = 0, lock_cycles <= 48, t_cross_10nA_us >= 1.
+
 ## power (benches/power.sp): analog supply power over 25 clocks of integration at 3 nA, after lock
 
 The whole channel with its 50 MHz clock, one transient with steps of at most 0.2 ns
