@@ -97,7 +97,9 @@ voltage, so the tail keeps its current at slow_cold. Keep the finger width at 2 
 kit's models are binned by finger width, and one 40 um finger carries only ~12 uA at the
 same vbp.
 
-No feedback loop, hence no start-up circuit: vbp follows ibias. Static current 0.25 uA.
+No feedback loop, hence no start-up circuit: vbp follows ibias and settles within 10 us
+of power-up (`make powerup` at af53199, tt: doc/datasheet.md, Start-up wait). Static
+current 0.25 uA.
 Output resistance at vbp about 1/gm of the diode stack (estimated ~150 kOhm, not
 simulated); the MIM decoupling capacitor to vdd holds vbp against the tail's clocked kicks
 (Cdec/Cgs,tail >> 1).

@@ -4,21 +4,27 @@ One channel of a focal-plane array with feedback auto-exposure: a 3T pixel, its 
 sink, a PMOS-input StrongARM comparator with a 7-bit trim, a NAND SR output latch and a
 calibration FSM, on SKY130 1.8 V devices. The pixel integrates from reset; at the first
 rising clock edge after its column falls below the threshold vth, the output `out` rises
-and resets the pixel. 1/t_sat is proportional to the photocurrent, from 1 pA to 10 nA
-(80 dB). At reset release the FSM calibrates the comparator's offset (a successive
-approximation with three decisions a bit, 31 clocks); the offset left after calibration
-is at most 1.33 mV over 30 mismatch seeds at the three corners.
+and resets the pixel. 1/t_sat is proportional to the photocurrent from 1 pA to 10 nA
+(80 dB) at 27 C. At 85 C the photodiode's leakage (703 fA at fast_hot) adds to the
+photocurrent, so the lowest currents cross early. At reset release the FSM calibrates
+the comparator's offset (a successive approximation with three decisions a bit, 31
+clocks); the offset left after calibration is at most 1.33 mV over 30 mismatch seeds at
+the three corners.
 
 Figures name their run and their kind: **extracted** (the drawn comparator core,
 capacitance extracted, in the channel; pixel, sink, latch and the level above are
 schematics), **schematic**, or **model** (aucal/model.py with parameters from block
 simulations at the same corner). Runs: "CI e56c77a" is the clean-clone CI run of that
 commit (`signoff run` of signoff/channel.toml and signoff/comparator.toml); "make model at
-6c04bfe" and "make corners at 52888d1", "make threshold_line at aaa20d3", "make drift at aaa20d3" are the make targets of README, Use, at those commits.
+6c04bfe", "make corners at 52888d1", "make threshold_line at aaa20d3", "make drift at
+aaa20d3" and "make powerup at af53199" are the make targets of README, Use, at those
+commits.
 
 ## Use
 
-- **Start-up and every frame.** Hold `rst_n` low, then release it: the FSM holds the
+- **Start-up and every frame.** After power-up, hold `rst_n` low for at least 10 us
+  after vdd and ibias are up, while vbp settles (Start-up wait, below). A calibration
+  started sooner can lock far from the right code. Then release it: the FSM holds the
   pixel in reset, ties both comparator inputs to vth and searches the trim code, then
   locks (`done` = 1) 31 rising clock edges after the release (limit 48). Release `rst_n`
   mid clock-low. **Pulse `rst_n` at every frame start** (31 clocks, 0.62 us at 50 MHz):
@@ -33,6 +39,20 @@ commit (`signoff run` of signoff/channel.toml and signoff/comparator.toml); "mak
   for 1/t_sat.
 - `cal_en` = 0 locks at mid code at once (the offset before calibration, for test).
 
+**Start-up wait.** A fast supply carries vbp, the tail's gate, up to vdd through its
+decoupling MIM, and only the bias diode's 0.25 uA pulls it back. The 10 us wait is from
+`make powerup` at af53199 (tt, extracted): vdd rises from 0 in 100 ns with no initial
+condition, the 1 uA ibias is present from the start, and rst_n is released 10 us after
+the supply is up. Every seed locks in 31 clocks, and 9 of 10 at the code that a
+calibration with a settled bias finds later in the same run, seed 4 (code 51, 13 codes
+from mid) among them; vbp is within 0.32 mV of its settled level at the release. Seed 9
+locks at 53 against 52: the three votes on its last bit split in both calibrations, a
+decision at a code boundary; the cal bench, which starts from an operating point, also
+finds 53 for seed 9 (make corners at 52888d1, doc/corners.md). At slow_cold and
+fast_hot, seeds 1 to 4 each lock at the settled code after the same wait (`signoff sim
+powerup/powerup.toml powerup --corner slow_cold,fast_hot --samples 4 --at wait_us=10` at
+af53199, extracted).
+
 ## Pins
 
 | pin | direction | function |
@@ -41,7 +61,7 @@ commit (`signoff run` of signoff/channel.toml and signoff/comparator.toml); "mak
 | clk | in | 50 MHz clock; the comparator evaluates on the rising edge, the FSM acts on the falling edge |
 | vth | in | threshold; C_vth (a 5 x 5 um MIM) on chip |
 | ibias | in | 1 uA bias current into the column sink's diode |
-| rst_n | in | FSM reset, active low; its release starts the calibration |
+| rst_n | in | FSM reset, active low; its release starts the calibration; after power-up, hold it low at least 10 us after vdd and ibias are up (vbp settles) |
 | cal_en | in | 1: calibrate after rst_n; 0: lock at mid code 64 |
 | px_rst | in | 1 holds the pixel in reset (array control) |
 | sel | in | row select of the pixel |

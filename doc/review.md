@@ -33,3 +33,4 @@ greatest of 10 fixed seeds at each corner.
 | R16 | A shared threshold line brings back offset that calibration cannot see | `make threshold_line` (outside CI): the cal bench with its threshold source at 10, 40 and 160 kohm, 6 seeds at each corner; doc/threshold_line.md; the datasheet states the allowed source resistance x channels | worst offset after calibration 1.33 / 1.81 / 3.73 mV at 10 / 40 / 160 kohm (make threshold_line at aaa20d3, extracted) | met with the datasheet's limit: source resistance x channels on the line <= 40 kohm |
 | R17 | The power row was met at one trim code only | power bench, 10 seeds at tt (locked); charge bench (`signoff sim signoff/channel.toml charge`) at codes 0, 64 and 127 | 29.25 to 30.04 uW, worst seed at code 53 (CI e56c77a, extracted); charge bench: comparator 216 / 189 / 216 fC a cycle and channel 31.56 / 29.05 / 31.56 uW at codes 0 / 64 / 127 (`signoff sim`, tt, extracted, at 2e514c9) | met: worst seed 0.36 uW under the 30.4 uW margin |
 | R18 | The input pair was mirrored, not common-centroid | layout/comparator.py interleaves the pair (A B B A B A A B) with a dummy at each end, computes each device's finger centroid from the drawn gates and stops when they differ; `make layout` prints them; tests/test_layout_pair.py; comparator.toml DRC, LVS | XM1 and XM2 at x = 0.000 um, y = 1.000 um (8 fingers each); DRC clean, LVS match, SIGNOFF PASS (CI e56c77a, drawn and extracted) | met |
+| issue 24 | No power-up wait before rst_n's release | `make powerup`, outside CI | 9 of 10 seeds at the settled code after 10 us; seed 9 one off, split votes (af53199, tt, extracted) | datasheet rule; seed 9 pending |
