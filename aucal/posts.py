@@ -239,15 +239,14 @@ REF_SETTLED = 0.5e-3  # most vbp may move from the reference release to the reco
 PERIOD = 20e-9  # the bench clock; vbp is compared at one clock phase (the tail kicks it)
 
 
-def release_lock(data, vdd, t_rel, t_until, which):
-    """Lock cycles, done time and code of the calibration released at t_rel, whose done
-    rises before t_until; raises if it does not, or if the pixel left reset."""
-    t = data["time"]
-    done = measure.edges(t, data["v(done)"], vdd / 2, "rise")
+def release_lock(data, vdd, clk, t_rel, t_until, which):
+    """Lock cycles (clk: the rising clock edges), done time and code of the calibration
+    released at t_rel, whose done rises before t_until; raises if it does not, or if the
+    pixel left reset."""
+    done = measure.edges(data["time"], data["v(done)"], vdd / 2, "rise")
     done = done[(done > t_rel) & (done < t_until)]
     if done.size == 0:
         raise ValueError(f"the {which} calibration did not lock")
-    clk = measure.edges(t, data["v(clk)"], vdd / 2, "rise")
     cycles = measure.lock_cycles(clk, t_rel, done[0])
     check_held_in_reset(data, vdd, t_rel, done[0])
     return cycles, done[0], code_at(data, vdd, done[0])
@@ -271,22 +270,22 @@ def powerup(d, vdd):
     t_up, (t_rel, t_ref), t_low = up[0], rises, falls[0]
     if t_rel < t_up:
         raise ValueError("rst_n was released before the supply was up")
-    cycles, t_done, code = release_lock(data, vdd, t_rel, t_low, "power-up")
-    cycles_ref, _, code_ref = release_lock(data, vdd, t_ref, np.inf, "reference")
+    clk = measure.edges(t, data["v(clk)"], vdd / 2, "rise")
+    cycles, t_done, code = release_lock(data, vdd, clk, t_rel, t_low, "power-up")
+    cycles_ref, _, code_ref = release_lock(data, vdd, clk, t_ref, np.inf, "reference")
     if code_ref in (0, 127):
         raise ValueError(f"the reference calibration locked at the rail code {code_ref}")
-    vbp = data["v(xch.xpwr.vbp)"]
-    vbp_ref = float(np.interp(t_ref, t, vbp))
-    t_last = t_ref + PERIOD * np.floor((t[-1] - t_ref) / PERIOD)
-    if t_last <= t_ref or abs(float(np.interp(t_last, t, vbp)) - vbp_ref) > REF_SETTLED:
-        raise ValueError("vbp still moved after the reference release: release it later")
-    after = (t >= t_done - LOCK_EDGE) & (t < t_low)
-    spans = measure.integrations(t[after], data["v(xch.rst_b)"][after],
-                                 data["v(out)"][after], vdd)
 
     def at(name, when):
         return float(np.interp(when, t, data[name]))
 
+    vbp_ref = at("v(xch.xpwr.vbp)", t_ref)
+    t_last = t_ref + PERIOD * np.floor((t[-1] - t_ref) / PERIOD)
+    if t_last <= t_ref or abs(at("v(xch.xpwr.vbp)", t_last) - vbp_ref) > REF_SETTLED:
+        raise ValueError("vbp still moved after the reference release: release it later")
+    after = (t >= t_done - LOCK_EDGE) & (t < t_low)
+    spans = measure.integrations(t[after], data["v(xch.rst_b)"][after],
+                                 data["v(out)"][after], vdd)
     vbp_err = at("v(xch.xpwr.vbp)", t_rel) - vbp_ref
     print(f"wait_us = {(t_rel - t_up) * 1e6:.4f}")
     print(f"trim_code = {code}")
