@@ -5,11 +5,11 @@ sink, a PMOS-input StrongARM comparator with a 7-bit trim, a NAND SR output latc
 calibration FSM, on SKY130 1.8 V devices. The pixel integrates from reset; at the first
 rising clock edge after its column falls below the threshold vth, the output `out` rises
 and resets the pixel. 1/t_sat is proportional to the photocurrent from 1 pA to 10 nA
-(80 dB) at 27 C. At 85 C the photodiode's leakage (703 fA at fast_hot) adds to the
-photocurrent, so the lowest currents cross early. At reset release the FSM calibrates
-the comparator's offset (a successive approximation with three decisions a bit, 31
-clocks); the offset left after calibration is at most 1.33 mV over 30 mismatch seeds at
-the three corners.
+(80 dB) at 27 C. At 85 C the photodiode's leakage (703 fA at fast_hot, make model at
+6c04bfe, schematic) adds to the photocurrent, so the lowest currents cross early. At
+reset release the FSM calibrates the comparator's offset (a successive approximation with
+three decisions a bit, 31 clocks); the offset left after calibration is at most 1.33 mV
+over 30 mismatch seeds at the three corners.
 
 Figures name their run and their kind: **extracted** (the drawn comparator core,
 capacitance extracted, in the channel; pixel, sink, latch and the level above are
@@ -67,7 +67,7 @@ af53199, extracted).
 | sel | in | row select of the pixel |
 | pd | analog | the photodiode node (benches put the photocurrent here) |
 | col | analog | the column line that the selected pixel drives (C_col, a 5 x 5 um MIM, on chip) |
-| out | out | output latch q: 1 = the pixel crossed; resets the pixel |
+| out | out | output latch q: 1 = the pixel crossed; resets the pixel. Valid only while done = 1: during calibration it carries the comparator's decisions |
 | done | out | calibration locked (observation) |
 | trim6..trim0 | out | the trim code (observation) |
 

@@ -3,7 +3,9 @@
 Each design-review finding with the run or test that guards it, its current figure and
 its status. R1 to R6 are the first review's findings (before any circuit existed); C1 and
 C2 are the second review's cases (`doc/design_review.rst`); R7 to R13 are the findings
-of the review of the first cut; R14 to R18 those of the review of the drawn comparator.
+of the review of the first cut; R14 to R18 those of the review of the drawn comparator;
+R19 to R21 those of the review of the built specification, and R22 to R26 those of the
+review of the column plan, none of them built yet.
 Unless a line says otherwise, figures are from "CI e56c77a", the clean-clone CI run of e56c77a (2026-12-24 00:12 UTC, `.ci/run` with an empty HOME): the sign-off run `make test`
 (`signoff run signoff/channel.toml` and `signoff/comparator.toml`), on the channel with
 the extracted comparator core and the other blocks as schematics; its spec/table.md and
@@ -34,3 +36,7 @@ greatest of 10 fixed seeds at each corner.
 | R17 | The power row was met at one trim code only | power bench, 10 seeds at tt (locked); charge bench (`signoff sim signoff/channel.toml charge`) at codes 0, 64 and 127 | 29.25 to 30.04 uW, worst seed at code 53 (CI e56c77a, extracted); charge bench: comparator 216 / 189 / 216 fC a cycle and channel 31.56 / 29.05 / 31.56 uW at codes 0 / 64 / 127 (`signoff sim`, tt, extracted, at 2e514c9) | met: worst seed 0.36 uW under the 30.4 uW margin |
 | R18 | The input pair was mirrored, not common-centroid | layout/comparator.py interleaves the pair (A B B A B A A B) with a dummy at each end, computes each device's finger centroid from the drawn gates and stops when they differ; `make layout` prints them; tests/test_layout_pair.py; comparator.toml DRC, LVS | XM1 and XM2 at x = 0.000 um, y = 1.000 um (8 fingers each); DRC clean, LVS match, SIGNOFF PASS (CI e56c77a, drawn and extracted) | met |
 | issue 24 | No power-up wait before rst_n's release | `make powerup`, outside CI | 9 of 10 seeds at the settled code after 10 us; seed 9 one off, split votes (af53199, tt, extracted) | datasheet rule; seed 9 pending |
+| R19 | The residual holds at p99 only, and sits on one side | planned: half unit row (trim bench), offset_shorted at every seed, model's residual p99.9 own row with the 1e-4 tail, logic bench with the final phase | not built | open (signoff/pending: residual_tail) |
+| R20 | A frame restart makes out pulses and caps exposure at a frame | planned: channel bench with no out pulse while done = 0, logic bench's recalibration mode, datasheet rule | not built; the datasheet's out row says out is valid only while done = 1 | open (signoff/pending: out_qualified, recalibration) |
+| R21 | The LSB row judges the mean step, not the step where dies land | planned: local step over codes 44 to 84 printed by the trim bench at every corner, the p99.9 row | not built | open (signoff/pending: residual_tail) |
+| R22 to R26 | The column plan: sample memory, round-locked intervals, one threshold for 16 followers, counter size, single-row mode | planned: column bench, model comparison, PRNU, logic bench's saturation and mode change (shared architecture, the column) | not built | open (signoff/pending: column) |
